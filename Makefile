@@ -1,0 +1,35 @@
+PYTHON ?= python3
+CORNER ?= tt
+
+RTL = rtl/lipari_ctrl.sv
+COSIM = build/rtl/lipari_ctrl_cosim.vvp
+
+.PHONY: all rtl test signoff check conversion clean
+
+all: rtl
+
+rtl: $(COSIM)
+
+$(COSIM): $(RTL) benches/lipari_ctrl_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $(RTL) benches/lipari_ctrl_cosim.sv
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+	@echo "open rows (signoff/pending):"
+	@cat signoff/pending
+
+conversion: rtl
+	signoff sim signoff/lipari.toml conv --corner $(CORNER)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,213 @@
+lipari core: free-running period, stepped stop times, read A and read B
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* control sources with 100 ps edges: read B after reset, then the ring runs free;
+* the sixteen conversions are written into the same sources after the first run
+Vrst rst_src 0 pwl(0 {vdd} 0.1n {vdd} 0.2n 0)
+Vrun run_src 0 pwl(0 0 1.5n 0 1.6n {vdd})
+Vkeep keep_src 0 pwl(0 {vdd} 1n {vdd})
+Vstb strobe_src 0 pwl(0 0 0.2n 0 0.3n {vdd} 1.4n {vdd} 1.5n 0)
+Vmask mask_src 0 pwl(0 {vdd} 1.4n {vdd} 1.5n 0)
+
+Xbrst rst_src vss vss vdd vdd ring_rst sky130_fd_sc_hd__buf_2
+Xbrun run_src vss vss vdd vdd run sky130_fd_sc_hd__buf_2
+Xbkeep keep_src vss vss vdd vdd keep sky130_fd_sc_hd__buf_2
+Xbstb strobe_src vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
+Xbmask mask_src vss vss vdd vdd mask sky130_fd_sc_hd__buf_2
+
+Xcore run keep ring_rst strobe mask d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ eoc cp0 cp8 vdd vss lipari_core
+
+* control inputs on every output
+Xl0 d0 vss vss vdd vdd o0 sky130_fd_sc_hd__buf_1
+Xl1 d1 vss vss vdd vdd o1 sky130_fd_sc_hd__buf_1
+Xl2 d2 vss vss vdd vdd o2 sky130_fd_sc_hd__buf_1
+Xl3 d3 vss vss vdd vdd o3 sky130_fd_sc_hd__buf_1
+Xl4 d4 vss vss vdd vdd o4 sky130_fd_sc_hd__buf_1
+Xl5 d5 vss vss vdd vdd o5 sky130_fd_sc_hd__buf_1
+Xl6 d6 vss vss vdd vdd o6 sky130_fd_sc_hd__buf_1
+Xl7 d7 vss vss vdd vdd o7 sky130_fd_sc_hd__buf_1
+Xl8 d8 vss vss vdd vdd o8 sky130_fd_sc_hd__buf_1
+Xl9 d9 vss vss vdd vdd o9 sky130_fd_sc_hd__buf_1
+Xl10 d10 vss vss vdd vdd o10 sky130_fd_sc_hd__buf_1
+Xl11 d11 vss vss vdd vdd o11 sky130_fd_sc_hd__buf_1
+Xl12 d12 vss vss vdd vdd o12 sky130_fd_sc_hd__buf_1
+Xl13 d13 vss vss vdd vdd o13 sky130_fd_sc_hd__buf_1
+Xl14 d14 vss vss vdd vdd o14 sky130_fd_sc_hd__buf_1
+Xl15 d15 vss vss vdd vdd o15 sky130_fd_sc_hd__buf_1
+Xle eoc vss vss vdd vdd oe sky130_fd_sc_hd__buf_1
+
+* counter first stages, stood in by kit inverters
+Xc0 cp0 vss vss vdd vdd q0 sky130_fd_sc_hd__inv_2
+Xc8 cp8 vss vss vdd vdd q8 sky130_fd_sc_hd__inv_2
+
+.control
+set num_threads=1
+save eoc d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 xcore.p0 xcore.p8
+let vd = @vdd[dc]
+set vd_v = $&vd
+
+* free-running period, and read B straight after reset (f = 0)
+tran 20p 5.6n 0 50p
+let vh = $vd_v / 2
+let phase = v(xcore.p0) - v(xcore.p8)
+meas tran c2 when phase=0 rise=2
+meas tran c3 when phase=0 rise=3
+let tau = (c3 - c2) / 16
+set tau_v = $&tau
+let nset = 0
+foreach k 0 2 4 6 8 10 12 14
+  meas tran b find v(d$k) at=1.35n
+  let nset = nset + (b gt vh)
+end
+meas tran e find v(eoc) at=1.35n
+let readb_errors = ((nset gt 0) + (e lt vh)) gt 0
+set rb_v = $&readb_errors
+
+* sixteen conversions in one run, stop stepped by a quarter LSB over two stage delays:
+* reset for 1 ns (the op does it for the first), run, freeze, strobe 200 ps later (read A),
+* hold, read B
+let vd = $vd_v
+let tau = $tau_v
+let t = 0
+let i = 0
+set rst = ( 0 $&vd )
+set run = ( 0 0 )
+set keep = ( 0 $&vd )
+set stb = ( 0 0 )
+set mask = ( 0 0 )
+repeat 16
+  let t1 = t + 0.1e-9
+  let t2 = t + 1.1e-9
+  let t3 = t + 1.2e-9
+  if i > 0
+    set rst = ( $rst $&t 0 $&t1 $&vd )
+    set stb = ( $stb $&t1 $&vd $&t2 0 )
+    set mask = ( $mask $&t1 $&vd $&t2 0 )
+  else
+    let t2 = t + 0.2e-9
+    let t3 = t + 0.3e-9
+  end
+  set rst = ( $rst $&t2 $&vd $&t3 0 )
+  let t4 = t3 + 0.1e-9
+  let t5 = t3 + 0.2e-9
+  let ts = t5 + 5 * tau + i * tau / 8
+  let ts1 = ts + 0.1e-9
+  set run = ( $run $&t4 0 $&t5 $&vd $&ts $&vd $&ts1 0 )
+  let ta0 = ts + 0.2e-9
+  let ta1 = ta0 + 0.1e-9
+  let t_a = ta0 + 14 * tau
+  let th0 = t_a + 0.05e-9
+  let th1 = th0 + 0.1e-9
+  set keep = ( $keep $&ts $&vd $&ts1 0 $&th0 0 $&th1 $&vd )
+  let tb0 = th0 + 5 * tau
+  let tb1 = tb0 + 0.1e-9
+  let t_b = tb0 + 8 * tau
+  set stb = ( $stb $&ta0 0 $&ta1 $&vd $&th0 $&vd $&th1 0 $&tb0 0 $&tb1 $&vd )
+  set mask = ( $mask $&th0 0 $&th1 $&vd )
+  let t = t_b + 0.05e-9
+  let i = i + 1
+end
+alter @vrst[pwl] = [ $rst ]
+alter @vrun[pwl] = [ $run ]
+alter @vkeep[pwl] = [ $keep ]
+alter @vstb[pwl] = [ $stb ]
+alter @vmask[pwl] = [ $mask ]
+let t_end = t
+tran 20p $&t_end 0 50p
+
+let vh = $vd_v / 2
+let tau = $tau_v
+let readb_errors = $rb_v
+let order_errors = 0
+let fprev = -1
+let t = 0
+let i = 0
+repeat 16
+  let ts = t + 1.4e-9 + 5 * tau + i * tau / 8
+  if i < 1
+    let ts = t + 0.5e-9 + 5 * tau
+  end
+  let t_a = ts + 0.2e-9 + 14 * tau
+  let t_b = t_a + 0.05e-9 + 13 * tau
+  let t = t_b + 0.05e-9
+  let i = i + 1
+
+  * read A
+  meas tran e find v(eoc) at=$&t_a
+  let pc = 0
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran b find v(d$k) at=$&t_a
+    let bit$k = b gt vh
+    let pc = pc + bit$k
+  end
+  let fa = pc
+  if bit15 > 0
+    let fa = 32 - pc
+  end
+  let bad = e lt vh
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let want = $k lt fa
+    if fa > 16
+      let want = $k ge (fa - 16)
+    end
+    let bad = bad + (bit$k ne want)
+  end
+
+  * read B after the hold: even bits only, an even code next to read A
+  meas tran e find v(eoc) at=$&t_b
+  let badb = e lt vh
+  let pe = 0
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran b find v(d$k) at=$&t_b
+    let bitb$k = b gt vh
+  end
+  foreach k 1 3 5 7 9 11 13 15
+    let badb = badb + bitb$k
+  end
+  foreach k 0 2 4 6 8 10 12 14
+    let pe = pe + bitb$k
+  end
+  let fb = 2 * pe
+  if bitb14 > 0
+    let fb = 32 - 2 * pe
+  end
+  if fb > 31
+    let fb = fb - 32
+  end
+  let gap = fb - fa
+  if gap < -16
+    let gap = gap + 32
+  end
+  if gap > 16
+    let gap = gap - 32
+  end
+  if (gap > 1) | (gap < -1)
+    let badb = badb + 1
+  end
+  let readb_errors = readb_errors + (badb gt 0)
+
+  * codes rise by at most one between neighbouring stops
+  if fprev > -1
+    let rise = fa - fprev
+    if rise < 0
+      let rise = rise + 32
+    end
+    if rise > 1
+      let bad = bad + 1
+    end
+  end
+  let fprev = fa
+  let order_errors = order_errors + (bad gt 0)
+  echo "stop $&ts read A $&fa read B $&fb"
+end
+
+let core_tau_ps = tau * 1e12
+let core_order_errors = order_errors
+let core_readb_errors = readb_errors
+print core_tau_ps core_order_errors core_readb_errors
+.endc
+.end

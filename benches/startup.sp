@@ -1,0 +1,46 @@
+lipari startup: supply ramp, reset, read B after ring_rst, two conversions
+
+.include $ROOT/benches/spad.spice
+.include $ROOT/benches/channel.spice
+.include $ROOT/spice/lipari_tdc.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param edge = 100p
+
+* both supplies ramp from zero in 200 ns; reset is held until 300 ns
+vdd vdd 0 pwl(0 0 200n {vdd})
+vdig vdd_dig 0 pwl(0 0 200n {vdd_dig})
+
+xbias cathode 0 lipari_spad_bias vex=1.2
+xspad cathode spad photon 0 lipari_spad_train
+
+xchan spad stop_in en_in clk_in tm_in rst_n_in vdd vdd_dig 0 lipari_chan
+
+vclk clk_src 0 pulse(0 {vdd_dig} 5n {edge} {edge} {5n - edge} 10n)
+rclk clk_src clk_in 50
+vrst rst_n_in 0 pwl(0 0 300n 0 {300n + edge} {vdd_dig})
+ven en_src 0 pwl(0 0 200n {vdd_dig})
+ren en_src en_in 50
+vtm tm_in 0 0
+
+vph photon 0 pwl(0 0 500n 0 500.02n 1 500.2n 1 500.22n 0 650n 0 650.02n 1 650.2n 1 650.22n 0)
+vstop stop_src 0 pwl(0 0 503n 0 {503n + edge} {vdd_dig} 508n {vdd_dig} {508n + edge} 0
++ 659n 0 {659n + edge} {vdd_dig} 664n {vdd_dig} {664n + edge} 0)
+rstop stop_src stop_in 50
+
+.control
+set num_threads=1
+save v(photon) v(stop_src) v(vdd_dig)
+tran 20p 780n 0 100p
+let half = v(vdd_dig)[length(v(vdd_dig)) - 1] / 2
+let k = 1
+while k <= 2
+  meas tran tphoton when v(photon)=0.5 rise=$&k
+  meas tran tstop when v(stop_src)=$&half rise=$&k
+  let photon_ps = tphoton * 1e12
+  let stop_ps = tstop * 1e12
+  echo "lipari_conv line $&photon_ps $&stop_ps"
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurement code for lipari-stamp benches: code records, LSB, line fits."""

@@ -1,0 +1,191 @@
+"""Conversion records from a channel bench log, and the figures taken from them."""
+
+from dataclasses import dataclass
+
+
+class MeasurementError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Code:
+    time_ps: float
+    coarse: int
+    fine: int
+    overflow: int
+    error: int
+    tm: int
+
+    @property
+    def value(self):
+        return 32 * self.coarse + self.fine
+
+
+@dataclass(frozen=True)
+class Conversion:
+    kind: str
+    photon_ps: float
+    stop_ps: float
+
+    @property
+    def interval_ps(self):
+        return self.stop_ps - self.photon_ps
+
+
+@dataclass
+class Record:
+    codes: list
+    conversions: list
+    window_ps: float = None
+    enables: list = None
+
+
+def _fields(line, count, lineno):
+    parts = line.split()
+    if len(parts) != count:
+        raise MeasurementError(f"line {lineno}: expected {count} fields: {line!r}")
+    return parts
+
+
+def parse_log(text):
+    """Collects lipari_code, lipari_conv and lipari_window lines; any such line that
+    does not parse is an error, never skipped."""
+    record = Record(codes=[], conversions=[], enables=[])
+    for lineno, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line.startswith("lipari_"):
+            continue
+        head = line.split()[0]
+        try:
+            if head == "lipari_code":
+                _, t, coarse, fine, ovf, err, tm = _fields(line, 7, lineno)
+                fields = [int(v) for v in (coarse, fine, ovf, err, tm)]
+                if not 0 <= fields[1] < 32 or fields[0] < 0:
+                    raise MeasurementError(f"line {lineno}: code out of range: {line!r}")
+                record.codes.append(Code(float(t), *fields))
+            elif head == "lipari_conv":
+                _, kind, photon, stop = _fields(line, 4, lineno)
+                record.conversions.append(Conversion(kind, float(photon), float(stop)))
+            elif head == "lipari_en":
+                _, rise = _fields(line, 2, lineno)
+                record.enables.append(float(rise))
+            elif head == "lipari_window":
+                _, window = _fields(line, 2, lineno)
+                record.window_ps = float(window)
+            else:
+                raise MeasurementError(f"line {lineno}: unknown record {head!r}")
+        except ValueError as exc:
+            raise MeasurementError(f"line {lineno}: {exc}: {line!r}") from None
+    return record
+
+
+def codes_between(record, start_ps, end_ps):
+    """Direct codes reported after start_ps and no later than end_ps."""
+    return [c for c in record.codes if not c.tm and start_ps < c.time_ps <= end_ps]
+
+
+def match_codes(record, kind):
+    """Pairs each conversion of one kind with the one direct code reported between its
+    stop edge and the next photon."""
+    events = sorted(record.conversions, key=lambda c: c.photon_ps)
+    pairs = []
+    for index, conv in enumerate(events):
+        end = events[index + 1].photon_ps if index + 1 < len(events) else float("inf")
+        found = codes_between(record, conv.stop_ps, end)
+        if len(found) != 1:
+            raise MeasurementError(
+                f"conversion at {conv.photon_ps:.0f} ps has {len(found)} codes, not one")
+        if conv.kind == kind:
+            pairs.append((conv, found[0]))
+    if not pairs:
+        raise MeasurementError(f"no conversion of kind {kind!r}")
+    return pairs
+
+
+def line_fit(xs, ys):
+    """Least-squares line y = a + b x; returns (a, b)."""
+    n = len(xs)
+    if n < 2 or n != len(ys):
+        raise MeasurementError("a line fit needs two or more points")
+    mx = sum(xs) / n
+    my = sum(ys) / n
+    sxx = sum((x - mx) ** 2 for x in xs)
+    if sxx == 0:
+        raise MeasurementError("all intervals are equal")
+    b = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
+    return my - b * mx, b
+
+
+def lsb_ps(intervals_ps, codes):
+    """LSB as the inverse slope of code against interval."""
+    _, slope = line_fit(intervals_ps, codes)
+    if slope <= 0:
+        raise MeasurementError(f"codes do not rise with interval (slope {slope:.4g} per ps)")
+    return 1.0 / slope
+
+
+def fit_error_lsb(intervals_ps, codes):
+    """Worst distance of a code from the best-fit line, in LSB (codes count in LSB)."""
+    a, b = line_fit(intervals_ps, codes)
+    return max(abs(y - (a + b * x)) for x, y in zip(intervals_ps, codes))
+
+
+def monotonic(intervals_ps, codes):
+    """1 when the codes rise strictly with the interval, else 0."""
+    if len(intervals_ps) != len(codes) or len(codes) < 2:
+        raise MeasurementError("monotonicity needs two or more conversions")
+    ordered = [c for _, c in sorted(zip(intervals_ps, codes))]
+    return int(all(b > a for a, b in zip(ordered, ordered[1:])))
+
+
+def window_error_pct(window_ps, test_code, direct_lsb_ps):
+    """Test-mode LSB (window over code) against the direct LSB, in percent."""
+    if test_code <= 0 or window_ps <= 0 or direct_lsb_ps <= 0:
+        raise MeasurementError("test-mode code, window and LSB must be positive")
+    return 100.0 * abs(window_ps / test_code - direct_lsb_ps) / direct_lsb_ps
+
+
+def fine_step_misses(intervals_ps, codes):
+    """Steps of a fraction of an LSB: every code between the first and the last must
+    appear, in order. Returns the number of backward steps plus codes never seen."""
+    if len(codes) < 2:
+        raise MeasurementError("a fine sweep needs two or more conversions")
+    ordered = [c for _, c in sorted(zip(intervals_ps, codes))]
+    backward = sum(1 for a, b in zip(ordered, ordered[1:]) if b < a)
+    missing = len(set(range(min(ordered), max(ordered) + 1)) - set(ordered))
+    return backward + missing
+
+
+def wake_up_ns(record, tolerance_lsb=2):
+    """The shortest tried delay from en rising to the photon from which every longer tried
+    delay gives an unflagged code within tolerance_lsb of the reference conversion.
+    Returns None when even the longest tried delay fails."""
+    events = sorted(record.conversions, key=lambda c: c.photon_ps)
+    ends = [c.photon_ps for c in events[1:]] + [float("inf")]
+    reference = [(c, e) for c, e in zip(events, ends) if c.kind == "ref"]
+    if len(reference) != 1:
+        raise MeasurementError("a wake record needs exactly one reference conversion")
+    found = codes_between(record, reference[0][0].stop_ps, reference[0][1])
+    if len(found) != 1 or found[0].overflow or found[0].error:
+        raise MeasurementError("the reference conversion gave no single clean code")
+    expected = found[0].value
+
+    trials = []
+    for conv, end in zip(events, ends):
+        if conv.kind != "wake":
+            continue
+        rises = [t for t in record.enables if t <= conv.photon_ps]
+        if not rises:
+            raise MeasurementError(f"no en rise before the photon at {conv.photon_ps:.0f} ps")
+        codes = codes_between(record, conv.stop_ps, end)
+        good = (len(codes) == 1 and not codes[0].overflow and not codes[0].error
+                and abs(codes[0].value - expected) <= tolerance_lsb)
+        trials.append(((conv.photon_ps - max(rises)) / 1000.0, good))
+    if not trials:
+        raise MeasurementError("no wake conversion in the record")
+    wake = None
+    for delay, good in sorted(trials, reverse=True):
+        if not good:
+            break
+        wake = delay
+    return wake, expected
