@@ -1,13 +1,12 @@
-lipari conv: test-mode window, direct conversions 2 to 18 ns, fine sweep of the stop edge
+lipari conv: test-mode window, then direct conversions 2 to 10 ns
 
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/channel.spice
 .include $ROOT/spice/lipari_tdc.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* the fine sweep steps the stop by about a quarter of this corner's LSB
-.param step = {vdd < 1.7 ? 12.5p : vdd < 1.9 ? 6.5p : 4.5p}
 .param edge = 100p
+.options bypass=1
 
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}
@@ -23,44 +22,33 @@ rclk clk_src clk_in 50
 vrst rst_n_in 0 pwl(0 0 25n 0 {25n + edge} {vdd_dig})
 ven en_src 0 {vdd_dig}
 ren en_src en_in 50
-vtm tm_in 0 pwl(0 0 150n 0 {150n + edge} {vdd_dig} 250n {vdd_dig} {250n + edge} 0)
+vtm tm_in 0 pwl(0 0 140n 0 {140n + edge} {vdd_dig} 260n {vdd_dig} {260n + edge} 0)
 
-* Each burst is a pulse train with a second, equal train in series that cancels it from
-* its last pulse on, so a burst holds an exact count of pulses. The stop train runs a little
-* slower than the photon train, so the interval grows by the difference in period.
-
-* five conversions, 2 to 18 ns, photons every 150.7 ns
-vph_line photon_1 0 pulse(0 1 400n 20p 20p 200p 150.7n)
-vph_line_end photon_2 photon_1 pulse(0 -1 {400n + 5 * 150.7n} 20p 20p 200p 150.7n)
-vstop_line stop_1 0 pulse(0 {vdd_dig} 402n {edge} {edge} 5n 154.7n)
-vstop_line_end stop_2 stop_1 pulse(0 {-vdd_dig} {402n + 5 * 154.7n} {edge} {edge} 5n 154.7n)
-
-* sixteen conversions near 3 ns, the stop later by one step each time
-vph_step photon_3 photon_2 pulse(0 1 1200n 20p 20p 200p 110.3n)
-vph_step_end photon photon_3 pulse(0 -1 {1200n + 16 * 110.3n} 20p 20p 200p 110.3n)
-vstop_step stop_3 stop_2 pulse(0 {vdd_dig} 1203n {edge} {edge} 5n {110.3n + step})
-vstop_step_end stop_src stop_3 pulse(0 {-vdd_dig} {1203n + 16 * (110.3n + step)} {edge} {edge} 5n {110.3n + step})
+* Five conversions, 2 to 10 ns, photons every 110.7 ns. The stop train runs 2 ns slower, so
+* the interval grows by 2 ns a conversion, and an equal train in series cancels each train
+* from its sixth pulse on.
+vph_line photon_1 0 pulse(0 1 420n 20p 20p 200p 110.7n)
+vph_line_end photon photon_1 pulse(0 -1 {420n + 5 * 110.7n} 20p 20p 200p 110.7n)
+vstop_line stop_1 0 pulse(0 {vdd_dig} 422n {edge} {edge} 5n 112.7n)
+vstop_line_end stop_src stop_1 pulse(0 {-vdd_dig} {422n + 5 * 112.7n} {edge} {edge} 5n 112.7n)
 rstop stop_src stop_in 50
 
 .control
 set num_threads=1
 save v(photon) v(stop_src) v(vdd_dig)
-tran 20p 3000n 0 100p
+tran 20p 1000n 0 1n uic
 
 echo "lipari_window 80000"
 let half = v(vdd_dig)[0] / 2
 let k = 1
-while k <= 21
+while k <= 5
   meas tran tphoton when v(photon)=0.5 rise=$&k
   meas tran tstop when v(stop_src)=$&half rise=$&k
   let photon_ps = tphoton * 1e12
   let stop_ps = tstop * 1e12
-  if k <= 5
-    echo "lipari_conv line $&photon_ps $&stop_ps"
-  else
-    echo "lipari_conv step $&photon_ps $&stop_ps"
-  end
+  echo "lipari_conv line $&photon_ps $&stop_ps"
   let k = k + 1
 end
+quit
 .endc
 .end

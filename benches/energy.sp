@@ -6,6 +6,7 @@ lipari energy: charge drawn from vdd by one 20 ns conversion and its reads
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param edge = 100p
+.options bypass=1
 
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}
@@ -31,7 +32,7 @@ rstop stop_src stop_in 50
 .control
 set num_threads=1
 save i(vdd) v(vdd) v(photon) v(stop_src) v(vdd_dig)
-tran 20p 540n 0 100p
+tran 20p 540n 0 1n uic
 meas tran base avg i(vdd) from=300n to=390n
 meas tran charge integ i(vdd) from=395n to=535n
 let conv_pj = -(charge - base * 140n) * v(vdd)[0] * 1e12
@@ -42,5 +43,6 @@ meas tran tstop when v(stop_src)=$&half rise=1
 let photon_ps = tphoton * 1e12
 let stop_ps = tstop * 1e12
 echo "lipari_conv line $&photon_ps $&stop_ps"
+quit
 .endc
 .end

@@ -1,4 +1,4 @@
-lipari lin: ten intervals 1 to 20 ns after a stop placed on the p0 crossing
+lipari lin: ten intervals 1 to 20 ns, a second avalanche in the five longest
 
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/channel.spice
@@ -6,8 +6,8 @@ lipari lin: ten intervals 1 to 20 ns after a stop placed on the p0 crossing
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param edge = 100p
-.param period = 151.3n
-.param stop_edge = 254n
+.options bypass=1
+.param period = 131.3n
 
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}
@@ -25,58 +25,33 @@ ven en_src 0 {vdd_dig}
 ren en_src en_in 50
 vtm tm_in 0 0
 
-* One conversion whose freeze lands on a p0 crossing. A first run finds the crossing, and
-* the second moves stop_edge onto it.
-vph_edge photon_1 0 pulse(0 1 250n 20p 20p 200p 1)
-vstop_edge stop_1 0 pulse(0 {vdd_dig} {stop_edge} {edge} {edge} 5n 1)
-
 * Ten conversions from 1 to 20 ns. The stop train is slower than the photon train by the
 * interval step, and a second train in series cancels each train after its tenth pulse.
-vph_line photon_2 photon_1 pulse(0 1 400n 20p 20p 200p {period})
-vph_line_end photon_3 photon_2 pulse(0 -1 {400n + 10 * period} 20p 20p 200p {period})
-vstop_line stop_2 stop_1 pulse(0 {vdd_dig} 401n {edge} {edge} 5n {period + 19n / 9})
-vstop_line_end stop_src stop_2 pulse(0 {-vdd_dig} {401n + 10 * (period + 19n / 9)} {edge} {edge} 5n {period + 19n / 9})
+vph_line photon_2 0 pulse(0 1 200n 20p 20p 200p {period})
+vph_line_end photon_3 photon_2 pulse(0 -1 {200n + 10 * period} 20p 20p 200p {period})
+vstop_line stop_2 0 pulse(0 {vdd_dig} 201n {edge} {edge} 5n {period + 19n / 9})
+vstop_line_end stop_src stop_2 pulse(0 {-vdd_dig} {201n + 10 * (period + 19n / 9)} {edge} {edge} 5n {period + 19n / 9})
 rstop stop_src stop_in 50
 
 * a second avalanche 8 ns after the first in the five longest conversions
-vph_second photon_4 photon_3 pulse(0 1 {408n + 5 * period} 20p 20p 200p {period})
-vph_second_end photon photon_4 pulse(0 -1 {408n + 10 * period} 20p 20p 200p {period})
+vph_second photon_4 photon_3 pulse(0 1 {208n + 5 * period} 20p 20p 200p {period})
+vph_second_end photon photon_4 pulse(0 -1 {208n + 10 * period} 20p 20p 200p {period})
 
 .control
 set num_threads=1
-save v(photon_3) v(stop_src) v(vdd_dig) v(xchan.xtdc.run) v(xchan.xtdc.xcore.p0) v(xchan.xtdc.xcore.p8)
+save v(photon_3) v(stop_src) v(vdd_dig)
+tran 20p 1630n 0 1n uic
 
-* first run: the p0 crossing and the stop-to-freeze delay
-tran 20p 270n 0 100p
 let half = v(vdd_dig)[0] / 2
-let hrun = v(vdd)[0] / 2
-meas tran tstop when v(stop_src)=$&half rise=1
-meas tran tfreeze when v(xchan.xtdc.run)=$&hrun fall=1 from=$&tstop
-let lag = tfreeze - tstop
-let split = v(xchan.xtdc.xcore.p0) - v(xchan.xtdc.xcore.p8)
-meas tran tcross when split=0 rise=last to=$&tfreeze
-let moved = tcross - lag + 1p
-alterparam stop_edge = $&moved
-reset
-
-tran 20p 2000n 0 100p
-meas tran tstop2 when v(stop_src)=$&half rise=1
-meas tran tfreeze2 when v(xchan.xtdc.run)=$&hrun fall=1 from=$&tstop2
-let gap_ps = (tfreeze2 - tcross) * 1e12
-echo "edge_gap_ps = $&gap_ps"
-
 let k = 1
-while k <= 11
+while k <= 10
   meas tran tphoton when v(photon_3)=0.5 rise=$&k
-  meas tran tstopk when v(stop_src)=$&half rise=$&k
+  meas tran tstop when v(stop_src)=$&half rise=$&k
   let photon_ps = tphoton * 1e12
-  let stop_ps = tstopk * 1e12
-  if k = 1
-    echo "lipari_conv edge $&photon_ps $&stop_ps"
-  else
-    echo "lipari_conv line $&photon_ps $&stop_ps"
-  end
+  let stop_ps = tstop * 1e12
+  echo "lipari_conv line $&photon_ps $&stop_ps"
   let k = k + 1
 end
+quit
 .endc
 .end

@@ -51,11 +51,15 @@ XLb5 b5 mid vdd vss phase_load
 set num_threads=1
 save a2 b2 a3 b3
 tran 5p 4.2n
-let in_diff = v(a2) - v(b2)
-let out_diff = v(b3) - v(a3)
-meas tran t_up trig in_diff val=0 rise=1 targ out_diff val=0 rise=1
-meas tran t_down trig in_diff val=0 fall=1 targ out_diff val=0 fall=1
-let ringstage_tau_ps = (t_up + t_down) / 2 * 1e12
+
+* each output is an inverted copy of one input; tau is the mean of the four
+* single-ended delays, which is what sets the ring period (16 tau)
+let vh = @vdd[dc] / 2
+meas tran fall_a trig v(a2) val=$&vh rise=1 targ v(a3) val=$&vh fall=1
+meas tran rise_a trig v(a2) val=$&vh fall=1 targ v(a3) val=$&vh rise=1
+meas tran fall_b trig v(b2) val=$&vh rise=1 targ v(b3) val=$&vh fall=1
+meas tran rise_b trig v(b2) val=$&vh fall=1 targ v(b3) val=$&vh rise=1
+let ringstage_tau_ps = (fall_a + rise_a + fall_b + rise_b) / 4 * 1e12
 print ringstage_tau_ps
 .endc
 .end

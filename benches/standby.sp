@@ -6,6 +6,7 @@ lipari standby: vdd current of the analog blocks and counter, armed idle and wit
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param edge = 100p
+.options bypass=1
 
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}
@@ -27,12 +28,13 @@ vstop stop_in 0 0
 .control
 set num_threads=1
 save i(vdd)
-tran 50p 900n 0 500p
+tran 50p 900n 0 1n uic
 meas tran idle avg i(vdd) from=300n to=500n
 meas tran down avg i(vdd) from=700n to=900n
 let idle_ua = -idle * 1e6
 let standby_ua = -down * 1e6
 let idd_ua = (idle_ua + standby_ua + abs(idle_ua - standby_ua)) / 2
 print idle_ua standby_ua idd_ua
+quit
 .endc
 .end

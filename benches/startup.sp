@@ -6,6 +6,7 @@ lipari startup: supply ramp, reset, read B after ring_rst, two conversions
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param edge = 100p
+.options bypass=1
 
 * both supplies ramp from zero in 200 ns; reset is held until 300 ns
 vdd vdd 0 pwl(0 0 200n {vdd})
@@ -31,7 +32,7 @@ rstop stop_src stop_in 50
 .control
 set num_threads=1
 save v(photon) v(stop_src) v(vdd_dig)
-tran 20p 780n 0 100p
+tran 20p 780n 0 1n uic
 let half = v(vdd_dig)[length(v(vdd_dig)) - 1] / 2
 let k = 1
 while k <= 2
@@ -42,5 +43,6 @@ while k <= 2
   echo "lipari_conv line $&photon_ps $&stop_ps"
   let k = k + 1
 end
+quit
 .endc
 .end

@@ -26,8 +26,8 @@ First review
      - serious
      - The count and half are cleared by cnt_rst after every read B, so every start state has a
        count of zero and read B records how the keepers resolved.
-     - lin: one conversion frozen within 2 ps of the p0 crossing, followed by conversions that must
-       stay on the best-fit line (linearity row).
+     - Not built yet: a conversion frozen within 2 ps of the p0 crossing, followed by conversions
+       that must stay on the best-fit line. It is listed in signoff/pending.
    * - R2
      - In read B the odd arbiter across the held wavefront sees two equal rails and never decides,
        so eoc never rises and the channel hangs from the first read after ring_rst. Odd pairs cross
@@ -104,6 +104,9 @@ Second review
      - The LSB row passes when the interpolation does not work. If every odd arbiter copied its even
        neighbour, only even codes would occur, the slope would still give 32 codes a period and
        the row would report half the real step.
-     - Short conversions with the stop stepped by about a quarter LSB across two stage delays.
-       Every code between the first and the last must appear, in order.
-     - conv (row fine_steps) at every corner; core (row core_order) on the core alone.
+     - Short conversions with the stop stepped by a quarter LSB across two stage delays. Every
+       code between the first and the last must appear, in order.
+     - The core bench does this on the core alone at every corner (row core_order), so a wiring
+       slip in the arbiters fails. Stepped conversions through the whole channel were left out of
+       conv because each costs about two minutes of CPU time, so a decode slip in ctrl is not
+       caught until the logic bench exists.

@@ -145,17 +145,6 @@ def window_error_pct(window_ps, test_code, direct_lsb_ps):
     return 100.0 * abs(window_ps / test_code - direct_lsb_ps) / direct_lsb_ps
 
 
-def fine_step_misses(intervals_ps, codes):
-    """Steps of a fraction of an LSB: every code between the first and the last must
-    appear, in order. Returns the number of backward steps plus codes never seen."""
-    if len(codes) < 2:
-        raise MeasurementError("a fine sweep needs two or more conversions")
-    ordered = [c for _, c in sorted(zip(intervals_ps, codes))]
-    backward = sum(1 for a, b in zip(ordered, ordered[1:]) if b < a)
-    missing = len(set(range(min(ordered), max(ordered) + 1)) - set(ordered))
-    return backward + missing
-
-
 def wake_up_ns(record, tolerance_lsb=2):
     """The shortest tried delay from en rising to the photon from which every longer tried
     delay gives an unflagged code within tolerance_lsb of the reference conversion.

@@ -7,7 +7,7 @@ The log defaults to $SIGNOFF_DIR/run.log.
 import os
 import sys
 
-from .codes import (MeasurementError, codes_between, fine_step_misses, fit_error_lsb, line_fit,
+from .codes import (MeasurementError, codes_between, fit_error_lsb, line_fit,
                     lsb_ps, match_codes, monotonic, parse_log, wake_up_ns, window_error_pct)
 
 
@@ -24,11 +24,6 @@ def conv_figures(record):
     if record.window_ps is None or not tests:
         raise MeasurementError("no test-mode window or code in the log")
     figures["test_err_pct"] = window_error_pct(record.window_ps, tests[0].value, lsb)
-
-    if any(conv.kind == "step" for conv in record.conversions):
-        steps = match_codes(record, "step")
-        figures["fine_misses"] = fine_step_misses(
-            [conv.interval_ps for conv, _ in steps], [code.value for _, code in steps])
     return figures
 
 

@@ -1,18 +1,18 @@
 import pytest
 
-from lipari_meas.codes import (MeasurementError, fine_step_misses, fit_error_lsb, line_fit,
+from lipari_meas.codes import (MeasurementError, fit_error_lsb, line_fit,
                                lsb_ps, match_codes, monotonic, parse_log, window_error_pct)
 from lipari_meas import post
 
 
 def synthetic_log(lsb=25.0, offset=7, intervals=(2000, 6000, 10000, 14000, 18000),
-                  window=80000, test_code=None, steps=()):
+                  window=80000, test_code=None):
     lines = [f"lipari_window {window}"]
     t = 100000.0
     if test_code is None:
         test_code = round(window / lsb)
     lines.append(f"lipari_code {t - 50000:.0f} {test_code // 32} {test_code % 32} 0 0 1")
-    for kind, interval in [("line", i) for i in intervals] + [("step", s) for s in steps]:
+    for kind, interval in [("line", i) for i in intervals]:
         code = offset + int(interval // lsb)
         lines.append(f"lipari_conv {kind} {t:.0f} {t + interval:.0f}")
         lines.append(f"lipari_code {t + interval + 60000:.0f} {code // 32} {code % 32} 0 0 0")
@@ -87,16 +87,6 @@ def test_testmode_error():
         window_error_pct(80000, 0, 25.0)
 
 
-@pytest.mark.parametrize("codes, misses", [
-    ([3, 3, 4, 4, 5, 5, 6], 0),
-    ([3, 3, 5, 5, 6], 1),           # code 4 never seen
-    ([3, 4, 3, 5], 1),              # one step backwards
-    ([2, 2, 4, 4, 6, 6], 2),        # only even codes: odd arbiters copy their neighbours
-])
-def test_fine_step_misses(codes, misses):
-    assert fine_step_misses(list(range(len(codes))), codes) == misses
-
-
 def test_match_needs_one_code_per_conversion():
     lines = synthetic_log().splitlines()
     dropped = "\n".join(lines[:-1]) + "\n"
@@ -108,11 +98,10 @@ def test_match_needs_one_code_per_conversion():
 
 
 def test_conv_figures_end_to_end():
-    figures = post.conv_figures(parse_log(synthetic_log(steps=[2000 + 6 * k for k in range(16)])))
+    figures = post.conv_figures(parse_log(synthetic_log()))
     assert figures["lsb_ps"] == pytest.approx(25.0, rel=0.01)
     assert figures["fit_err_lsb"] < 1.0
     assert figures["test_err_pct"] == pytest.approx(0.0, abs=0.1)
-    assert figures["fine_misses"] == 0
 
 
 def test_conv_test_window_error_seen():
@@ -137,3 +126,77 @@ def test_post_prints_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "monotonic = 1" in out
     assert "lsb_ps = 25" in out
+
+
+def wake_log(delays_ok, ref=200, enfall_error=1, after=200):
+    lines = []
+    t = 300000.0
+    for delay, ok in delays_ok:
+        lines.append(f"lipari_en {t:.0f}")
+        photon = t + delay * 1000
+        code = ref if ok else ref - 40
+        lines.append(f"lipari_conv wake {photon:.0f} {photon + 5000:.0f}")
+        lines.append(f"lipari_code {photon + 60000:.0f} {code // 32} {code % 32} 0 0 0")
+        t += 160000
+    lines.append(f"lipari_en {t:.0f}")
+    lines.append(f"lipari_conv ref {t + 80000:.0f} {t + 85000:.0f}")
+    lines.append(f"lipari_code {t + 140000:.0f} {ref // 32} {ref % 32} 0 0 0")
+    lines.append(f"lipari_conv enfall {t + 160000:.0f} {t + 163000:.0f}")
+    lines.append(f"lipari_code {t + 220000:.0f} 1 3 0 {enfall_error} 0")
+    lines.append(f"lipari_en {t + 240000:.0f}")
+    lines.append(f"lipari_conv after {t + 320000:.0f} {t + 325000:.0f}")
+    lines.append(f"lipari_code {t + 380000:.0f} {after // 32} {after % 32} 0 0 0")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("trials, wake", [
+    ([(2, True), (3.5, True), (5, True)], 2.0),
+    ([(2, False), (3.5, True), (5, True)], 3.5),
+    ([(5, True), (3.5, True), (2, False)], 3.5),     # same, other order
+    ([(2, True), (3.5, False), (5, True)], 5.0),     # a late failure hides an early pass
+    ([(2, True), (3.5, True), (5, False)], post.NO_WAKE_NS),
+])
+def test_wake_figure(trials, wake):
+    figures = post.wake_figures(parse_log(wake_log(trials)))
+    assert figures["wake_ns"] == pytest.approx(wake)
+    assert figures["en_fall_flag"] == 1
+
+
+def test_en_fall_needs_flag_and_clean_next_code():
+    trials = [(2, True), (5, True)]
+    assert post.wake_figures(parse_log(wake_log(trials, enfall_error=0)))["en_fall_flag"] == 0
+    assert post.wake_figures(parse_log(wake_log(trials, after=260)))["en_fall_flag"] == 0
+
+
+def test_wake_without_reference_fails():
+    text = "\n".join(l for l in wake_log([(2, True)]).splitlines() if "ref" not in l)
+    with pytest.raises(MeasurementError):
+        post.wake_figures(parse_log(text))
+
+
+def startup_log(codes, flags=(0, 0)):
+    lines = []
+    for (interval, code), flag in zip(codes, flags):
+        t = 500000.0 if interval == codes[0][0] else 650000.0
+        lines.append(f"lipari_conv line {t:.0f} {t + interval:.0f}")
+        lines.append(f"lipari_code {t + 90000:.0f} {code // 32} {code % 32} 0 {flag} 0")
+    return "\n".join(lines) + "\n"
+
+
+def test_startup_single_wavefront():
+    good = post.startup_figures(parse_log(startup_log([(3000, 130), (9000, 370)])))
+    assert good["valid"] == 1
+    assert good["startup_lsb_ps"] == pytest.approx(25.0)
+    # three wavefronts advance the code three times as fast
+    assert post.startup_figures(parse_log(startup_log([(3000, 130), (9000, 850)])))["valid"] == 0
+    # a flagged code is not valid
+    assert post.startup_figures(parse_log(startup_log([(3000, 130), (9000, 370)], (0, 1))))["valid"] == 0
+
+
+def test_lin_edge_conversion_off_the_line():
+    text = synthetic_log(intervals=[1000 + 2111 * k for k in range(10)])
+    text += "lipari_conv edge 5000000 5004000\nlipari_code 5070000 5 0 0 0 0\n"
+    figures = post.lin_figures(parse_log(text))
+    expected = 7 + 4000 // 25
+    assert figures["edge_err_lsb"] == pytest.approx(abs(160 - expected), abs=1.0)
+    assert figures["monotonic"] == 1

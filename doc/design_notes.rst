@@ -1,0 +1,107 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix that
+went into the circuit, the logic or the bench.
+
+Front end (qfe)
+---------------
+
+Skewed threshold inverter tripped too high
+   nfet_01v8 passes only 0.4 uA/um at Vgs = 0.6 V at tt and 0.05 to 0.15 uA/um at ss_cold, so a
+   skewed inverter tripped at 0.65 to 0.8 V, above VEX - 0.2 V at VEX = 0.8 V. A 16 um sense device
+   with a long two-device keeper brings the static trip to 0.41 to 0.57 V over the corners.
+
+det crosses late at low excess bias
+   The sense node needs tens of microamperes, which flow only once the anode is within about
+   50 mV of VEX, so det crosses vdd/2 with the anode near VEX even though the static trip lies
+   inside its window. The trip row is therefore taken on a slow anode ramp, and the anode level
+   at the det crossing is printed beside it (qfe_det_margin_v). It does not limit the design,
+   because the SPAD charges the anode to VEX in a few hundred picoseconds.
+
+Hold switch injected charge
+   A long hold device dumped about 14 fC of channel charge into the anode when it turned on and
+   left it at 80 mV after recharge. It was split into a small switch and an always-on long
+   limiter.
+
+Quench stack leaked while armed
+   At l = 0.15 the quench stack leaked about 40 nA at ff_hot. At l = 0.18 the armed current is
+   7 nA.
+
+det glitched through a NOR gate
+   Gating det with a NOR3 made it slow. The sense node is now forced high during a recharge, so
+   det is one inverter and cannot glitch while the channel is armed.
+
+Park device too weak
+   At w = 0.42 the anode took 5 ns to return to vdd after disarm. It is 1 um wide.
+
+SPAD model rang
+   A 1 ps decay of the avalanche state rang under trapezoidal integration at 100 ps steps and
+   drove about 10 uA of false avalanche current while idle. The state now decays over 200 ps,
+   by which time the current is already under the 20 uA latching current.
+
+Counter (cnt)
+-------------
+
+Toggle stage miscounted at tt
+   The first flip-flop used the raw clock for one pass-gate phase and fed the master from a
+   weakly held node. Local two-inverter clock phases, pass gates driven only by gate outputs, a
+   NAND reset in both latches and a buffered carry fixed it.
+
+2.5 GHz out of reach at 1.62 V
+   Neither the counter nor the kit's clock buffer in its bench toggles at 2.5 GHz at the ss
+   corners. The ring is at its slowest there, so the cnt bench counts at 1.25 GHz at ss and at
+   2.5 GHz at tt and ff_hot.
+
+Enable generation (engen)
+-------------------------
+
+Early stops were missed
+   The stop edge pulse closed before go reached it, so stops up to about 150 ps after det were
+   lost. Four inverters now delay stop ahead of the edge detector.
+
+run and keep fell apart
+   The two predrivers had different topologies (NAND and NOR) and skewed by 9 ps at ss_cold.
+   Both now use the same NAND2 predriver and driver, with spare inputs tied high, and hold enters
+   keep's driver.
+
+Leakage at ff_hot
+   Standard pfets at l = 0.15 leak about 52 nA/um at ff and 85 C, against 0.13 nA/um at l = 0.2,
+   so engen idled at 1.7 uA. Every engen pfet is 0.2 long.
+
+Strobe delay spread
+   A long-channel delay chain gave 550 ps at tt. Two minimum inverters with NAND gating give 128
+   to 276 ps over the corners.
+
+Control logic (ctrl)
+--------------------
+
+False conversion after re-arm
+   The synchronisers still held the last busy and eoc for two periods after re-arming, which
+   started a false conversion. The armed state ignores them for its first two periods.
+
+Start state overwritten
+   Read B overwrote the start state before the code was computed. The new start state is held
+   apart until the code is out.
+
+arb_rst released before read
+   Releasing arb_rst before read rises would strobe all sixteen arbiters on a full-rail ring for
+   a moment, which is the hang of review finding R2. read rises while arb_rst is still high, and
+   arb_rst is released one period later.
+
+Benches and simulation
+----------------------
+
+XSPICE forces a tight truncation error
+   Any XSPICE device makes ngspice set trtol to 1. The ring period then hardly depends on the step
+   limit (1248 ps at tt against 1245.5 ps with a 2 ps limit), so the channel benches run with a
+   1 ns step limit, which keeps the idle stretches cheap.
+
+Operating point of the whole channel
+   The operating point of the channel took more than a minute of gmin and source stepping and
+   could leave latches half way. The channel benches start from zero with uic, as at power-up,
+   and ctrl's reset sequence sets every latch.
+
+Transient ran twice
+   ngspice in batch mode ran the transient a second time after the control block, and the
+   netlist measures of that second pass printed as failed. Every control block ends with quit.
