@@ -24,19 +24,19 @@ ven en_src 0 {vdd_dig}
 ren en_src en_in 50
 vtm tm_in 0 pwl(0 0 140n 0 {140n + edge} {vdd_dig} 260n {vdd_dig} {260n + edge} 0)
 
-* Five conversions, 2 to 10 ns, photons every 110.7 ns. The stop train runs 2 ns slower, so
+* Five conversions, 2 to 10 ns, photons every 170.7 ns, which leaves room for the reads. The stop train runs 2 ns slower, so
 * the interval grows by 2 ns a conversion, and an equal train in series cancels each train
 * from its sixth pulse on.
-vph_line photon_1 0 pulse(0 1 420n 20p 20p 200p 110.7n)
-vph_line_end photon photon_1 pulse(0 -1 {420n + 5 * 110.7n} 20p 20p 200p 110.7n)
-vstop_line stop_1 0 pulse(0 {vdd_dig} 422n {edge} {edge} 5n 112.7n)
-vstop_line_end stop_src stop_1 pulse(0 {-vdd_dig} {422n + 5 * 112.7n} {edge} {edge} 5n 112.7n)
+vph_line photon_1 0 pulse(0 1 490n 20p 20p 200p 170.7n)
+vph_line_end photon photon_1 pulse(0 -1 {490n + 5 * 170.7n} 20p 20p 200p 170.7n)
+vstop_line stop_1 0 pulse(0 {vdd_dig} 492n {edge} {edge} 5n 172.7n)
+vstop_line_end stop_src stop_1 pulse(0 {-vdd_dig} {492n + 5 * 172.7n} {edge} {edge} 5n 172.7n)
 rstop stop_src stop_in 50
 
 .control
 set num_threads=1
 save v(photon) v(stop_src) v(vdd_dig)
-tran 20p 1000n 0 1n uic
+tran 20p 1520n 0 1n uic
 
 echo "lipari_window 80000"
 let half = v(vdd_dig)[0] / 2

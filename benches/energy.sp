@@ -27,15 +27,15 @@ vph photon 0 pwl(0 0 400n 0 400.02n 1 400.2n 1 400.22n 0)
 vstop stop_src 0 pwl(0 0 420n 0 {420n + edge} {vdd_dig} 425n {vdd_dig} {425n + edge} 0)
 rstop stop_src stop_in 50
 
-* the conversion, its two reads and the re-arm all fall between 395 and 535 ns; the idle
+* the conversion, its two reads and the re-arm all fall between 395 and 575 ns; the idle
 * current before it is taken off
 .control
 set num_threads=1
 save i(vdd) v(vdd) v(photon) v(stop_src) v(vdd_dig)
-tran 20p 540n 0 1n uic
+tran 20p 600n 0 1n uic
 meas tran base avg i(vdd) from=300n to=390n
-meas tran charge integ i(vdd) from=395n to=535n
-let conv_pj = -(charge - base * 140n) * v(vdd)[0] * 1e12
+meas tran charge integ i(vdd) from=395n to=575n
+let conv_pj = -(charge - base * 180n) * v(vdd)[0] * 1e12
 print conv_pj
 let half = v(vdd_dig)[0] / 2
 meas tran tphoton when v(photon)=0.5 rise=1

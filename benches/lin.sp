@@ -7,7 +7,7 @@ lipari lin: ten intervals 1 to 20 ns, a second avalanche in the five longest
 
 .param edge = 100p
 .options bypass=1
-.param period = 131.3n
+.param period = 171.3n
 
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}
@@ -40,7 +40,7 @@ vph_second_end photon photon_4 pulse(0 -1 {208n + 10 * period} 20p 20p 200p {per
 .control
 set num_threads=1
 save v(photon_3) v(stop_src) v(vdd_dig)
-tran 20p 1630n 0 1n uic
+tran 20p 2070n 0 1n uic
 
 let half = v(vdd_dig)[0] / 2
 let k = 1

@@ -24,15 +24,15 @@ ven en_src 0 pwl(0 0 200n {vdd_dig})
 ren en_src en_in 50
 vtm tm_in 0 0
 
-vph photon 0 pwl(0 0 500n 0 500.02n 1 500.2n 1 500.22n 0 650n 0 650.02n 1 650.2n 1 650.22n 0)
+vph photon 0 pwl(0 0 500n 0 500.02n 1 500.2n 1 500.22n 0 720n 0 720.02n 1 720.2n 1 720.22n 0)
 vstop stop_src 0 pwl(0 0 503n 0 {503n + edge} {vdd_dig} 508n {vdd_dig} {508n + edge} 0
-+ 659n 0 {659n + edge} {vdd_dig} 664n {vdd_dig} {664n + edge} 0)
++ 729n 0 {729n + edge} {vdd_dig} 734n {vdd_dig} {734n + edge} 0)
 rstop stop_src stop_in 50
 
 .control
 set num_threads=1
 save v(photon) v(stop_src) v(vdd_dig)
-tran 20p 780n 0 1n uic
+tran 20p 870n 0 1n uic
 let half = v(vdd_dig)[length(v(vdd_dig)) - 1] / 2
 let k = 1
 while k <= 2

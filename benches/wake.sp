@@ -30,29 +30,29 @@ ven en_in 0 pwl(0 0
 + 460.7n 0 {460.7n + edge} {vdd_dig} 570.7n {vdd_dig} {570.7n + edge} 0
 + 621.4n 0 {621.4n + edge} {vdd_dig} 731.4n {vdd_dig} {731.4n + edge} 0
 + 782.1n 0 {782.1n + edge} {vdd_dig}
-+ 943n {vdd_dig} {943n + edge} 0
-+ 985n 0 {985n + edge} {vdd_dig})
++ 1033n {vdd_dig} {1033n + edge} 0
++ 1080n 0 {1080n + edge} {vdd_dig})
 
 vph photon 0 pwl(0 0
 + 302n 0 302.02n 1 302.2n 1 302.22n 0
 + 464.2n 0 464.22n 1 464.4n 1 464.42n 0
 + 626.4n 0 626.42n 1 626.6n 1 626.62n 0
 + 860n 0 860.02n 1 860.2n 1 860.22n 0
-+ 940n 0 940.02n 1 940.2n 1 940.22n 0
-+ 1060n 0 1060.02n 1 1060.2n 1 1060.22n 0)
++ 1030n 0 1030.02n 1 1030.2n 1 1030.22n 0
++ 1160n 0 1160.02n 1 1160.2n 1 1160.22n 0)
 
 vstop stop_src 0 pwl(0 0
 + 307n 0 {307n + edge} {vdd_dig} 312n {vdd_dig} {312n + edge} 0
 + 469.2n 0 {469.2n + edge} {vdd_dig} 474.2n {vdd_dig} {474.2n + edge} 0
 + 631.4n 0 {631.4n + edge} {vdd_dig} 636.4n {vdd_dig} {636.4n + edge} 0
 + 865n 0 {865n + edge} {vdd_dig} 870n {vdd_dig} {870n + edge} 0
-+ 1065n 0 {1065n + edge} {vdd_dig} 1070n {vdd_dig} {1070n + edge} 0)
++ 1165n 0 {1165n + edge} {vdd_dig} 1170n {vdd_dig} {1170n + edge} 0)
 rstop stop_src stop_in 50
 
 .control
 set num_threads=1
 save v(photon) v(stop_src) v(en_in) v(vdd_dig)
-tran 20p 1170n 0 1n uic
+tran 20p 1320n 0 1n uic
 
 let half = v(vdd_dig)[0] / 2
 let k = 1
