@@ -2,21 +2,23 @@ lipari arbiter decision at 1 mV across the input common mode
 .include $ROOT/spice/lipari_arb.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param cm=0.5 dv=1m polarity=1 spread=0 vlow=0 vhigh=1 masked=0
+.param cm=0.5 dv=1m polarity=1 spread=0 masked=0
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* held phases: p0 and p8 under test, the rest set far apart
+* a frozen phase, its level through 100k and the ring node's own capacitance
 .subckt held_phase n level vss
 R1 level n 100k
-* ring node without the arbiters
 C1 n vss 30f
 .ends
+
+* p0 and p8 under test, the rest far apart with p1 = p7 and p9 = p15, so that p0 and p8
+* see the same kick from their other arbiters
 Vt0 t0 0 {cm*vdd + polarity*(dv + spread*vdd)/2}
 Vt8 t8 0 {cm*vdd - polarity*(dv + spread*vdd)/2}
-Vlo lo 0 {vlow*vdd}
-Vhi hi 0 {vhigh*vdd}
+Vlo lo 0 0
+Vhi hi 0 {vdd}
 Xh0 p0 t0 vss held_phase
 Xh8 p8 t8 vss held_phase
 Xh1 p1 lo vss held_phase
@@ -43,7 +45,7 @@ Xbm msk vss vss vdd vdd mask sky130_fd_sc_hd__buf_2
 Xdut p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 strobe mask
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 eoc vdd vss lipari_arb
 
-* control inputs load every output
+* ctrl input gates on every output
 Xl0 d0 vss vss vdd vdd o0 sky130_fd_sc_hd__buf_1
 Xl1 d1 vss vss vdd vdd o1 sky130_fd_sc_hd__buf_1
 Xl2 d2 vss vss vdd vdd o2 sky130_fd_sc_hd__buf_1
@@ -104,7 +106,7 @@ foreach level 0.2 0.35 0.5 0.65 0.8
   end
 end
 
-* read with mask on the reset state: the odd pair across the wavefront sees equal rails
+* read with mask on the reset state, where the odd pair across the wavefront sees equal rails
 alterparam cm = 0.5
 alterparam polarity = -1
 alterparam dv = 0

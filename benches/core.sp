@@ -4,13 +4,13 @@ lipari core: free-running period, stepped stop times, read A and read B
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* control sources with 100 ps edges: read B after reset, then the ring runs free;
-* the sixteen conversions are written into the same sources after the first run
+* control sources with 100 ps edges, set for read B after reset and a free run
+* (the sixteen conversions are written into the same sources after the first run)
 Vrst rst_src 0 pwl(0 {vdd} 0.1n {vdd} 0.2n 0)
-Vrun run_src 0 pwl(0 0 1.5n 0 1.6n {vdd})
+Vrun run_src 0 pwl(0 0 2.1n 0 2.2n {vdd})
 Vkeep keep_src 0 pwl(0 {vdd} 1n {vdd})
-Vstb strobe_src 0 pwl(0 0 0.2n 0 0.3n {vdd} 1.4n {vdd} 1.5n 0)
-Vmask mask_src 0 pwl(0 {vdd} 1.4n {vdd} 1.5n 0)
+Vstb strobe_src 0 pwl(0 0 0.2n 0 0.3n {vdd} 1.9n {vdd} 2.0n 0)
+Vmask mask_src 0 pwl(0 {vdd} 1.9n {vdd} 2.0n 0)
 
 Xbrst rst_src vss vss vdd vdd ring_rst sky130_fd_sc_hd__buf_2
 Xbrun run_src vss vss vdd vdd run sky130_fd_sc_hd__buf_2
@@ -21,7 +21,7 @@ Xbmask mask_src vss vss vdd vdd mask sky130_fd_sc_hd__buf_2
 Xcore run keep ring_rst strobe mask d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + eoc cp0 cp8 vdd vss lipari_core
 
-* control inputs on every output
+* ctrl input gates on every output
 Xl0 d0 vss vss vdd vdd o0 sky130_fd_sc_hd__buf_1
 Xl1 d1 vss vss vdd vdd o1 sky130_fd_sc_hd__buf_1
 Xl2 d2 vss vss vdd vdd o2 sky130_fd_sc_hd__buf_1
@@ -51,7 +51,7 @@ let vd = @vdd[dc]
 set vd_v = $&vd
 
 * free-running period, and read B straight after reset (f = 0)
-tran 20p 5.6n 0 50p
+tran 20p 7.6n 0 50p
 let vh = $vd_v / 2
 let phase = v(xcore.p0) - v(xcore.p8)
 meas tran c2 when phase=0 rise=2
@@ -60,16 +60,18 @@ let tau = (c3 - c2) / 16
 set tau_v = $&tau
 let nset = 0
 foreach k 0 2 4 6 8 10 12 14
-  meas tran b find v(d$k) at=1.35n
+  meas tran b find v(d$k) at=1.85n
   let nset = nset + (b gt vh)
 end
-meas tran e find v(eoc) at=1.35n
+meas tran e find v(eoc) at=1.85n
 let readb_errors = ((nset gt 0) + (e lt vh)) gt 0
 set rb_v = $&readb_errors
 
-* sixteen conversions in one run, stop stepped by a quarter LSB over two stage delays:
-* reset for 1 ns (the op does it for the first), run, freeze, strobe 200 ps later (read A),
-* hold, read B
+* sixteen conversions in one run, the stop stepped by a quarter LSB over two stage delays
+* each is a 1 ns reset (done by the op for the first), run, freeze, read A strobed 200 ps
+* later, hold and read B
+* read A is sampled 2 ns after its strobe (the decision limit) and read B 8 tau after
+* its own, and a low eoc at either sample counts as an error
 let vd = $vd_v
 let tau = $tau_v
 let t = 0
@@ -99,7 +101,7 @@ repeat 16
   set run = ( $run $&t4 0 $&t5 $&vd $&ts $&vd $&ts1 0 )
   let ta0 = ts + 0.2e-9
   let ta1 = ta0 + 0.1e-9
-  let t_a = ta0 + 14 * tau
+  let t_a = ta0 + 2e-9
   let th0 = t_a + 0.05e-9
   let th1 = th0 + 0.1e-9
   set keep = ( $keep $&ts $&vd $&ts1 0 $&th0 0 $&th1 $&vd )
@@ -131,7 +133,7 @@ repeat 16
   if i < 1
     let ts = t + 0.5e-9 + 5 * tau
   end
-  let t_a = ts + 0.2e-9 + 14 * tau
+  let t_a = ts + 2.2e-9
   let t_b = t_a + 0.05e-9 + 13 * tau
   let t = t_b + 0.05e-9
   let i = i + 1

@@ -1,6 +1,7 @@
 lipari ring stage delay, one stage in a loaded chain
 .include $ROOT/spice/lipari_core.spice
 
+* the load set of every phase, arbiters held in reset
 .subckt phase_load n mid vdd vss
 Xeven n mid vdd d0 c0 vdd vss lipari_arb_cell
 Xodd1 n mid vdd d1 c1 vdd vss lipari_arb_cell

@@ -92,6 +92,19 @@ arb_rst released before read
 Benches and simulation
 ----------------------
 
+Reads outlast the plan's dead time
+   From the stop edge to valid takes about twelve clk periods (120 ns), because eoc passes a
+   two-flop synchroniser twice and the re-arm waits two periods for the synchronisers to clear.
+   The first channel benches placed the next photon 100 ns after a stop, so the channel was
+   still reading and the photon was lost. The benches now leave at least 150 ns after each stop.
+
+Whole-channel runs are slow
+   The channel holds about 2,000 MOSFETs. Each timepoint costs about 90 ms, expanding the kit's
+   device subcircuits takes about two minutes before the first one, and a running ring needs about
+   200 timepoints a nanosecond, so a nanosecond of running ring costs about 17 s of CPU time. The
+   benches keep the ring's running time short and put no more idle time between conversions than
+   the reads need.
+
 XSPICE forces a tight truncation error
    Any XSPICE device makes ngspice set trtol to 1. The ring period then hardly depends on the step
    limit (1248 ps at tt against 1245.5 ps with a 2 ps limit), so the channel benches run with a

@@ -68,7 +68,8 @@ def wake_figures(record):
 
 def startup_figures(record):
     """Valid when both conversions after the supply ramp give clean codes whose slope is
-    that of one wavefront: an LSB between 10 and 60 ps."""
+    that of one wavefront. An LSB between 15 and 120 ps spans the corners; three wavefronts
+    would advance the code three times as fast, which falls below it at tt and ff."""
     events = sorted(record.conversions, key=lambda c: c.photon_ps)
     ends = [c.photon_ps for c in events[1:]] + [float("inf")]
     points = []
@@ -84,7 +85,7 @@ def startup_figures(record):
         (x1, y1), (x2, y2) = points[0], points[-1]
         if y2 > y1:
             slope_lsb = (x2 - x1) / (y2 - y1)
-            valid = int(10.0 <= slope_lsb <= 60.0)
+            valid = int(15.0 <= slope_lsb <= 120.0)
     return {"valid": valid, "startup_lsb_ps": slope_lsb}
 
 
