@@ -4,6 +4,17 @@ Design notes
 Each entry is a failure met while the first cut was designed, with its cause and the fix that
 went into the circuit, the logic or the bench.
 
+Ring stage
+----------
+
+One loaded stage (benches/ringstage.sp, each output carrying the full load set of a ring node) was
+simulated at both slow corners before the ring was built, and the stage was sized from it. The
+runs of this revision give a stage delay of 110.3 ps at ss_cold and 111.1 ps at ss_hot, against
+120 ps, so the LSB stays under 60 ps there. The same stage gives 78.1 ps at tt and 61.5 ps at
+ff_hot. The slow corners set the size, and the ratio of slow to typical delay of the standard
+devices is about 1.4, so tau at tt is well above the 50 ps target and the LSB at tt (about 38 ps)
+misses the 30 ps stretch goal.
+
 Front end (qfe)
 ---------------
 
@@ -97,6 +108,11 @@ Reads outlast the plan's dead time
    two-flop synchroniser twice and the re-arm waits two periods for the synchronisers to clear.
    The first channel benches placed the next photon 100 ns after a stop, so the channel was
    still reading and the photon was lost. The benches now leave at least 150 ns after each stop.
+
+Too many channel runs at once ran out of memory
+   Each whole-channel ngspice run holds about 1.7 GB. Thirteen at once on the 24 GB machine woke
+   the kernel's out-of-memory killer, which ended two of them. The sign-off command runs at most
+   one job a core, which stays well inside memory on 8 cores.
 
 Whole-channel runs are slow
    The channel holds about 2,000 MOSFETs. Each timepoint costs about 90 ms, expanding the kit's

@@ -36,7 +36,32 @@ Applications*, section 2.2. It is a bench part, not part of the macro.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic: the core is not drawn yet, so nothing is
+extracted. They were printed by `signoff sim signoff/lipari.toml BENCH --corner CORNER` runs of
+this revision's benches on 2026-12-20, one bench and corner a run. The channel benches of the
+whole converter (conv, lin, startup) ran out of session time before they finished at every
+corner, so their rows are not yet reported here. They are measured by every CI run, whose
+table is `build/signoff/lipari/spec/table.md`.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| stage delay (ps) | 120 | 78.1 | 110.3 | 111.1 | 61.5 | ringstage |
+| arbiter decision, 1 mV (ns) | 2 | 0.88 | 1.65 | 1.32 | 0.62 | arb |
+| threshold trip (V) | 0.3 to VEX - 0.2 | 0.49 | 0.57 | 0.45 | 0.41 | qfe |
+| weak hold current (uA) | 10 | 2.27 | 2.08 | 1.38 | 2.28 | qfe |
+| photon to det (ps) | | 559 | 780 | 589 | 424 | qfe |
+| en to anode armed (ns) | | 0.63 | 0.84 | 0.89 | 0.51 | qfe |
+| stop to freeze (ps) | | 481 | 706 | 689 | 374 | engen |
+| run and keep skew (ps) | | 0.10 | 0.77 | 0.62 | 0.24 | engen |
+| codes at 5 ns, VEX = 0.8 V, photon 2 to 5 ns after en | | 122 | 83 to 84 | 87 | 157 | wake (codes printed before the run was cut off) |
+| codes at 1.0, 3.1, 5.2, 7.3 ns | | 25, 80, 135, 190 | | | | lin (the first four of ten) |
+| standby, analog blocks and counter (uA) | 2 | | | | 0.77 | standby (worse of idle 0.77 and en low 0.76) |
+| test-mode code, 80 ns window | | | 1479 | 1465 | | conv (LSB 54.1 and 54.6 ps; the runs were cut off before the direct conversions) |
+| energy, 20 ns conversion (pJ) | 50 | 79.9 | | | | energy, run with a window that closed at 535 ns (now 575 ns) |
+| precision at 20 ns, estimate (ps) | 15 (stretch) | 2.9 | | | | jitter |
+
+The LSB at tt is about 38 ps (from the lin codes), above the 30 ps stretch goal and within the
+60 ps limit. At the slow corners the test-mode codes give 54 to 55 ps. The first four lin codes step by exactly 55 codes for each 2.11 ns.
 
 ## Sign-off
 
@@ -54,7 +79,12 @@ The tools come with the machine image (ngspice 45, Icarus Verilog 13, the SKY130
     make conversion      # builds ctrl for d_cosim and runs one typical-corner conversion bench, printing its codes
     make check           # the Python tests, then signoff run on every configuration, then the open rows
 
-`make check` is the test command that CI (`.ci/run`) calls after installing pytest.
+`make check` is the test command that CI (`.ci/run`) calls after installing pytest. `.ci/run`
+prints its own wall time at the end. No whole CI run has finished yet: the one started on this
+revision's predecessor was stopped when its bench timelines were found to lose conversions. From
+the CPU time of each bench (a nanosecond of running ring costs about 17 s, the conv bench about
+45 minutes at one corner and the lin bench about 48), a whole run is expected to take 70 to 90
+minutes on 8 cores, against the plan's aim of 30 minutes.
 
 ## Documents
 
