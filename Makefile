@@ -30,6 +30,8 @@ check: test signoff
 
 conversion: rtl
 	signoff sim signoff/lipari.toml conv --corner $(CORNER)
+	grep -h "lipari_code\|lipari_result" build/signoff/lipari.sim.conv/spec/conv/$(CORNER)/run.log \
+	  build/signoff/lipari.sim.conv/spec/conv/$(CORNER)/post.log
 
 clean:
 	rm -rf build spec

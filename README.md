@@ -76,7 +76,7 @@ listed in `signoff/pending`, each row with its reason, and CI prints that list.
 The tools come with the machine image (ngspice 45, Icarus Verilog 13, the SKY130 PDK under
 `$PDK_ROOT` and `signoff`). On a fresh machine, from the project's root:
 
-    make conversion      # builds ctrl for d_cosim and runs one typical-corner conversion bench, printing its codes
+    make conversion      # builds ctrl for d_cosim, runs the conv bench at tt (about 45 minutes) and prints its codes
     make check           # the Python tests, then signoff run on every configuration, then the open rows
 
 `make check` is the test command that CI (`.ci/run`) calls after installing pytest. `.ci/run`
