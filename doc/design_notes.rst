@@ -15,6 +15,53 @@ ff_hot. The slow corners set the size, and the ratio of slow to typical delay of
 devices is about 1.4, so tau at tt is well above the 50 ps target and the LSB at tt (about 38 ps)
 misses the 30 ps stretch goal.
 
+Single-ended delays alternate
+   The rise and fall delays of one output differ (70 and 86 ps at tt, 89 and 131 ps at ss_cold),
+   so stage delays alternate with stage parity and leave a systematic DNL. Widening the pmos from
+   10 to 12 um reduced the difference without removing it. The ring-stage bench takes tau as the
+   mean of the four single-ended delays, because delays taken from output-pair crossings read 6 to
+   15% fast against the ring's own period.
+
+Ring reset too short
+   A 0.2 ns ring_rst did not overturn phases of about 45 fF held by the keepers. The reset pmos is
+   doubled, and ring_rst must stay high for at least 1 ns.
+
+Freeze skew
+   run_p and run_n reached the ring 50 to 75 ps apart, so rising nodes kept moving after the
+   freeze and codes went backwards at ff_hot. The drivers were resized to bring the skew within
+   15 ps.
+
+Core leakage
+   pfet_01v8 at l = 0.15 leaks about 57 nA/um at ff_hot, and the core held 9.3 uA in hold. Every
+   pmos that is off in standby is now 0.2 long, for 0.73 uA.
+
+Node load and energy
+   Each phase carries 45 to 50 fF (17 um of next-stage gate, about 9 fF of arbiter inputs, 3 fF of
+   wire), against the 14 fF of the budget, so the ring alone takes 60 to 65 pJ a 20 ns conversion
+   at tt and the energy row is missed. A 4/9 stage would give about 48 pJ but a tau near 120 ps at
+   ss_hot, at the LSB limit.
+
+Arbiters
+--------
+
+Inputs off at mid-rail
+   Minimum-width inputs sat below threshold at mid-rail at ss_cold and never decided. The nmos
+   input is 1.0 um and the pmos input 0.84 um.
+
+Latch slow at ss_cold
+   A StrongARM-type latch sat near its metastable point for over 2 ns because Vtn + |Vtp| is about
+   vdd. A double-tail structure, with an nmos and a pmos preamp releasing a latch held low, decides
+   in 1.65 ns at ss_cold.
+
+Inverted decisions at high common mode
+   With preamp and latch strobed together, the latch was released before its tail conducted. The
+   nmos preamp now starts one inverter after the latch tail.
+
+Kickback between neighbours
+   Neighbouring arbiters kicked p8 by about 14 mV against p0 and flipped 1 mV decisions. Tails are
+   tied to the rails in reset, the preamp drains are cascoded, and eight spare odd arbiters are
+   strobed with the odd set so every phase carries three strobed inputs.
+
 Front end (qfe)
 ---------------
 

@@ -51,6 +51,7 @@ table is `build/signoff/lipari/spec/table.md`.
 | weak hold current (uA) | 10 | 2.27 | 2.08 | 1.38 | 2.28 | qfe |
 | photon to det (ps) | | 559 | 780 | 589 | 424 | qfe |
 | en to anode armed (ns) | | 0.63 | 0.84 | 0.89 | 0.51 | qfe |
+| core tau, free-running (ps) | | 78.6 | 111.2 | 112.2 | 62.2 | core (order and read-B errors 0 at every corner) |
 | stop to freeze (ps) | | 481 | 706 | 689 | 374 | engen |
 | run and keep skew (ps) | | 0.10 | 0.77 | 0.62 | 0.24 | engen |
 | codes at 5 ns, VEX = 0.8 V, photon 2 to 5 ns after en | | 122 | 83 to 84 | 87 | 157 | wake (codes printed before the run was cut off) |
