@@ -39,7 +39,7 @@ Applications*, section 2.2. It is a bench part, not part of the macro.
 All figures below come from the schematic: the core is not drawn yet, so nothing is
 extracted. They were printed by `signoff sim signoff/lipari.toml BENCH --corner CORNER` runs of
 this revision's benches on 2026-12-20, one bench and corner a run. The channel benches of the
-whole converter (conv, lin, startup) ran out of session time before they finished at every
+whole converter (conv, lin, wake, startup) ran out of session time before they finished at every
 corner, so their rows are not yet reported here. They are measured by every CI run, whose
 table is `build/signoff/lipari/spec/table.md`.
 
