@@ -4,7 +4,7 @@ CORNER ?= tt
 RTL = rtl/lipari_ctrl.sv
 COSIM = build/rtl/lipari_ctrl_cosim.vvp
 
-.PHONY: all rtl test signoff check conversion clean
+.PHONY: all rtl test signoff check conversion short vex clean
 
 all: rtl
 
@@ -29,9 +29,18 @@ check: test signoff
 	@cat signoff/pending
 
 conversion: rtl
-	signoff sim signoff/lipari.toml conv --corner $(CORNER)
-	grep -h "lipari_code\|lipari_result" build/signoff/lipari.sim.conv/spec/conv/$(CORNER)/run.log \
-	  build/signoff/lipari.sim.conv/spec/conv/$(CORNER)/post.log
+	signoff sim signoff/lipari.toml conversion --corner $(CORNER)
+	grep -h "lipari_result\|lsb_ps" build/signoff/lipari.sim.conversion/spec/conversion/$(CORNER)/post.log
+
+# intervals below the range, at every corner
+short: rtl
+	signoff sim signoff/lipari.toml short --corner tt,ss_cold,ss_hot,ff_hot -j 4
+	grep -h "lipari_result\|short_" build/signoff/lipari.sim.short/spec/short/*/post.log
+
+# codes against the SPAD's excess bias, at every corner
+vex: rtl
+	signoff sim signoff/lipari.toml conversion --corner tt,ss_cold,ss_hot,ff_hot --at vex=0.8,1.2,1.5 -j 6
+	grep -H "lipari_result\|lsb_ps" build/signoff/lipari.sim.conversion/spec/conversion/*/post.log
 
 clean:
 	rm -rf build spec

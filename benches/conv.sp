@@ -1,4 +1,4 @@
-lipari conv: test-mode window, then direct conversions 2 to 10 ns
+lipari conv: direct conversions 1 to 9 ns
 
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/channel.spice
@@ -7,38 +7,29 @@ lipari conv: test-mode window, then direct conversions 2 to 10 ns
 
 .param edge = 100p
 .options bypass=1
-
-vdd vdd 0 {vdd}
-vdig vdd_dig 0 {vdd_dig}
+.include $ROOT/benches/rig.spice
 
 xbias cathode 0 lipari_spad_bias vex=1.2
 xspad cathode spad photon 0 lipari_spad_train
-
 xchan spad stop_in en_in clk_in tm_in rst_n_in vdd vdd_dig 0 lipari_chan
 
-* clock, reset, enable and test mode
-vclk clk_src 0 pulse(0 {vdd_dig} 5n {edge} {edge} {5n - edge} 10n)
-rclk clk_src clk_in 50
-vrst rst_n_in 0 pwl(0 0 25n 0 {25n + edge} {vdd_dig})
 ven en_src 0 {vdd_dig}
 ren en_src en_in 50
-vtm tm_in 0 pwl(0 0 140n 0 {140n + edge} {vdd_dig} 260n {vdd_dig} {260n + edge} 0)
+vtm tm_in 0 0
 
-* Five conversions, 2 to 10 ns, photons every 170.7 ns, which leaves room for the reads. The stop train runs 2 ns slower, so
-* the interval grows by 2 ns a conversion, and an equal train in series cancels each train
-* from its sixth pulse on.
-vph_line photon_1 0 pulse(0 1 490n 20p 20p 200p 170.7n)
-vph_line_end photon photon_1 pulse(0 -1 {490n + 5 * 170.7n} 20p 20p 200p 170.7n)
-vstop_line stop_1 0 pulse(0 {vdd_dig} 492n {edge} {edge} 5n 172.7n)
-vstop_line_end stop_src stop_1 pulse(0 {-vdd_dig} {492n + 5 * 172.7n} {edge} {edge} 5n 172.7n)
+* Five conversions, photons every 170.7 ns, which leaves room for the reads. The stop train
+* runs 2 ns slower, so the interval grows by 2 ns a conversion from 1 ns, and an equal train
+* in series cancels each train from its sixth pulse on.
+vph_line photon_1 0 pulse(0 1 200n 20p 20p 200p 170.7n)
+vph_line_end photon photon_1 pulse(0 -1 {200n + 5 * 170.7n} 20p 20p 200p 170.7n)
+vstop_line stop_1 0 pulse(0 {vdd_dig} 201n {edge} {edge} 5n 172.7n)
+vstop_line_end stop_src stop_1 pulse(0 {-vdd_dig} {201n + 5 * 172.7n} {edge} {edge} 5n 172.7n)
 rstop stop_src stop_in 50
 
 .control
 set num_threads=1
 save v(photon) v(stop_src) v(vdd_dig)
-tran 20p 1520n 0 1n uic
-
-echo "lipari_window 80000"
+tran 20p 1050n 0 1n uic
 let half = v(vdd_dig)[0] / 2
 let k = 1
 while k <= 5

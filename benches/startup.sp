@@ -25,8 +25,8 @@ ren en_src en_in 50
 vtm tm_in 0 0
 
 vph photon 0 pwl(0 0 500n 0 500.02n 1 500.2n 1 500.22n 0 720n 0 720.02n 1 720.2n 1 720.22n 0)
-vstop stop_src 0 pwl(0 0 503n 0 {503n + edge} {vdd_dig} 508n {vdd_dig} {508n + edge} 0
-+ 729n 0 {729n + edge} {vdd_dig} 734n {vdd_dig} {734n + edge} 0)
+vstop stop_src 0 pwl(0 0 502n 0 {502n + edge} {vdd_dig} 507n {vdd_dig} {507n + edge} 0
++ 726n 0 {726n + edge} {vdd_dig} 731n {vdd_dig} {731n + edge} 0)
 rstop stop_src stop_in 50
 
 .control

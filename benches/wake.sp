@@ -22,7 +22,7 @@ vrst rst_n_in 0 pwl(0 0 25n 0 {25n + edge} {vdd_dig})
 vtm tm_in 0 0
 
 * Wake cycles every 160.7 ns from 300 ns. en rises at the start of a cycle and falls 110 ns
-* later. The photon follows en by 2, 3.5 and 5 ns, and the stop follows the photon by 5 ns.
+* later. The photon follows en by 2, 3.5 and 5 ns, and the stop follows the photon by 2 ns.
 * Cycle 4 is the reference, with en high long before its photon. In cycle 5 en drops 3 ns
 * after the photon with no stop, and cycle 6 converts normally after it.
 ven en_in 0 pwl(0 0
@@ -42,11 +42,11 @@ vph photon 0 pwl(0 0
 + 1160n 0 1160.02n 1 1160.2n 1 1160.22n 0)
 
 vstop stop_src 0 pwl(0 0
-+ 307n 0 {307n + edge} {vdd_dig} 312n {vdd_dig} {312n + edge} 0
-+ 469.2n 0 {469.2n + edge} {vdd_dig} 474.2n {vdd_dig} {474.2n + edge} 0
-+ 631.4n 0 {631.4n + edge} {vdd_dig} 636.4n {vdd_dig} {636.4n + edge} 0
-+ 865n 0 {865n + edge} {vdd_dig} 870n {vdd_dig} {870n + edge} 0
-+ 1165n 0 {1165n + edge} {vdd_dig} 1170n {vdd_dig} {1170n + edge} 0)
++ 304n 0 {304n + edge} {vdd_dig} 309n {vdd_dig} {309n + edge} 0
++ 466.2n 0 {466.2n + edge} {vdd_dig} 471.2n {vdd_dig} {471.2n + edge} 0
++ 628.4n 0 {628.4n + edge} {vdd_dig} 633.4n {vdd_dig} {633.4n + edge} 0
++ 862n 0 {862n + edge} {vdd_dig} 867n {vdd_dig} {867n + edge} 0
++ 1162n 0 {1162n + edge} {vdd_dig} 1167n {vdd_dig} {1167n + edge} 0)
 rstop stop_src stop_in 50
 
 .control

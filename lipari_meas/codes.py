@@ -79,6 +79,27 @@ def parse_log(text):
     return record
 
 
+def merge_records(records):
+    """One record of several runs, each later run shifted past the end of the one before,
+    so that the codes of one run never fall between the events of another."""
+    merged = Record(codes=[], conversions=[], enables=[])
+    offset = 0.0
+    for record in records:
+        merged.codes += [Code(c.time_ps + offset, c.coarse, c.fine, c.overflow, c.error, c.tm)
+                         for c in record.codes]
+        merged.conversions += [Conversion(c.kind, c.photon_ps + offset, c.stop_ps + offset)
+                               for c in record.conversions]
+        merged.enables += [t + offset for t in record.enables]
+        if record.window_ps is not None:
+            if merged.window_ps is not None and merged.window_ps != record.window_ps:
+                raise MeasurementError("the runs give different test-mode windows")
+            merged.window_ps = record.window_ps
+        times = ([c.time_ps for c in record.codes] + [c.stop_ps for c in record.conversions]
+                 + [c.photon_ps for c in record.conversions] + list(record.enables))
+        offset += max(times, default=0.0) + 1e6
+    return merged
+
+
 def codes_between(record, start_ps, end_ps):
     """Direct codes reported after start_ps and no later than end_ps."""
     return [c for c in record.codes if not c.tm and start_ps < c.time_ps <= end_ps]

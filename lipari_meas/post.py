@@ -11,6 +11,25 @@ from .codes import (MeasurementError, codes_between, fit_error_lsb, line_fit,
                     lsb_ps, match_codes, monotonic, parse_log, wake_up_ns, window_error_pct)
 
 
+def stepped_codes(record, least_span=3):
+    """Codes of the conversions whose stop is stepped by a fraction of an LSB. Every code
+    from the first to the last must appear and none may fall back by more than one, so a
+    channel whose odd arbiters copy their even neighbours, and which gives only every other
+    code, fails."""
+    pairs = sorted(match_codes(record, "step"), key=lambda pair: pair[0].interval_ps)
+    if any(code.overflow or code.error for _, code in pairs):
+        raise MeasurementError("a stepped conversion was flagged")
+    codes = [code.value for _, code in pairs]
+    missing = sorted(set(range(min(codes), max(codes) + 1)) - set(codes))
+    if missing:
+        raise MeasurementError(f"the stepped conversions never give code {missing[0]}: {codes}")
+    if any(later < earlier - 1 for earlier, later in zip(codes, codes[1:])):
+        raise MeasurementError(f"the stepped codes fall back: {codes}")
+    if max(codes) - min(codes) + 1 < least_span:
+        raise MeasurementError(f"the stepped conversions span fewer than {least_span} codes: {codes}")
+    return codes
+
+
 def conv_figures(record):
     pairs = match_codes(record, "line")
     intervals = [conv.interval_ps for conv, _ in pairs]
@@ -19,6 +38,9 @@ def conv_figures(record):
         raise MeasurementError("a direct conversion was flagged")
     lsb = lsb_ps(intervals, codes)
     figures = {"lsb_ps": lsb, "fit_err_lsb": fit_error_lsb(intervals, codes)}
+    if any(conv.kind == "step" for conv in record.conversions):
+        steps = stepped_codes(record)
+        figures["step_codes"] = max(steps) - min(steps) + 1
 
     tests = [c for c in record.codes if c.tm]
     if record.window_ps is None or not tests:
@@ -42,6 +64,48 @@ def lin_figures(record):
         figures["edge_err_lsb"] = max(abs(code.value - (a + b * conv.interval_ps))
                                       for conv, code in match_codes(record, "edge"))
     return figures
+
+
+def edge_figures(record):
+    """The conversion frozen at p0's edge and the ones after it, all on one line."""
+    pairs = match_codes(record, "edge") + match_codes(record, "line")
+    if any(code.overflow or code.error for _, code in pairs):
+        raise MeasurementError("a conversion of the edge record was flagged")
+    intervals = [conv.interval_ps for conv, _ in pairs]
+    codes = [code.value for _, code in pairs]
+    return {"edge_fit_err_lsb": fit_error_lsb(intervals, codes), "edge_lsb_ps": lsb_ps(intervals, codes)}
+
+
+def short_figures(record, tolerance_lsb=2):
+    """Intervals below the range against the line of two reference conversions. A short
+    interval converts when its code is unflagged and on that line. A flagged code or none
+    is allowed, an unflagged code off the line is wrong."""
+    events = sorted(record.conversions, key=lambda c: c.photon_ps)
+    ends = [c.photon_ps for c in events[1:]] + [float("inf")]
+    refs = [(conv, codes_between(record, conv.stop_ps, end)) for conv, end in zip(events, ends)
+            if conv.kind == "ref"]
+    if len(refs) != 2 or any(len(codes) != 1 or codes[0].overflow or codes[0].error
+                             for _, codes in refs):
+        raise MeasurementError("the short record needs two clean reference conversions")
+    a, b = line_fit([conv.interval_ps for conv, _ in refs], [codes[0].value for _, codes in refs])
+    tried = []
+    wrong = 0
+    for conv, end in zip(events, ends):
+        if conv.kind != "short":
+            continue
+        codes = codes_between(record, conv.stop_ps, end)
+        clean = [c for c in codes if not c.overflow and not c.error]
+        on_line = [c for c in clean if abs(c.value - (a + b * conv.interval_ps)) <= tolerance_lsb]
+        wrong += len(clean) - len(on_line)
+        tried.append((conv.interval_ps, len(codes) == 1 and len(on_line) == 1))
+    if not tried:
+        raise MeasurementError("no short conversion in the record")
+    shortest = min(ref.interval_ps for ref, _ in refs)
+    for interval, converts in sorted(tried, reverse=True):
+        if not converts:
+            break
+        shortest = interval
+    return {"short_min_ns": shortest / 1000.0, "short_wrong": wrong}
 
 
 # reported when no tried delay wakes the channel, so that the row fails
@@ -98,21 +162,18 @@ def energy_figures(record):
     return {}
 
 
-BENCHES = {"conv": conv_figures, "energy": energy_figures, "lin": lin_figures, "wake": wake_figures,
-           "startup": startup_figures}
+BENCHES = {"conv": conv_figures, "conversion": lin_figures, "edge": edge_figures,
+           "energy": energy_figures, "lin": lin_figures, "short": short_figures,
+           "startup": startup_figures, "wake": wake_figures}
 
 
-def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(__doc__.strip(), file=sys.stderr)
-        return 2
-    path = argv[2] if len(argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+def report(bench, record):
+    """Prints the codes of each conversion and the bench's figures; 1 when the record
+    does not give them."""
     try:
-        with open(path) as handle:
-            record = parse_log(handle.read())
-        figures = BENCHES[argv[1]](record)
-    except (OSError, MeasurementError) as exc:
-        print(f"lipari_meas: {argv[1]}: {exc}", file=sys.stderr)
+        figures = BENCHES[bench](record)
+    except MeasurementError as exc:
+        print(f"lipari_meas: {bench}: {exc}", file=sys.stderr)
         return 1
     events = sorted(record.conversions, key=lambda c: c.photon_ps)
     ends = [c.photon_ps for c in events[1:]] + [float("inf")]
@@ -123,6 +184,20 @@ def main(argv):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    path = argv[2] if len(argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    try:
+        with open(path) as handle:
+            record = parse_log(handle.read())
+    except (OSError, MeasurementError) as exc:
+        print(f"lipari_meas: {argv[1]}: {exc}", file=sys.stderr)
+        return 1
+    return report(argv[1], record)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 import pytest
 
-from lipari_meas.codes import (MeasurementError, fit_error_lsb, line_fit,
+from lipari_meas.codes import (MeasurementError, fit_error_lsb, line_fit, merge_records,
                                lsb_ps, match_codes, monotonic, parse_log, window_error_pct)
 from lipari_meas import post
 
@@ -200,3 +200,69 @@ def test_lin_edge_conversion_off_the_line():
     expected = 7 + 4000 // 25
     assert figures["edge_err_lsb"] == pytest.approx(abs(160 - expected), abs=1.0)
     assert figures["monotonic"] == 1
+
+
+def test_merged_runs_pair_their_own_codes():
+    # both halves use the same timeline, as the two parts of lin do
+    first = parse_log(synthetic_log(intervals=(1000, 5000, 9000)))
+    second = parse_log(synthetic_log(intervals=(3000, 7000, 11000)))
+    merged = merge_records([first, second])
+    pairs = match_codes(merged, "line")
+    assert sorted(conv.interval_ps for conv, _ in pairs) == [1000, 3000, 5000, 7000, 9000, 11000]
+    assert all(code.value == 7 + int(conv.interval_ps // 25) for conv, code in pairs)
+    figures = post.lin_figures(merged)
+    assert figures["lsb_ps"] == pytest.approx(25.0, rel=0.01)
+    assert figures["monotonic"] == 1
+
+
+def test_merged_runs_with_other_windows_fail():
+    with pytest.raises(MeasurementError):
+        merge_records([parse_log("lipari_window 80000\n"), parse_log("lipari_window 40000\n")])
+
+
+def test_conv_from_separate_test_run():
+    text = synthetic_log()
+    test_lines = [l for l in text.splitlines() if l.startswith("lipari_window") or l.endswith(" 1")]
+    direct = [l for l in text.splitlines() if l not in test_lines]
+    merged = merge_records([parse_log("\n".join(direct)), parse_log("\n".join(test_lines))])
+    figures = post.conv_figures(merged)
+    assert figures["test_err_pct"] == pytest.approx(0.0, abs=0.1)
+    with pytest.raises(MeasurementError):
+        post.conv_figures(parse_log("\n".join(direct)))
+
+
+def stepped_log(codes, step_ps=10.0):
+    lines = []
+    t = 200000.0
+    for k, code in enumerate(codes):
+        lines.append(f"lipari_conv step {t:.0f} {t + 1000 + k * step_ps:.0f}")
+        lines.append(f"lipari_code {t + 110000:.0f} {code // 32} {code % 32} 0 0 0")
+        t += 170700
+    return "\n".join(lines) + "\n"
+
+
+def test_stepped_codes_every_code_in_order():
+    codes = [25, 25, 25, 26, 26, 27, 27, 26, 27, 28, 28, 29, 29, 29, 30, 30]
+    assert post.stepped_codes(parse_log(stepped_log(codes))) == codes
+    # the same codes given out of order are sorted by interval first
+    text = stepped_log(codes)
+    blocks = text.strip().split("\n")
+    pairs = [blocks[i:i + 2] for i in range(0, len(blocks), 2)]
+    shuffled = "\n".join(line for pair in pairs[::-1] for line in pair) + "\n"
+    assert post.stepped_codes(parse_log(shuffled)) == codes
+
+
+@pytest.mark.parametrize("codes", [
+    [24, 24, 26, 26, 26, 28, 28, 30, 30, 30],      # odd codes copy their even neighbours
+    [25, 26, 27, 25, 26, 27, 28, 29],              # falls back by two
+    [25, 25, 25, 26, 26, 26],                      # spans two codes only
+])
+def test_stepped_codes_faults(codes):
+    with pytest.raises(MeasurementError):
+        post.stepped_codes(parse_log(stepped_log(codes)))
+
+
+def test_conv_figures_with_steps():
+    merged = merge_records([parse_log(synthetic_log()),
+                            parse_log(stepped_log([40, 40, 41, 41, 42, 42, 43, 44]))])
+    assert post.conv_figures(merged)["step_codes"] == 5

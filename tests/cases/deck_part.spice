@@ -1,0 +1,1 @@
+rload a 0 1k

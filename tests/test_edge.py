@@ -1,0 +1,117 @@
+import pytest
+
+from lipari_meas import edge, post
+from lipari_meas.codes import MeasurementError, parse_log
+
+
+def test_target_boundary():
+    assert edge.target_boundary(51) == 65
+    assert edge.target_boundary(31) == 33
+    assert edge.target_boundary(32) == 65
+    assert edge.target_boundary(0) == 33
+
+
+def ideal_code(shift_ps, step_ps=37.0, start=51, phase_ps=12.5):
+    return start + int((shift_ps + phase_ps) // step_ps)
+
+
+def test_search_brackets_the_step():
+    calls = []
+
+    def code_at(shift):
+        calls.append(shift)
+        return ideal_code(shift)
+
+    lo, hi = edge.search(code_at)
+    assert hi - lo <= edge.BRACKET_PS
+    assert ideal_code(lo) == 64 and ideal_code(hi) == 65
+    # the true step of the ideal channel lies inside the bracket
+    true_step = (65 - 51) * 37.0 - 12.5
+    assert lo < true_step <= hi
+    assert len(calls) <= edge.MAX_RUNS
+
+
+@pytest.mark.parametrize("step", [20.0, 60.0])
+def test_search_widens_a_wrong_guess(step):
+    lo, hi = edge.search(lambda s: ideal_code(s, step_ps=step))
+    assert ideal_code(lo, step_ps=step) < 65 <= ideal_code(hi, step_ps=step)
+
+
+def test_short_deck_cuts_run_and_loop():
+    text = "title\ntran 20p 1030n 0 1n uic\nwhile k <= 5\nend\n"
+    short = edge.short_deck(text)
+    assert "tran 20p 340n 0 1n uic" in short and "while k <= 1" in short
+    with pytest.raises(MeasurementError):
+        edge.short_deck("title\n.end\n")
+
+
+def edge_log(codes, flag=0):
+    lines = []
+    t = 200000.0
+    for k, (interval, code) in enumerate(codes):
+        kind = "edge" if k == 0 else "line"
+        lines.append(f"lipari_conv {kind} {t:.0f} {t + interval:.0f}")
+        lines.append(f"lipari_code {t + 110000:.0f} {code // 32} {code % 32} 0 {flag if k == 2 else 0} 0")
+        t += 170700
+    return "\n".join(lines) + "\n"
+
+
+def test_edge_figures_on_and_off_the_line():
+    good = [(3000, 65), (2000, 39), (9000, 221), (4500, 104), (7000, 169)]
+    figures = post.edge_figures(parse_log(edge_log(good)))
+    assert figures["edge_fit_err_lsb"] < 1.0
+    assert figures["edge_lsb_ps"] == pytest.approx(38.5, rel=0.02)
+    # a count one period off after the edge shows 32 codes away from the line
+    bad = [(3000, 65), (2000, 39 + 32), (9000, 221), (4500, 104 + 32), (7000, 169)]
+    assert post.edge_figures(parse_log(edge_log(bad)))["edge_fit_err_lsb"] > 10
+
+
+def test_edge_flagged_code_fails():
+    with pytest.raises(MeasurementError):
+        post.edge_figures(parse_log(edge_log([(3000, 65), (2000, 39), (9000, 221)], flag=1)))
+
+
+def test_first_code_needs_the_edge_conversion():
+    with pytest.raises(MeasurementError):
+        edge.first_code("lipari_conv line 1 2\nlipari_code 3 0 5 0 0 0\n")
+    assert edge.first_code("lipari_conv edge 1 2\nlipari_code 3 2 1 0 0 0\n") == 65
+
+
+def short_log(shorts, lsb=40.0, offset=20):
+    """References at 5 and 2 ns around short conversions given as (interval, code or None,
+    flag)."""
+    events = [("ref", 5000, None, 0)] + [("short", i, c, f) for i, c, f in shorts] + [("ref", 2000, None, 0)]
+    lines = []
+    t = 200000.0
+    for kind, interval, code, flag in events:
+        lines.append(f"lipari_conv {kind} {t:.0f} {t + interval:.0f}")
+        if code is None and kind == "ref":
+            code = offset + round(interval / lsb)
+        if code is not None:
+            lines.append(f"lipari_code {t + 150000:.0f} {code // 32} {code % 32} {flag} 0 0")
+        t += 240000
+    return "\n".join(lines) + "\n"
+
+
+def test_short_figures_known_answer():
+    on = lambda i: 20 + round(i / 40.0)
+    record = parse_log(short_log([(900, on(900), 0), (700, on(700), 0), (500, None, 0), (300, 31 * 32 + 31, 1)]))
+    figures = post.short_figures(record)
+    assert figures["short_min_ns"] == pytest.approx(0.7)
+    assert figures["short_wrong"] == 0
+
+
+def test_short_wrong_unflagged_code_counts():
+    on = lambda i: 20 + round(i / 40.0)
+    record = parse_log(short_log([(900, on(900), 0), (700, on(700) + 9, 0), (500, on(500), 0)]))
+    figures = post.short_figures(record)
+    assert figures["short_wrong"] == 1
+    # 0.5 ns converts, but 0.7 ns above it does not, so 0.9 ns is the shortest
+    assert figures["short_min_ns"] == pytest.approx(0.9)
+
+
+def test_short_hang_fails():
+    text = short_log([(900, 43, 0)])
+    cut = "\n".join(text.splitlines()[:-1]) + "\n"
+    with pytest.raises(MeasurementError):
+        post.short_figures(parse_log(cut))
