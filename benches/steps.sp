@@ -1,4 +1,4 @@
-lipari steps: sixteen conversions from 1 ns, the stop stepped by about a quarter LSB
+lipari steps: twelve conversions from 1 ns, the stop stepped by about a third of an LSB
 
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/channel.spice
@@ -9,10 +9,10 @@ lipari steps: sixteen conversions from 1 ns, the stop stepped by about a quarter
 .options bypass=1
 .include $ROOT/benches/rig.spice
 
-* the step follows the LSB over the supply, 14 ps at 1.62 V and 8 ps at 1.98 V, so that
-* sixteen steps span two stage delays at every corner
-.param step = {14p - 16.7p * (vdd - 1.62)}
-.param period = 170.7n
+* the step follows the LSB over the supply, 19 ps at 1.62 V and 10 ps at 1.98 V, so that
+* twelve steps span two stage delays at every corner
+.param step = {19p - 25p * (vdd - 1.62)}
+.param period = 152n
 
 xbias cathode 0 lipari_spad_bias vex=1.2
 xspad cathode spad photon 0 lipari_spad_train
@@ -23,18 +23,18 @@ ren en_src en_in 50
 vtm tm_in 0 0
 
 vph_line photon_1 0 pulse(0 1 200n 20p 20p 200p {period})
-vph_line_end photon photon_1 pulse(0 -1 {200n + 16 * period} 20p 20p 200p {period})
+vph_line_end photon photon_1 pulse(0 -1 {200n + 12 * period} 20p 20p 200p {period})
 vstop_line stop_1 0 pulse(0 {vdd_dig} 201n {edge} {edge} 5n {period + step})
-vstop_line_end stop_src stop_1 pulse(0 {-vdd_dig} {201n + 16 * (period + step)} {edge} {edge} 5n {period + step})
+vstop_line_end stop_src stop_1 pulse(0 {-vdd_dig} {201n + 12 * (period + step)} {edge} {edge} 5n {period + step})
 rstop stop_src stop_in 50
 
 .control
 set num_threads=1
 save v(photon) v(stop_src) v(vdd_dig)
-tran 20p 2900n 0 1n uic
+tran 20p 2020n 0 1n uic
 let half = v(vdd_dig)[0] / 2
 let k = 1
-while k <= 16
+while k <= 12
   meas tran tphoton when v(photon)=0.5 rise=$&k
   meas tran tstop when v(stop_src)=$&half rise=$&k
   let photon_ps = tphoton * 1e12

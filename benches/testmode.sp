@@ -19,13 +19,14 @@ vph photon 0 0
 vstop stop_src 0 0
 rstop stop_src stop_in 50
 
-* tm high before the first re-arm, so the channel goes straight to the window
-vtm tm_in 0 pwl(0 0 140n 0 {140n + edge} {vdd_dig})
+* tm rises before the first re-arm, so the channel goes straight to the window, and falls
+* during it, so that no second window follows the read
+vtm tm_in 0 pwl(0 0 140n 0 {140n + edge} {vdd_dig} 260n {vdd_dig} {260n + edge} 0)
 
 .control
 set num_threads=1
 save v(vdd_dig)
-tran 20p 520n 0 1n uic
+tran 20p 480n 0 1n uic
 echo "lipari_window 80000"
 quit
 .endc

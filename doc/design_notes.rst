@@ -163,10 +163,26 @@ Too many channel runs at once ran out of memory
 
 Whole-channel runs are slow
    The channel holds about 2,000 MOSFETs. Each timepoint costs about 90 ms, expanding the kit's
-   device subcircuits takes about two minutes before the first one, and a running ring needs about
-   200 timepoints a nanosecond, so a nanosecond of running ring costs about 17 s of CPU time. The
-   benches keep the ring's running time short and put no more idle time between conversions than
-   the reads need.
+   device subcircuits takes one to two minutes before the first one, and a running ring needs
+   about 200 timepoints a nanosecond, so a nanosecond of running ring costs about 17 s of CPU
+   time. Idle stretches with the 100 MHz clock cost far less (the conversion bench, 515 ns with
+   7 ns of running ring, took 3.7 minutes at tt). The benches therefore keep the ring's running
+   time to what their rows need, put no more idle time between conversions than the reads need,
+   and split long records into runs that go side by side. The conv bench runs the direct
+   conversions, the 80 ns test-mode window and the stepped conversions as three ngspice runs at
+   once, and lin runs its even and odd intervals as two, each run on one thread.
+
+Second test-mode window
+   With tm held high, ctrl re-armed into a second window straight after the first code, and the
+   test-mode run spent another 55 ns of running ring before its end. tm now falls during the
+   window, so the channel re-arms for photons after the read.
+
+Solver
+   Every channel deck stays on the default Sparse 1.3 solver. KLU was 1.5 times faster on the
+   free-running core alone (54.8 s against 84.3 s of analysis for 20 ns at tt) but three to six
+   times slower on the whole channel with its XSPICE bridges (the energy deck took 600 s with
+   Sparse and was still running after 31 minutes of CPU time with KLU). No deck of the project
+   uses KLU.
 
 XSPICE forces a tight truncation error
    Any XSPICE device makes ngspice set trtol to 1. The ring period then hardly depends on the step

@@ -3,9 +3,9 @@
 usage: python3 -m lipari_meas.edge DECK
 The first conversion after reset starts from read B of the reset state (fine state 0), so its
 code steps from 32 m to 32 m + 1 exactly where the freeze meets p0's rising crossing. Short
-runs of the deck move its first stop by a bisection until two shifts 2 ps apart or less give
-the two codes, and a whole run at the middle of that bracket is then judged: every code
-within 2 LSB of the best-fit line.
+runs of the deck move its first stop by a bisection until two shifts 4 ps apart or less give
+the two codes, and a whole run at the middle of that bracket, within 2 ps of the edge, is
+then judged: every code within 2 LSB of the best-fit line.
 """
 
 import math
@@ -20,7 +20,7 @@ from .codes import MeasurementError, match_codes, parse_log
 from .together import assemble
 
 LSB_GUESS_PS = 40.0
-BRACKET_PS = 2.0
+BRACKET_PS = 4.0
 SEARCH_END = "340n"
 MAX_RUNS = 12
 
@@ -94,11 +94,14 @@ def search(code_at, lsb_ps=LSB_GUESS_PS, step_ps=BRACKET_PS):
     start = code_at(0.0)
     boundary = target_boundary(start)
     guess = (boundary - start - 0.5) * lsb_ps
-    lo, hi = guess - lsb_ps, guess + lsb_ps
-    while code_at(lo) >= boundary:
-        lo -= lsb_ps
-    while code_at(hi) < boundary:
-        hi += lsb_ps
+    if code_at(guess) >= boundary:
+        lo, hi = guess - lsb_ps, guess
+        while code_at(lo) >= boundary:
+            lo, hi = lo - lsb_ps, lo
+    else:
+        lo, hi = guess, guess + lsb_ps
+        while code_at(hi) < boundary:
+            lo, hi = hi, hi + lsb_ps
     return bisect(code_at, lo, hi, boundary, step_ps)
 
 

@@ -25,10 +25,11 @@ def test_search_brackets_the_step():
     lo, hi = edge.search(code_at)
     assert hi - lo <= edge.BRACKET_PS
     assert ideal_code(lo) == 64 and ideal_code(hi) == 65
-    # the true step of the ideal channel lies inside the bracket
+    # the true step of the ideal channel lies inside the bracket, so its middle is within 2 ps
     true_step = (65 - 51) * 37.0 - 12.5
     assert lo < true_step <= hi
-    assert len(calls) <= edge.MAX_RUNS
+    assert abs(0.5 * (lo + hi) - true_step) <= 2.0
+    assert len(calls) <= 8
 
 
 @pytest.mark.parametrize("step", [20.0, 60.0])
