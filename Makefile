@@ -4,7 +4,13 @@ CORNER ?= tt
 RTL = rtl/lipari_ctrl.sv
 COSIM = build/rtl/lipari_ctrl_cosim.vvp
 
-.PHONY: all rtl test signoff check conversion clean
+.PHONY: all rtl test signoff check conversion crossed crossed-core mismatch clean
+
+CROSSED_CONFIG = corners/lipari_crossed.toml
+CROSSED_CORNERS ?= ss_hot_rclow ss_cold_rclow ff_hot_lowv ff_hot_rchigh ff_cold
+CROSSED_BENCHES ?= qfe engen cnt ringstage arb core
+CORE_NETLISTS ?=
+CORE_SCRATCH ?= /tmp/lipari_crossed_core
 
 all: rtl
 
@@ -32,6 +38,36 @@ conversion: rtl
 	signoff sim signoff/lipari.toml conv --corner $(CORNER)
 	grep -h "lipari_code\|lipari_result" build/signoff/lipari.sim.conv/spec/conv/$(CORNER)/run.log \
 	  build/signoff/lipari.sim.conv/spec/conv/$(CORNER)/post.log
+
+# one bench at one crossed corner a run; a missed row is listed and the loop goes on
+crossed:
+	@mkdir -p build/crossed
+	@for bench in $(CROSSED_BENCHES); do \
+	  for corner in $(CROSSED_CORNERS); do \
+	    run=build/crossed/$$bench.$$corner; rm -f $$run.rows; \
+	    echo "signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner"; \
+	    signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner -j 1 --out $$run > $$run.log 2>&1 \
+	      || echo "$$bench $$corner: signoff sim failed" > $$run.rows; \
+	    grep -h "^$$bench $$corner:\|^row " $$run.log | tee -a $$run.rows; \
+	  done; \
+	done
+	@echo "rows missed or failed:"
+	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  cat build/crossed/$$bench.$$corner.rows; done; done | grep "missed\|failed\|not met" || echo "none"
+
+# the core benches at the crossed corners on ring, arbiter and core netlists from another folder,
+# run in a copy of the committed tree so that nothing here is overwritten
+crossed-core:
+	@test -n "$(CORE_NETLISTS)" || { echo "set CORE_NETLISTS to the folder of the three netlists"; exit 1; }
+	rm -rf $(CORE_SCRATCH)
+	mkdir -p $(CORE_SCRATCH)
+	git archive HEAD | tar -x -C $(CORE_SCRATCH)
+	cp $(CORE_NETLISTS)/lipari_ring.spice $(CORE_NETLISTS)/lipari_arb.spice $(CORE_NETLISTS)/lipari_core.spice $(CORE_SCRATCH)/spice/
+	$(MAKE) -C $(CORE_SCRATCH) crossed CROSSED_BENCHES="ringstage arb core"
+
+mismatch:
+	signoff sim corners/lipari_mismatch.toml engen --corner ss_cold --samples 5 -j 1 --out build/mismatch/engen
+	grep -h "^engen_" build/mismatch/engen/spec/engen/*/run.log
 
 clean:
 	rm -rf build spec

@@ -1,4 +1,4 @@
-qfe bench, spad at the lowest and highest excess bias
+qfe bench, spad at the lowest, default and highest excess bias
 .include $ROOT/benches/spad.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -7,6 +7,7 @@ qfe bench, spad at the lowest and highest excess bias
 vvdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}
 vsupply_low vdd vdd_low 0
+vsupply_mid vdd vdd_mid 0
 vsupply_high vdd vdd_high 0
 vsupply_hold vdd vdd_hold 0
 
@@ -28,6 +29,14 @@ xqfe_low spad_low en arm det_low vdd_low 0 lipari_qfe
 xload_low det_low 0 0 vdd vdd load_low sky130_fd_sc_hd__inv_1
 * wire, 30 um
 cdet_low det_low 0 4f
+
+* excess bias 1.2 V, the default
+xbias_mid cathode_mid 0 lipari_spad_bias vex=1.2
+xspad_mid cathode_mid spad_mid lipari_spad tph={tph1} tph2={tph2}
+xqfe_mid spad_mid en arm det_mid vdd_mid 0 lipari_qfe
+xload_mid det_mid 0 0 vdd vdd load_mid sky130_fd_sc_hd__inv_1
+* wire, 30 um
+cdet_mid det_mid 0 4f
 
 * excess bias at its upper limit
 xbias_high cathode_high 0 lipari_spad_bias vex={vexhigh}
@@ -54,6 +63,7 @@ cdet_hold det_hold 0 4f
 
 * detection and retrigger
 .meas tran det_low when v(det_low)='vdd/2' rise=1
+.meas tran det_mid when v(det_mid)='vdd/2' rise=1
 .meas tran det_high when v(det_high)='vdd/2' rise=1
 .meas tran anode_low find v(spad_low) when v(det_low)='vdd/2' rise=1
 .meas tran anode_high find v(spad_high) when v(det_high)='vdd/2' rise=1
@@ -75,7 +85,11 @@ cdet_hold det_hold 0 4f
 .meas tran qfe_trip_v param='trip'
 .meas tran qfe_trip_margin_v param='0.8 - 0.2 - trip'
 .meas tran qfe_det_margin_v param='min(0.8 - 0.2 - anode_low, vexhigh - 0.2 - anode_high)'
-.meas tran qfe_det_ps param='(max(det_low, det_high) - tph1) * 1e12'
+.meas tran qfe_det_ps param='(max(det_low, max(det_mid, det_high)) - tph1) * 1e12'
+.meas tran qfe_det_low_ps param='(det_low - tph1) * 1e12'
+.meas tran qfe_det_mid_ps param='(det_mid - tph1) * 1e12'
+.meas tran qfe_det_high_ps param='(det_high - tph1) * 1e12'
+.meas tran qfe_det_offset_ps param='(det_low - det_mid) * 1e12'
 .meas tran qfe_arm_ns param='(max(armed_low, armed_high) - en_rise) * 1e9'
 .meas tran qfe_ready_ns param='(ready - en_rise) * 1e9'
 .meas tran qfe_holdoff_ns param='min(holdoff_low, holdoff_high) * 1e9'
@@ -87,7 +101,7 @@ cdet_hold det_hold 0 4f
 
 .control
 set num_threads=1
-save v(en) v(spad_low) v(spad_high) v(det_low) v(det_high) v(det_hold) v(anode_hold) v(xqfe_low.recharge)
+save v(en) v(spad_low) v(spad_high) v(det_low) v(det_mid) v(det_high) v(det_hold) v(anode_hold) v(xqfe_low.recharge)
 + i(vanode) i(vsupply_low) i(vsupply_high)
 tran 20p 340n 0 100p
 quit

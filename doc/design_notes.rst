@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix that
-went into the circuit, the logic or the bench.
+Each block's section gives the figures of its own bench where they are needed, followed by the
+failures met while the block was designed, each with its cause and the fix that went into the
+circuit, the logic or the bench.
 
 Ring stage
 ----------
@@ -49,7 +50,7 @@ Inputs off at mid-rail
    input is 1.0 um and the pmos input 0.84 um.
 
 Latch slow at ss_cold
-   A StrongARM-type latch sat near its metastable point for over 2 ns because Vtn + |Vtp| is about
+   A StrongARM-type latch sat near its metastable point for over 2 ns because Vtn + \|Vtp\| is about
    vdd. A double-tail structure, with an nmos and a pmos preamp releasing a latch held low, decides
    in 1.65 ns at ss_cold.
 
@@ -65,17 +66,119 @@ Kickback between neighbours
 Front end (qfe)
 ---------------
 
+The anode drives the gate of an 8 um low-threshold sense device (nfet_01v8_lvt) above a foot
+switch. The sense node is pulled up by a long two-device keeper and by the off-state leakage of a
+4 um lvt pfet, and one inverter turns it into det. Once det starts to rise, a minimum nmos gated by
+det pulls the sense node down as well, so det snaps high and stays there until the recharge pulse
+opens the foot. The trip must lie between 0.3 V and VEX - 0.2 V, that is below 0.6 V at
+VEX = 0.8 V. The bench takes it on a 1 mV/ns anode ramp, and times photon to det with the SPAD
+model at VEX = 0.8 V, 1.2 V and min(1.5 V, vdd - 0.1 V). The offset is the photon-to-det delay at
+0.8 V less the delay at 1.2 V, which a conversion at VEX = 0.8 V reads short.
+
+.. list-table:: signoff sim, bench qfe, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - trip (V)
+     - 0.444
+     - 0.542
+     - 0.420
+     - 0.349
+   * - margin to VEX - 0.2 V at VEX = 0.8 V (mV)
+     - 156
+     - 58
+     - 180
+     - 251
+   * - hold current at 0.2 V (uA)
+     - 2.27
+     - 2.08
+     - 1.38
+     - 2.29
+   * - photon to det, VEX = 0.8 V (ps)
+     - 428
+     - 578
+     - 490
+     - 325
+   * - photon to det, VEX = 1.2 V (ps)
+     - 241
+     - 290
+     - 271
+     - 201
+   * - photon to det, highest VEX (ps)
+     - 192 (1.5 V)
+     - 232 (1.5 V)
+     - 219 (1.5 V)
+     - 164 (1.5 V)
+   * - offset, 0.8 V against 1.2 V (ps)
+     - 186
+     - 288
+     - 219
+     - 124
+   * - en to anode armed (ns)
+     - 0.60
+     - 0.82
+     - 0.88
+     - 0.49
+   * - en to end of recharge (ns)
+     - 1.13
+     - 1.93
+     - 1.82
+     - 0.79
+   * - current while armed (nA)
+     - 1.0
+     - 1.5
+     - 1.9
+     - 11.8
+
+The lowest trip of all runs is 0.343 V, at ff, 1.62 V and 85 C (see Crossed corners).
+
 Skewed threshold inverter tripped too high
    nfet_01v8 passes only 0.4 uA/um at Vgs = 0.6 V at tt and 0.05 to 0.15 uA/um at ss_cold, so a
-   skewed inverter tripped at 0.65 to 0.8 V, above VEX - 0.2 V at VEX = 0.8 V. A 16 um sense device
-   with a long two-device keeper brings the static trip to 0.41 to 0.57 V over the corners.
+   skewed inverter tripped at 0.65 to 0.8 V, above VEX - 0.2 V at VEX = 0.8 V. A wide sense device
+   against a keeper of a few tenths of a microampere brings the static trip into its window.
 
-det crosses late at low excess bias
-   The sense node needs tens of microamperes, which flow only once the anode is within about
-   50 mV of VEX, so det crosses vdd/2 with the anode near VEX even though the static trip lies
-   inside its window. The trip row is therefore taken on a slow anode ramp, and the anode level
-   at the det crossing is printed beside it (qfe_det_margin_v). It does not limit the design,
-   because the SPAD charges the anode to VEX in a few hundred picoseconds.
+Trip spread over the corners
+   With a fixed keeper the trip follows the nmos threshold over process and temperature. A 16 um
+   nfet_01v8 sense device tripped at 0.57 V at ss_cold, 29 mV under its limit, and at 0.41 V at
+   ff_hot. The trip cannot be lowered as a whole without crossing 0.3 V at ff, 1.62 V and 85 C,
+   where the 8 um lvt device alone trips at 0.324 V. The lvt pfet that leaks about 0.9 uA at ff and
+   85 C, and under 12 nA at every other corner, lifts that end to 0.343 V and leaves the cold trip
+   where it is. The remaining spread is 0.20 V of the 0.3 V window.
+
+det crossed late at low excess bias
+   The avalanche stops once its current falls under the 20 uA latching current, so at
+   VEX = 0.8 V the anode ends about 20 mV under VEX, and the sense node falls only once the anode
+   is past about 0.7 V at ss_cold. With the 16 um sense device, photon to det took 779 ps at
+   VEX = 0.8 V against 353 ps at 1.2 V at ss_cold, and a conversion at VEX = 0.8 V read about
+   6 LSB short. The 8 um lvt device carries more current at 0.7 V on half the gate area, so the
+   anode and the sense node are lighter, and the trip is 29 mV lower. The offset at ss_cold is now
+   288 ps. The trip row is still taken on the slow ramp, and the anode level at the det crossing is
+   printed beside it (qfe_det_margin_v). It lies above VEX - 0.2 V at every corner.
+
+det inverter cannot be skewed at ss_cold
+   At 1.62 V and -20 C the pfet threshold is near 0.95 V, so Vtn + \|Vtp\| is about vdd and det
+   switches with the sense node near 0.45 V whatever the ratio of its devices. A wider det pmos
+   cannot move that point and adds load to the sense node. det_p is 2 um, and the feedback device
+   makes the last part of the edge regenerative.
+
+Cascode on the sense drain was slower
+   An nmos cascode with its gate at vdd was tried between the sense device and the sense node. The
+   anode edge, coupled through the sense device's gate-drain capacitance, lifted the cascode's
+   source from 0.91 to 1.15 V, and the sense node started to fall 80 ps later than without it.
+
+Three-stage det was slower
+   A light first inverter followed by two stronger ones cost 50 to 60 ps a stage at ss_cold, and
+   det came about 100 ps later than through the single inverter.
+
+Longer keeper loaded the sense node
+   The keeper devices work in their linear region over most of the swing, so their channel
+   capacitance sits on the sense node. Keeper devices 16 um long moved the trip at ss_cold down by
+   only 6 mV and made det about 40 ps slower. The trip is set by the width of the sense device,
+   and the keeper stays at two devices 8 um long.
 
 Hold switch injected charge
    A long hold device dumped about 14 fC of channel charge into the anode when it turned on and
@@ -83,8 +186,8 @@ Hold switch injected charge
    limiter.
 
 Quench stack leaked while armed
-   At l = 0.15 the quench stack leaked about 40 nA at ff_hot. At l = 0.18 the armed current is
-   7 nA.
+   At l = 0.15 the quench stack leaked about 40 nA at ff_hot. At l = 0.18 the whole front end
+   draws 11.8 nA while armed at ff_hot, most of it through the lvt sense device.
 
 det glitched through a NOR gate
    Gating det with a NOR3 made it slow. The sense node is now forced high during a recharge, so
@@ -101,6 +204,38 @@ SPAD model rang
 Counter (cnt)
 -------------
 
+The cnt bench counts a burst of 171 clock periods through kit clock buffers, at 2.5 GHz where vdd
+is above 1.7 V and at 1.25 GHz below, then checks every bit after the burst and after cnt_rst.
+
+.. list-table:: signoff sim, bench cnt, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - clock (GHz)
+     - 2.5
+     - 1.25
+     - 1.25
+     - 2.5
+   * - wrong bits (row cnt_count)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - idle current (nA)
+     - 4.8
+     - 7.7
+     - 12.9
+     - 94.1
+   * - energy a clock period (fJ)
+     - 232
+     - 182
+     - 190
+     - 293
+
 Toggle stage miscounted at tt
    The first flip-flop used the raw clock for one pass-gate phase and fed the master from a
    weakly held node. Local two-inverter clock phases, pass gates driven only by gate outputs, a
@@ -113,6 +248,55 @@ Toggle stage miscounted at tt
 
 Enable generation (engen)
 -------------------------
+
+The engen bench drives det, stop and every ctrl input through kit buffers, loads run, keep, strobe
+and mask with 200 um of wire and the gates they drive, and compares 44 sampled states with its
+table. The window error is the difference between the delays of the rising and falling test-gate
+edges to run.
+
+.. list-table:: signoff sim, bench engen, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - table errors (row engen_function)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - det to run (ps)
+     - 293
+     - 426
+     - 404
+     - 227
+   * - stop to freeze (ps)
+     - 481
+     - 706
+     - 689
+     - 374
+   * - run and keep skew (ps)
+     - 0.10
+     - 0.77
+     - 0.62
+     - 0.24
+   * - freeze to strobe (ps)
+     - 177
+     - 276
+     - 254
+     - 128
+   * - test window error (ps)
+     - 109
+     - 152
+     - 171
+     - 83
+
+Mismatch widens the skew to a few picoseconds, about a tenth of the LSB at ss_cold. Five fixed-seed
+samples at ss_cold (signoff sim corners/lipari_mismatch.toml engen --samples 5, schematic, make
+mismatch) give no table error, a run and keep skew of 3.7 to 6.2 ps, stop to freeze of 703 to
+716 ps, freeze to strobe of 259 to 299 ps and a window error of 136 to 165 ps.
 
 Early stops were missed
    The stop edge pulse closed before go reached it, so stops up to about 150 ps after det were
@@ -181,3 +365,119 @@ Operating point of the whole channel
 Transient ran twice
    ngspice in batch mode ran the transient a second time after the control block, and the
    netlist measures of that second pass printed as failed. Every control block ends with quit.
+
+Crossed corners
+---------------
+
+The specification's ranges allow corners that the four locked ones leave out. ``make crossed`` runs
+the bench of each block once at five of them, from a configuration of its own outside signoff/
+(corners/lipari_crossed.toml). It restates the corners and the project's block rows but none of
+the locked rows, so CI never runs it. ff_cold holds the fastest ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - res and cap
+   * - ss_hot_rclow
+     - ss
+     - 1.62
+     - 85
+     - low
+   * - ss_cold_rclow
+     - ss
+     - 1.62
+     - -20
+     - low
+   * - ff_hot_lowv
+     - ff
+     - 1.62
+     - 85
+     - low
+   * - ff_hot_rchigh
+     - ff
+     - 1.98
+     - 85
+     - high
+   * - ff_cold
+     - ff
+     - 1.98
+     - -20
+     - low
+
+Every figure below comes from ``signoff sim corners/lipari_crossed.toml BENCH --corner CORNER``
+on the schematic, one run a bench and corner, and every row of the configuration is met. The ring,
+arbiter and core netlists are those of this revision. qfe, engen and cnt hold no kit resistor or
+capacitor, so their figures at ss_hot_rclow, ss_cold_rclow and ff_hot_rchigh equal those at
+ss_hot, ss_cold and ff_hot. The cnt bench counts at 1.25 GHz at 1.62 V, above the ring's 0.74 GHz
+at ff_hot_lowv (core tau 84.3 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - ss_hot_rclow
+     - ss_cold_rclow
+     - ff_hot_lowv
+     - ff_hot_rchigh
+     - ff_cold
+   * - qfe
+     - trip (V)
+     - 0.420
+     - 0.542
+     - 0.343
+     - 0.349
+     - 0.446
+   * - qfe
+     - photon to det at VEX 0.8 and 1.2 V (ps)
+     - 490, 271
+     - 578, 290
+     - 341, 213
+     - 325, 201
+     - 360, 206
+   * - qfe
+     - hold current (uA), retrigger
+     - 1.38, 1
+     - 2.08, 1
+     - 1.81, 1
+     - 2.29, 1
+     - 3.61, 1
+   * - engen
+     - table errors, stop to freeze (ps), run and keep skew (ps)
+     - 0, 689, 0.62
+     - 0, 706, 0.77
+     - 0, 507, 0.10
+     - 0, 374, 0.24
+     - 0, 342, 0.40
+   * - cnt
+     - wrong bits at 1.25 or 2.5 GHz
+     - 0
+     - 0
+     - 0
+     - 0 (2.5 GHz)
+     - 0 (2.5 GHz)
+   * - ringstage
+     - stage delay (ps)
+     - 111.1
+     - 110.3
+     - 83.0
+     - 61.5
+     - 56.8
+   * - arb
+     - decision for 1 mV (ns), wrong decisions
+     - 1.32, 0
+     - 1.65, 0
+     - 0.90, 0
+     - 0.62, 0
+     - 0.60, 0
+   * - core
+     - free-running tau (ps), order and read B errors
+     - 112.2, 0
+     - 111.2, 0
+     - 84.3, 0
+     - 62.2, 0
+     - 57.3, 0

@@ -46,7 +46,8 @@ First review
      - serious
      - Recharge is a pulse, followed by a weak hold well under the 20 uA latching current. The trip
        lies between 0.3 V and VEX - 0.2 V. The cathode sits at VBD(T) + VEX at each corner.
-     - wake at VEX = 0.8 V at every corner; qfe at VEX = 0.8 V and 1.5 V at every corner.
+     - wake at VEX = 0.8 V at every corner; qfe at VEX = 0.8, 1.2 and 1.5 V at every locked and
+       crossed corner.
    * - R4
      - ctrl could not see a photon or en. A photon with no stop left the ring running, and en
        falling mid-conversion left a running ring or a wrong code shown as valid.
