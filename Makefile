@@ -67,7 +67,9 @@ crossed-core:
 
 mismatch:
 	signoff sim corners/lipari_mismatch.toml engen --corner ss_cold --samples 5 -j 1 --out build/mismatch/engen
+	signoff sim corners/lipari_mismatch.toml qfe --corner ss_cold,ff_hot_lowv --samples 5 -j 1 --out build/mismatch/qfe
 	grep -h "^engen_" build/mismatch/engen/spec/engen/*/run.log
+	grep -h "^qfe_trip_v\|^qfe_det_low_ps" build/mismatch/qfe/spec/qfe/*/run.log
 
 clean:
 	rm -rf build spec
