@@ -137,8 +137,9 @@ model at VEX = 0.8 V, 1.2 V and min(1.5 V, vdd - 0.1 V). The offset is the photo
 The lowest trip of all corners is 0.343 V, at ff, 1.62 V and 85 C (see Crossed corners). Five
 fixed-seed mismatch samples at each end (signoff sim corners/lipari_mismatch.toml qfe --samples 5,
 schematic, make mismatch) put the trip at 0.342 to 0.352 V at ff_hot_lowv and at 0.540 to 0.550 V
-at ss_cold, 50 mV or more under its limit. The standby row holds with the armed front end at
-0.78 uA (signoff sim, bench standby, ff_hot, schematic).
+at ss_cold, 50 mV or more under its limit. With this front end the standby row reads 0.78 uA for
+the whole analog part, the worse of idle and en low (signoff sim, bench standby, ff_hot,
+schematic).
 
 Skewed threshold inverter tripped too high
    nfet_01v8 passes only 0.4 uA/um at Vgs = 0.6 V at tt and 0.05 to 0.15 uA/um at ss_cold, so a
