@@ -160,11 +160,12 @@ det crossed late at low excess bias
    is past about 0.7 V at ss_cold. With the 16 um sense device, photon to det took 779 ps at
    VEX = 0.8 V against 353 ps at 1.2 V at ss_cold, and a conversion at VEX = 0.8 V read about
    6 LSB short. The 8 um lvt device carries more current at 0.7 V on half the gate area, so the
-   anode and the sense node are lighter, and the trip is 29 mV lower. The offset at ss_cold is now
+   anode and the sense node are lighter, and the trip is 29 mV lower. The offset at ss_cold is
    288 ps. In the whole channel at ss_cold and VEX = 0.8 V a 5.04 ns interval converts to 87 or
    88 codes, against 83 or 84 with the 16 um device, and wake-up takes 1.96 ns (signoff sim,
-   bench wake, ss_cold, schematic). The trip row is still taken on the slow ramp, and the anode level at the det crossing is
-   printed beside it (qfe_det_margin_v). It lies above VEX - 0.2 V at every corner.
+   bench wake, ss_cold, schematic). The trip row is taken on the slow ramp, and the anode level
+   at the det crossing is printed beside it (qfe_det_margin_v). It lies above VEX - 0.2 V at
+   every corner.
 
 det inverter cannot be skewed at ss_cold
    At 1.62 V and -20 C the pfet threshold is near 0.95 V, so Vtn + \|Vtp\| is about vdd and det
