@@ -139,7 +139,9 @@ fixed-seed mismatch samples at each end (signoff sim corners/lipari_mismatch.tom
 schematic, make mismatch) put the trip at 0.342 to 0.352 V at ff_hot_lowv and at 0.540 to 0.550 V
 at ss_cold, 50 mV or more under its limit. With this front end the standby row reads 0.78 uA for
 the whole analog part, the worse of idle and en low (signoff sim, bench standby, ff_hot,
-schematic).
+schematic). The wake bench at VEX = 0.8 V reads a wake-up of 1.96 ns at all four locked corners
+and converts its 5.04 ns interval to 125 codes at tt, 87 or 88 at ss_cold, 89 at ss_hot and 161 at
+ff_hot (signoff sim, bench wake, schematic).
 
 Skewed threshold inverter tripped too high
    nfet_01v8 passes only 0.4 uA/um at Vgs = 0.6 V at tt and 0.05 to 0.15 uA/um at ss_cold, so a
@@ -161,11 +163,10 @@ det crossed late at low excess bias
    VEX = 0.8 V against 353 ps at 1.2 V at ss_cold, and a conversion at VEX = 0.8 V read about
    6 LSB short. The 8 um lvt device carries more current at 0.7 V on half the gate area, so the
    anode and the sense node are lighter, and the trip is 29 mV lower. The offset at ss_cold is
-   288 ps. In the whole channel at ss_cold and VEX = 0.8 V a 5.04 ns interval converts to 87 or
-   88 codes, against 83 or 84 with the 16 um device, and wake-up takes 1.96 ns (signoff sim,
-   bench wake, ss_cold, schematic). The trip row is taken on the slow ramp, and the anode level
-   at the det crossing is printed beside it (qfe_det_margin_v). It lies above VEX - 0.2 V at
-   every corner.
+   288 ps. In the wake bench at ss_cold and VEX = 0.8 V a 5.04 ns interval converts to 87 or 88
+   codes, against 83 or 84 with the 16 um device. The trip row is taken on the slow ramp, and
+   the anode level at the det crossing is printed beside it (qfe_det_margin_v). It lies above
+   VEX - 0.2 V at every corner.
 
 det inverter cannot be skewed at ss_cold
    At 1.62 V and -20 C the pfet threshold is near 0.95 V, so Vtn + \|Vtp\| is about vdd and det
