@@ -4,7 +4,11 @@ CORNER ?= tt
 RTL = rtl/lipari_ctrl.sv
 COSIM = build/rtl/lipari_ctrl_cosim.vvp
 
-.PHONY: all rtl test signoff check conversion short vex clean
+.PHONY: all rtl test signoff check conversion short vex crossed mismatch clean
+
+CROSSED_CONFIG = corners/lipari_crossed.toml
+CROSSED_CORNERS ?= ss_hot_rclow ss_cold_rclow ff_hot_lowv ff_hot_rchigh ff_cold
+CROSSED_BENCHES ?= qfe engen cnt ringstage arb core
 
 all: rtl
 
@@ -41,6 +45,28 @@ short: rtl
 vex: rtl
 	signoff sim signoff/lipari.toml conversion --corner tt,ss_cold,ss_hot,ff_hot --at vex=0.8,1.2,1.5 -j 6
 	grep -H "lipari_result\|lsb_ps" build/signoff/lipari.sim.conversion/spec/conversion/*/post.log
+
+# one bench at one crossed corner a run; a missed row is listed and the loop goes on
+crossed:
+	@mkdir -p build/crossed
+	@for bench in $(CROSSED_BENCHES); do \
+	  for corner in $(CROSSED_CORNERS); do \
+	    run=build/crossed/$$bench.$$corner; rm -f $$run.rows; \
+	    echo "signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner"; \
+	    signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner -j 1 --out $$run > $$run.log 2>&1 \
+	      || echo "$$bench $$corner: signoff sim failed" > $$run.rows; \
+	    grep -h "^$$bench $$corner:\|^row " $$run.log | tee -a $$run.rows; \
+	  done; \
+	done
+	@echo "rows missed or failed:"
+	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  cat build/crossed/$$bench.$$corner.rows; done; done | grep "missed\|failed\|not met" || echo "none"
+
+mismatch:
+	signoff sim corners/lipari_mismatch.toml engen --corner ss_cold --samples 5 -j 1 --out build/mismatch/engen
+	signoff sim corners/lipari_mismatch.toml qfe --corner ss_cold,ff_hot_lowv --samples 5 -j 1 --out build/mismatch/qfe
+	grep -h "^engen_" build/mismatch/engen/spec/engen/*/run.log
+	grep -h "^qfe_trip_v\|^qfe_det_low_ps" build/mismatch/qfe/spec/qfe/*/run.log
 
 clean:
 	rm -rf build spec
