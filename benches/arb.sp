@@ -127,5 +127,38 @@ end
 let arb_decide_ns = worst * 1e9
 let arb_wrong = wrong
 print arb_decide_ns arb_wrong
+
+* input offset of the p0/p8 arbiter: the difference at which d0 flips, found by bisection
+* over +-80 mV at the common modes where even and odd pairs cross
+alterparam masked = 0
+alterparam spread = 0
+alterparam polarity = 1
+set offset_worst = 0
+foreach level 0.25 0.5 0.75
+  alterparam cm = $level
+  set lo = -0.08
+  set hi = 0.08
+  repeat 8
+    let mid = ($lo + $hi) / 2
+    set mid_v = $&mid
+    alterparam dv = $mid_v
+    reset
+    tran 10p 3.5n
+    let vh = v(vdd)[0] / 2
+    meas tran x find v(d0) at=3.4n
+    if x > vh
+      set hi = $mid_v
+    else
+      set lo = $mid_v
+    end
+  end
+  let offset = abs($lo + $hi) / 2
+  echo "cm $level input offset $&offset V"
+  if offset > $offset_worst
+    set offset_worst = $&offset
+  end
+end
+let arb_offset_mv = $offset_worst * 1e3
+print arb_offset_mv
 .endc
 .end

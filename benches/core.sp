@@ -46,7 +46,7 @@ Xc8 cp8 vss vss vdd vdd q8 sky130_fd_sc_hd__inv_2
 
 .control
 set num_threads=1
-save eoc d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 xcore.p0 xcore.p8
+save eoc d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 xcore.p0 xcore.p1 xcore.p2 xcore.p3 xcore.p4 xcore.p5 xcore.p6 xcore.p7 xcore.p8 xcore.p9 xcore.p10 xcore.p11 xcore.p12 xcore.p13 xcore.p14 xcore.p15
 let vd = @vdd[dc]
 set vd_v = $&vd
 
@@ -58,6 +58,35 @@ meas tran c2 when phase=0 rise=2
 meas tran c3 when phase=0 rise=3
 let tau = (c3 - c2) / 16
 set tau_v = $&tau
+
+* the sixteen stage delays of that period, between zero crossings of the output pairs
+* (pk - pk+8 crosses rising for k = 0 to 7, then falling, then rising again at c3)
+let tprev = c2
+let stage_max = 0
+let stage_min = 1
+foreach edge rise fall
+  foreach k 0 1 2 3 4 5 6 7
+    let j = $k + 8
+    let pair = v(xcore.p$k) - v(xcore.p$&j)
+    let t_pair = tprev
+    if (tprev > c2) | ($k > 0)
+      meas tran t_pair when pair=0 $edge=1 td=$&tprev
+    end
+    if t_pair > tprev
+      let step = t_pair - tprev
+      let stage_max = (stage_max gt step) * stage_max + (stage_max le step) * step
+      let stage_min = (stage_min lt step) * stage_min + (stage_min ge step) * step
+      let tprev = t_pair
+    end
+  end
+end
+let step = c3 - tprev
+let stage_max = (stage_max gt step) * stage_max + (stage_max le step) * step
+let stage_min = (stage_min lt step) * stage_min + (stage_min ge step) * step
+let core_stage_max_ps = stage_max * 1e12
+let core_stage_min_ps = stage_min * 1e12
+set smax_v = $&core_stage_max_ps
+set smin_v = $&core_stage_min_ps
 let nset = 0
 foreach k 0 2 4 6 8 10 12 14
   meas tran b find v(d$k) at=1.85n
@@ -210,6 +239,8 @@ end
 let core_tau_ps = tau * 1e12
 let core_order_errors = order_errors
 let core_readb_errors = readb_errors
-print core_tau_ps core_order_errors core_readb_errors
+let core_stage_max_ps = $smax_v
+let core_stage_min_ps = $smin_v
+print core_tau_ps core_order_errors core_readb_errors core_stage_max_ps core_stage_min_ps
 .endc
 .end
