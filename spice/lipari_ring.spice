@@ -2,14 +2,14 @@
 * main inverters
 * each stack is one diffusion strip (rail, data gate, gating gate, output, gating gate, data gate,
 * rail), so the node between data and gating device is an uncontacted 0.21 um gap
-Xmpa upa inn vdd vdd sky130_fd_pr__pfet_01v8 w=7.65 l=0.15 nf=2 ad=0.8033 as=2.219 pd=8.07 ps=16.46 $ 115 ps loaded at both slow corners
-Xgpa outp run_n upa vdd sky130_fd_pr__pfet_01v8 w=5.8 l=0.15 nf=2 ad=0.841 as=0.609 pd=6.38 ps=6.22 $ gate next to the output, narrower than the data device because its channel loads the output
-Xgna outp run dna vss sky130_fd_pr__nfet_01v8 w=2.55 l=0.15 nf=2 ad=0.3697 as=0.2677 pd=3.13 ps=2.97
-Xmna dna inn vss vss sky130_fd_pr__nfet_01v8 w=3.38 l=0.15 nf=2 ad=0.3549 as=0.9802 pd=3.8 ps=7.92
-Xmpb upb inp vdd vdd sky130_fd_pr__pfet_01v8 w=7.65 l=0.15 nf=2 ad=0.8033 as=2.219 pd=8.07 ps=16.46
-Xgpb outn run_n upb vdd sky130_fd_pr__pfet_01v8 w=5.8 l=0.15 nf=2 ad=0.841 as=0.609 pd=6.38 ps=6.22
-Xgnb outn run dnb vss sky130_fd_pr__nfet_01v8 w=2.55 l=0.15 nf=2 ad=0.3697 as=0.2677 pd=3.13 ps=2.97
-Xmnb dnb inp vss vss sky130_fd_pr__nfet_01v8 w=3.38 l=0.15 nf=2 ad=0.3549 as=0.9802 pd=3.8 ps=7.92
+Xmpa upa inn vdd vdd sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 nf=2 ad=0.966 as=2.668 pd=9.62 ps=19.56 $ 115 ps loaded at both slow corners
+Xgpa outp run_n upa vdd sky130_fd_pr__pfet_01v8 w=6.95 l=0.15 nf=2 ad=1.008 as=0.7298 pd=7.53 ps=7.37 $ gate next to the output, narrower than the data device because its channel loads the output
+Xgna outp run dna vss sky130_fd_pr__nfet_01v8 w=3.05 l=0.15 nf=2 ad=0.4422 as=0.3202 pd=3.63 ps=3.47
+Xmna dna inn vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=0.15 nf=2 ad=0.4252 as=1.174 pd=4.47 ps=9.26
+Xmpb upb inp vdd vdd sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 nf=2 ad=0.966 as=2.668 pd=9.62 ps=19.56
+Xgpb outn run_n upb vdd sky130_fd_pr__pfet_01v8 w=6.95 l=0.15 nf=2 ad=1.008 as=0.7298 pd=7.53 ps=7.37
+Xgnb outn run dnb vss sky130_fd_pr__nfet_01v8 w=3.05 l=0.15 nf=2 ad=0.4422 as=0.3202 pd=3.63 ps=3.47
+Xmnb dnb inp vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=0.15 nf=2 ad=0.4252 as=1.174 pd=4.47 ps=9.26
 
 * keepers, minimum devices except the pmos that is off in standby (0.2 um long for leakage)
 Xkpa kupa outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
