@@ -69,9 +69,6 @@ Xsop1 strobe_odd_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=
 Xsop2 strobe_odd_n mask_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xson1 strobe_odd_n strobe so_m vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xson2 so_m mask_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* wires, 60 and 120 um
-Cse strobe_even_n vss 6f
-Cso strobe_odd_n vss 12f
 
 * even arbiters
 Xa0 p0 p8 strobe_even_n d0 dec0 vdd vss lipari_arb_cell
@@ -103,24 +100,6 @@ Xb4 p4 p13 strobe_odd_n spare_d4 spare_c4 vdd vss lipari_arb_cell
 Xb5 p5 p14 strobe_odd_n spare_d5 spare_c5 vdd vss lipari_arb_cell
 Xb6 p6 p15 strobe_odd_n spare_d6 spare_c6 vdd vss lipari_arb_cell
 Xb7 p7 p0 strobe_odd_n spare_d7 spare_c7 vdd vss lipari_arb_cell
-
-* decided lines to the tree, 40 um each
-Cdec0 dec0 vss 4f
-Cdec1 dec1 vss 4f
-Cdec2 dec2 vss 4f
-Cdec3 dec3 vss 4f
-Cdec4 dec4 vss 4f
-Cdec5 dec5 vss 4f
-Cdec6 dec6 vss 4f
-Cdec7 dec7 vss 4f
-Cdec8 dec8 vss 4f
-Cdec9 dec9 vss 4f
-Cdec10 dec10 vss 4f
-Cdec11 dec11 vss 4f
-Cdec12 dec12 vss 4f
-Cdec13 dec13 vss 4f
-Cdec14 dec14 vss 4f
-Cdec15 dec15 vss 4f
 
 * end of conversion: all decided in each group of four
 Xge0p0 even_lo dec0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,0 +1,508 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ROOT / "spice"
+OUTPUT = ROOT / "build" / "gds" / "lipari_core.gds"
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20), "met3_label": (70, 5), "met3_pin": (70, 16), "met2_label": (69, 5),
+}
+
+# widest finger of each cell, in um
+FINGER_MAX = {"lipari_arb_cell": 1.5, "lipari_ring_stage": 3.0, "lipari_ring_drive": 4.0,
+              "lipari_arb_tree": 3.0, "lipari_cbuf": 1.68, "lipari_cbuf_load": 1.0}
+
+# device order along each row; "name:k/n" is finger k of n, so the input pairs sit ABBA
+# between dummies, and devices left out follow in netlist order
+ORDER = {
+    "lipari_arb_cell": [
+        "dummy_n", "Xn1:0/2", "Xn2:0/2", "Xn2:1/2", "Xn1:1/2", "dummy_n",
+        "dummy_p", "Xp1:0/2", "Xp2:0/2", "Xp2:1/2", "Xp1:1/2", "dummy_p",
+    ],
+}
+
+# tracks nearest the devices, in this order
+TRACKS = {
+    "lipari_arb_cell": ["vss", "inp", "vdd", "inn"],
+    "lipari_ring_stage": ["vss", "inp", "outp", "vdd", "inn", "outn"],
+}
+
+# ports that face the phase bus; every other port faces the service bus
+PHASE_PORTS = {
+    "lipari_arb_cell": ["inp", "inn"],
+    "lipari_ring_stage": ["inp", "inn", "outp", "outn"],
+    "lipari_cbuf": ["in"],
+    "lipari_cbuf_load": ["in"],
+}
+
+# layout rules used below, in um
+PITCH = 0.40            # met1 column pitch
+DIFF_SPACE = 0.27
+TAP_SPACE = 0.30
+WELL_GAP = 0.60         # ndiff to pdiff across the nwell edge
+TRACK_WIDTH = 0.30
+TRACK_PITCH = 0.44
+BUS_WIDTH = 0.40
+BUS_PITCH = 0.80
+TAP_EVERY = 8
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+# netlist
+
+def read_subckts(*names):
+    subckts = {}
+    for name in names:
+        text = (SPICE / name).read_text()
+        text = re.sub(r"\n\+", " ", text)
+        current = None
+        for line in text.splitlines():
+            line = line.split("$")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            key = words[0].lower()
+            if key == ".subckt":
+                current = {"ports": words[2:], "devices": [], "instances": []}
+                subckts[words[1]] = current
+            elif key == ".ends":
+                current = None
+            elif current is not None and key.startswith("x"):
+                params = dict(w.lower().split("=") for w in words if "=" in w)
+                nodes = [w for w in words[1:] if "=" not in w]
+                if nodes[-1].startswith("sky130_fd_pr__"):
+                    kind = "p" if "pfet" in nodes[-1] else "n"
+                    current["devices"].append({
+                        "name": words[0], "kind": kind, "d": nodes[0], "g": nodes[1], "s": nodes[2],
+                        "b": nodes[3], "w": float(params["w"]), "l": float(params["l"]),
+                        "nf": int(params.get("nf", 1))})
+                else:
+                    current["instances"].append({"name": words[0], "subckt": nodes[-1], "nets": nodes[:-1]})
+    return subckts
+
+
+def flatten(subckts, top):
+    """Placements of every drawn cell in the top cell, with their ports mapped onto top nets."""
+    placements = []
+    cells = {}
+
+    def walk(name, mapping, path):
+        subckt = subckts[name]
+        if subckt["devices"] and subckt["instances"]:
+            inner = set()
+            for instance in subckt["instances"]:
+                inner.update(instance["nets"])
+            outer = set(subckt["ports"]) | inner
+            misc = name + ("_drive" if name == "lipari_ring" else "_tree")
+            nets = sorted({n for d in subckt["devices"] for n in (d["d"], d["g"], d["s"])} & outer)
+            cells[misc] = {"ports": nets + ["vdd", "vss"], "devices": subckt["devices"]}
+            placements.append((misc, {net: mapping(net) for net in cells[misc]["ports"]}, path + misc))
+        elif subckt["devices"]:
+            cells[name] = subckt
+            placements.append((name, {net: mapping(net) for net in subckt["ports"]}, path))
+            return
+        for instance in subckt["instances"]:
+            ports = subckts[instance["subckt"]]["ports"]
+            local = dict(zip(ports, instance["nets"]))
+            walk(instance["subckt"], lambda net, local=local: mapping(local[net]) if net in local
+                 else path + instance["name"] + "/" + net, path + instance["name"] + "/")
+
+    ports = subckts[top]["ports"]
+    walk(top, lambda net: net, "")
+    del ports
+    return cells, placements
+
+
+# drawing
+
+class Cell:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def contact_column(cell, x, y1, y2, body):
+    """Licons along a source or drain of height y2 - y1, with li1, mcons and met1 over them."""
+    count = max(1, int((y2 - y1 - 0.12 + 0.17) / 0.34))
+    start = snap((y1 + y2) / 2 - (count - 1) * 0.34 / 2)
+    for i in range(count):
+        cell.square("licon", x, start + i * 0.34, 0.17)
+    low, high = start - 0.085 - 0.08, start + (count - 1) * 0.34 + 0.085 + 0.08
+    if high - low < 0.40:
+        low, high = (low + high) / 2 - 0.20, (low + high) / 2 + 0.20
+    cell.box("li", x - 0.085, low, x + 0.085, high)
+    mcons = max(1, int((high - low - 0.06 + 0.19) / 0.36))
+    first = snap((low + high) / 2 - (mcons - 1) * 0.36 / 2)
+    for i in range(mcons):
+        cell.square("mcon", x, first + i * 0.36, 0.17)
+    return first - 0.085 - 0.06
+
+
+def device_width(finger):
+    return 2 * gate_offset(finger["l"]) + 0.29
+
+
+def gate_offset(length):
+    return snap(max(PITCH, length / 2 + 0.14))
+
+
+def draw_finger(cell, x, finger):
+    """One transistor finger with its left diffusion edge at x; returns its three terminal columns."""
+    w, l = finger["w"], finger["l"]
+    offset = gate_offset(l)
+    xs, xg, xd = x + 0.145, x + 0.145 + offset, x + 0.145 + 2 * offset
+    cell.box("diff", x, 0, xd + 0.145, w)
+    bottoms = {}
+    bottoms["s"] = contact_column(cell, xs, 0, w, "diff")
+    bottoms["d"] = contact_column(cell, xd, 0, w, "diff")
+
+    contact = w + 0.25 + 0.085
+    cell.box("poly", xg - l / 2, -0.13, xg + l / 2, contact)
+    cell.box("poly", xg - 0.165, contact - 0.135, xg + 0.165, contact + 0.135)
+    cell.square("licon", xg, contact, 0.17)
+    cell.square("npc", xg, contact, 0.37)
+    cell.box("li", xg - 0.085, contact - 0.20, xg + 0.085, contact + 0.20)
+    cell.square("mcon", xg, contact, 0.17)
+    bottoms["g"] = contact - 0.085 - 0.06
+    return {"s": (xs, bottoms["s"]), "g": (xg, bottoms["g"]), "d": (xd, bottoms["d"])}
+
+
+def draw_tap(cell, x, height):
+    cell.box("tap", x, 0, x + 0.41, height)
+    bottom = contact_column(cell, x + 0.205, 0, height, "tap")
+    return x + 0.205, bottom
+
+
+def fingers_of(device, count):
+    w = snap(device["w"] / count)
+    return [dict(device, w=w) for _ in range(count)]
+
+
+def build_cell(layout, name, spec, dummy=False):
+    """One row of fingers and taps under a channel with one met2 track a net."""
+    cell = Cell(layout, name + ("_dummy" if dummy else ""))
+    devices = {d["name"]: d for d in spec["devices"]}
+    widest = FINGER_MAX.get(name, 2.0)
+
+    # fingers in row order
+    items = {"n": [], "p": []}
+    placed = set()
+    for entry in ORDER.get(name, []):
+        if entry.startswith("dummy_"):
+            kind = entry[-1]
+            rail = "vss" if kind == "n" else "vdd"
+            items[kind].append({"kind": kind, "d": rail, "g": rail, "s": rail,
+                                "w": 0.42, "l": 0.15})
+            continue
+        device_name, split = entry.split(":")
+        k, n = (int(v) for v in split.split("/"))
+        device = devices[device_name]
+        items[device["kind"]].append(fingers_of(device, n)[k])
+        placed.add(device_name)
+    for device in spec["devices"]:
+        if device["name"] in placed:
+            continue
+        count = max(device["nf"], math.ceil(device["w"] / widest - 1e-9))
+        items[device["kind"]].extend(fingers_of(device, count))
+    if dummy:
+        for kind, rail in (("n", "vss"), ("p", "vdd")):
+            items[kind] = [dict(f, d=rail, g=rail, s=rail) for f in items[kind]]
+
+    # row: ptaps among the nmos, then the nwell with pmos and ntaps
+    terminals = []
+    x = 0.5
+    runs = []
+    tap_height = 0.42
+    for kind in ("n", "p"):
+        if kind == "p":
+            x += WELL_GAP - DIFF_SPACE
+        run_start = x
+        implant_edges = [runs[-1][3][-1] if runs else x - 0.125]
+        for i, finger in enumerate(items[kind]):
+            if i % TAP_EVERY == 0:
+                if i:
+                    x += TAP_SPACE - DIFF_SPACE
+                    implant_edges.append(x - TAP_SPACE / 2)
+                column, bottom = draw_tap(cell, x, tap_height)
+                terminals.append(("vss" if kind == "n" else "vdd", column, bottom))
+                x += 0.41 + TAP_SPACE
+                implant_edges.append(x - TAP_SPACE / 2)
+            columns = draw_finger(cell, x, finger)
+            for terminal in ("s", "g", "d"):
+                terminals.append((finger[terminal], *columns[terminal]))
+            x += device_width(finger) + DIFF_SPACE
+        x -= DIFF_SPACE
+        implant_edges.append(x + 0.125)
+        runs.append((kind, run_start, x, implant_edges))
+        x += DIFF_SPACE
+
+    height = max([f["w"] for k in items for f in items[k]] + [tap_height])
+    for kind, start, end, edges in runs:
+        tap_implant = "psdm" if kind == "n" else "nsdm"
+        device_implant = "nsdm" if kind == "n" else "psdm"
+        for i in range(len(edges) - 1):
+            implant = tap_implant if i % 2 == 0 else device_implant
+            cell.box(implant, edges[i], -0.255, edges[i + 1], height + 0.125)
+        if kind == "p":
+            cell.box("nwell", start - 0.18, -0.30, end + 0.18, height + 0.30)
+
+    # channel
+    nets = []
+    for net in TRACKS.get(name, []) + [t[0] for t in terminals]:
+        if net not in nets and any(t[0] == net for t in terminals):
+            nets.append(net)
+    for port in spec["ports"]:
+        if port not in nets and not dummy:
+            nets.append(port)
+    channel = height + 0.85
+    width = x + 0.5
+    tracks = {}
+    for i, net in enumerate(nets):
+        y = channel + TRACK_WIDTH / 2 + i * TRACK_PITCH
+        columns = [t[1] for t in terminals if t[0] == net]
+        left, right = min(columns, default=width / 2) - 0.16, max(columns, default=width / 2) + 0.16
+        side = None
+        if net in spec["ports"] or (dummy and net in ("vdd", "vss")):
+            side = "west" if net in PHASE_PORTS.get(name, []) else "east"
+            if side == "west":
+                left = 0
+            else:
+                right = width
+        tracks[net] = (y, side)
+        cell.box("met2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+
+    # stubs from every terminal to its track
+    for net, column, bottom in terminals:
+        y = tracks[net][0]
+        cell.box("met1", column - 0.13, bottom, column + 0.13, y + 0.16)
+        cell.square("via1", column, y, 0.15)
+
+    # equal length on the phase ports
+    phase = [n for n in PHASE_PORTS.get(name, []) if n in tracks]
+    if phase:
+        end = max(max(t[1] for t in terminals if t[0] == n) for n in phase) + 0.16
+        for net in phase:
+            y = tracks[net][0]
+            cell.box("met2", 0, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2)
+
+    top = channel + len(nets) * TRACK_PITCH + 0.3
+    ports = {net: (y, side) for net, (y, side) in tracks.items() if side}
+    return cell.cell, width, top + 0.4, ports
+
+
+# top cell
+
+LEFT = ["lipari_ring_stage", "lipari_cbuf", "lipari_cbuf_load", "even"]
+SHIELD = "vss"
+
+
+def assign_columns(placements):
+    """Even arbiters, ring stages and counter buffers to the left of the phase bus, the rest to the right."""
+    columns = {"left": [], "right": []}
+    for placement in placements:
+        name, nets, path = placement
+        if name == "lipari_arb_cell":
+            even = path.startswith("Xarb/Xa") and int(path[7:-1]) % 2 == 0
+            columns["left" if even else "right"].append(placement)
+        elif name in LEFT:
+            columns["left"].append(placement)
+        else:
+            columns["right"].append(placement)
+    for side in columns:
+        arbiters = [p for p in columns[side] if p[0] == "lipari_arb_cell"]
+        others = [p for p in columns[side] if p[0] != "lipari_arb_cell"]
+        phase = [p for p in others if p[0] in PHASE_PORTS]
+        service = [p for p in others if p[0] not in PHASE_PORTS]
+        dummy = ("dummy", {}, "")
+        columns[side] = phase + [dummy] + arbiters + [dummy] + service
+    return columns
+
+
+def via_stack(top, x, y, low, high):
+    """Vias from met(low) to met(high), with landing pads."""
+    for level in range(low, high):
+        top.square("via%d" % level, x, y, 0.15 if level == 1 else 0.20)
+        if level + 1 < high:
+            top.box("met%d" % (level + 1), x - 0.30, y - 0.25, x + 0.30, y + 0.25)
+
+
+def build_top(layout, top, built, dummy_arb, placements, ports):
+    columns = assign_columns(placements)
+    phases = sorted({net for name, nets, _ in placements for port, net in nets.items()
+                     if port in PHASE_PORTS.get(name, [])}, key=lambda n: int(n[1:]))
+
+    # phase bus, each phase between two shields
+    bus = []
+    for phase in phases:
+        bus += [SHIELD, phase]
+    bus.append(SHIELD)
+    lines_x = []
+    x = 0.0
+    for net in bus:
+        width = BUS_WIDTH if net != SHIELD else 0.34
+        lines_x.append((net, x + width / 2, width))
+        x += width + 0.30
+    bus_left, bus_right = -0.3, x
+    west_edge = {"left": bus_left - 1.0, "right": bus_right + 1.5}
+
+    # cells up each column
+    connections = {}
+    phase_span = [1e9, -1e9]
+    heights = {}
+    for side, column in columns.items():
+        y = 0.0
+        for name, nets, path in column:
+            cell, width, height, cell_ports = built[name] if name != "dummy" else dummy_arb
+            if name == "dummy":
+                nets = {"vdd": "vdd", "vss": "vss"}
+            if side == "right":
+                trans = db.DCplxTrans(1, 0, False, west_edge[side], y)
+                east = west_edge[side] + width
+            else:
+                trans = db.DCplxTrans(1, 180, True, west_edge[side], y)
+                east = west_edge[side] - width
+            top.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+            for port, (track_y, face) in cell_ports.items():
+                net = nets[port]
+                if face == "west":
+                    connections.setdefault(net, []).append(("phase", side, y + track_y))
+                    phase_span = [min(phase_span[0], y + track_y), max(phase_span[1], y + track_y)]
+                else:
+                    connections.setdefault(net, []).append(("service", side, y + track_y, east))
+            y += height + 0.5
+        heights[side] = y
+
+    # phase ports: left ones cross the bus on met2, right ones on met4
+    for net, items in connections.items():
+        for item in items:
+            if item[0] != "phase":
+                continue
+            _, side, y = item
+            line = [lx for n, lx, _ in lines_x if n == net][0]
+            if side == "left":
+                top.box("met2", west_edge["left"], y - TRACK_WIDTH / 2, bus_right + 0.3, y + TRACK_WIDTH / 2)
+                top.square("via2", line, y, 0.20)
+            else:
+                stack = bus_right + 1.0
+                top.box("met2", stack - 0.3, y - TRACK_WIDTH / 2, west_edge["right"], y + TRACK_WIDTH / 2)
+                via_stack(top, stack, y, 2, 4)
+                top.box("met4", bus_left - 0.3, y - 0.20, stack + 0.25, y + 0.20)
+                top.square("via3", line, y, 0.20)
+
+    # service buses
+    service = {"left": [], "right": []}
+    for net, items in connections.items():
+        sides = {item[1] for item in items if item[0] == "service"}
+        if len(items) < 2 and net not in ports:
+            continue
+        for side in sides:
+            service[side].append(net)
+    for side in service:
+        service[side].sort(key=lambda n: (n not in ports, ports.index(n) if n in ports else 0, n))
+    top_y = max(heights.values()) + 1.0
+    straps = [net for net in service["left"] if net in service["right"]]
+    if SHIELD not in straps:
+        straps.append(SHIELD)
+    strap_y = {net: top_y + 0.5 + i * 0.8 for i, net in enumerate(straps)}
+    line_top = top_y + 0.5 + len(straps) * 0.8
+
+    service_x = {}
+    edges = {"left": min(i[3] for items in connections.values() for i in items
+                         if i[0] == "service" and i[1] == "left"),
+             "right": max(i[3] for items in connections.values() for i in items
+                          if i[0] == "service" and i[1] == "right")}
+    for side, nets in service.items():
+        sign = -1 if side == "left" else 1
+        for i, net in enumerate(nets):
+            service_x[(side, net)] = edges[side] + sign * (1.5 + i * BUS_PITCH)
+    for (side, net), lx in service_x.items():
+        ys = [item[2] for item in connections.get(net, []) if item[0] == "service" and item[1] == side]
+        low = min(ys) - 0.5
+        high = strap_y[net] + 0.3 if net in strap_y else max(ys) + 0.5
+        if net in ports and side == ("left" if net in service["left"] else "right"):
+            high = max(high, line_top)
+        top.box("met3", lx - BUS_WIDTH / 2, low, lx + BUS_WIDTH / 2, high)
+        for y in ys:
+            top.square("via2", lx, y, 0.20)
+    for (net, edge_side, y, east) in [(n, i[1], i[2], i[3]) for n, items in connections.items()
+                                       for i in items if i[0] == "service"]:
+        if (edge_side, net) not in service_x:
+            continue
+        lx = service_x[(edge_side, net)]
+        far = edges[edge_side] + (-1 if edge_side == "left" else 1) * (1.5 + (len(service[edge_side]) - 1) * BUS_PITCH + 0.3)
+        top.box("met2", min(east, far), y - TRACK_WIDTH / 2, max(east, far), y + TRACK_WIDTH / 2)
+
+    # phase lines and shields
+    for net, lx, width in lines_x:
+        high = strap_y[SHIELD] + 0.3 if net == SHIELD else phase_span[1] + 0.5
+        top.box("met3", lx - width / 2, phase_span[0] - 0.5, lx + width / 2, high)
+
+    # straps across the top
+    for net, y in strap_y.items():
+        xs = [lx for (side, n), lx in service_x.items() if n == net]
+        if net == SHIELD:
+            xs += [lx for n, lx, _ in lines_x if n == SHIELD]
+        top.box("met4", min(xs) - 0.25, y - 0.20, max(xs) + 0.25, y + 0.20)
+        for lx in xs:
+            top.square("via3", lx, y, 0.20)
+
+    # port labels, in the schematic's order
+    for net in ports:
+        side = "left" if ("left", net) in service_x else "right"
+        lx = service_x[(side, net)]
+        top.box("met3_pin", lx - BUS_WIDTH / 2, line_top - 0.8, lx + BUS_WIDTH / 2, line_top)
+        top.cell.shapes(layout.layer(*LAYERS["met3_label"])).insert(db.DText(net, db.DTrans(lx, line_top - 0.4)))
+
+
+def build_core():
+    subckts = read_subckts("lipari_ring.spice", "lipari_arb.spice", "lipari_core.spice")
+    cells, placements = flatten(subckts, "lipari_core")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = Cell(layout, "lipari_core")
+    built = {name: build_cell(layout, name, spec) for name, spec in cells.items()}
+    dummy_arb = build_cell(layout, "lipari_arb_cell", cells["lipari_arb_cell"], dummy=True)
+    return layout, top, built, dummy_arb, placements, subckts
+
+
+def main():
+    layout, top, built, dummy_arb, placements, subckts = build_core()
+    only = sys.argv[1] if len(sys.argv) > 1 else None
+    if only:
+        cell = built[only][0] if only in built else dummy_arb[0]
+        target = layout.cell(cell.cell_index())
+        target.name = only
+        for other in list(layout.each_cell()):
+            if other.cell_index() != target.cell_index():
+                other.delete()
+        ports = built[only][3] if only in built else dummy_arb[3]
+        for net, (y, side) in ports.items():
+            x = 0.2 if side == "west" else built.get(only, dummy_arb)[1] - 0.2
+            target.shapes(layout.layer(69, 5)).insert(db.DText(net, db.DTrans(x, y)))
+    else:
+        build_top(layout, top, built, dummy_arb, placements, subckts["lipari_core"]["ports"])
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUTPUT if not only else OUTPUT.with_name(only + ".gds")))
+
+
+if __name__ == "__main__":
+    main()
