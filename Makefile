@@ -1,12 +1,13 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORNER ?= tt
 
 RTL = rtl/lipari_ctrl.sv
 COSIM = build/rtl/lipari_ctrl_cosim.vvp
 
-.PHONY: all rtl test signoff check conversion clean
+.PHONY: all rtl layout layout-png test signoff check conversion clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(COSIM)
 
@@ -14,10 +15,16 @@ $(COSIM): $(RTL) benches/lipari_ctrl_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL) benches/lipari_ctrl_cosim.sv
 
+layout:
+	$(PYTHON_EXE) layout/lipari_core.py
+
+layout-png: layout
+	$(PYTHON_EXE) doc/plot_layout.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

@@ -21,19 +21,23 @@ LAYERS = {
 FINGER_MAX = {"lipari_arb_cell": 1.5, "lipari_ring_stage": 3.0, "lipari_ring_drive": 4.0,
               "lipari_arb_tree": 3.0, "lipari_cbuf": 1.68, "lipari_cbuf_load": 1.0}
 
-# device order along each row; "name:k/n" is finger k of n, so the input pairs sit ABBA
-# between dummies, and devices left out follow in netlist order
+# device order along each row; "name:k/n" is finger k of n and "~" swaps its source and
+# drain, so the input pairs sit ABBA on shared tails between dummies; devices left out
+# follow in netlist order
 ORDER = {
     "lipari_arb_cell": [
-        "dummy_n", "Xn1:0/2", "Xn2:0/2", "Xn2:1/2", "Xn1:1/2", "dummy_n",
-        "dummy_p", "Xp1:0/2", "Xp2:0/2", "Xp2:1/2", "Xp1:1/2", "dummy_p",
+        "dummy_n", "Xn1:0/2~", "Xn2:0/2", "Xn2:1/2~", "Xn1:1/2", "dummy_n",
+        "dummy_p", "Xp1:0/2~", "Xp2:0/2", "Xp2:1/2~", "Xp1:1/2", "dummy_p",
+        "Xnk1:0/1", "Xnk2:0/1", "Xnt:0/1", "Xnh:0/1",
     ],
 }
 
-# tracks nearest the devices, in this order
+# tracks nearest the devices, in this order; an empty name leaves a slot free
 TRACKS = {
-    "lipari_arb_cell": ["vss", "inp", "vdd", "inn"],
-    "lipari_ring_stage": ["vss", "inp", "outp", "vdd", "inn", "outn"],
+    "lipari_arb_cell": ["vss", "", "inp", "", "vdd", "", "inn", ""],
+    "lipari_ring_stage": ["vss", "", "inp", "", "outp", "", "vdd", "", "inn", "", "outn", ""],
+    "lipari_cbuf": ["vss", "", "in", ""],
+    "lipari_cbuf_load": ["vss", "", "in", ""],
 }
 
 # ports that face the phase bus; every other port faces the service bus
@@ -49,10 +53,11 @@ PITCH = 0.40            # met1 column pitch
 DIFF_SPACE = 0.27
 TAP_SPACE = 0.30
 WELL_GAP = 0.60         # ndiff to pdiff across the nwell edge
-TRACK_WIDTH = 0.30
-TRACK_PITCH = 0.44
+TRACK_WIDTH = 0.28
+TRACK_PITCH = 0.42
 BUS_WIDTH = 0.40
 BUS_PITCH = 0.80
+PHASE_PITCH = 1.20
 TAP_EVERY = 8
 
 
@@ -203,41 +208,47 @@ def build_cell(layout, name, spec, dummy=False):
     devices = {d["name"]: d for d in spec["devices"]}
     widest = FINGER_MAX.get(name, 2.0)
 
-    # fingers in row order
-    items = {"n": [], "p": []}
+    # fingers in row order, in runs of one kind
+    runs = []
+
+    def add(finger):
+        if not runs or runs[-1][0] != finger["kind"]:
+            runs.append((finger["kind"], []))
+        runs[-1][1].append(finger)
+
     placed = set()
     for entry in ORDER.get(name, []):
         if entry.startswith("dummy_"):
-            kind = entry[-1]
-            rail = "vss" if kind == "n" else "vdd"
-            items[kind].append({"kind": kind, "d": rail, "g": rail, "s": rail,
-                                "w": 0.42, "l": 0.15})
+            rail = "vss" if entry[-1] == "n" else "vdd"
+            add({"kind": entry[-1], "d": rail, "g": rail, "s": rail, "w": 0.42, "l": 0.15})
             continue
-        device_name, split = entry.split(":")
+        device_name, split = entry.rstrip("~").split(":")
         k, n = (int(v) for v in split.split("/"))
-        device = devices[device_name]
-        items[device["kind"]].append(fingers_of(device, n)[k])
+        add(dict(fingers_of(devices[device_name], n)[k], flipped=entry.endswith("~")))
         placed.add(device_name)
-    for device in spec["devices"]:
-        if device["name"] in placed:
-            continue
-        count = max(device["nf"], math.ceil(device["w"] / widest - 1e-9))
-        items[device["kind"]].extend(fingers_of(device, count))
+    for kind in ("n", "p"):
+        for device in spec["devices"]:
+            if device["name"] in placed or device["kind"] != kind:
+                continue
+            count = max(device["nf"], math.ceil(device["w"] / widest - 1e-9))
+            for finger in fingers_of(device, count):
+                add(finger)
     if dummy:
-        for kind, rail in (("n", "vss"), ("p", "vdd")):
-            items[kind] = [dict(f, d=rail, g=rail, s=rail) for f in items[kind]]
+        runs = [(kind, [dict(f, d=rail, g=rail, s=rail) for f in fingers])
+                for kind, fingers in runs for rail in ["vss" if kind == "n" else "vdd"]]
 
-    # row: ptaps among the nmos, then the nwell with pmos and ntaps
+    # row: each run starts with a tap, every pmos run sits in its own nwell
     terminals = []
     x = 0.5
-    runs = []
+    drawn = []
     tap_height = 0.42
-    for kind in ("n", "p"):
-        if kind == "p":
+    for index, (kind, fingers) in enumerate(runs):
+        if index:
             x += WELL_GAP - DIFF_SPACE
         run_start = x
-        implant_edges = [runs[-1][3][-1] if runs else x - 0.125]
-        for i, finger in enumerate(items[kind]):
+        implant_edges = [drawn[-1][3][-1] if drawn else x - 0.125]
+        previous = None
+        for i, finger in enumerate(fingers):
             if i % TAP_EVERY == 0:
                 if i:
                     x += TAP_SPACE - DIFF_SPACE
@@ -246,17 +257,27 @@ def build_cell(layout, name, spec, dummy=False):
                 terminals.append(("vss" if kind == "n" else "vdd", column, bottom))
                 x += 0.41 + TAP_SPACE
                 implant_edges.append(x - TAP_SPACE / 2)
+                previous = None
+            flipped = finger.get("flipped", False)
+            if previous and previous["w"] == finger["w"]:
+                if finger["d" if flipped else "s"] == previous["net"]:
+                    x = previous["column"] - 0.145
+                elif not flipped and finger["d"] == previous["net"]:
+                    x, flipped = previous["column"] - 0.145, True
             columns = draw_finger(cell, x, finger)
-            for terminal in ("s", "g", "d"):
-                terminals.append((finger[terminal], *columns[terminal]))
+            left, right = ("d", "s") if flipped else ("s", "d")
+            terminals.append((finger[left], *columns["s"]))
+            terminals.append((finger["g"], *columns["g"]))
+            terminals.append((finger[right], *columns["d"]))
+            previous = {"net": finger[right], "w": finger["w"], "column": columns["d"][0]}
             x += device_width(finger) + DIFF_SPACE
         x -= DIFF_SPACE
         implant_edges.append(x + 0.125)
-        runs.append((kind, run_start, x, implant_edges))
+        drawn.append((kind, run_start, x, implant_edges))
         x += DIFF_SPACE
 
-    height = max([f["w"] for k in items for f in items[k]] + [tap_height])
-    for kind, start, end, edges in runs:
+    height = max([f["w"] for kind, fingers in runs for f in fingers] + [tap_height])
+    for kind, start, end, edges in drawn:
         tap_implant = "psdm" if kind == "n" else "nsdm"
         device_implant = "nsdm" if kind == "n" else "psdm"
         for i in range(len(edges) - 1):
@@ -267,8 +288,8 @@ def build_cell(layout, name, spec, dummy=False):
 
     # channel
     nets = []
-    for net in TRACKS.get(name, []) + [t[0] for t in terminals]:
-        if net not in nets and any(t[0] == net for t in terminals):
+    for net in ([] if dummy else TRACKS.get(name, [])) + [t[0] for t in terminals]:
+        if net == "" or (net not in nets and any(t[0] == net for t in terminals)):
             nets.append(net)
     for port in spec["ports"]:
         if port not in nets and not dummy:
@@ -277,6 +298,8 @@ def build_cell(layout, name, spec, dummy=False):
     width = x + 0.5
     tracks = {}
     for i, net in enumerate(nets):
+        if not net:
+            continue
         y = channel + TRACK_WIDTH / 2 + i * TRACK_PITCH
         columns = [t[1] for t in terminals if t[0] == net]
         left, right = min(columns, default=width / 2) - 0.16, max(columns, default=width / 2) + 0.16
@@ -350,18 +373,10 @@ def build_top(layout, top, built, dummy_arb, placements, ports):
     phases = sorted({net for name, nets, _ in placements for port, net in nets.items()
                      if port in PHASE_PORTS.get(name, [])}, key=lambda n: int(n[1:]))
 
-    # phase bus, each phase between two shields
-    bus = []
-    for phase in phases:
-        bus += [SHIELD, phase]
-    bus.append(SHIELD)
-    lines_x = []
-    x = 0.0
-    for net in bus:
-        width = BUS_WIDTH if net != SHIELD else 0.34
-        lines_x.append((net, x + width / 2, width))
-        x += width + 0.30
-    bus_left, bus_right = -0.3, x
+    # phase bus, with a dummy line at each end
+    bus = [SHIELD] + phases + [SHIELD]
+    lines_x = [(net, i * PHASE_PITCH + BUS_WIDTH / 2, BUS_WIDTH) for i, net in enumerate(bus)]
+    bus_left, bus_right = -0.3, (len(bus) - 1) * PHASE_PITCH + BUS_WIDTH + 0.3
     west_edge = {"left": bus_left - 1.0, "right": bus_right + 1.5}
 
     # cells up each column
