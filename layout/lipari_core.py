@@ -15,6 +15,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
     "met4": (71, 20), "met3_label": (70, 5), "met3_pin": (70, 16), "met2_label": (69, 5),
+    "lvtn": (125, 44),
 }
 
 # widest finger of each cell, in um
@@ -92,6 +93,7 @@ def read_subckts(*names):
                     current["devices"].append({
                         "name": words[0], "kind": kind, "d": nodes[0], "g": nodes[1], "s": nodes[2],
                         "b": nodes[3], "w": float(params["w"]), "l": float(params["l"]),
+                        "lvt": nodes[-1].endswith("_lvt"),
                         "nf": int(params.get("nf", 1))})
                 else:
                     current["instances"].append({"name": words[0], "subckt": nodes[-1], "nets": nodes[:-1]})
@@ -220,7 +222,7 @@ def build_cell(layout, name, spec, dummy=False):
     for entry in ORDER.get(name, []):
         if entry.startswith("dummy_"):
             rail = "vss" if entry[-1] == "n" else "vdd"
-            add({"kind": entry[-1], "d": rail, "g": rail, "s": rail, "w": 0.42, "l": 0.15})
+            add({"kind": entry[-1], "d": rail, "g": rail, "s": rail, "w": 0.42, "l": 0.15, "dummy": True})
             continue
         device_name, split = entry.rstrip("~").split(":")
         k, n = (int(v) for v in split.split("/"))
@@ -233,6 +235,11 @@ def build_cell(layout, name, spec, dummy=False):
             count = max(device["nf"], math.ceil(device["w"] / widest - 1e-9))
             for finger in fingers_of(device, count):
                 add(finger)
+    for kind, fingers in runs:
+        for i, finger in enumerate(fingers):
+            if finger.get("dummy"):
+                beside = fingers[max(i - 1, 0):i] + fingers[i + 1:i + 2]
+                finger["lvt"] = any(f.get("lvt") and not f.get("dummy") for f in beside)
     if dummy:
         runs = [(kind, [dict(f, d=rail, g=rail, s=rail) for f in fingers])
                 for kind, fingers in runs for rail in ["vss" if kind == "n" else "vdd"]]
@@ -241,6 +248,7 @@ def build_cell(layout, name, spec, dummy=False):
     terminals = []
     x = 0.5
     drawn = []
+    extents = []
     tap_height = 0.42
     for index, (kind, fingers) in enumerate(runs):
         if index:
@@ -265,6 +273,7 @@ def build_cell(layout, name, spec, dummy=False):
                 elif not flipped and finger["d"] == previous["net"]:
                     x, flipped = previous["column"] - 0.145, True
             columns = draw_finger(cell, x, finger)
+            extents.append((finger, x, x + device_width(finger)))
             left, right = ("d", "s") if flipped else ("s", "d")
             terminals.append((finger[left], *columns["s"]))
             terminals.append((finger["g"], *columns["g"]))
@@ -285,6 +294,16 @@ def build_cell(layout, name, spec, dummy=False):
             cell.box(implant, edges[i], -0.255, edges[i + 1], height + 0.125)
         if kind == "p":
             cell.box("nwell", start - 0.18, -0.30, end + 0.18, height + 0.30)
+
+    # low-vt groups, with the dummies beside them
+    group = None
+    for finger, left, right in extents + [({}, 0, 0)]:
+        if finger.get("lvt"):
+            group = [group[0] if group else left, right]
+            continue
+        if group:
+            cell.box("lvtn", group[0] - 0.18, -0.18, group[1] + 0.18, height + 0.18)
+        group = None
 
     # channel
     nets = []
@@ -486,6 +505,12 @@ def build_top(layout, top, built, dummy_arb, placements, ports):
         lx = service_x[(side, net)]
         top.box("met3_pin", lx - BUS_WIDTH / 2, line_top - 0.8, lx + BUS_WIDTH / 2, line_top)
         top.cell.shapes(layout.layer(*LAYERS["met3_label"])).insert(db.DText(net, db.DTrans(lx, line_top - 0.4)))
+
+    # phase names, for probes on the extracted netlist
+    for net, lx, width in lines_x:
+        if net != SHIELD:
+            top.cell.shapes(layout.layer(*LAYERS["met3_label"])).insert(
+                db.DText(net, db.DTrans(lx, phase_span[1])))
 
 
 def build_core():
