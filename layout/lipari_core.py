@@ -41,13 +41,8 @@ TRACKS = {
     "lipari_cbuf_load": ["vss", "", "in", ""],
 }
 
-# ports that face the phase bus; every other port faces the service bus
-PHASE_PORTS = {
-    "lipari_arb_cell": ["inp", "inn"],
-    "lipari_ring_stage": ["inp", "inn", "outp", "outn"],
-    "lipari_cbuf": ["in"],
-    "lipari_cbuf_load": ["in"],
-}
+# ports that face the phase bus, found from the placements
+PHASE_PORTS = {}
 
 # layout rules used below, in um
 PITCH = 0.40            # met1 column pitch
@@ -226,7 +221,14 @@ def build_cell(layout, name, spec, dummy=False):
             continue
         device_name, split = entry.rstrip("~").split(":")
         k, n = (int(v) for v in split.split("/"))
-        add(dict(fingers_of(devices[device_name], n)[k], flipped=entry.endswith("~")))
+        device = devices[device_name]
+        if device["w"] / n < 0.42:
+            # too narrow to split: one finger takes the first place of the pattern
+            if k == 0:
+                print(f"{name}: {device_name} is too narrow for {n} fingers, drawn as one", file=sys.stderr)
+                add(dict(device, flipped=entry.endswith("~")))
+        else:
+            add(dict(fingers_of(device, n)[k], flipped=entry.endswith("~")))
         placed.add(device_name)
     for kind in ("n", "p"):
         for device in spec["devices"]:
@@ -305,32 +307,37 @@ def build_cell(layout, name, spec, dummy=False):
             cell.box("lvtn", group[0] - 0.18, -0.18, group[1] + 0.18, height + 0.18)
         group = None
 
-    # channel
-    nets = []
-    for net in ([] if dummy else TRACKS.get(name, [])) + [t[0] for t in terminals]:
-        if net == "" or (net not in nets and any(t[0] == net for t in terminals)):
-            nets.append(net)
-    for port in spec["ports"]:
-        if port not in nets and not dummy:
-            nets.append(port)
-    channel = height + 0.85
+    # channel, where nets whose spans do not overlap share a track
     width = x + 0.5
-    tracks = {}
-    for i, net in enumerate(nets):
-        if not net:
-            continue
-        y = channel + TRACK_WIDTH / 2 + i * TRACK_PITCH
+    phase = [n for n in PHASE_PORTS.get(name, []) if any(t[0] == n for t in terminals)]
+    phase_end = max((t[1] for t in terminals if t[0] in phase), default=0) + 0.16
+    spans = {}
+    for net in dict.fromkeys(t[0] for t in terminals):
         columns = [t[1] for t in terminals if t[0] == net]
-        left, right = min(columns, default=width / 2) - 0.16, max(columns, default=width / 2) + 0.16
-        side = None
+        left, right, side = min(columns) - 0.16, max(columns) + 0.16, None
         if net in spec["ports"] or (dummy and net in ("vdd", "vss")):
-            side = "west" if net in PHASE_PORTS.get(name, []) else "east"
-            if side == "west":
-                left = 0
-            else:
-                right = width
-        tracks[net] = (y, side)
-        cell.box("met2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+            side = "west" if net in phase else "east"
+            left, right = (0, max(right, phase_end)) if side == "west" else (left, width)
+        spans[net] = (left, right, side)
+    slots, assigned = [], {}
+    for i, net in enumerate([] if dummy else TRACKS.get(name, [])):
+        slots.append([spans[net][:2]] if net in spans else [(0, phase_end + 1.0)])
+        if net in spans:
+            assigned[net] = i
+    for net in sorted((n for n in spans if n not in assigned), key=lambda n: spans[n][0]):
+        left, right, _ = spans[net]
+        free = [i for i, used in enumerate(slots) if all(right + 0.3 < a or left > b + 0.3 for a, b in used)]
+        if not free:
+            slots.append([])
+            free = [len(slots) - 1]
+        slots[free[0]].append((left, right))
+        assigned[net] = free[0]
+    channel = height + 0.85
+    tracks = {}
+    for net, slot in assigned.items():
+        y = channel + TRACK_WIDTH / 2 + slot * TRACK_PITCH
+        tracks[net] = (y, spans[net][2])
+        cell.box("met2", spans[net][0], y - TRACK_WIDTH / 2, spans[net][1], y + TRACK_WIDTH / 2)
 
     # stubs from every terminal to its track
     for net, column, bottom in terminals:
@@ -338,15 +345,7 @@ def build_cell(layout, name, spec, dummy=False):
         cell.box("met1", column - 0.13, bottom, column + 0.13, y + 0.16)
         cell.square("via1", column, y, 0.15)
 
-    # equal length on the phase ports
-    phase = [n for n in PHASE_PORTS.get(name, []) if n in tracks]
-    if phase:
-        end = max(max(t[1] for t in terminals if t[0] == n) for n in phase) + 0.16
-        for net in phase:
-            y = tracks[net][0]
-            cell.box("met2", 0, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2)
-
-    top = channel + len(nets) * TRACK_PITCH + 0.3
+    top = channel + len(slots) * TRACK_PITCH + 0.3
     ports = {net: (y, side) for net, (y, side) in tracks.items() if side}
     return cell.cell, width, top + 0.4, ports
 
@@ -519,6 +518,10 @@ def build_core():
     layout = db.Layout()
     layout.dbu = 0.001
     top = Cell(layout, "lipari_core")
+    for name, nets, _ in placements:
+        phase = [port for port, net in nets.items() if re.fullmatch(r"p\d+", net)]
+        if phase:
+            PHASE_PORTS[name] = phase
     built = {name: build_cell(layout, name, spec) for name, spec in cells.items()}
     dummy_arb = build_cell(layout, "lipari_arb_cell", cells["lipari_arb_cell"], dummy=True)
     return layout, top, built, dummy_arb, placements, subckts
