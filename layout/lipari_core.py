@@ -23,13 +23,22 @@ FINGER_MAX = {"lipari_arb_cell": 1.5, "lipari_ring_stage": 3.0, "lipari_ring_dri
               "lipari_arb_tree": 3.0, "lipari_cbuf": 1.68, "lipari_cbuf_load": 1.0}
 
 # device order along each row; "name:k/n" is finger k of n and "~" swaps its source and
-# drain, so the input pairs sit ABBA on shared tails between dummies; devices left out
-# follow in netlist order
+# drain, so the input pairs sit ABBA on shared tails between dummies; "outer+inner" is a
+# series pair; devices left out follow in netlist order
 ORDER = {
     "lipari_arb_cell": [
         "dummy_n", "Xn1:0/2~", "Xn2:0/2", "Xn2:1/2~", "Xn1:1/2", "dummy_n",
         "dummy_p", "Xp1:0/2~", "Xp2:0/2", "Xp2:1/2~", "Xp1:1/2", "dummy_p",
-        "Xnk1:0/1", "Xnk2:0/1", "Xnt:0/1", "Xnh:0/1",
+        "Xnk1", "Xnk2", "Xnt", "Xnh", "Xstn", "Xpc1:0/1~", "Xpc2:0/1", "Xgan:0/1~", "Xgbn:0/1",
+        "Xlan:0/1~", "Xlbn:0/1", "Xha2+Xha1", "Xhb2+Xhb1", "Xian:0/1~", "Xibn:0/1",
+        "Xdan:0/1~", "Xdbn:0/1", "Xcd+Xcc",
+        "Xstp", "Xnc1:0/1~", "Xnc2:0/1", "Xpk1", "Xpk2", "Xpt:0/1~", "Xph:0/1",
+        "Xgap:0/1~", "Xgbp:0/1", "Xlap:0/1~", "Xlbp:0/1", "Xlt", "Xiap:0/1~", "Xibp:0/1",
+        "Xdap:0/1~", "Xdbp:0/1", "Xca:0/1~", "Xcb:0/1",
+    ],
+    "lipari_ring_stage": [
+        "Xmna+Xgna", "Xkna+Xhna", "Xrn", "Xmnb+Xgnb", "Xknb+Xhnb", "Xtn",
+        "Xmpa+Xgpa", "Xkpa+Xhpa", "Xtp", "Xmpb+Xgpb", "Xkpb+Xhpb", "Xrp",
     ],
 }
 
@@ -213,29 +222,46 @@ def build_cell(layout, name, spec, dummy=False):
             runs.append((finger["kind"], []))
         runs[-1][1].append(finger)
 
+    def count(device):
+        return max(device["nf"], math.ceil(device["w"] / widest - 1e-9))
+
     placed = set()
     for entry in ORDER.get(name, []):
         if entry.startswith("dummy_"):
             rail = "vss" if entry[-1] == "n" else "vdd"
             add({"kind": entry[-1], "d": rail, "g": rail, "s": rail, "w": 0.42, "l": 0.15, "dummy": True})
             continue
-        device_name, split = entry.rstrip("~").split(":")
-        k, n = (int(v) for v in split.split("/"))
-        device = devices[device_name]
-        if device["w"] / n < 0.42:
-            # too narrow to split: one finger takes the first place of the pattern
-            if k == 0:
-                print(f"{name}: {device_name} is too narrow for {n} fingers, drawn as one", file=sys.stderr)
-                add(dict(device, flipped=entry.endswith("~")))
+        names = entry.rstrip("~").split(":")[0].split("+")
+        if any(n not in devices for n in names):
+            print(f"{name}: {entry} is not in the netlist", file=sys.stderr)
+            continue
+        placed.update(names)
+        if ":" in entry:
+            k, n = (int(v) for v in entry.rstrip("~").split(":")[1].split("/"))
+            device = devices[names[0]]
+            if device["w"] / n < 0.42:
+                # too narrow to split: one finger takes the first place of the pattern
+                if k == 0:
+                    print(f"{name}: {names[0]} is too narrow for {n} fingers, drawn as one", file=sys.stderr)
+                    add(dict(device, flipped=entry.endswith("~")))
+            else:
+                add(dict(fingers_of(device, n)[k], flipped=entry.endswith("~")))
+        elif len(names) == 2 and count(devices[names[0]]) == count(devices[names[1]]):
+            # series pair, fingers interleaved so that the middle node is shared diffusion
+            outer = fingers_of(devices[names[0]], count(devices[names[0]]))
+            inner = fingers_of(devices[names[1]], count(devices[names[1]]))
+            for i in range(len(outer)):
+                for finger in ((outer[i], inner[i]) if i % 2 == 0 else (inner[i], outer[i])):
+                    add(finger)
         else:
-            add(dict(fingers_of(device, n)[k], flipped=entry.endswith("~")))
-        placed.add(device_name)
+            for device_name in names:
+                for finger in fingers_of(devices[device_name], count(devices[device_name])):
+                    add(finger)
     for kind in ("n", "p"):
         for device in spec["devices"]:
             if device["name"] in placed or device["kind"] != kind:
                 continue
-            count = max(device["nf"], math.ceil(device["w"] / widest - 1e-9))
-            for finger in fingers_of(device, count):
+            for finger in fingers_of(device, count(device)):
                 add(finger)
     for kind, fingers in runs:
         for i, finger in enumerate(fingers):
