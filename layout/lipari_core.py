@@ -27,12 +27,12 @@ FINGER_MAX = {"lipari_arb_cell": 1.5, "lipari_ring_stage": 3.0, "lipari_ring_dri
 # series pair; devices left out follow in netlist order
 ORDER = {
     "lipari_arb_cell": [
-        "dummy_n", "Xn1:0/2~", "Xn2:0/2", "Xn2:1/2~", "Xn1:1/2", "dummy_n",
-        "dummy_p", "Xp1:0/2~", "Xp2:0/2", "Xp2:1/2~", "Xp1:1/2", "dummy_p",
-        "Xnk1", "Xnk2", "Xnt", "Xnh", "Xstn", "Xpc1:0/1~", "Xpc2:0/1", "Xgan:0/1~", "Xgbn:0/1",
+        "dummy_n", "Xn1:0/2~", "Xn2:0/2", "Xn2:1/2~", "Xn1:1/2", "dummy_n", "Xnk1", "Xnk2", "Xnt", "Xnh",
+        "dummy_p", "Xp1:0/2~", "Xp2:0/2", "Xp2:1/2~", "Xp1:1/2", "dummy_p", "Xpk1", "Xpk2", "Xpt:0/1~", "Xph:0/1",
+        "Xstn", "Xpc1:0/1~", "Xpc2:0/1", "Xgan:0/1~", "Xgbn:0/1",
         "Xlan:0/1~", "Xlbn:0/1", "Xha2+Xha1", "Xhb2+Xhb1", "Xian:0/1~", "Xibn:0/1",
         "Xdan:0/1~", "Xdbn:0/1", "Xcd+Xcc",
-        "Xstp", "Xnc1:0/1~", "Xnc2:0/1", "Xpk1", "Xpk2", "Xpt:0/1~", "Xph:0/1",
+        "Xstp", "Xnc1:0/1~", "Xnc2:0/1",
         "Xgap:0/1~", "Xgbp:0/1", "Xlap:0/1~", "Xlbp:0/1", "Xlt", "Xiap:0/1~", "Xibp:0/1",
         "Xdap:0/1~", "Xdbp:0/1", "Xca:0/1~", "Xcb:0/1",
     ],
@@ -44,7 +44,7 @@ ORDER = {
 
 # tracks nearest the devices, in this order; an empty name leaves a slot free
 TRACKS = {
-    "lipari_arb_cell": ["vss", "", "inp", "", "vdd", "", "inn", ""],
+    "lipari_arb_cell": ["vss", "tn", "xa", "xb", "tp", "ya", "yb", "", "inp", "", "vdd", "", "inn", "", ""],
     "lipari_ring_stage": ["vss", "", "inp", "", "outp", "", "vdd", "", "inn", "", "outn", ""],
     "lipari_cbuf": ["vss", "", "in", ""],
     "lipari_cbuf_load": ["vss", "", "in", ""],
