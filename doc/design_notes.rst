@@ -62,6 +62,32 @@ Kickback between neighbours
    tied to the rails in reset, the preamp drains are cascoded, and eight spare odd arbiters are
    strobed with the odd set so every phase carries three strobed inputs.
 
+Core layout
+-----------
+
+Implant gap at the well edge
+   The nsdm of the last nmos and the nsdm of the first ntap in the nwell stood 0.35 um apart,
+   under the 0.38 um nsdm spacing. The nsdm now runs on across the gap between the two runs.
+
+Contacts off the 5 nm grid
+   Contact columns centred on a computed midpoint fell between grid points, and rounding left
+   0.165 um between licons. Every contact centre is snapped to the 5 nm grid before it is drawn.
+
+Narrow shield lines
+   Vss shields of 0.30 um between the phase lines gave too little met3 enclosure for the via3 of
+   their strap. The shields were dropped. The phase bus has a vss dummy line at each end, so the
+   end phases see the same neighbours as the others, and no phase line carries a shield.
+
+Phase nodes slowed by wire
+   The first floorplan put about 195 fF of wire on each phase node, against 3 fF estimated in the
+   schematic and 45 to 50 fF of devices. The free-running ring then ran at a tau of 269 ps at tt
+   instead of 78.6 ps, and the core bench, whose free run lasts 7.6 ns, found no third crossing of
+   p0 - p8. Dropping the shields, moving the input quads of each arbiter to the edge that faces the
+   phase bus, sharing diffusion between fingers and letting nets that do not overlap share a
+   channel track brought the wire to about 120 fF a phase. The remaining load comes from the
+   layout style (one channel track a net in every cell, so a 300 um phase bus along the stack of
+   48 cells, and 40 um ring stages), and only a denser cell style can bring tau near the schematic.
+
 Front end (qfe)
 ---------------
 

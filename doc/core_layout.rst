@@ -1,0 +1,86 @@
+Core layout
+===========
+
+The drawn core (lipari_core) is written by ``layout/lipari_core.py`` with klayout.db and is
+built by ``make layout`` into build/gds/lipari_core.gds. ``make layout-png`` draws
+doc/lipari_core_layout.png from it. The script reads the subcircuits of the three core netlists
+and draws every MOSFET of them, so a change of W, L or nf in the netlists needs no edit of the
+script. Device order along each cell row, the track order nearest the devices and the floorplan
+are written out in the script.
+
+Cells
+-----
+
+Each cell is one row of transistor fingers under a channel of horizontal met2 tracks. Every
+source, drain and gate has its own met1 stub that runs straight up to the track of its net, and
+nets whose spans do not overlap share a track. A finger is split off every 3 um of width (1.5 um
+in the arbiter), and fingers that meet on the same net share their diffusion. Each nmos run starts
+with a substrate tap and each pmos run sits in its own nwell with an n tap, with a further tap
+every eight fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Placed
+   * - lipari_arb_cell
+     - one arbiter
+     - 24, and 2 dummies a stack
+   * - lipari_ring_stage
+     - one pseudo-differential stage with keepers and reset
+     - 8
+   * - lipari_cbuf
+     - counter buffer
+     - 2
+   * - lipari_cbuf_load
+     - dummy counter-buffer load
+     - 14
+   * - lipari_ring_drive
+     - run, keep and reset drivers of the ring
+     - 1
+   * - lipari_arb_tree
+     - strobe drivers and the end-of-conversion tree
+     - 1
+
+Floorplan
+---------
+
+The phase bus runs up the middle of the core on met3, with p0 to p15 in order at a 1.2 um pitch
+and a vss dummy line at each end. The ring stages, the counter buffers, their dummy loads and the
+even arbiters are stacked on its left, and the odd and spare arbiters on its right, so every phase
+carries the same set of loads: two ring-stage ports, one buffer input and one even arbiter input
+on the left, and one odd and one spare arbiter input on the right. Phase tracks of the left stack
+cross the whole bus on met2, and those of the right stack cross it on met4, so every phase
+connection has the same length. A dummy arbiter with every terminal tied to its rail closes each
+arbiter array at both ends. Every other net runs on met3 lines of a service bus on the outer side
+of each stack. Nets that both stacks need are joined by met4 straps above the core.
+
+Matching
+--------
+
+In every arbiter the input pairs (Xn1 and Xn2, Xp1 and Xp2) are split into two fingers each and
+placed as A B B A on a shared tail diffusion, with a dummy finger tied to the rail at each end.
+The quads sit at the cell edge that faces the phase bus, and the inp and inn tracks are placed
+above the preamp nodes, between quiet rails, and cut to the same length.
+
+Ports
+-----
+
+Every port is labelled on met3 at the top of its service-bus line, in the order of the schematic.
+The phase lines carry labels p0 to p15, so the benches can probe the phases of the extracted
+netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+   * - run, keep, ring_rst, strobe, mask
+     - input
+   * - d0 to d15, eoc
+     - output
+   * - cp0, cp8
+     - output to the counter
+   * - vdd, vss
+     - supply
