@@ -25,10 +25,13 @@ FINGER_MAX = {"lipari_arb_cell": 1.5, "lipari_ring_stage": 3.0, "lipari_ring_dri
 # device order along each row; "name:k/n" is finger k of n and "~" swaps its source and
 # drain, so the input pairs sit ABBA on shared tails between dummies; "outer+inner" is a
 # series pair; devices left out follow in netlist order
+PREAMP = [
+    "dummy_n", "Xn1:0/2~", "Xn2:0/2", "Xn2:1/2~", "Xn1:1/2", "dummy_n", "Xnk1", "Xnk2", "Xnt", "Xnh",
+    "dummy_p", "Xp1:0/2~", "Xp2:0/2", "Xp2:1/2~", "Xp1:1/2", "dummy_p", "Xpk1", "Xpk2", "Xpt:0/1~", "Xph:0/1",
+]
 ORDER = {
-    "lipari_arb_cell": [
-        "dummy_n", "Xn1:0/2~", "Xn2:0/2", "Xn2:1/2~", "Xn1:1/2", "dummy_n", "Xnk1", "Xnk2", "Xnt", "Xnh",
-        "dummy_p", "Xp1:0/2~", "Xp2:0/2", "Xp2:1/2~", "Xp1:1/2", "dummy_p", "Xpk1", "Xpk2", "Xpt:0/1~", "Xph:0/1",
+    "lipari_arb_dummy": PREAMP,
+    "lipari_arb_cell": PREAMP + [
         "Xstn", "Xpc1:0/1~", "Xpc2:0/1", "Xgan:0/1~", "Xgbn:0/1",
         "Xlan:0/1~", "Xlbn:0/1", "Xha2+Xha1", "Xhb2+Xhb1", "Xian:0/1~", "Xibn:0/1",
         "Xdan:0/1~", "Xdbn:0/1", "Xcd+Xcc",
@@ -45,6 +48,7 @@ ORDER = {
 # tracks nearest the devices, in this order; an empty name leaves a slot free
 TRACKS = {
     "lipari_arb_cell": ["vss", "tn", "xa", "xb", "tp", "ya", "yb", "", "inp", "", "vdd", "", "inn", "", ""],
+    "lipari_arb_dummy": ["vss", "tn", "xa", "xb", "tp", "ya", "yb", "", "inp", "", "vdd", "", "inn", "", ""],
     "lipari_ring_stage": ["vss", "", "inp", "", "outp", "", "vdd", "", "inn", "", "outn", ""],
     "lipari_cbuf": ["vss", "", "in", ""],
     "lipari_cbuf_load": ["vss", "", "in", ""],
@@ -395,8 +399,8 @@ def assign_columns(placements):
         else:
             columns["right"].append(placement)
     for side in columns:
-        arbiters = [p for p in columns[side] if p[0] == "lipari_arb_cell"]
-        others = [p for p in columns[side] if p[0] != "lipari_arb_cell"]
+        arbiters = [p for p in columns[side] if p[0].startswith("lipari_arb_") and p[0] in PHASE_PORTS]
+        others = [p for p in columns[side] if p not in arbiters]
         phase = [p for p in others if p[0] in PHASE_PORTS]
         service = [p for p in others if p[0] not in PHASE_PORTS]
         dummy = ("dummy", {}, "")
@@ -451,6 +455,10 @@ def build_top(layout, top, built, dummy_arb, placements, ports):
         heights[side] = y
 
     # phase ports: left ones cross the bus on met2, right ones on met4
+    right = sorted(item[2] for items in connections.values() for item in items
+                   if item[0] == "phase" and item[1] == "right")
+    if any(b - a < 0.70 for a, b in zip(right, right[1:])):
+        sys.exit("phase tracks of the right stack are too close for met4")
     for net, items in connections.items():
         for item in items:
             if item[0] != "phase":
