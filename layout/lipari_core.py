@@ -382,12 +382,12 @@ def build_cell(layout, name, spec, dummy=False):
 
 # top cell
 
-LEFT = ["lipari_ring_stage", "lipari_cbuf", "lipari_cbuf_load", "even"]
+LEFT = ["lipari_ring_stage"]
 SHIELD = "vss"
 
 
 def assign_columns(placements):
-    """Even arbiters, ring stages and counter buffers to the left of the phase bus, the rest to the right."""
+    """Ring stages and even arbiters to the left of the phase bus, the rest to the right."""
     columns = {"left": [], "right": []}
     for placement in placements:
         name, nets, path = placement
