@@ -382,12 +382,12 @@ def build_cell(layout, name, spec, dummy=False):
 
 # top cell
 
-LEFT = ["lipari_ring_stage"]
+LEFT = ["lipari_ring_stage", "lipari_ring_drive"]
 SHIELD = "vss"
 
 
 def assign_columns(placements):
-    """Ring stages and even arbiters to the left of the phase bus, the rest to the right."""
+    """Even arbiters, ring stages and their drivers to the left of the phase bus, the rest to the right."""
     columns = {"left": [], "right": []}
     for placement in placements:
         name, nets, path = placement
@@ -404,7 +404,7 @@ def assign_columns(placements):
         phase = [p for p in others if p[0] in PHASE_PORTS]
         service = [p for p in others if p[0] not in PHASE_PORTS]
         dummy = ("dummy", {}, "")
-        columns[side] = phase + [dummy] + arbiters + [dummy] + service
+        columns[side] = [dummy] + arbiters + [dummy] + phase + service
     return columns
 
 
