@@ -47,10 +47,11 @@ Floorplan
 ---------
 
 The phase bus runs up the middle of the core on met3, with p0 to p15 in order at a 1.2 um pitch
-and a vss dummy line at each end. The ring stages and the even arbiters are stacked on its left,
-and the odd arbiters, the spare arbiters, the counter buffers and their dummy loads on its right,
-so every phase carries the same set of loads: two ring-stage ports and one even arbiter input on
-the left, and one odd arbiter, one spare arbiter and one buffer input on the right. Phase tracks of the left stack
+and a vss dummy line at each end. The even arbiters and the ring stages are stacked on its left,
+with the ring drivers above them, and the odd arbiters, the spare arbiters, the counter buffers and
+their dummy loads on its right, with the strobe drivers and end-of-conversion tree above them.
+Every phase therefore carries the same set of loads: two ring-stage ports and one even arbiter
+input on the left, and one odd arbiter, one spare arbiter and one buffer input on the right. Phase tracks of the left stack
 cross the whole bus on met2, and those of the right stack cross it on met4, so every phase
 connection has the same length. A dummy arbiter with every terminal tied to its rail closes each
 arbiter array at both ends. Every other net runs on met3 lines of a service bus on the outer side
