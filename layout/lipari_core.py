@@ -19,7 +19,7 @@ LAYERS = {
 }
 
 # widest finger of each cell, in um
-FINGER_MAX = {"lipari_arb_cell": 1.5, "lipari_ring_stage": 3.0, "lipari_ring_drive": 4.0,
+FINGER_MAX = {"lipari_arb_cell": 1.5, "lipari_arb_dummy": 1.5, "lipari_ring_stage": 3.0, "lipari_ring_drive": 4.0,
               "lipari_arb_tree": 3.0, "lipari_cbuf": 1.68, "lipari_cbuf_load": 1.0}
 
 # device order along each row; "name:k/n" is finger k of n and "~" swaps its source and
@@ -122,21 +122,19 @@ def flatten(subckts, top):
             outer = set(subckt["ports"]) | inner
             misc = name + ("_drive" if name == "lipari_ring" else "_tree")
             nets = sorted({n for d in subckt["devices"] for n in (d["d"], d["g"], d["s"])} & outer)
-            cells[misc] = {"ports": nets + ["vdd", "vss"], "devices": subckt["devices"]}
+            cells[misc] = {"ports": list(dict.fromkeys(nets + ["vdd", "vss"])), "devices": subckt["devices"]}
             placements.append((misc, {net: mapping(net) for net in cells[misc]["ports"]}, path + misc))
         elif subckt["devices"]:
             cells[name] = subckt
             placements.append((name, {net: mapping(net) for net in subckt["ports"]}, path))
             return
         for instance in subckt["instances"]:
-            ports = subckts[instance["subckt"]]["ports"]
-            local = dict(zip(ports, instance["nets"]))
-            walk(instance["subckt"], lambda net, local=local: mapping(local[net]) if net in local
-                 else path + instance["name"] + "/" + net, path + instance["name"] + "/")
+            local = dict(zip(subckts[instance["subckt"]]["ports"], instance["nets"]))
+            prefix = path + instance["name"] + "/"
+            walk(instance["subckt"], lambda net, local=local, prefix=prefix: mapping(local[net])
+                 if net in local else prefix + net, prefix)
 
-    ports = subckts[top]["ports"]
     walk(top, lambda net: net, "")
-    del ports
     return cells, placements
 
 
@@ -155,7 +153,7 @@ class Cell:
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def contact_column(cell, x, y1, y2, body):
+def contact_column(cell, x, y1, y2):
     """Licons along a source or drain of height y2 - y1, with li1, mcons and met1 over them."""
     count = max(1, int((y2 - y1 - 0.12 + 0.17) / 0.34))
     start = snap((y1 + y2) / 2 - (count - 1) * 0.34 / 2)
@@ -187,8 +185,8 @@ def draw_finger(cell, x, finger):
     xs, xg, xd = x + 0.145, x + 0.145 + offset, x + 0.145 + 2 * offset
     cell.box("diff", x, 0, xd + 0.145, w)
     bottoms = {}
-    bottoms["s"] = contact_column(cell, xs, 0, w, "diff")
-    bottoms["d"] = contact_column(cell, xd, 0, w, "diff")
+    bottoms["s"] = contact_column(cell, xs, 0, w)
+    bottoms["d"] = contact_column(cell, xd, 0, w)
 
     contact = w + 0.25 + 0.085
     cell.box("poly", xg - l / 2, -0.13, xg + l / 2, contact)
@@ -203,7 +201,7 @@ def draw_finger(cell, x, finger):
 
 def draw_tap(cell, x, height):
     cell.box("tap", x, 0, x + 0.41, height)
-    bottom = contact_column(cell, x + 0.205, 0, height, "tap")
+    bottom = contact_column(cell, x + 0.205, 0, height)
     return x + 0.205, bottom
 
 
@@ -383,7 +381,7 @@ def build_cell(layout, name, spec, dummy=False):
 # top cell
 
 LEFT = ["lipari_ring_stage", "lipari_ring_drive"]
-SHIELD = "vss"
+BUS_DUMMY = "vss"
 
 
 def assign_columns(placements):
@@ -422,7 +420,7 @@ def build_top(layout, top, built, dummy_arb, placements, ports):
                      if port in PHASE_PORTS.get(name, [])}, key=lambda n: int(n[1:]))
 
     # phase bus, with a dummy line at each end
-    bus = [SHIELD] + phases + [SHIELD]
+    bus = [BUS_DUMMY] + phases + [BUS_DUMMY]
     lines_x = [(net, i * PHASE_PITCH + BUS_WIDTH / 2, BUS_WIDTH) for i, net in enumerate(bus)]
     bus_left, bus_right = -0.3, (len(bus) - 1) * PHASE_PITCH + BUS_WIDTH + 0.3
     west_edge = {"left": bus_left - 1.0, "right": bus_right + 1.5}
@@ -487,8 +485,8 @@ def build_top(layout, top, built, dummy_arb, placements, ports):
         service[side].sort(key=lambda n: (n not in ports, ports.index(n) if n in ports else 0, n))
     top_y = max(heights.values()) + 1.0
     straps = [net for net in service["left"] if net in service["right"]]
-    if SHIELD not in straps:
-        straps.append(SHIELD)
+    if BUS_DUMMY not in straps:
+        straps.append(BUS_DUMMY)
     strap_y = {net: top_y + 0.5 + i * 0.8 for i, net in enumerate(straps)}
     line_top = top_y + 0.5 + len(straps) * 0.8
 
@@ -518,16 +516,16 @@ def build_top(layout, top, built, dummy_arb, placements, ports):
         far = edges[edge_side] + (-1 if edge_side == "left" else 1) * (1.5 + (len(service[edge_side]) - 1) * BUS_PITCH + 0.3)
         top.box("met2", min(east, far), y - TRACK_WIDTH / 2, max(east, far), y + TRACK_WIDTH / 2)
 
-    # phase lines and shields
+    # phase lines and the dummy lines at the ends
     for net, lx, width in lines_x:
-        high = strap_y[SHIELD] + 0.3 if net == SHIELD else phase_span[1] + 0.5
+        high = strap_y[BUS_DUMMY] + 0.3 if net == BUS_DUMMY else phase_span[1] + 0.5
         top.box("met3", lx - width / 2, phase_span[0] - 0.5, lx + width / 2, high)
 
     # straps across the top
     for net, y in strap_y.items():
         xs = [lx for (side, n), lx in service_x.items() if n == net]
-        if net == SHIELD:
-            xs += [lx for n, lx, _ in lines_x if n == SHIELD]
+        if net == BUS_DUMMY:
+            xs += [lx for n, lx, _ in lines_x if n == BUS_DUMMY]
         top.box("met4", min(xs) - 0.25, y - 0.20, max(xs) + 0.25, y + 0.20)
         for lx in xs:
             top.square("via3", lx, y, 0.20)
@@ -541,7 +539,7 @@ def build_top(layout, top, built, dummy_arb, placements, ports):
 
     # phase names, for probes on the extracted netlist
     for net, lx, width in lines_x:
-        if net != SHIELD:
+        if net != BUS_DUMMY:
             top.cell.shapes(layout.layer(*LAYERS["met3_label"])).insert(
                 db.DText(net, db.DTrans(lx, phase_span[1])))
 
@@ -563,22 +561,22 @@ def build_core():
 
 def main():
     layout, top, built, dummy_arb, placements, subckts = build_core()
-    only = sys.argv[1] if len(sys.argv) > 1 else None
-    if only:
-        cell = built[only][0] if only in built else dummy_arb[0]
-        target = layout.cell(cell.cell_index())
-        target.name = only
-        for other in list(layout.each_cell()):
-            if other.cell_index() != target.cell_index():
-                other.delete()
-        ports = built[only][3] if only in built else dummy_arb[3]
-        for net, (y, side) in ports.items():
-            x = 0.2 if side == "west" else built.get(only, dummy_arb)[1] - 0.2
-            target.shapes(layout.layer(69, 5)).insert(db.DText(net, db.DTrans(x, y)))
-    else:
-        build_top(layout, top, built, dummy_arb, placements, subckts["lipari_core"]["ports"])
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT if not only else OUTPUT.with_name(only + ".gds")))
+    if len(sys.argv) < 2:
+        build_top(layout, top, built, dummy_arb, placements, subckts["lipari_core"]["ports"])
+        layout.write(str(OUTPUT))
+        return
+
+    # one cell alone, with its ports labelled on met2, for checks of that cell
+    name = sys.argv[1]
+    cell, width, _, ports = built[name]
+    for other in list(layout.each_cell()):
+        if other.cell_index() != cell.cell_index():
+            other.delete()
+    for net, (y, side) in ports.items():
+        x = 0.2 if side == "west" else width - 0.2
+        cell.shapes(layout.layer(*LAYERS["met2_label"])).insert(db.DText(net, db.DTrans(x, y)))
+    layout.write(str(OUTPUT.with_name(name + ".gds")))
 
 
 if __name__ == "__main__":
