@@ -381,29 +381,33 @@ def build_cell(layout, name, spec, dummy=False):
 # top cell
 
 LEFT = ["lipari_ring_stage", "lipari_ring_drive"]
+FAR = ["lipari_cbuf", "lipari_cbuf_load"]
 BUS_DUMMY = "vss"
 
 
-def assign_columns(placements):
-    """Even arbiters, ring stages and their drivers to the left of the phase bus, the rest to the right."""
-    columns = {"left": [], "right": []}
+def assign_stacks(placements):
+    """Even arbiters, ring stages and their drivers left of the phase bus, odd and spare arbiters
+    and the tree right of it, and the counter buffers and their loads in a stack beyond those."""
+    stacks = {"left": [], "right": [], "far": []}
     for placement in placements:
         name, nets, path = placement
         if name == "lipari_arb_cell":
             even = path.startswith("Xarb/Xa") and int(path[7:-1]) % 2 == 0
-            columns["left" if even else "right"].append(placement)
+            stacks["left" if even else "right"].append(placement)
         elif name in LEFT:
-            columns["left"].append(placement)
+            stacks["left"].append(placement)
+        elif name in FAR:
+            stacks["far"].append(placement)
         else:
-            columns["right"].append(placement)
-    for side in columns:
-        arbiters = [p for p in columns[side] if p[0].startswith("lipari_arb_") and p[0] in PHASE_PORTS]
-        others = [p for p in columns[side] if p not in arbiters]
+            stacks["right"].append(placement)
+    for side in stacks:
+        arbiters = [p for p in stacks[side] if p[0].startswith("lipari_arb_") and p[0] in PHASE_PORTS]
+        others = [p for p in stacks[side] if p not in arbiters]
         phase = [p for p in others if p[0] in PHASE_PORTS]
         service = [p for p in others if p[0] not in PHASE_PORTS]
-        dummy = ("dummy", {}, "")
-        columns[side] = [dummy] + arbiters + [dummy] + phase + service
-    return columns
+        ends = [("dummy", {}, "")] if arbiters else []
+        stacks[side] = ends + arbiters + ends + phase + service
+    return stacks
 
 
 def via_stack(top, x, y, low, high):
@@ -415,113 +419,123 @@ def via_stack(top, x, y, low, high):
 
 
 def build_top(layout, top, built, dummy_arb, placements, ports):
-    columns = assign_columns(placements)
+    stacks = assign_stacks(placements)
     phases = sorted({net for name, nets, _ in placements for port, net in nets.items()
                      if port in PHASE_PORTS.get(name, [])}, key=lambda n: int(n[1:]))
 
-    # phase bus, with a dummy line at each end
+    def view(name, nets):
+        return (dummy_arb, {"vdd": "vdd", "vss": "vss"}) if name == "dummy" else (built[name], nets)
+
+    # service nets of each stack; a net with one connection in the core needs no line
+    uses = {}
+    for name, nets, _ in placements:
+        for port in built[name][3]:
+            uses[nets[port]] = uses.get(nets[port], 0) + 1
+    service = {}
+    for side, stack in stacks.items():
+        nets = []
+        for name, cell_nets, _ in stack:
+            (cell, width, height, cell_ports), cell_nets = view(name, cell_nets)
+            for port, (_, face) in cell_ports.items():
+                net = cell_nets[port]
+                if face == "east" and net not in nets and (uses.get(net, 2) > 1 or net in ports):
+                    nets.append(net)
+        service[side] = sorted(nets, key=lambda n: (n not in ports, ports.index(n) if n in ports else 0, n))
+
+    # x of the phase bus, the stacks and their service buses
     bus = [BUS_DUMMY] + phases + [BUS_DUMMY]
     lines_x = [(net, i * PHASE_PITCH + BUS_WIDTH / 2, BUS_WIDTH) for i, net in enumerate(bus)]
     bus_left, bus_right = -0.3, (len(bus) - 1) * PHASE_PITCH + BUS_WIDTH + 0.3
-    west_edge = {"left": bus_left - 1.0, "right": bus_right + 1.5}
+    widest = {side: max(view(n, {})[0][1] for n, _, _ in stack) for side, stack in stacks.items() if stack}
+    edge = {"left": bus_left - 1.0, "right": bus_right + 1.5}
+    service_x = {}
+    for i, net in enumerate(service["left"]):
+        service_x[("left", net)] = edge["left"] - widest["left"] - 1.5 - i * BUS_PITCH
+    for i, net in enumerate(service["right"]):
+        service_x[("right", net)] = edge["right"] + widest["right"] + 1.5 + i * BUS_PITCH
+    stack_x = {"right": bus_right + 1.0,
+               "far": edge["right"] + widest["right"] + 1.5 + len(service["right"]) * BUS_PITCH + 0.7}
+    edge["far"] = stack_x["far"] + 0.8
+    for i, net in enumerate(service["far"]):
+        service_x[("far", net)] = edge["far"] + widest["far"] + 1.5 + i * BUS_PITCH
 
-    # cells up each column
+    # cells up each stack; phase tracks that cross the bus on met4 keep 0.75 um apart
     connections = {}
-    phase_span = [1e9, -1e9]
     heights = {}
-    for side, column in columns.items():
+    crossings = []
+    for side in ("left", "right", "far"):
         y = 0.0
-        for name, nets, path in column:
-            cell, width, height, cell_ports = built[name] if name != "dummy" else dummy_arb
-            if name == "dummy":
-                nets = {"vdd": "vdd", "vss": "vss"}
-            if side == "right":
-                trans = db.DCplxTrans(1, 0, False, west_edge[side], y)
-                east = west_edge[side] + width
+        for name, nets, path in stacks[side]:
+            (cell, width, height, cell_ports), nets = view(name, nets)
+            phase_ys = [track_y for track_y, face in cell_ports.values() if face == "west"]
+            while side == "far" and any(abs(y + t - c) < 0.75 for t in phase_ys for c in crossings):
+                y += 0.05
+            if side == "left":
+                top.cell.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, 180, True, edge[side], y)))
+                east = edge[side] - width
             else:
-                trans = db.DCplxTrans(1, 180, True, west_edge[side], y)
-                east = west_edge[side] - width
-            top.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+                top.cell.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, 0, False, edge[side], y)))
+                east = edge[side] + width
             for port, (track_y, face) in cell_ports.items():
-                net = nets[port]
-                if face == "west":
-                    connections.setdefault(net, []).append(("phase", side, y + track_y))
-                    phase_span = [min(phase_span[0], y + track_y), max(phase_span[1], y + track_y)]
-                else:
-                    connections.setdefault(net, []).append(("service", side, y + track_y, east))
+                connections.setdefault(nets[port], []).append((face, side, y + track_y, east))
+                if face == "west" and side != "left":
+                    crossings.append(y + track_y)
             y += height + 0.5
         heights[side] = y
+    crossings.sort()
+    if any(b - a < 0.70 for a, b in zip(crossings, crossings[1:])):
+        sys.exit("phase tracks that cross the bus on met4 are too close")
 
-    # phase ports: left ones cross the bus on met2, right ones on met4
-    right = sorted(item[2] for items in connections.values() for item in items
-                   if item[0] == "phase" and item[1] == "right")
-    if any(b - a < 0.70 for a, b in zip(right, right[1:])):
-        sys.exit("phase tracks of the right stack are too close for met4")
+    # phase ports: the left stack crosses the bus on met2, the others on met4
+    phase_ys = [item[2] for items in connections.values() for item in items if item[0] == "west"]
+    phase_span = [min(phase_ys), max(phase_ys)]
     for net, items in connections.items():
-        for item in items:
-            if item[0] != "phase":
+        for face, side, y, _ in items:
+            if face != "west":
                 continue
-            _, side, y = item
             line = [lx for n, lx, _ in lines_x if n == net][0]
             if side == "left":
-                top.box("met2", west_edge["left"], y - TRACK_WIDTH / 2, bus_right + 0.3, y + TRACK_WIDTH / 2)
+                top.box("met2", edge["left"], y - TRACK_WIDTH / 2, bus_right + 0.3, y + TRACK_WIDTH / 2)
                 top.square("via2", line, y, 0.20)
             else:
-                stack = bus_right + 1.0
-                top.box("met2", stack - 0.3, y - TRACK_WIDTH / 2, west_edge["right"], y + TRACK_WIDTH / 2)
-                via_stack(top, stack, y, 2, 4)
-                top.box("met4", bus_left - 0.3, y - 0.20, stack + 0.25, y + 0.20)
+                x = stack_x[side]
+                top.box("met2", x - 0.3, y - TRACK_WIDTH / 2, edge[side], y + TRACK_WIDTH / 2)
+                via_stack(top, x, y, 2, 4)
+                top.box("met4", bus_left - 0.3, y - 0.20, x + 0.25, y + 0.20)
                 top.square("via3", line, y, 0.20)
 
-    # service buses
-    service = {"left": [], "right": []}
-    for net, items in connections.items():
-        sides = {item[1] for item in items if item[0] == "service"}
-        if len(items) < 2 and net not in ports:
-            continue
-        for side in sides:
-            service[side].append(net)
-    for side in service:
-        service[side].sort(key=lambda n: (n not in ports, ports.index(n) if n in ports else 0, n))
+    # straps above the stacks join nets that more than one bus carries
     top_y = max(heights.values()) + 1.0
-    straps = [net for net in service["left"] if net in service["right"]]
+    straps = [net for net in dict.fromkeys(n for nets in service.values() for n in nets)
+              if sum(net in nets for nets in service.values()) > 1]
     if BUS_DUMMY not in straps:
         straps.append(BUS_DUMMY)
     strap_y = {net: top_y + 0.5 + i * 0.8 for i, net in enumerate(straps)}
     line_top = top_y + 0.5 + len(straps) * 0.8
+    labelled = {net: next(side for side in service if net in service[side]) for net in ports}
 
-    service_x = {}
-    edges = {"left": min(i[3] for items in connections.values() for i in items
-                         if i[0] == "service" and i[1] == "left"),
-             "right": max(i[3] for items in connections.values() for i in items
-                          if i[0] == "service" and i[1] == "right")}
-    for side, nets in service.items():
-        sign = -1 if side == "left" else 1
-        for i, net in enumerate(nets):
-            service_x[(side, net)] = edges[side] + sign * (1.5 + i * BUS_PITCH)
+    # service lines, and the service tracks of each cell across its bus
     for (side, net), lx in service_x.items():
-        ys = [item[2] for item in connections.get(net, []) if item[0] == "service" and item[1] == side]
-        low = min(ys) - 0.5
+        ys = [item[2] for item in connections[net] if item[0] == "east" and item[1] == side]
         high = strap_y[net] + 0.3 if net in strap_y else max(ys) + 0.5
-        if net in ports and side == ("left" if net in service["left"] else "right"):
+        if labelled.get(net) == side:
             high = max(high, line_top)
-        top.box("met3", lx - BUS_WIDTH / 2, low, lx + BUS_WIDTH / 2, high)
+        top.box("met3", lx - BUS_WIDTH / 2, min(ys) - 0.5, lx + BUS_WIDTH / 2, high)
         for y in ys:
             top.square("via2", lx, y, 0.20)
-    for (net, edge_side, y, east) in [(n, i[1], i[2], i[3]) for n, items in connections.items()
-                                       for i in items if i[0] == "service"]:
-        if (edge_side, net) not in service_x:
-            continue
-        lx = service_x[(edge_side, net)]
-        far = edges[edge_side] + (-1 if edge_side == "left" else 1) * (1.5 + (len(service[edge_side]) - 1) * BUS_PITCH + 0.3)
-        top.box("met2", min(east, far), y - TRACK_WIDTH / 2, max(east, far), y + TRACK_WIDTH / 2)
+    for net, items in connections.items():
+        for face, side, y, east in items:
+            if face != "east" or (side, net) not in service_x:
+                continue
+            ends = [lx for (s, n), lx in service_x.items() if s == side]
+            far = min(ends) - 0.3 if side == "left" else max(ends) + 0.3
+            top.box("met2", min(east, far), y - TRACK_WIDTH / 2, max(east, far), y + TRACK_WIDTH / 2)
 
     # phase lines and the dummy lines at the ends
     for net, lx, width in lines_x:
         high = strap_y[BUS_DUMMY] + 0.3 if net == BUS_DUMMY else phase_span[1] + 0.5
         top.box("met3", lx - width / 2, phase_span[0] - 0.5, lx + width / 2, high)
 
-    # straps across the top
     for net, y in strap_y.items():
         xs = [lx for (side, n), lx in service_x.items() if n == net]
         if net == BUS_DUMMY:
@@ -531,17 +545,16 @@ def build_top(layout, top, built, dummy_arb, placements, ports):
             top.square("via3", lx, y, 0.20)
 
     # port labels, in the schematic's order
+    label_layer = layout.layer(*LAYERS["met3_label"])
     for net in ports:
-        side = "left" if ("left", net) in service_x else "right"
-        lx = service_x[(side, net)]
+        lx = service_x[(labelled[net], net)]
         top.box("met3_pin", lx - BUS_WIDTH / 2, line_top - 0.8, lx + BUS_WIDTH / 2, line_top)
-        top.cell.shapes(layout.layer(*LAYERS["met3_label"])).insert(db.DText(net, db.DTrans(lx, line_top - 0.4)))
+        top.cell.shapes(label_layer).insert(db.DText(net, db.DTrans(lx, line_top - 0.4)))
 
     # phase names, for probes on the extracted netlist
     for net, lx, width in lines_x:
         if net != BUS_DUMMY:
-            top.cell.shapes(layout.layer(*LAYERS["met3_label"])).insert(
-                db.DText(net, db.DTrans(lx, phase_span[1])))
+            top.cell.shapes(label_layer).insert(db.DText(net, db.DTrans(lx, phase_span[1])))
 
 
 def build_core():
