@@ -48,14 +48,17 @@ Floorplan
 
 The phase bus runs up the middle of the core on met3, with p0 to p15 in order at a 1.2 um pitch
 and a vss dummy line at each end. The even arbiters and the ring stages are stacked on its left,
-with the ring drivers above them, and the odd arbiters, the spare arbiters, the counter buffers and
-their dummy loads on its right, with the strobe drivers and end-of-conversion tree above them.
-Every phase therefore carries the same set of loads: two ring-stage ports and one even arbiter
-input on the left, and one odd arbiter, one spare arbiter and one buffer input on the right. Phase tracks of the left stack
-cross the whole bus on met2, and those of the right stack cross it on met4, so every phase
-connection has the same length. A dummy arbiter with every terminal tied to its rail closes each
-arbiter array at both ends. Every other net runs on met3 lines of a service bus on the outer side
-of each stack. Nets that both stacks need are joined by met4 straps above the core.
+with the ring drivers above them, and the odd and spare arbiters on its right, with the strobe
+drivers and end-of-conversion tree above them. The counter buffers and their dummy loads form a
+third stack beyond the right one. Every phase therefore carries the same set of loads: two
+ring-stage ports and one even arbiter input in the left stack, one odd and one spare arbiter input
+in the right stack and one buffer input in the third.
+
+Phase tracks of the left stack cross the whole bus on met2. Those of the other two stacks rise to
+met4 beside their own stack and cross the whole bus on met4, so every connection of a stack has the
+same length. A dummy arbiter with every terminal tied to its rail closes each arbiter array at both
+ends. Every other net runs on met3 lines of a service bus on the outer side of each stack, and
+nets that more than one service bus carries are joined by met4 straps above the core.
 
 Matching
 --------
