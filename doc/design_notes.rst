@@ -78,6 +78,12 @@ Narrow shield lines
    their strap. The shields were dropped. The phase bus has a vss dummy line at each end, so the
    end phases see the same neighbours as the others, and no phase line carries a shield.
 
+met4 crossings too close
+   The preamp-only spare arbiter first took the default track order, so its inp and inn tracks
+   lay 0.42 um apart and their met4 crossings of the phase bus violated the 0.3 um met4 spacing
+   and shorted phases. It now has the arbiter's track order, and the script stops when two met4
+   crossings come closer than 0.7 um.
+
 Phase nodes slowed by wire
    The first floorplan put about 195 fF of wire on each phase node, against 3 fF estimated in the
    schematic and 45 to 50 fF of devices. The free-running ring then ran at a tau of 269 ps at tt
