@@ -244,7 +244,8 @@ def build_cell(layout, name, spec, dummy=False):
             if device["w"] / n < 0.42:
                 # too narrow to split: one finger takes the first place of the pattern
                 if k == 0:
-                    print(f"{name}: {names[0]} is too narrow for {n} fingers, drawn as one", file=sys.stderr)
+                    if not dummy:
+                        print(f"{name}: {names[0]} is too narrow for {n} fingers, drawn as one", file=sys.stderr)
                     add(dict(device, flipped=entry.endswith("~")))
             else:
                 add(dict(fingers_of(device, n)[k], flipped=entry.endswith("~")))
