@@ -102,7 +102,7 @@ def read_subckts(*names):
                         "name": words[0], "kind": kind, "d": nodes[0], "g": nodes[1], "s": nodes[2],
                         "b": nodes[3], "w": float(params["w"]), "l": float(params["l"]),
                         "lvt": nodes[-1].endswith("_lvt"),
-                        "nf": int(params.get("nf", 1))})
+                        "nf": int(params.get("nf", 1)), "m": int(params.get("m", 1))})
                 else:
                     current["instances"].append({"name": words[0], "subckt": nodes[-1], "nets": nodes[:-1]})
     return subckts
@@ -206,8 +206,9 @@ def draw_tap(cell, x, height):
 
 
 def fingers_of(device, count):
+    """Fingers of one device, for each of its m copies."""
     w = snap(device["w"] / count)
-    return [dict(device, w=w) for _ in range(count)]
+    return [dict(device, w=w) for _ in range(count * device.get("m", 1))]
 
 
 def build_cell(layout, name, spec, dummy=False):
