@@ -46,7 +46,7 @@ every eight fingers.
 Floorplan
 ---------
 
-The phase bus runs up the middle of the core on met3, with p0 to p15 in order at a 1.2 um pitch
+The phase bus runs up the middle of the core on met3, with p0 to p15 in order at a 0.8 um pitch
 and a vss dummy line at each end. The even arbiters and the ring stages are stacked on its left,
 with the ring drivers above them, and the odd and spare arbiters on its right, with the strobe
 drivers and end-of-conversion tree above them. The counter buffers and their dummy loads form a
