@@ -19,7 +19,7 @@ LAYERS = {
 }
 
 # widest finger of each cell, in um
-FINGER_MAX = {"lipari_arb_cell": 1.5, "lipari_arb_dummy": 1.5, "lipari_ring_stage": 3.0, "lipari_ring_drive": 4.0,
+FINGER_MAX = {"lipari_arb_cell": 1.5, "lipari_arb_dummy": 1.5, "lipari_ring_stage": 4.0, "lipari_ring_drive": 4.0,
               "lipari_arb_tree": 3.0, "lipari_cbuf": 1.68, "lipari_cbuf_load": 1.0}
 
 # device order along each row; "name:k/n" is finger k of n and "~" swaps its source and
