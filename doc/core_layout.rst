@@ -13,8 +13,12 @@ Cells
 
 Each cell is one row of transistor fingers under a channel of horizontal met2 tracks. Every
 source, drain and gate has its own met1 stub that runs straight up to the track of its net, and
-nets whose spans do not overlap share a track. A finger is split off every 3 um of width (1.5 um
-in the arbiter), and fingers that meet on the same net share their diffusion. Each nmos run starts
+nets whose spans do not overlap share a track. Devices are split into at least nf fingers of at
+most 1.5 um in the arbiters and 4 um in the ring, and fingers that meet on the same net share their
+diffusion. A series pair of equal finger count (the data and gating devices of a ring stage) is
+interleaved as rail, data gate, inner node, gating gate, output, gating gate, inner node, data gate,
+rail. The two inner nodes are contacted and tied by a short track, because the schematic has one
+inner node a stack. Each nmos run starts
 with a substrate tap and each pmos run sits in its own nwell with an n tap, with a further tap
 every eight fingers.
 
