@@ -6,18 +6,18 @@ Xstp st strobe_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.2 ad=0.3654 as=0.365
 Xstn st strobe_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * nmos preamp
-Xn1 xa inp tn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide for a lower vt near mid-rail
-Xn2 xb inn tn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnk1 fna st xa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, keeps the kick off the ring
-Xnk2 fnb st xb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xn1 xa inp tn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ lvt, on at mid-rail, two 0.42 um fingers for a common-centroid pair
+Xn2 xb inn tn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+Xnk1 fna st xa vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ cascode, keeps the kick off the ring
+Xnk2 fnb st xb vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 Xnt tn st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ limits the current at high common mode
 Xnh tn strobe_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties the sources in reset, so paired phases do not couple
 Xnc1 fna st vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum precharge
 Xnc2 fnb st vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pmos preamp
-Xp1 ya inp tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ covers 0.2 to 0.4 vdd
-Xp2 yb inn tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xp1 ya inp tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ covers 0.2 to 0.4 vdd, two fingers like the nmos pair
+Xp2 yb inn tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 Xpk1 fpa strobe_n ya vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.2 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ cascode
 Xpk2 fpb strobe_n yb vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.2 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 Xpt tp strobe_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide, the pmos pair is weak at ss_cold
@@ -57,6 +57,41 @@ Xcc decided ia cn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 Xcd cn ib vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
+.subckt lipari_arb_dummy inp inn strobe_n vdd vss
+* strobe
+Xstp st strobe_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xstn st strobe_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* nmos preamp
+Xn1 xa inp tn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+Xn2 xb inn tn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+Xnk1 fna st xa vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+Xnk2 fnb st xb vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+Xnt tn st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnh tn strobe_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnc1 fna st vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnc2 fnb st vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pmos preamp
+Xp1 ya inp tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+Xp2 yb inn tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+Xpk1 fpa strobe_n ya vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.2 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+Xpk2 fpb strobe_n yb vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.2 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+Xpt tp strobe_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xph tp st vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpc1 fpa strobe_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpc2 fpb strobe_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* gate loads of the release stage, drains on the rails
+Xgap vdd fpa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xgan vss fpa vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xgbp vdd fpb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xgbn vss fpb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xha1 vss fnb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xhb1 vss fna vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xlt vdd strobe_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ latch tail gate, keeps the odd strobe in step
+.ends
+
 .subckt lipari_arb p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 strobe mask d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 eoc vdd vss
 * strobe split
 Xmkp mask_n mask vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -90,16 +125,16 @@ Xa11 p6 p13 strobe_odd_n d11 dec11 vdd vss lipari_arb_cell
 Xa13 p7 p14 strobe_odd_n d13 dec13 vdd vss lipari_arb_cell
 Xa15 p8 p15 strobe_odd_n d15 dec15 vdd vss lipari_arb_cell
 
-* spare odd arbiters on the other pairing, strobed with the odd set so that
-* every phase carries three strobed inputs and sees the same kick
-Xb0 p0 p9 strobe_odd_n spare_d0 spare_c0 vdd vss lipari_arb_cell
-Xb1 p1 p10 strobe_odd_n spare_d1 spare_c1 vdd vss lipari_arb_cell
-Xb2 p2 p11 strobe_odd_n spare_d2 spare_c2 vdd vss lipari_arb_cell
-Xb3 p3 p12 strobe_odd_n spare_d3 spare_c3 vdd vss lipari_arb_cell
-Xb4 p4 p13 strobe_odd_n spare_d4 spare_c4 vdd vss lipari_arb_cell
-Xb5 p5 p14 strobe_odd_n spare_d5 spare_c5 vdd vss lipari_arb_cell
-Xb6 p6 p15 strobe_odd_n spare_d6 spare_c6 vdd vss lipari_arb_cell
-Xb7 p7 p0 strobe_odd_n spare_d7 spare_c7 vdd vss lipari_arb_cell
+* spare odd inputs on the other pairing, strobed with the odd set so that every phase
+* carries three strobed inputs and sees the same kick; only the preamps are there
+Xb0 p0 p9 strobe_odd_n vdd vss lipari_arb_dummy
+Xb1 p1 p10 strobe_odd_n vdd vss lipari_arb_dummy
+Xb2 p2 p11 strobe_odd_n vdd vss lipari_arb_dummy
+Xb3 p3 p12 strobe_odd_n vdd vss lipari_arb_dummy
+Xb4 p4 p13 strobe_odd_n vdd vss lipari_arb_dummy
+Xb5 p5 p14 strobe_odd_n vdd vss lipari_arb_dummy
+Xb6 p6 p15 strobe_odd_n vdd vss lipari_arb_dummy
+Xb7 p7 p0 strobe_odd_n vdd vss lipari_arb_dummy
 
 * end of conversion: all decided in each group of four
 Xge0p0 even_lo dec0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
