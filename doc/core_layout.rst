@@ -92,3 +92,61 @@ netlist.
      - output to the counter
    * - vdd, vss
      - supply
+
+Results
+-------
+
+The checks below come from ``signoff run signoff/lipari_core.toml`` on the final sizes of the
+core netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, kit KLayout deck and Magic full rules
+     - no violation
+   * - LVS against spice/lipari_core.spice
+     - 1172 devices and 26 ports match
+   * - Area
+     - 232.8 um by 220.8 um, 51,414 um2
+   * - Wire capacitance (Magic, whole core)
+     - 7,660 fF
+   * - Wire capacitance a phase node
+     - 118.5 to 127.4 fF
+   * - core_order (bench core, extracted)
+     - not measured at any corner, because the bench's 7.6 ns free run finds no third crossing
+       of p0 - p8
+
+The free-running tau below comes from the circuit of the core bench with its free run lengthened to
+32 ns, run by ``signoff sim`` at each corner on the extracted core and on the schematic, which no
+longer holds the wire estimates. It is not a bench of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic tau (ps)
+     - Extracted tau (ps)
+     - Ratio
+   * - tt
+     - 78.1
+     - 282.8
+     - 3.6
+   * - ss_cold
+     - 110.4
+     - 429.6
+     - 3.9
+   * - ss_hot
+     - 109.4
+     - 403.1
+     - 3.7
+   * - ff_hot
+     - 61.6
+     - 212.8
+     - 3.5
+
+The extracted core is far from the 60 ps LSB of the specification, because the phase nodes carry
+about four times their device load in wire. The cause and the limit of this cell style are given
+in the design notes, under Core layout.
+

@@ -85,14 +85,17 @@ met4 crossings too close
    crossings come closer than 0.7 um.
 
 Phase nodes slowed by wire
-   The first floorplan put about 195 fF of wire on each phase node, against 3 fF estimated in the
-   schematic and 45 to 50 fF of devices. The free-running ring then ran at a tau of 269 ps at tt
-   instead of 78.6 ps, and the core bench, whose free run lasts 7.6 ns, found no third crossing of
-   p0 - p8. Dropping the shields, moving the input quads of each arbiter to the edge that faces the
-   phase bus, sharing diffusion between fingers and letting nets that do not overlap share a
-   channel track brought the wire to about 120 fF a phase. The remaining load comes from the
-   layout style (one channel track a net in every cell, so a 300 um phase bus along the stack of
-   48 cells, and 40 um ring stages), and only a denser cell style can bring tau near the schematic.
+   The drawn core puts 118 to 127 fF of wire on each phase node, against the 3 fF that the
+   schematic estimated, and the extracted ring runs three to four times slower than the
+   schematic (table of the core layout reference). The core bench's free run lasts 7.6 ns and
+   finds at most one crossing of p0 - p8 on the extracted core, so core_order is not measured at
+   any corner. A first floorplan, with vss shields between the phase lines, carried about 195 fF a
+   phase. Dropping the shields, moving the input quads to the cell edge that faces the bus,
+   sharing diffusion and channel tracks, a third stack for the counter buffers and a 0.8 um bus
+   pitch brought it to the present value. The rest comes from the layout style and is not fixed.
+   One channel track a net makes every cell 10 to 13 um tall, so the phase bus runs about 200 um
+   along 48 cells, and each phase connection crosses the whole bus. Only a denser cell style, with
+   local wiring in li1 and met1 and fewer, shared channels, can bring tau near the schematic.
 
 Front end (qfe)
 ---------------
