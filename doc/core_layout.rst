@@ -18,9 +18,8 @@ most 1.5 um in the arbiters and 4 um in the ring, and fingers that meet on the s
 diffusion. A series pair of equal finger count (the data and gating devices of a ring stage) is
 interleaved as rail, data gate, inner node, gating gate, output, gating gate, inner node, data gate,
 rail. The two inner nodes are contacted and tied by a short track, because the schematic has one
-inner node a stack. Each nmos run starts
-with a substrate tap and each pmos run sits in its own nwell with an n tap, with a further tap
-every eight fingers.
+inner node a stack. Each nmos run starts with a substrate tap and each pmos run sits in its own
+nwell with an n tap, with a further tap every eight fingers.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +29,13 @@ every eight fingers.
      - Placed
    * - lipari_arb_cell
      - one arbiter
-     - 24, and 2 dummies a stack
+     - 16
+   * - lipari_arb_dummy
+     - spare arbiter, preamps only
+     - 8
+   * - lipari_arb_cell_tied
+     - lipari_arb_cell with every terminal on its rail
+     - 4, at the ends of the arbiter arrays
    * - lipari_ring_stage
      - one pseudo-differential stage with keepers and reset
      - 8
@@ -60,14 +65,14 @@ in the right stack and one buffer input in the third.
 
 Phase tracks of the left stack cross the whole bus on met2. Those of the other two stacks rise to
 met4 beside their own stack and cross the whole bus on met4, so every connection of a stack has the
-same length. A dummy arbiter with every terminal tied to its rail closes each arbiter array at both
-ends. Every other net runs on met3 lines of a service bus on the outer side of each stack, and
-nets that more than one service bus carries are joined by met4 straps above the core.
+same length. A tied arbiter (lipari_arb_cell_tied) closes each arbiter array at both ends. Every
+other net runs on met3 lines of a service bus on the outer side of each stack, and nets that more
+than one service bus carries are joined by met4 straps above the core.
 
 Matching
 --------
 
-In every arbiter the input pairs (Xn1 and Xn2, Xp1 and Xp2) are split into two fingers each and
+In every arbiter and spare arbiter the input pairs (Xn1 and Xn2, Xp1 and Xp2) are split into two fingers each and
 placed as A B B A on a shared tail diffusion, with a dummy finger tied to the rail at each end.
 The quads sit at the cell edge that faces the phase bus, and the inp and inn tracks are placed
 above the preamp nodes, between quiet rails, and cut to the same length.
