@@ -212,7 +212,7 @@ def fingers_of(device, count):
 
 
 def build_cell(layout, name, spec, dummy=False):
-    """One row of fingers and taps under a channel with one met2 track a net."""
+    """One row of fingers and taps under a channel of met2 tracks."""
     cell = Cell(layout, name + ("_tied" if dummy else ""))
     devices = {d["name"]: d for d in spec["devices"]}
     widest = FINGER_MAX.get(name, 2.0)
