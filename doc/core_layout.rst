@@ -75,7 +75,7 @@ Matching
 In every arbiter and spare arbiter the input pairs (Xn1 and Xn2, Xp1 and Xp2) are split into two
 fingers each and placed as A B B A on a shared tail diffusion, with a dummy finger tied to the rail
 at each end. The quads sit at the cell edge that faces the phase bus, and the inp and inn tracks are
-placed above the preamp nodes, between quiet rails, and cut to the same length.
+placed above the preamp nodes with a free slot on either side, and cut to the same length.
 
 Ports
 -----
