@@ -1,16 +1,17 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORNER ?= tt
 
 RTL = rtl/lipari_ctrl.sv
 COSIM = build/rtl/lipari_ctrl_cosim.vvp
 
-.PHONY: all rtl test signoff check conversion short vex crossed mismatch clean
+.PHONY: all rtl layout layout-png test signoff check conversion short vex crossed mismatch clean
 
 CROSSED_CONFIG = corners/lipari_crossed.toml
 CROSSED_CORNERS ?= ss_hot_rclow ss_cold_rclow ff_hot_lowv ff_hot_rchigh ff_cold
 CROSSED_BENCHES ?= qfe engen cnt ringstage arb core
 
-all: rtl
+all: rtl layout
 
 rtl: $(COSIM)
 
@@ -18,10 +19,22 @@ $(COSIM): $(RTL) benches/lipari_ctrl_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL) benches/lipari_ctrl_cosim.sv
 
+# the drawn core, and its LVS reference: the schematic without its wire estimates, which
+# the extraction replaces
+layout:
+	$(PYTHON_EXE) layout/lipari_core.py
+	mkdir -p build/lvs
+	for cell in lipari_core lipari_ring lipari_arb; do \
+	  grep -v '^C' spice/$$cell.spice > build/lvs/$$cell.spice; \
+	done
+
+layout-png: layout
+	$(PYTHON_EXE) doc/plot_layout.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

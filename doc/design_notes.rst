@@ -63,6 +63,41 @@ Kickback between neighbours
    tied to the rails in reset, the preamp drains are cascoded, and eight spare odd arbiters are
    strobed with the odd set so every phase carries three strobed inputs.
 
+Core layout
+-----------
+
+Implant gap at the well edge
+   The nsdm of the last nmos and the nsdm of the first ntap in the nwell stood 0.35 um apart,
+   under the 0.38 um nsdm spacing. The nsdm now runs on across the gap between the two runs.
+
+Contacts off the 5 nm grid
+   Contact columns centred on a computed midpoint fell between grid points, and rounding left
+   0.165 um between licons. Every contact centre is snapped to the 5 nm grid before it is drawn.
+
+Narrow shield lines
+   Vss shields of 0.30 um between the phase lines gave too little met3 enclosure for the via3 of
+   their strap. The shields were dropped. The phase bus has a vss dummy line at each end, so the
+   end phases see the same neighbours as the others, and no phase line carries a shield.
+
+met4 crossings too close
+   The preamp-only spare arbiter first took the default track order, so its inp and inn tracks
+   lay 0.42 um apart and their met4 crossings of the phase bus violated the 0.3 um met4 spacing
+   and shorted phases. It now has the arbiter's track order, and the script stops when two met4
+   crossings come closer than 0.7 um.
+
+Phase nodes slowed by wire
+   The drawn core puts 118 to 127 fF of wire on each phase node, against the 3 fF that the
+   schematic estimated, and the extracted ring runs three to four times slower than the
+   schematic (table of the core layout reference). The core bench's free run lasts 7.6 ns and
+   finds at most one crossing of p0 - p8 on the extracted core, so core_order is not measured at
+   any corner. A first floorplan, with vss shields between the phase lines, carried about 195 fF a
+   phase. Dropping the shields, moving the input quads to the cell edge that faces the bus,
+   sharing diffusion and channel tracks, a third stack for the counter buffers and a 0.8 um bus
+   pitch brought it to the present value. The rest comes from the layout style and is not fixed.
+   One channel track a net makes every cell 10 to 13 um tall, so the phase bus runs about 200 um
+   along 48 cells, and each phase connection crosses the whole bus. Only a denser cell style, with
+   local wiring in li1 and met1 and fewer, shared channels, can bring tau near the schematic.
+
 Front end (qfe)
 ---------------
 

@@ -1,0 +1,598 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ROOT / "spice"
+OUTPUT = ROOT / "build" / "gds" / "lipari_core.gds"
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20), "met3_label": (70, 5), "met3_pin": (70, 16), "met2_label": (69, 5),
+    "lvtn": (125, 44),
+}
+
+# widest finger of each cell, in um
+FINGER_MAX = {"lipari_arb_cell": 1.5, "lipari_arb_dummy": 1.5, "lipari_ring_stage": 4.0, "lipari_ring_drive": 4.0,
+              "lipari_arb_tree": 3.0, "lipari_cbuf": 1.68, "lipari_cbuf_load": 1.0}
+
+# device order along each row; "name:k/n" is finger k of n and "~" swaps its source and
+# drain, so the input pairs sit ABBA on shared tails between dummies; "outer+inner" is a
+# series pair; devices left out follow in netlist order
+PREAMP = [
+    "dummy_n", "Xn1:0/2~", "Xn2:0/2", "Xn2:1/2~", "Xn1:1/2", "dummy_n", "Xnk1", "Xnk2", "Xnt", "Xnh",
+    "dummy_p", "Xp1:0/2~", "Xp2:0/2", "Xp2:1/2~", "Xp1:1/2", "dummy_p", "Xpk1", "Xpk2", "Xpt:0/1~", "Xph:0/1",
+]
+ORDER = {
+    "lipari_arb_dummy": PREAMP,
+    "lipari_arb_cell": PREAMP + [
+        "Xstn", "Xpc1:0/1~", "Xpc2:0/1", "Xgan:0/1~", "Xgbn:0/1",
+        "Xlan:0/1~", "Xlbn:0/1", "Xha2+Xha1", "Xhb2+Xhb1", "Xian:0/1~", "Xibn:0/1",
+        "Xdan:0/1~", "Xdbn:0/1", "Xcd+Xcc",
+        "Xstp", "Xnc1:0/1~", "Xnc2:0/1",
+        "Xgap:0/1~", "Xgbp:0/1", "Xlap:0/1~", "Xlbp:0/1", "Xlt", "Xiap:0/1~", "Xibp:0/1",
+        "Xdap:0/1~", "Xdbp:0/1", "Xca:0/1~", "Xcb:0/1",
+    ],
+    "lipari_ring_stage": [
+        "Xmna+Xgna", "Xkna+Xhna", "Xrn", "Xmnb+Xgnb", "Xknb+Xhnb", "Xtn",
+        "Xmpa+Xgpa", "Xkpa+Xhpa", "Xtp", "Xmpb+Xgpb", "Xkpb+Xhpb", "Xrp",
+    ],
+}
+
+# tracks nearest the devices, in this order; an empty name leaves a slot free
+TRACKS = {
+    "lipari_arb_cell": ["vss", "tn", "xa", "xb", "tp", "ya", "yb", "", "inp", "", "vdd", "", "inn", "", ""],
+    "lipari_arb_dummy": ["vss", "tn", "xa", "xb", "tp", "ya", "yb", "", "inp", "", "vdd", "", "inn", "", ""],
+    "lipari_ring_stage": ["vss", "", "inp", "", "outp", "", "vdd", "", "inn", "", "outn", ""],
+    "lipari_cbuf": ["vss", "", "in", ""],
+    "lipari_cbuf_load": ["vss", "", "in", ""],
+}
+
+# ports that face the phase bus, found from the placements
+PHASE_PORTS = {}
+
+# layout rules used below, in um
+PITCH = 0.40            # met1 column pitch
+DIFF_SPACE = 0.27
+TAP_SPACE = 0.30
+WELL_GAP = 0.60         # ndiff to pdiff across the nwell edge
+TRACK_WIDTH = 0.28
+TRACK_PITCH = 0.42
+BUS_WIDTH = 0.40
+BUS_PITCH = 0.80
+PHASE_PITCH = 0.80
+TAP_EVERY = 8
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+# netlist
+
+def read_subckts(*names):
+    subckts = {}
+    for name in names:
+        text = (SPICE / name).read_text()
+        text = re.sub(r"\n\+", " ", text)
+        current = None
+        for line in text.splitlines():
+            line = line.split("$")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            key = words[0].lower()
+            if key == ".subckt":
+                current = {"ports": words[2:], "devices": [], "instances": []}
+                subckts[words[1]] = current
+            elif key == ".ends":
+                current = None
+            elif current is not None and key.startswith("x"):
+                params = dict(w.lower().split("=") for w in words if "=" in w)
+                nodes = [w for w in words[1:] if "=" not in w]
+                if nodes[-1].startswith("sky130_fd_pr__"):
+                    kind = "p" if "pfet" in nodes[-1] else "n"
+                    current["devices"].append({
+                        "name": words[0], "kind": kind, "d": nodes[0], "g": nodes[1], "s": nodes[2],
+                        "b": nodes[3], "w": float(params["w"]), "l": float(params["l"]),
+                        "lvt": nodes[-1].endswith("_lvt"),
+                        "nf": int(params.get("nf", 1)), "m": int(params.get("m", 1))})
+                else:
+                    current["instances"].append({"name": words[0], "subckt": nodes[-1], "nets": nodes[:-1]})
+    return subckts
+
+
+def flatten(subckts, top):
+    """Placements of every drawn cell in the top cell, with their ports mapped onto top nets."""
+    placements = []
+    cells = {}
+
+    def walk(name, mapping, path):
+        subckt = subckts[name]
+        if subckt["devices"] and subckt["instances"]:
+            inner = set()
+            for instance in subckt["instances"]:
+                inner.update(instance["nets"])
+            outer = set(subckt["ports"]) | inner
+            misc = name + ("_drive" if name == "lipari_ring" else "_tree")
+            nets = sorted({n for d in subckt["devices"] for n in (d["d"], d["g"], d["s"])} & outer)
+            cells[misc] = {"ports": list(dict.fromkeys(nets + ["vdd", "vss"])), "devices": subckt["devices"]}
+            placements.append((misc, {net: mapping(net) for net in cells[misc]["ports"]}, path + misc))
+        elif subckt["devices"]:
+            cells[name] = subckt
+            placements.append((name, {net: mapping(net) for net in subckt["ports"]}, path))
+            return
+        for instance in subckt["instances"]:
+            local = dict(zip(subckts[instance["subckt"]]["ports"], instance["nets"]))
+            prefix = path + instance["name"] + "/"
+            walk(instance["subckt"], lambda net, local=local, prefix=prefix: mapping(local[net])
+                 if net in local else prefix + net, prefix)
+
+    walk(top, lambda net: net, "")
+    return cells, placements
+
+
+# drawing
+
+class Cell:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def contact_column(cell, x, y1, y2):
+    """Licons along a source or drain of height y2 - y1, with li1, mcons and met1 over them."""
+    count = max(1, int((y2 - y1 - 0.12 + 0.17) / 0.34))
+    start = snap((y1 + y2) / 2 - (count - 1) * 0.34 / 2)
+    for i in range(count):
+        cell.square("licon", x, start + i * 0.34, 0.17)
+    low, high = start - 0.085 - 0.08, start + (count - 1) * 0.34 + 0.085 + 0.08
+    if high - low < 0.40:
+        low, high = (low + high) / 2 - 0.20, (low + high) / 2 + 0.20
+    cell.box("li", x - 0.085, low, x + 0.085, high)
+    mcons = max(1, int((high - low - 0.06 + 0.19) / 0.36))
+    first = snap((low + high) / 2 - (mcons - 1) * 0.36 / 2)
+    for i in range(mcons):
+        cell.square("mcon", x, first + i * 0.36, 0.17)
+    return first - 0.085 - 0.06
+
+
+def device_width(finger):
+    return 2 * gate_offset(finger["l"]) + 0.29
+
+
+def gate_offset(length):
+    return snap(max(PITCH, length / 2 + 0.14))
+
+
+def draw_finger(cell, x, finger):
+    """One transistor finger with its left diffusion edge at x; returns its three terminal columns."""
+    w, l = finger["w"], finger["l"]
+    offset = gate_offset(l)
+    xs, xg, xd = x + 0.145, x + 0.145 + offset, x + 0.145 + 2 * offset
+    cell.box("diff", x, 0, xd + 0.145, w)
+    bottoms = {}
+    bottoms["s"] = contact_column(cell, xs, 0, w)
+    bottoms["d"] = contact_column(cell, xd, 0, w)
+
+    contact = w + 0.25 + 0.085
+    cell.box("poly", xg - l / 2, -0.13, xg + l / 2, contact)
+    cell.box("poly", xg - 0.165, contact - 0.135, xg + 0.165, contact + 0.135)
+    cell.square("licon", xg, contact, 0.17)
+    cell.square("npc", xg, contact, 0.37)
+    cell.box("li", xg - 0.085, contact - 0.20, xg + 0.085, contact + 0.20)
+    cell.square("mcon", xg, contact, 0.17)
+    bottoms["g"] = contact - 0.085 - 0.06
+    return {"s": (xs, bottoms["s"]), "g": (xg, bottoms["g"]), "d": (xd, bottoms["d"])}
+
+
+def draw_tap(cell, x, height):
+    cell.box("tap", x, 0, x + 0.41, height)
+    bottom = contact_column(cell, x + 0.205, 0, height)
+    return x + 0.205, bottom
+
+
+def fingers_of(device, count):
+    """Fingers of one device, for each of its m copies."""
+    w = snap(device["w"] / count)
+    return [dict(device, w=w) for _ in range(count * device.get("m", 1))]
+
+
+def build_cell(layout, name, spec, dummy=False):
+    """One row of fingers and taps under a channel of met2 tracks."""
+    cell = Cell(layout, name + ("_tied" if dummy else ""))
+    devices = {d["name"]: d for d in spec["devices"]}
+    widest = FINGER_MAX.get(name, 2.0)
+
+    # fingers in row order, in runs of one kind
+    runs = []
+
+    def add(finger):
+        if not runs or runs[-1][0] != finger["kind"]:
+            runs.append((finger["kind"], []))
+        runs[-1][1].append(finger)
+
+    def count(device):
+        return max(device["nf"], math.ceil(device["w"] / widest - 1e-9))
+
+    placed = set()
+    for entry in ORDER.get(name, []):
+        if entry.startswith("dummy_"):
+            rail = "vss" if entry[-1] == "n" else "vdd"
+            add({"kind": entry[-1], "d": rail, "g": rail, "s": rail, "w": 0.42, "l": 0.15, "dummy": True})
+            continue
+        names = entry.rstrip("~").split(":")[0].split("+")
+        if any(n not in devices for n in names):
+            print(f"{name}: {entry} is not in the netlist", file=sys.stderr)
+            continue
+        placed.update(names)
+        if ":" in entry:
+            k, n = (int(v) for v in entry.rstrip("~").split(":")[1].split("/"))
+            device = devices[names[0]]
+            if device["w"] / n < 0.42:
+                # too narrow to split: one finger takes the first place of the pattern
+                if k == 0:
+                    if not dummy:
+                        print(f"{name}: {names[0]} is too narrow for {n} fingers, drawn as one", file=sys.stderr)
+                    add(dict(device, flipped=entry.endswith("~")))
+            else:
+                add(dict(fingers_of(device, n)[k], flipped=entry.endswith("~")))
+        elif len(names) == 2 and count(devices[names[0]]) == count(devices[names[1]]):
+            # series pair, fingers interleaved so that the middle node is shared diffusion
+            outer = fingers_of(devices[names[0]], count(devices[names[0]]))
+            inner = fingers_of(devices[names[1]], count(devices[names[1]]))
+            for i in range(len(outer)):
+                for finger in ((outer[i], inner[i]) if i % 2 == 0 else (inner[i], outer[i])):
+                    add(finger)
+        else:
+            for device_name in names:
+                for finger in fingers_of(devices[device_name], count(devices[device_name])):
+                    add(finger)
+    for kind in ("n", "p"):
+        for device in spec["devices"]:
+            if device["name"] in placed or device["kind"] != kind:
+                continue
+            for finger in fingers_of(device, count(device)):
+                add(finger)
+    for kind, fingers in runs:
+        for i, finger in enumerate(fingers):
+            if finger.get("dummy"):
+                beside = fingers[max(i - 1, 0):i] + fingers[i + 1:i + 2]
+                finger["lvt"] = any(f.get("lvt") and not f.get("dummy") for f in beside)
+    if dummy:
+        runs = [(kind, [dict(f, d=rail, g=rail, s=rail) for f in fingers])
+                for kind, fingers in runs for rail in ["vss" if kind == "n" else "vdd"]]
+
+    # row: each run starts with a tap, every pmos run sits in its own nwell
+    terminals = []
+    x = 0.5
+    drawn = []
+    extents = []
+    tap_height = 0.42
+    for index, (kind, fingers) in enumerate(runs):
+        if index:
+            x += WELL_GAP - DIFF_SPACE
+        run_start = x
+        implant_edges = [drawn[-1][3][-1] if drawn else x - 0.125]
+        previous = None
+        for i, finger in enumerate(fingers):
+            if i % TAP_EVERY == 0:
+                if i:
+                    x += TAP_SPACE - DIFF_SPACE
+                    implant_edges.append(x - TAP_SPACE / 2)
+                column, bottom = draw_tap(cell, x, tap_height)
+                terminals.append(("vss" if kind == "n" else "vdd", column, bottom))
+                x += 0.41 + TAP_SPACE
+                implant_edges.append(x - TAP_SPACE / 2)
+                previous = None
+            flipped = finger.get("flipped", False)
+            if previous and previous["w"] == finger["w"]:
+                if finger["d" if flipped else "s"] == previous["net"]:
+                    x = previous["column"] - 0.145
+                elif not flipped and finger["d"] == previous["net"]:
+                    x, flipped = previous["column"] - 0.145, True
+            columns = draw_finger(cell, x, finger)
+            extents.append((finger, x, x + device_width(finger)))
+            left, right = ("d", "s") if flipped else ("s", "d")
+            terminals.append((finger[left], *columns["s"]))
+            terminals.append((finger["g"], *columns["g"]))
+            terminals.append((finger[right], *columns["d"]))
+            previous = {"net": finger[right], "w": finger["w"], "column": columns["d"][0]}
+            x += device_width(finger) + DIFF_SPACE
+        x -= DIFF_SPACE
+        implant_edges.append(x + 0.125)
+        drawn.append((kind, run_start, x, implant_edges))
+        x += DIFF_SPACE
+
+    height = max([f["w"] for kind, fingers in runs for f in fingers] + [tap_height])
+    for kind, start, end, edges in drawn:
+        tap_implant = "psdm" if kind == "n" else "nsdm"
+        device_implant = "nsdm" if kind == "n" else "psdm"
+        for i in range(len(edges) - 1):
+            implant = tap_implant if i % 2 == 0 else device_implant
+            cell.box(implant, edges[i], -0.255, edges[i + 1], height + 0.125)
+        if kind == "p":
+            cell.box("nwell", start - 0.18, -0.30, end + 0.18, height + 0.30)
+
+    # low-vt groups, with the dummies beside them
+    group = None
+    for finger, left, right in extents + [({}, 0, 0)]:
+        if finger.get("lvt"):
+            group = [group[0] if group else left, right]
+            continue
+        if group:
+            cell.box("lvtn", group[0] - 0.18, -0.18, group[1] + 0.18, height + 0.18)
+        group = None
+
+    # channel, where nets whose spans do not overlap share a track
+    width = x + 0.5
+    phase = [n for n in PHASE_PORTS.get(name, []) if any(t[0] == n for t in terminals)]
+    phase_end = max((t[1] for t in terminals if t[0] in phase), default=0) + 0.16
+    spans = {}
+    for net in dict.fromkeys(t[0] for t in terminals):
+        columns = [t[1] for t in terminals if t[0] == net]
+        left, right, side = min(columns) - 0.16, max(columns) + 0.16, None
+        if net in spec["ports"] or (dummy and net in ("vdd", "vss")):
+            side = "west" if net in phase else "east"
+            left, right = (0, max(right, phase_end)) if side == "west" else (left, width)
+        spans[net] = (left, right, side)
+    slots, assigned = [], {}
+    for i, net in enumerate([] if dummy else TRACKS.get(name, [])):
+        slots.append([spans[net][:2]] if net in spans else [(0, phase_end + 1.0)])
+        if net in spans:
+            assigned[net] = i
+    for net in sorted((n for n in spans if n not in assigned), key=lambda n: spans[n][0]):
+        left, right, _ = spans[net]
+        free = [i for i, used in enumerate(slots) if all(right + 0.3 < a or left > b + 0.3 for a, b in used)]
+        if not free:
+            slots.append([])
+            free = [len(slots) - 1]
+        slots[free[0]].append((left, right))
+        assigned[net] = free[0]
+    channel = height + 0.85
+    tracks = {}
+    for net, slot in assigned.items():
+        y = channel + TRACK_WIDTH / 2 + slot * TRACK_PITCH
+        tracks[net] = (y, spans[net][2])
+        cell.box("met2", spans[net][0], y - TRACK_WIDTH / 2, spans[net][1], y + TRACK_WIDTH / 2)
+
+    # stubs from every terminal to its track
+    for net, column, bottom in terminals:
+        y = tracks[net][0]
+        cell.box("met1", column - 0.13, bottom, column + 0.13, y + 0.16)
+        cell.square("via1", column, y, 0.15)
+
+    top = channel + len(slots) * TRACK_PITCH + 0.3
+    ports = {net: (y, side) for net, (y, side) in tracks.items() if side}
+    return cell.cell, width, top + 0.4, ports
+
+
+# top cell
+
+LEFT = ["lipari_ring_stage", "lipari_ring_drive"]
+FAR = ["lipari_cbuf", "lipari_cbuf_load"]
+BUS_DUMMY = "vss"
+
+
+def assign_stacks(placements):
+    """Even arbiters, ring stages and their drivers left of the phase bus, odd and spare arbiters
+    and the tree right of it, and the counter buffers and their loads in a stack beyond those."""
+    stacks = {"left": [], "right": [], "far": []}
+    for placement in placements:
+        name, nets, path = placement
+        if name == "lipari_arb_cell":
+            even = path.startswith("Xarb/Xa") and int(path[7:-1]) % 2 == 0
+            stacks["left" if even else "right"].append(placement)
+        elif name in LEFT:
+            stacks["left"].append(placement)
+        elif name in FAR:
+            stacks["far"].append(placement)
+        else:
+            stacks["right"].append(placement)
+    for side in stacks:
+        arbiters = [p for p in stacks[side] if p[0].startswith("lipari_arb_") and p[0] in PHASE_PORTS]
+        others = [p for p in stacks[side] if p not in arbiters]
+        phase = [p for p in others if p[0] in PHASE_PORTS]
+        service = [p for p in others if p[0] not in PHASE_PORTS]
+        ends = [("dummy", {}, "")] if arbiters else []
+        stacks[side] = ends + arbiters + ends + phase + service
+    return stacks
+
+
+def via_stack(top, x, y, low, high):
+    """Vias from met(low) to met(high), with landing pads."""
+    for level in range(low, high):
+        top.square("via%d" % level, x, y, 0.15 if level == 1 else 0.20)
+        if level + 1 < high:
+            top.box("met%d" % (level + 1), x - 0.30, y - 0.25, x + 0.30, y + 0.25)
+
+
+def build_top(layout, top, built, dummy_arb, placements, ports):
+    stacks = assign_stacks(placements)
+    phases = sorted({net for name, nets, _ in placements for port, net in nets.items()
+                     if port in PHASE_PORTS.get(name, [])}, key=lambda n: int(n[1:]))
+
+    def view(name, nets):
+        return (dummy_arb, {"vdd": "vdd", "vss": "vss"}) if name == "dummy" else (built[name], nets)
+
+    # service nets of each stack; a net with one connection in the core needs no line
+    uses = {}
+    for name, nets, _ in placements:
+        for port in built[name][3]:
+            uses[nets[port]] = uses.get(nets[port], 0) + 1
+    service = {}
+    for side, stack in stacks.items():
+        nets = []
+        for name, cell_nets, _ in stack:
+            (cell, width, height, cell_ports), cell_nets = view(name, cell_nets)
+            for port, (_, face) in cell_ports.items():
+                net = cell_nets[port]
+                if face == "east" and net not in nets and (uses.get(net, 2) > 1 or net in ports):
+                    nets.append(net)
+        service[side] = sorted(nets, key=lambda n: (n not in ports, ports.index(n) if n in ports else 0, n))
+
+    # x of the phase bus, the stacks and their service buses
+    bus = [BUS_DUMMY] + phases + [BUS_DUMMY]
+    lines_x = [(net, i * PHASE_PITCH + BUS_WIDTH / 2, BUS_WIDTH) for i, net in enumerate(bus)]
+    bus_left, bus_right = -0.3, (len(bus) - 1) * PHASE_PITCH + BUS_WIDTH + 0.3
+    widest = {side: max(view(n, {})[0][1] for n, _, _ in stack) for side, stack in stacks.items() if stack}
+    edge = {"left": bus_left - 1.0, "right": bus_right + 1.5}
+    service_x = {}
+    for i, net in enumerate(service["left"]):
+        service_x[("left", net)] = edge["left"] - widest["left"] - 1.5 - i * BUS_PITCH
+    for i, net in enumerate(service["right"]):
+        service_x[("right", net)] = edge["right"] + widest["right"] + 1.5 + i * BUS_PITCH
+    stack_x = {"right": bus_right + 1.0,
+               "far": edge["right"] + widest["right"] + 1.5 + len(service["right"]) * BUS_PITCH + 0.7}
+    edge["far"] = stack_x["far"] + 0.8
+    for i, net in enumerate(service["far"]):
+        service_x[("far", net)] = edge["far"] + widest["far"] + 1.5 + i * BUS_PITCH
+
+    # cells up each stack; phase tracks that cross the bus on met4 keep 0.75 um apart
+    connections = {}
+    heights = {}
+    crossings = []
+    for side in ("left", "right", "far"):
+        y = 0.0
+        for name, nets, path in stacks[side]:
+            (cell, width, height, cell_ports), nets = view(name, nets)
+            phase_ys = [track_y for track_y, face in cell_ports.values() if face == "west"]
+            while side == "far" and any(abs(y + t - c) < 0.75 for t in phase_ys for c in crossings):
+                y += 0.05
+            if side == "left":
+                top.cell.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, 180, True, edge[side], y)))
+                east = edge[side] - width
+            else:
+                top.cell.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, 0, False, edge[side], y)))
+                east = edge[side] + width
+            for port, (track_y, face) in cell_ports.items():
+                connections.setdefault(nets[port], []).append((face, side, y + track_y, east))
+                if face == "west" and side != "left":
+                    crossings.append(y + track_y)
+            y += height + 0.5
+        heights[side] = y
+    crossings.sort()
+    if any(b - a < 0.70 for a, b in zip(crossings, crossings[1:])):
+        sys.exit("phase tracks that cross the bus on met4 are too close")
+
+    # phase ports: the left stack crosses the bus on met2, the others on met4
+    phase_ys = [item[2] for items in connections.values() for item in items if item[0] == "west"]
+    phase_span = [min(phase_ys), max(phase_ys)]
+    for net, items in connections.items():
+        for face, side, y, _ in items:
+            if face != "west":
+                continue
+            line = [lx for n, lx, _ in lines_x if n == net][0]
+            if side == "left":
+                top.box("met2", edge["left"], y - TRACK_WIDTH / 2, bus_right + 0.3, y + TRACK_WIDTH / 2)
+                top.square("via2", line, y, 0.20)
+            else:
+                x = stack_x[side]
+                top.box("met2", x - 0.3, y - TRACK_WIDTH / 2, edge[side], y + TRACK_WIDTH / 2)
+                via_stack(top, x, y, 2, 4)
+                top.box("met4", bus_left - 0.3, y - 0.20, x + 0.25, y + 0.20)
+                top.square("via3", line, y, 0.20)
+
+    # straps above the stacks join nets that more than one bus carries
+    top_y = max(heights.values()) + 1.0
+    straps = [net for net in dict.fromkeys(n for nets in service.values() for n in nets)
+              if sum(net in nets for nets in service.values()) > 1]
+    if BUS_DUMMY not in straps:
+        straps.append(BUS_DUMMY)
+    strap_y = {net: top_y + 0.5 + i * 0.8 for i, net in enumerate(straps)}
+    line_top = top_y + 0.5 + len(straps) * 0.8
+    labelled = {net: next(side for side in service if net in service[side]) for net in ports}
+
+    # service lines, and the service tracks of each cell across its bus
+    for (side, net), lx in service_x.items():
+        ys = [item[2] for item in connections[net] if item[0] == "east" and item[1] == side]
+        high = strap_y[net] + 0.3 if net in strap_y else max(ys) + 0.5
+        if labelled.get(net) == side:
+            high = max(high, line_top)
+        top.box("met3", lx - BUS_WIDTH / 2, min(ys) - 0.5, lx + BUS_WIDTH / 2, high)
+        for y in ys:
+            top.square("via2", lx, y, 0.20)
+    for net, items in connections.items():
+        for face, side, y, east in items:
+            if face != "east" or (side, net) not in service_x:
+                continue
+            ends = [lx for (s, n), lx in service_x.items() if s == side]
+            far = min(ends) - 0.3 if side == "left" else max(ends) + 0.3
+            top.box("met2", min(east, far), y - TRACK_WIDTH / 2, max(east, far), y + TRACK_WIDTH / 2)
+
+    # phase lines and the dummy lines at the ends
+    for net, lx, width in lines_x:
+        high = strap_y[BUS_DUMMY] + 0.3 if net == BUS_DUMMY else phase_span[1] + 0.5
+        top.box("met3", lx - width / 2, phase_span[0] - 0.5, lx + width / 2, high)
+
+    for net, y in strap_y.items():
+        xs = [lx for (side, n), lx in service_x.items() if n == net]
+        if net == BUS_DUMMY:
+            xs += [lx for n, lx, _ in lines_x if n == BUS_DUMMY]
+        top.box("met4", min(xs) - 0.25, y - 0.20, max(xs) + 0.25, y + 0.20)
+        for lx in xs:
+            top.square("via3", lx, y, 0.20)
+
+    # port labels, in the schematic's order
+    label_layer = layout.layer(*LAYERS["met3_label"])
+    for net in ports:
+        lx = service_x[(labelled[net], net)]
+        top.box("met3_pin", lx - BUS_WIDTH / 2, line_top - 0.8, lx + BUS_WIDTH / 2, line_top)
+        top.cell.shapes(label_layer).insert(db.DText(net, db.DTrans(lx, line_top - 0.4)))
+
+    # phase names, for probes on the extracted netlist
+    for net, lx, width in lines_x:
+        if net != BUS_DUMMY:
+            top.cell.shapes(label_layer).insert(db.DText(net, db.DTrans(lx, phase_span[1])))
+
+
+def build_core():
+    subckts = read_subckts("lipari_ring.spice", "lipari_arb.spice", "lipari_core.spice")
+    cells, placements = flatten(subckts, "lipari_core")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = Cell(layout, "lipari_core")
+    for name, nets, _ in placements:
+        phase = [port for port, net in nets.items() if re.fullmatch(r"p\d+", net)]
+        if phase:
+            PHASE_PORTS[name] = phase
+    built = {name: build_cell(layout, name, spec) for name, spec in cells.items()}
+    dummy_arb = build_cell(layout, "lipari_arb_cell", cells["lipari_arb_cell"], dummy=True)
+    return layout, top, built, dummy_arb, placements, subckts
+
+
+def main():
+    layout, top, built, dummy_arb, placements, subckts = build_core()
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    if len(sys.argv) < 2:
+        build_top(layout, top, built, dummy_arb, placements, subckts["lipari_core"]["ports"])
+        layout.write(str(OUTPUT))
+        return
+
+    # one cell alone, with its ports labelled on met2, for checks of that cell
+    name = sys.argv[1]
+    cell, width, _, ports = built[name]
+    for other in list(layout.each_cell()):
+        if other.cell_index() != cell.cell_index():
+            other.delete()
+    for net, (y, side) in ports.items():
+        x = 0.2 if side == "west" else width - 0.2
+        cell.shapes(layout.layer(*LAYERS["met2_label"])).insert(db.DText(net, db.DTrans(x, y)))
+    layout.write(str(OUTPUT.with_name(name + ".gds")))
+
+
+if __name__ == "__main__":
+    main()
