@@ -490,3 +490,42 @@ at ff_hot_lowv (core tau 84.3 ps).
      - 84.3, 0
      - 62.2, 0
      - 57.3, 0
+
+The same three benches on the resized ring, arbiter and core netlists (arbiter inputs of two
+0.42 um fingers), run by ``make crossed-core`` in a copy of this tree, give the figures below.
+core_order is missed at two corners, one stop of sixteen each. At ss_cold_rclow the ninth read A
+has the right code (14) but eoc is still low 2 ns after the strobe, so one arbiter decides later
+than the bench allows. At ff_cold read A gives 15, 16, 15, 16 over four stops a quarter LSB apart,
+so bit 15 decides back and forth near its crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - ss_hot_rclow
+     - ss_cold_rclow
+     - ff_hot_lowv
+     - ff_hot_rchigh
+     - ff_cold
+   * - ringstage
+     - stage delay (ps)
+     - 114.3
+     - 114.0
+     - 85.9
+     - 63.3
+     - 58.9
+   * - arb
+     - decision for 1 mV (ns), wrong decisions
+     - 1.33, 0
+     - 1.73, 0
+     - 0.91, 0
+     - 0.62, 0
+     - 0.60, 0
+   * - core
+     - free-running tau (ps), order errors, read B errors
+     - 116.5, 0, 0
+     - 117.2, 1 (missed), 0
+     - 89.3, 0, 0
+     - 65.5, 0, 0
+     - 61.3, 1 (missed), 0
