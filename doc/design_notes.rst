@@ -9,22 +9,24 @@ Ring stage
 
 One loaded stage (benches/ringstage.sp, each output carrying the full load set of a ring node) was
 simulated at both slow corners before the ring was built, and the stage was sized from it. The
-runs of this revision give a stage delay of 110.3 ps at ss_cold and 111.1 ps at ss_hot, against
-120 ps, so the LSB stays under 60 ps there. The same stage gives 78.1 ps at tt and 61.5 ps at
-ff_hot. The slow corners set the size, and the ratio of slow to typical delay of the standard
-devices is about 1.4, so tau at tt is well above the 50 ps target and the LSB at tt (about 38 ps)
-misses the 30 ps stretch goal.
+stage of this revision gives 114.0 ps at ss_cold and 114.3 ps at ss_hot, against 120 ps, and
+80.5 ps at tt and 63.3 ps at ff_hot (signoff sim, bench ringstage, each corner, schematic). The
+free-running core is slower, 117.2 ps at ss_cold (see below). The slow corners set the size, and
+the ratio of slow to typical delay of the standard devices is about 1.4, so tau at tt is well above
+the 50 ps target and the LSB at tt misses the 30 ps stretch goal.
 
 Single-ended delays alternate
-   The rise and fall delays of one output differ (70 and 86 ps at tt, 89 and 131 ps at ss_cold),
-   so stage delays alternate with stage parity and leave a systematic DNL. Widening the pmos from
-   10 to 12 um reduced the difference without removing it. The ring-stage bench takes tau as the
+   The rise and fall delays of one output differ (70 and 91 ps at tt, 91 and 137 ps at ss_cold),
+   so stage delays alternate with stage parity and leave a systematic DNL. A wider pmos reduces
+   the difference without removing it, and costs energy. The ring-stage bench takes tau as the
    mean of the four single-ended delays, because delays taken from output-pair crossings read 6 to
    15% fast against the ring's own period.
 
 Ring reset too short
-   A 0.2 ns ring_rst did not overturn phases of about 45 fF held by the keepers. The reset pmos is
-   doubled, and ring_rst must stay high for at least 1 ns.
+   A 0.2 ns ring_rst did not overturn the phases held by the keepers, so ring_rst must stay high
+   for at least 1 ns. The reset nmos on one output also turns off the keeper nmos that holds the
+   other output low, so a minimum reset pmos (0.42/0.2) settles both outputs within that time
+   (core bench, read B after every reset, all four corners).
 
 Freeze skew
    run_p and run_n reached the ring 50 to 75 ps apart, so rising nodes kept moving after the
@@ -36,22 +38,56 @@ Core leakage
    pmos that is off in standby is now 0.2 long, for 0.73 uA.
 
 Node load and energy
-   Each phase carries 45 to 50 fF (17 um of next-stage gate, about 9 fF of arbiter inputs, 3 fF of
-   wire), against the 14 fF of the budget, so the ring alone takes 60 to 65 pJ a 20 ns conversion
-   at tt and the energy row is missed. A 4/9 stage would give about 48 pJ but a tau near 120 ps at
-   ss_hot, at the LSB limit.
+   Each phase carried 45 to 50 fF (17 um of next-stage gate, about 9 fF of arbiter inputs, 3 fF of
+   wire, a switching dummy counter-buffer inverter), and the ring took 62 pJ of a 20 ns conversion
+   at tt, against 28 pJ in the energy budget. A ring stage transition cost about 1.6 times CV² of
+   its node, because the always-on gating devices, the 0.6 um hold devices of the keepers and the
+   inner stack nodes all swing with the output. The stage now has gating devices narrower than its
+   data devices (pmos 6.95 against 9.2 um, nmos 3.05 against 4.05 um), stacks drawn as one strip
+   with an uncontacted inner node, minimum keepers and reset pmos, and dummy loads that do not
+   switch. The ring still takes about 42 pJ of the core's 50.2 pJ, and the energy row is missed
+   (see Energy).
+
+Wide gating devices cost energy
+   A gating device as wide as its data device (12/12 um pmos) is on whenever the ring runs, so its
+   channel charge swings with the output and loads the node as much as a gate. Sweeps of the
+   loaded stage (ring-stage deck under the sign-off corner models, tt and both slow corners) gave
+   the least energy for a given slow-corner delay with the gating device at about 0.75 of the data
+   device. Narrower gating devices slow the stage faster than they save.
+
+Core slower than the loaded stage
+   The free-running core runs 2 to 3% slower than the ring-stage bench (117.2 against 114.0 ps at
+   ss_cold, 116.5 against 114.3 ps at ss_hot, signoff sim, benches core and ringstage,
+   schematic), where the first stage agreed within 1%. Larger run drivers, keepers tied to the
+   rails, dummy loads in place of the two counter buffers, full arbiters in place of the spare
+   preamps and standard in place of lvt arbiter inputs each moved the core's tau by less than
+   0.2 ps at ss_cold, so the cause is not found. The core figure is the one that sets the LSB.
+
+Stage delays spread without mismatch
+   The sixteen stage delays of one free-running period, taken between zero crossings of the eight
+   output pairs, range from 114.3 to 121.3 ps at ss_cold without mismatch (signoff sim, bench
+   core, ss_cold, schematic). The spread comes from the unequal rise and fall delays of the two
+   halves of each stage and is part of the systematic DNL.
 
 Arbiters
 --------
 
 Inputs off at mid-rail
-   Minimum-width inputs sat below threshold at mid-rail at ss_cold and never decided. The nmos
-   input is 1.0 um and the pmos input 0.84 um.
+   Minimum-width standard nmos inputs sat below threshold at mid-rail at ss_cold and never
+   decided. The nmos inputs are nfet_01v8_lvt, which decide from 0.2 to 0.8 vdd at both slow
+   corners.
+
+Minimum inputs drifted and could not be drawn as pairs
+   Inputs of one 0.42 um finger (lvt nmos and standard pmos) put a third of the earlier gate area
+   on each phase, but gave input offsets up to 80 mV over ten mismatch samples against the 60 mV
+   of the offset row (signoff sim, bench arb, ss_cold, 10 samples, schematic), and a pair of
+   single fingers cannot be drawn common-centroid. Every input device is now 0.84 um in two
+   0.42 um fingers, so each pair is drawn ABBA, and the ring stage was widened to carry the load.
 
 Latch slow at ss_cold
    A StrongARM-type latch sat near its metastable point for over 2 ns because Vtn + |Vtp| is about
    vdd. A double-tail structure, with an nmos and a pmos preamp releasing a latch held low, decides
-   in 1.65 ns at ss_cold.
+   a 1 mV input in 1.73 ns at ss_cold (signoff sim, bench arb, ss_cold, schematic).
 
 Inverted decisions at high common mode
    With preamp and latch strobed together, the latch was released before its tail conducted. The
@@ -59,8 +95,33 @@ Inverted decisions at high common mode
 
 Kickback between neighbours
    Neighbouring arbiters kicked p8 by about 14 mV against p0 and flipped 1 mV decisions. Tails are
-   tied to the rails in reset, the preamp drains are cascoded, and eight spare odd arbiters are
-   strobed with the odd set so every phase carries three strobed inputs.
+   tied to the rails in reset, the preamp drains are cascoded, and eight spare odd input stages
+   are strobed with the odd set so every phase carries three strobed inputs.
+
+Spare arbiters switched whole latches
+   The eight spare odd arbiters were full cells whose latches and outputs switched at every read
+   A and were never used. Each spare is now lipari_arb_dummy, the strobe inverter and both
+   preamps of the cell with the release-stage gates and the latch tail as static loads, so its
+   input load and kick match a cell with 25 devices against 43.
+
+Offset search lost its bounds
+   The bisection for the input offset kept its bounds in vectors, and each transient opens a new
+   plot in which the vectors of the previous one are not found, so the search stopped with an
+   error. The bounds are kept in control-language variables.
+
+Late end of conversion at a stop on a crossing
+   The core bench samples eoc 2 ns after the read-A strobe source. At ss_cold one of its sixteen
+   stops gives eoc after that sample with the right code (signoff sim, bench core, ss_cold,
+   schematic), and so did two of ten mismatch samples of an earlier size. Such a stop lands within
+   a fraction of a millivolt of an arbiter's balance point, where the latch decides slowly. It is
+   not fixed: the arbiter decides 1 mV in 1.73 ns against the 2 ns budget, and ctrl reads again
+   when eoc does not come within its wait.
+
+Arbiter energy stays above its budget
+   The two reads and their resets take about 6 pJ a conversion against 4 pJ in the energy
+   budget, 4.1 pJ of it in read A and its reset (copy of the energy deck with meters inside the
+   core, tt, schematic). Smaller strobe inverters and preamp cascodes saved under 3%, and a
+   smaller latch saved 10% but slows the 1 mV decision.
 
 Front end (qfe)
 ---------------
@@ -110,6 +171,56 @@ Toggle stage miscounted at tt
    Neither the counter nor the kit's clock buffer in its bench toggles at 2.5 GHz at the ss
    corners. The ring is at its slowest there, so the cnt bench counts at 1.25 GHz at ss and at
    2.5 GHz at tt and ff_hot.
+
+Toggle stage pmos larger than needed
+   The clock, master output, carry and q inverters had 0.84 um pmos. At 0.42 um the stage takes
+   12% less energy a count (203 against 232 fJ at tt) and still counts the 2.5 GHz burst at tt and
+   ff_hot and the 1.25 GHz burst at both slow corners, but no longer a 2.86 GHz burst at tt,
+   which the larger stage counted. The margin to the fastest ring (2.5 GHz at ff_cold) is smaller.
+
+Counter buffers oversized
+   The two counter buffers took 2.3 pJ of a conversion at tt. Their input inverter is minimum so
+   it loads its phase like the other phases' dummies, and the two output inverters are halved.
+   The buffer delay from p0 to cp0 is 364 ps at ss_cold against 389 ps before, within a quarter
+   period (4 tau), and cp0 still swings rail to rail at ff_hot.
+
+Dummy loads switched at the ring's rate
+   The fourteen dummy counter-buffer loads were inverters driving the gates of a Schmitt stage,
+   and each switched at the ring's rate. Each dummy is now the input gate pair with source and
+   drain on its own rail, which loads the phase without switching.
+
+Energy
+------
+
+The energy row (50 pJ for a 20 ns conversion at tt) was missed by the first channel, and the
+energy budget asks for 40 pJ. The energy bench prints the share of each top block from a
+zero-volt meter in its supply. Each row below is a run of the whole channel (signoff sim, bench
+energy, tt, schematic), in the order the changes were made.
+
+============================================================  =====  =====  =====  =====  =====
+netlist                                                       total  qfe    engen  core   cnt
+============================================================  =====  =====  =====  =====  =====
+first channel                                                 81.3   1.19   1.43   74.6   4.10
+stage 8.2/6.2 um, 0.42 um lvt arbiter inputs, static dummies  52.2   1.19   1.40   45.7   3.89
+minimum keepers and reset pmos, smaller buffers               51.0   1.19   1.40   44.8   3.60
+stage 7.8/5.9 um                                              50.0   1.19   1.40   43.8   3.60
+stage 7.65/5.8 um, 0.42 um toggle pmos                        48.9   1.19   1.40   42.9   3.43
+stage 9.2/6.95 um, 0.84 um arbiter inputs in two fingers      56.2   1.19   1.40   50.2   3.43
+============================================================  =====  =====  =====  =====  =====
+
+The stage widths are the pmos data and gating devices, and the nmos pair is 0.44 of them. In a
+copy of the energy deck with meters inside the core (tt, schematic), the core of the second row
+split into 37.1 pJ for the ring, 6.1 pJ for the arbiters and 2.6 pJ for the counter buffers.
+
+The last row is the design, and it misses the row by 6.2 pJ. With single-finger 0.42 um arbiter
+inputs the channel met the row at 48.9 pJ with tau held, but those inputs cannot be drawn as
+common-centroid pairs and their offset missed its row (see Arbiters). Two-finger inputs double
+the arbiter gate on each phase, and the wider stage that holds tau with that load costs 7 pJ.
+The ring's energy at a given slow-corner delay falls only as its node capacitance does, and
+about half of that capacitance (three strobed arbiter inputs, the counter-buffer load, the
+keepers and the wire) does not scale with the stage, so neither the row nor the 40 pJ budget is
+reached by sizing. The whole channel ran in 221 s of CPU time against 284 s before (the same
+bench, unloaded machine).
 
 Enable generation (engen)
 -------------------------
