@@ -174,15 +174,17 @@ Toggle stage miscounted at tt
 
 Toggle stage pmos larger than needed
    The clock, master output, carry and q inverters had 0.84 um pmos. At 0.42 um the stage takes
-   12% less energy a count (203 against 232 fJ at tt) and still counts the 2.5 GHz burst at tt and
-   ff_hot and the 1.25 GHz burst at both slow corners, but no longer a 2.86 GHz burst at tt,
-   which the larger stage counted. The margin to the fastest ring (2.5 GHz at ff_cold) is smaller.
+   12% less energy a count (203 against 232 fJ at tt, signoff sim, bench cnt, tt, schematic) and
+   still counts the 2.5 GHz burst at tt and ff_hot and the 1.25 GHz burst at both slow corners,
+   but no longer a 2.86 GHz burst at tt, which the larger stage counted (cnt deck with a 0.35 ns
+   period). The margin to the fastest ring (2.5 GHz at ff_cold) is smaller.
 
 Counter buffers oversized
    The two counter buffers took 2.3 pJ of a conversion at tt. Their input inverter is minimum so
    it loads its phase like the other phases' dummies, and the two output inverters are halved.
    The buffer delay from p0 to cp0 is 364 ps at ss_cold against 389 ps before, within a quarter
-   period (4 tau), and cp0 still swings rail to rail at ff_hot.
+   period (4 tau), and cp0 still swings rail to rail at ff_hot (copy of the core deck, free-running,
+   ss_cold and ff_hot, schematic).
 
 Dummy loads switched at the ring's rate
    The fourteen dummy counter-buffer loads were inverters driving the gates of a Schmitt stage,
