@@ -109,6 +109,13 @@ Offset search lost its bounds
    plot in which the vectors of the previous one are not found, so the search stopped with an
    error. The bounds are kept in control-language variables.
 
+Offset large at the edges of the common-mode range
+   With mismatch the p0/p8 arbiter's input offset is 5 to 14 mV at mid-rail, where the even
+   arbiters decide, but up to the 80 mV end of the search at 0.25 or 0.75 vdd, where only one
+   preamp conducts well and the odd arbiters decide (signoff sim, bench arb, ss_cold, mismatch
+   samples, schematic). Two-finger inputs did not reduce it, so the weakly conducting preamp and
+   the latch set it, not the input pair. It is not fixed, and the offset row fails.
+
 Late end of conversion at a stop on a crossing
    The core bench samples eoc 2 ns after the read-A strobe source. At ss_cold one of its sixteen
    stops gives eoc after that sample with the right code (signoff sim, bench core, ss_cold,
