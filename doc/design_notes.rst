@@ -119,11 +119,11 @@ Offset large at the edges of the common-mode range
 
 Late end of conversion at a stop on a crossing
    The core bench samples eoc 2 ns after the read-A strobe source. At ss_cold one of its sixteen
-   stops gives eoc after that sample with the right code (signoff sim, bench core, ss_cold,
-   schematic), and so did two of ten mismatch samples of an earlier size. Such a stop lands within
-   a fraction of a millivolt of an arbiter's balance point, where the latch decides slowly. It is
-   not fixed: the arbiter decides 1 mV in 1.73 ns against the 2 ns budget, and ctrl reads again
-   when eoc does not come within its wait.
+   stops gave eoc after that sample with the right code, and so did two of ten mismatch samples
+   of an earlier size. Such a stop lands within a fraction of a millivolt of an arbiter's balance
+   point, where the latch decides slowly. The latch devices are now 2.5 um wide, up from 1.5 um.
+   They load only the arbiter's own nodes, and the same stop decides in time (signoff sim, bench
+   core, ss_cold, schematic), with the 1 mV decision at 1.71 ns (bench arb, ss_cold).
 
 Arbiter energy stays above its budget
    The two reads and their resets take about 6 pJ a conversion against 4 pJ in the energy
@@ -394,13 +394,14 @@ minimum keepers and reset pmos, smaller buffers               51.0   1.19   1.40
 stage 7.8/5.9 um                                              50.0   1.19   1.40   43.8   3.60
 stage 7.65/5.8 um, 0.42 um toggle pmos                        48.9   1.19   1.40   42.9   3.43
 stage 9.2/6.95 um, 0.84 um arbiter inputs in two fingers      56.2   1.19   1.40   50.2   3.43
+arbiter latch 2.5 um                                          56.6   1.15   1.40   50.6   3.47
 ============================================================  =====  =====  =====  =====  =====
 
 The stage widths are the pmos data and gating devices, and the nmos pair is 0.44 of them. In a
 copy of the energy deck with meters inside the core (tt, schematic), the core of the second row
 split into 37.1 pJ for the ring, 6.1 pJ for the arbiters and 2.6 pJ for the counter buffers.
 
-The last row is the design, and it misses the row by 6.2 pJ. With single-finger 0.42 um arbiter
+The last row is the design, and it misses the row by 6.6 pJ. With single-finger 0.42 um arbiter
 inputs the channel met the row at 48.9 pJ with tau held, but those inputs cannot be drawn as
 common-centroid pairs and their offset missed its row (see Arbiters). Two-finger inputs double
 the arbiter gate on each phase, and the wider stage that holds tau with that load costs 7 pJ.

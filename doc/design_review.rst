@@ -26,8 +26,9 @@ First review
      - serious
      - The count and half are cleared by cnt_rst after every read B, so every start state has a
        count of zero and read B records how the keepers resolved.
-     - Not built yet: a conversion frozen within 2 ps of the p0 crossing, followed by conversions
-       that must stay on the best-fit line. It is listed in signoff/pending.
+     - edge at tt (row edge_freeze): a search moves the first stop after reset until the freeze
+       lies within 2 ps of p0's rising crossing, and that conversion and four after it must lie
+       within 2 LSB of their best-fit line.
    * - R2
      - In read B the odd arbiter across the held wavefront sees two equal rails and never decides,
        so eoc never rises and the channel hangs from the first read after ring_rst. Odd pairs cross
@@ -79,7 +80,8 @@ First review
    * - R8
      - The bench table added up to about 43 minutes of CI wall time, against a 30-minute aim.
      - moderate
-     - Test mode is folded into conv, density is short, circuit faults aim at short benches.
+     - Density is short and circuit faults aim at short benches. Test mode was folded into conv
+       and later given a run of its own (finding L2).
      - CI wall time is recorded in the README.
 
 Second review
@@ -97,17 +99,75 @@ Second review
      - Rows set on extracted transistors (LSB, wake-up, linearity) can pass on the schematic core.
        A layout that adds 30% to the node capacitance turns tau = 100 ps into 130 ps at ss_cold and
        the LSB into 65 ps, while conv still reports the schematic's 50 ps.
-     - A configuration of kind analog for the core, with DRC and LVS, whose extracted netlist conv,
-       lin and wake instantiate at every corner, failing when it is missing.
-     - Not built yet. The core is not drawn, so the rows are judged on the schematic and the drawn
-       core stands in signoff/pending.
+     - A configuration of kind analog for the core (signoff/lipari_core.toml) with DRC, LVS and
+       one row on the core alone. The core's layout key in signoff/lipari.toml makes every channel
+       bench simulate its extracted netlist at every corner, and a missing layout fails there.
+     - Still open, listed in signoff/pending. The core is drawn (layout/lipari_core.py) and passes
+       DRC and LVS in signoff/lipari_core.toml, but each phase line carries about 120 fF of wire,
+       so the extracted ring is 3.5 to 3.9 times slower than the schematic. The channel benches
+       therefore still simulate the schematic core with its estimated wire loads.
    * - 2
      - The LSB row passes when the interpolation does not work. If every odd arbiter copied its even
        neighbour, only even codes would occur, the slope would still give 32 codes a period and
        the row would report half the real step.
-     - Short conversions with the stop stepped by a quarter LSB across two stage delays. Every
-       code between the first and the last must appear, in order.
-     - The core bench does this on the core alone at every corner (row core_order), so a wiring
-       slip in the arbiters fails. Stepped conversions through the whole channel were left out of
-       conv because each costs about two minutes of CPU time, so a decode slip in ctrl is not
-       caught until the logic bench exists.
+     - Twelve conversions through the whole channel with the stop stepped by about a third of an
+       LSB over two stage delays, in conv at every corner. Every code between the first and the
+       last must appear and none may fall back by more than one, or conv gives no LSB.
+     - Fixed. conv at every corner (rows lsb and interpolation). The core bench still steps the
+       stop on the core alone (row core_order).
+
+Review of the first landing
+---------------------------
+
+The first channel was run whole at the four corners and its supply current split by block. Two
+findings were serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - One 20 ns conversion at tt took 81.3 pJ against 50 pJ. The ring alone took 62.0 pJ,
+       because each node carried 45 to 50 fF (gating devices as large as the data devices, three
+       strobed arbiter inputs of 1.84 um each, a switching dummy counter-buffer inverter) and each
+       stage transition cost about 240 fJ.
+     - serious
+     - Gating devices narrower than the data devices (6.95 and 3.05 um against 9.2 and 4.05 um),
+       each stack drawn as one strip with an uncontacted inner node, minimum keepers, the eight
+       spare odd arbiters reduced to their preamps, dummy counter-buffer loads that no longer
+       switch, smaller counter buffers. The row is still missed (see signoff/pending and the
+       Energy entry of the design notes), because the common-centroid arbiter pairs need
+       two-finger inputs of 0.84 um on every phase.
+     - energy at tt (row energy), which prints each block's share.
+   * - L2
+     - A whole CI run took 86 minutes before the extracted core, the mismatch samples and the
+       faults were added, against 120 minutes for a landing. trtol is forced to 1 by the XSPICE
+       bridges, KLU is slower on the channel, and the 80 ns test-mode window shared one run with
+       the direct conversions.
+     - serious
+     - trtol stays at 1 and every channel deck on Sparse 1.3. The test-mode window, the direct
+       conversions and the stepped conversions run side by side, lin runs as two halves side by
+       side, every channel bench keeps its running ring to what its rows need, and the core has
+       fewer devices (finding L1).
+     - CI wall time and the longest bench, stated in the README.
+   * - L3
+     - The threshold trip held VEX - 0.2 V by 29 mV at ss_cold (0.57 V against 0.6 V at
+       VEX = 0.8 V), and det waited for the anode to come close to VEX, so a conversion at
+       VEX = 0.8 V read about 6 LSB low at ss_cold.
+     - moderate
+     - An 8 um low-threshold sense device with a minimum regenerative pull-down gated by det,
+       so det snaps once it starts to move. The trip reads 0.35 to 0.54 V over the locked corners,
+       58 mV under VEX - 0.2 V at ss_cold.
+     - qfe at every locked corner (rows qfe_trip_low, qfe_trip_high) and at the crossed corners;
+       make vex for the code offset against VEX.
+   * - L4
+     - The README told the history of the work and make conversion took 45 minutes.
+     - minor
+     - The README gives the results of one whole CI run, and make conversion runs two short
+       conversions at tt in about four minutes.
+     - README and Makefile.
