@@ -642,11 +642,12 @@ at ff_hot_lowv (core tau 84.3 ps).
      - 0 (2.5 GHz)
      - 0 (2.5 GHz)
 The ring, arbiter and core benches at the same corners (``make crossed``, schematic) give the
-figures below. core_order is missed at two corners, one stop of sixteen each, and both misses are
-listed in signoff/pending. At ss_cold_rclow the ninth read A
-has the right code (14) but eoc is still low 2 ns after the strobe, so one arbiter decides later
-than the bench allows. At ff_cold read A gives 15, 16, 15, 16 over four stops a quarter LSB apart,
-so bit 15 decides back and forth near its crossing.
+figures below. With the arbiter latch at 1.5 um, core_order was missed at two corners, one stop
+of sixteen each. At ss_cold_rclow the ninth read A had the right code (14) but eoc was still low
+2 ns after the strobe, and at ff_cold read A gave 15, 16, 15, 16 over four stops a quarter LSB
+apart. Both are mended by the 2.5 um latch (see Arbiters). The core figures at those two
+corners below are taken with it (signoff sim corners/lipari_crossed.toml core, schematic), the
+others and the arbiter figures with the 1.5 um latch, which decides 1 mV about 20 ps slower.
 
 .. list-table::
    :header-rows: 1
@@ -675,11 +676,7 @@ so bit 15 decides back and forth near its crossing.
    * - core
      - free-running tau (ps), order errors, read B errors
      - 116.5, 0, 0
-     - 117.2, 1 (missed), 0
+     - 117.2, 0, 0
      - 89.3, 0, 0
      - 65.5, 0, 0
-     - 61.3, 1 (missed), 0
-
-A late eoc is not a hang in the channel, because ctrl waits four clk periods for eoc, flags the
-code and reads again. The core bench is stricter and holds every arbiter to 2 ns. A read that
-steps back by one code near a crossing is a local non-monotonic step of one LSB.
+     - 61.3, 0, 0
