@@ -30,6 +30,11 @@ def stepped_codes(record, least_span=3):
     return codes
 
 
+def steps_figures(record):
+    steps = stepped_codes(record)
+    return {"step_codes": max(steps) - min(steps) + 1}
+
+
 def conv_figures(record):
     pairs = match_codes(record, "line")
     intervals = [conv.interval_ps for conv, _ in pairs]
@@ -164,7 +169,7 @@ def energy_figures(record):
 
 BENCHES = {"conv": conv_figures, "conversion": lin_figures, "edge": edge_figures,
            "energy": energy_figures, "lin": lin_figures, "short": short_figures,
-           "startup": startup_figures, "wake": wake_figures}
+           "startup": startup_figures, "steps": steps_figures, "wake": wake_figures}
 
 
 def report(bench, record):

@@ -266,3 +266,9 @@ def test_conv_figures_with_steps():
     merged = merge_records([parse_log(synthetic_log()),
                             parse_log(stepped_log([40, 40, 41, 41, 42, 42, 43, 44]))])
     assert post.conv_figures(merged)["step_codes"] == 5
+
+
+def test_steps_figures_and_missing_steps():
+    assert post.steps_figures(parse_log(stepped_log([40, 40, 41, 42, 42, 43])))["step_codes"] == 4
+    with pytest.raises(MeasurementError):
+        post.steps_figures(parse_log(synthetic_log()))
