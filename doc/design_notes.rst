@@ -505,11 +505,6 @@ Reads outlast the plan's dead time
    The first channel benches placed the next photon 100 ns after a stop, so the channel was
    still reading and the photon was lost. The benches now leave at least 150 ns after each stop.
 
-Too many channel runs at once ran out of memory
-   Each whole-channel ngspice run holds about 1.7 GB. Thirteen at once on the 24 GB machine woke
-   the kernel's out-of-memory killer, which ended two of them. The sign-off command runs at most
-   one job a core, which stays well inside memory on 8 cores.
-
 Whole-channel runs are slow
    The channel holds about 2,000 MOSFETs. Each timepoint costs about 90 ms, expanding the kit's
    device subcircuits takes one to two minutes before the first one, and a running ring needs
@@ -518,8 +513,15 @@ Whole-channel runs are slow
    7 ns of running ring, took 3.7 minutes at tt). The benches therefore keep the ring's running
    time to what their rows need, put no more idle time between conversions than the reads need,
    and split long records into runs that go side by side. The conv bench runs the direct
-   conversions, the 80 ns test-mode window and the stepped conversions as three ngspice runs at
-   once, and lin runs its even and odd intervals as two, each run on one thread.
+   conversions and the 80 ns test-mode window as two ngspice runs at once, and lin runs its even
+   and odd intervals as two, each run on one thread.
+
+Channel runs ran out of memory
+   A channel run holds about 1.5 GB. With the stepped conversions as a third run inside conv,
+   the four conv jobs and four wake jobs of a sign-off run held sixteen channel runs at once,
+   and with more runs beside them the kernel's out-of-memory killer ended the stepped runs. The
+   stepped conversions are a bench of their own, so no bench holds more than two channel runs
+   and a whole sign-off run stays under about 20 GB.
 
 Second test-mode window
    With tm held high, ctrl re-armed into a second window straight after the first code, and the

@@ -111,10 +111,10 @@ Second review
        neighbour, only even codes would occur, the slope would still give 32 codes a period and
        the row would report half the real step.
      - Twelve conversions through the whole channel with the stop stepped by about a third of an
-       LSB over two stage delays, in conv at every corner. Every code between the first and the
-       last must appear and none may fall back by more than one, or conv gives no LSB.
-     - Fixed. conv at every corner (rows lsb and interpolation). The core bench still steps the
-       stop on the core alone (row core_order).
+       LSB over two stage delays, at every corner. Every code between the first and the last must
+       appear and none may fall back by more than one, or the bench gives no figure.
+     - Fixed. steps at every corner (row interpolation). The core bench still steps the stop on
+       the core alone (row core_order).
 
 Review of the first landing
 ---------------------------
@@ -150,10 +150,10 @@ findings were serious.
        bridges, KLU is slower on the channel, and the 80 ns test-mode window shared one run with
        the direct conversions.
      - serious
-     - trtol stays at 1 and every channel deck on Sparse 1.3. The test-mode window, the direct
-       conversions and the stepped conversions run side by side, lin runs as two halves side by
-       side, every channel bench keeps its running ring to what its rows need, and the core has
-       fewer devices (finding L1).
+     - trtol stays at 1 and every channel deck on Sparse 1.3. The test-mode window and the direct
+       conversions run side by side, lin runs as two halves side by side, the stepped conversions
+       have a bench of their own, every channel bench keeps its running ring to what its rows
+       need, and the core has fewer devices (finding L1).
      - CI wall time and the longest bench, stated in the README.
    * - L3
      - The threshold trip held VEX - 0.2 V by 29 mV at ss_cold (0.57 V against 0.6 V at
