@@ -34,4 +34,155 @@ The SPAD bench model (benches/spad.spice) follows the piecewise avalanche I-V mo
 *CMOS Based Single Photon Avalanche Diode and Time-to-Digital Converter towards PET Imaging
 Applications*, section 2.2. It is a bench part, not part of the macro.
 
-@@RESULTS@@
+## Results
+
+The channel's figures below are simulated on the schematic, with the kit's device models, junction
+areas and estimated wire loads. The drawn core is not yet used by the channel benches (see Drawn
+core), so no figure here is from an extracted layout. Each comes from the whole CI run of this
+revision (`.ci/run` on a clean clone, 8 cores, 2026-12-21), whose table is
+build/signoff/lipari/spec/table.md, and a range is the least and greatest value of the rows'
+runs at that corner.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| LSB (ps) | at most 60 | 40.2 | 57.1 | 57.1 | 31.6 | conv |
+| test-mode LSB against direct LSB (%) | at most 3 | 0.101 | 0.427 | 0.709 | 0.119 | conv, testmode |
+| direct codes 1 to 9 ns from their line (LSB) | at most 2 | 0.4 | 0.8 | 0.0 | 0.4 | conv |
+| codes seen in order, stop stepped by a third of an LSB | at least 3 | 5 | 5 | 4 | 5 | steps |
+| wake-up, en to first valid conversion (ns) | at most 5 | 1.96 | 1.96 | 1.96 | 1.96 | wake |
+| en falling mid-conversion flagged, next code clean | at least 1 | 1 | 1 | 1 | 1 | wake |
+| first conversion after a supply ramp valid | at least 1 | 1 | 1 | 1 | 1 | startup |
+| ten intervals 1 to 20 ns from their line (LSB) | at most 2 | 0.55 |  |  |  | lin |
+| codes rise with the interval | at least 1 | 1 |  |  |  | lin |
+| freeze at p0's edge, five codes from their line (LSB) | at most 2 | 0.612 |  |  |  | edge |
+| standby current, analog blocks and counter (uA) | at most 2 |  |  |  | 0.516 | standby |
+| energy of a 20 ns conversion (pJ) | at most 50 | 56.6 |  |  |  | energy |
+| stage delay, one loaded stage (ps) | at most 120 | 80.5 | 114 | 114 | 63.3 | ringstage |
+| arbiter decision for 1 mV (ns) | at most 2 | 0.858 | 1.71 | 1.31 | 0.615 | arb |
+| wrong arbiter decisions | 0 | 0 | 0 | 0 | 0 | arb |
+| core alone, codes out of order | 0 | 0 | 0 | 0 | 0 | core |
+| core alone, read B errors | 0 | 0 | 0 | 0 | 0 | core |
+| threshold trip (V) | at least 0.3 | 0.444 | 0.542 | 0.42 | 0.349 | qfe |
+| trip margin under VEX - 0.2 V (V) | at least 0 | 0.156 | 0.058 | 0.18 | 0.251 | qfe |
+| weak hold current (uA) | at most 10 | 2.27 | 2.08 | 1.38 | 2.29 | qfe |
+| second photon after the hold-off detected | at least 1 | 1 | 1 | 1 | 1 | qfe |
+| enable generation table errors | 0 | 0 | 0 | 0 | 0 | engen |
+| counter bits wrong | 0 | 0 | 0 | 0 | 0 | cnt |
+| core order errors, 10 mismatch samples | 0 |  | 0 to 1 |  |  | core |
+| core read B errors, 10 mismatch samples | 0 |  | 0 |  |  | core |
+| arbiter decision, 10 mismatch samples (ns) | at most 2 |  | 1.2 to 1.56 |  |  | arb |
+| arbiter input offset, 10 mismatch samples (mV) | at most 60 |  | 37.2 to 79.7 |  |  | arb |
+| LSB, stretch (ps) | at most 30 | 40.2 |  |  |  | conv |
+| single-shot precision at 20 ns, estimate from .noise (ps) | at most 15 | 3.83 |  |  |  | jitter |
+
+The LSB is 40.2 ps at tt and 57.1 ps at both slow corners, within the 60 ps limit and above the
+30 ps stretch goal. Direct conversions step by 35 codes for every 2 ns at the slow corners, and
+the test-mode LSB agrees with them within 0.71%. The ten lin intervals give codes 25, 78, 131,
+183, 236, 288, 340, 393, 445 and 498 from 1 to 20 ns at tt. The energy row is missed by 6.6 pJ
+and stands in signoff/pending with the reason. The precision is an estimate from .noise of one
+stage, flagged as such, because ngspice's devices are silent in a transient.
+
+| energy of a 20 ns conversion at tt | pJ |
+|---|---|
+| qfe | 1.15 |
+| engen | 1.40 |
+| core (ring, arbiters, counter buffers and dummies) | 50.6 |
+| counter | 3.47 |
+| total | 56.6 |
+
+The mismatch rows run ten fixed-seed samples at ss_cold. One sample skips a code in the core
+bench, and the p0/p8 arbiter's input offset reaches the 80 mV end of its search at a quarter and
+three quarters of vdd in some samples. Both rows stand in signoff/pending.
+
+## Drawn core
+
+`make layout` runs layout/lipari_core.py, which draws the core with klayout.db into
+build/gds/lipari_core.gds. It takes every device size from the core's netlists, so the drawing
+follows the schematic. Each arbiter's input pairs are split into two fingers each and placed
+A B B A on a shared tail with a tied dummy finger at each end, the sixteen phases run on a met3
+bus in order with a dummy line at each end, and every phase carries the same set of loads and
+the same length of wire. doc/core_layout.rst describes the floorplan, and doc/lipari_core_layout.png
+(made by `make layout-png`) shows it.
+
+| figure | value | run |
+|---|---|---|
+| area (um2) | 53,742 | CI run, lipari_core lvs |
+| DRC errors, KLayout deck and Magic full rules | 0 | CI run, lipari_core drc |
+| LVS | 1172 devices and 26 ports match | CI run, lipari_core lvs |
+| wire capacitance on each phase line (fF) | 118 to 127 | Magic extraction of the layout, the phase nets' capacitors summed |
+| extracted tau at tt, ss_cold, ss_hot, ff_hot (ps) | 283, 430, 403, 213 | core bench circuit with a 32 ns free run, extracted core |
+
+The drawn core is not yet fit to replace the schematic. Each phase line carries about 120 fF of
+wire against the 3 fF of the schematic's estimate, because the bus runs about 200 um along 48
+cells, and the extracted ring is 3.5 to 3.9 times slower than the schematic. The channel benches
+therefore still simulate the schematic core with its estimated wire loads, and the rows that the
+specification sets on extracted transistors (LSB, wake-up, linearity) are judged on the
+schematic. Both are listed in signoff/pending.
+
+## Front end against excess bias
+
+det waits for the anode to come close to the SPAD's excess bias, so the front end's delay and
+with it the code depend on VEX. `make vex` converts two intervals at VEX = 0.8, 1.2 and 1.5 V
+(the highest VEX at every corner, min(1.5 V, vdd - 0.1 V)) at each locked corner. The table
+gives the codes at 2 and 5 ns and the offset of each VEX against 1.2 V, in LSB and in ps at the
+LSB of that corner (make vex, signoff sim of bench conversion, schematic).
+
+| corner | LSB (ps) | codes at 2 ns, VEX 0.8, 1.2, 1.5 V | codes at 5 ns | offset at 0.8 V | offset at 1.5 V |
+|---|---|---|---|---|---|
+| tt | 40.5 | 46, 51, 52 | 120, 125, 126 | -5 LSB (-203 ps) | +1 LSB (+41 ps) |
+| ss_cold | 57.7 | 31, 37, 38 | 84, 89, 90 | -6 and -5 LSB (about -320 ps) | +1 LSB (+58 ps) |
+| ss_hot | 56.6 | 33, 37, 38 | 86, 90, 91 | -4 LSB (-226 ps) | +1 LSB (+57 ps) |
+| ff_hot | 31.6 | 60, 64, 65 | 155, 159, 160 | -4 LSB (-126 ps) | +1 LSB (+32 ps) |
+
+At VEX = 0.8 V the anode takes longer to reach the trip, so a conversion reads 4 to 6 LSB low,
+and at 1.5 V it reads one LSB high. The offset is a constant of the channel at one VEX and
+temperature and leaves the LSB unchanged.
+
+## Intervals below the range
+
+`make short` converts 0.5, 0.2, 0.1, 0.05 and 0 ns, and a stop 0.5 ns before the photon, between
+two reference conversions at each locked corner. An interval converts when its code is unflagged
+and lies within 2 LSB of the references' line. A shorter interval must give a flagged code or
+none, never a wrong unflagged code, and the second reference shows that the channel did not hang.
+
+@@SHORT@@
+
+## Sign-off
+
+The project depends on the `signoff` command of the machine image. It runs every bench of
+`signoff/lipari.toml` at the locked corners and holds each figure to the specification's limits,
+which the project keeps as an unchanged copy in `signoff/lipari.limits.toml`. The drawn core has
+a configuration of its own, `signoff/lipari_core.toml`, with DRC, LVS, extraction and one row on
+the core alone. Its LVS reference is the core's schematic without its wire estimates, written
+to build/lvs by `make layout`. The last line of each run is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, each row with its reason, and CI prints that list.
+
+## Use
+
+The tools come with the machine image (ngspice 45, Icarus Verilog 13, KLayout with its Python
+module in `$PYTHON_EXE`, Magic, netgen, the SKY130 PDK under `$PDK_ROOT` and `signoff`). On a
+fresh machine, from the project's root:
+
+    make conversion      # builds ctrl for d_cosim, converts 2 and 5 ns at tt and prints the codes
+    make check           # the Python tests, then signoff run on every configuration, then the open rows
+    make layout          # the drawn core and its LVS reference
+    make vex             # codes against the SPAD's excess bias at every corner
+    make short           # intervals below the range at every corner
+    make crossed         # each block's bench at five crossed corners (corners/lipari_crossed.toml)
+    make mismatch        # engen and qfe under mismatch (corners/lipari_mismatch.toml)
+
+`make conversion` takes about four minutes on one core. `make check` is the test command that
+CI (`.ci/run`) calls after installing pytest, and `.ci/run` prints its own wall time at the end.
+
+The whole CI run of this revision took 3027 s (50 minutes) on 8 cores, of which the sign-off of
+signoff/lipari.toml took 2913 s and that of signoff/lipari_core.toml under a minute. Its longest
+bench was edge at tt (about 25 minutes: eight short search runs and the whole run), followed by
+conv (about 16 minutes a corner for its two runs side by side), wake, steps and lin. The last
+13 minutes of that run shared the machine with `make vex` and `make short`.
+
+## Documents
+
+- doc/design_review.rst: review findings on the plan and on the first channel, their fixes and the runs that cover them.
+- doc/design_notes.rst: design failures met on the way, with cause and fix, the energy attempts and the crossed corners.
+- doc/core_layout.rst: the floorplan and matching of the drawn core.
