@@ -171,3 +171,12 @@ findings were serious.
      - The README gives the results of one whole CI run, and make conversion runs two short
        conversions at tt in about four minutes.
      - README and Makefile.
+   * - L5
+     - Corners that the four locked ones leave out (ss with res and cap low at -20 and 85 C, ff at
+       1.62 V and 85 C, ff with res and cap high, ff at -20 C) were never simulated. With the
+       1.5 um arbiter latch the core missed core_order by one stop at ss_cold_rclow (a late eoc)
+       and at ff_cold (a read that stepped back by one code).
+     - moderate
+     - Each block's bench runs at the five crossed corners from corners/lipari_crossed.toml, outside
+       CI. The arbiter latch is 2.5 um wide, and both misses are gone.
+     - make crossed (table in the design notes, Crossed corners).
