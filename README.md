@@ -46,10 +46,10 @@ runs at that corner.
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
 | LSB (ps) | at most 60 | 40.2 | 57.1 | 57.1 | 31.6 | conv |
-| test-mode LSB against direct LSB (%) | at most 3 | 0.101 | 0.427 | 0.709 | 0.119 | conv, testmode |
+| test-mode LSB against direct LSB (%) | at most 3 | 0.101 | 0.427 | 0.709 | 0.119 | conv (test-mode run) |
 | direct codes 1 to 9 ns from their line (LSB) | at most 2 | 0.4 | 0.8 | 0.0 | 0.4 | conv |
 | codes seen in order, stop stepped by a third of an LSB | at least 3 | 5 | 5 | 4 | 5 | steps |
-| wake-up, en to first valid conversion (ns) | at most 5 | 1.96 | 1.96 | 1.96 | 1.96 | wake |
+| wake-up, en to first valid conversion, earliest delay tried (ns) | at most 5 | 1.96 | 1.96 | 1.96 | 1.96 | wake |
 | en falling mid-conversion flagged, next code clean | at least 1 | 1 | 1 | 1 | 1 | wake |
 | first conversion after a supply ramp valid | at least 1 | 1 | 1 | 1 | 1 | startup |
 | ten intervals 1 to 20 ns from their line (LSB) | at most 2 | 0.55 |  |  |  | lin |
@@ -76,7 +76,7 @@ runs at that corner.
 | single-shot precision at 20 ns, estimate from .noise (ps) | at most 15 | 3.83 |  |  |  | jitter |
 
 The LSB is 40.2 ps at tt and 57.1 ps at both slow corners, within the 60 ps limit and above the
-30 ps stretch goal. Direct conversions step by 35 codes for every 2 ns at the slow corners, and
+30 ps stretch goal. Direct conversions step by 34 to 36 codes for every 2 ns at the slow corners, and
 the test-mode LSB agrees with them within 0.71%. The ten lin intervals give codes 25, 78, 131,
 183, 236, 288, 340, 393, 445 and 498 from 1 to 20 ns at tt. The energy row is missed by 6.6 pJ
 and stands in signoff/pending with the reason. The precision is an estimate from .noise of one
