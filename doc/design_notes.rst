@@ -506,15 +506,16 @@ Reads outlast the plan's dead time
    still reading and the photon was lost. The benches now leave at least 150 ns after each stop.
 
 Whole-channel runs are slow
-   The channel holds about 2,000 MOSFETs. Each timepoint costs about 90 ms, expanding the kit's
-   device subcircuits takes one to two minutes before the first one, and a running ring needs
-   about 200 timepoints a nanosecond, so a nanosecond of running ring costs about 17 s of CPU
-   time. Idle stretches with the 100 MHz clock cost far less (the conversion bench, 515 ns with
-   7 ns of running ring, took 3.7 minutes at tt). The benches therefore keep the ring's running
-   time to what their rows need, put no more idle time between conversions than the reads need,
-   and split long records into runs that go side by side. The conv bench runs the direct
-   conversions and the 80 ns test-mode window as two ngspice runs at once, and lin runs its even
-   and odd intervals as two, each run on one thread.
+   The first channel held about 2,000 MOSFETs. Each timepoint cost about 90 ms, expanding the
+   kit's device subcircuits takes one to two minutes before the first one, and a running ring
+   needs about 200 timepoints a nanosecond, so a nanosecond of running ring cost about 17 s of CPU
+   time. Idle stretches with the 100 MHz clock cost less (signoff sim of the conversion bench on
+   the first ring, 515 ns with 7 ns of running ring, took 3.7 minutes at tt). The benches keep
+   the ring's running time to what their rows need, put no more idle time between conversions
+   than the reads need, and split long records into runs that go side by side. The conv bench
+   runs the direct conversions and the 80 ns test-mode window as two ngspice runs at once, and
+   lin runs its even and odd intervals as two, each run on one thread. The core now holds 1,172
+   MOSFETs, and the energy deck ran in 221 s of CPU time against 284 s on the first channel.
 
 Channel runs ran out of memory
    A channel run holds about 1.5 GB. With the stepped conversions as a third run inside conv,
