@@ -145,7 +145,19 @@ two reference conversions at each locked corner. An interval converts when its c
 and lies within 2 LSB of the references' line. A shorter interval must give a flagged code or
 none, never a wrong unflagged code, and the second reference shows that the channel did not hang.
 
-@@SHORT@@
+| corner | code at 5 ns | codes at 0.5, 0.2, 0.1, 0.05, 0 ns | stop 0.5 ns before the photon | code at 2 ns after them | wrong unflagged codes |
+|---|---|---|---|---|---|
+| tt | 125 | 14, 5, 4, 1, 1 | overflow | 50 | 0 |
+| ss_cold | 89 | 10, 6, 3, 2, 2 | overflow | 37 | 0 |
+| ss_hot | 90 | 11, 6, 3, 3, 1 | overflow | 37 | 0 |
+| ff_hot | 159 | 16, 7, 4, 1, 1 | overflow | 64 | 0 |
+
+Every interval tried converts within 2 LSB of the references' line at every locked corner, down
+to 0 ns (0.04 ns between the sources' mid-points), because the stop path through engen is longer
+than the start path. The shortest interval that converts therefore lies below the shortest one
+tried. The stop 0.5 ns
+before the photon is missed and gives an overflow-flagged code, and the second reference converts
+normally, so the channel does not hang (make short, signoff sim of bench short, schematic).
 
 ## Sign-off
 
