@@ -109,8 +109,8 @@ the same length of wire. doc/core_layout.rst describes the floorplan, and doc/li
 | area (um2) | 53,742 | CI run, lipari_core lvs |
 | DRC errors, KLayout deck and Magic full rules | 0 | CI run, lipari_core drc |
 | LVS | 1172 devices and 26 ports match | CI run, lipari_core lvs |
-| wire capacitance on each phase line (fF) | 118 to 127 | Magic extraction of the layout, the phase nets' capacitors summed |
-| extracted tau at tt, ss_cold, ss_hot, ff_hot (ps) | 283, 430, 403, 213 | core bench circuit with a 32 ns free run, extracted core |
+| wire capacitance on each phase line (fF) | 118 to 127 | signoff extract of the layout with the 1.5 um arbiter latch, the phase nets' capacitors summed |
+| extracted tau at tt, ss_cold, ss_hot, ff_hot (ps) | 283, 430, 403, 213 | signoff sim of the core bench circuit with a 32 ns free run, extracted core with the 1.5 um latch |
 
 The drawn core is not yet fit to replace the schematic. Each phase line carries about 120 fF of
 wire against the 3 fF of the schematic's estimate, because the bus runs about 200 um along 48
