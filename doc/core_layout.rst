@@ -101,8 +101,9 @@ netlist.
 Results
 -------
 
-The checks below come from ``signoff run signoff/lipari_core.toml`` on the final sizes of the
-core netlists.
+The checks below come from the whole CI run of this revision (``signoff run
+signoff/lipari_core.toml`` on a clean clone, 2026-12-21), except the wire capacitance, which is
+summed from ``signoff extract`` of the layout with the 1.5 um arbiter latch.
 
 .. list-table::
    :header-rows: 1
@@ -111,10 +112,10 @@ core netlists.
      - Result
    * - DRC, kit KLayout deck and Magic full rules
      - no violation
-   * - LVS against spice/lipari_core.spice
+   * - LVS against the schematic without its wire estimates (build/lvs, written by make layout)
      - 1172 devices and 26 ports match
    * - Area
-     - 232.8 um by 220.8 um, 51,414 um2
+     - 53,742 um2
    * - Wire capacitance (Magic, whole core)
      - 7,660 fF
    * - Wire capacitance a phase node
@@ -124,8 +125,9 @@ core netlists.
        of p0 - p8
 
 The free-running tau below comes from the circuit of the core bench with its free run lengthened to
-32 ns, run by ``signoff sim`` at each corner on the extracted core and on the schematic, which no
-longer holds the wire estimates. It is not a bench of the project.
+32 ns, run by ``signoff sim`` at each corner on the extracted core and on the schematic without
+its wire estimates, both with the 1.5 um arbiter latch, which does not load the phases. It is not
+a bench of the project.
 
 .. list-table::
    :header-rows: 1
