@@ -180,3 +180,48 @@ findings were serious.
      - Each block's bench runs at the five crossed corners from corners/lipari_crossed.toml, outside
        CI. The arbiter latch is 2.5 um wide, and both misses are gone.
      - make crossed (table in the design notes, Crossed corners).
+
+Review of the rail-gated stage
+------------------------------
+
+The ring stage was changed so that each main inverter is gated at the rail rather than next to
+its output. The on gating device next to the output carried its channel charge and the inner node
+with every swing of the node, and the ring took 40 of the 56.6 pJ of a conversion. With the gating
+device at the rail, the inner node sits at its rail while the ring runs, and the data devices can
+be small while the gating devices are wide, because these load only run and run_n. Before the
+change, a reviewer who had no part in it worked freeze, hold, resume, reset, standby and test mode
+through the new stage (ring-stage and core benches, a freeze, hold and resume deck at tt and
+ff_hot, the energy and standby benches, schematic). Nothing broke the change. The findings were
+minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The first sizing runs left each device's junction areas where they had been before the
+       nodes were swapped, so the output carried the small inner-gap area. With areas placed by
+       node the same widths run 1 to 1.5% slower than claimed.
+     - minor
+     - Junction areas given by node in the netlist (output W x 0.145, inner node W x 0.105, rail
+       W x 0.29 um).
+     - ringstage at every corner (row stage_delay).
+   * - G2
+     - The slow-corner margin was judged on the ring-stage bench, but the free-running core sets
+       the LSB and runs 2 to 3% slower.
+     - minor
+     - The stage is sized from the core's tau at both slow corners, on the extracted core.
+     - core at every corner (core_tau_ps); conv at every corner (row lsb).
+   * - G3
+     - On resume after a hold, the inner nodes of the stage that holds the wavefront sit at the
+       opposite rail of their running level, so the ring restarts later after run (first crossing
+       48.7 against 31.8 ps at tt, 35.1 against 19.8 ps at ff_hot). The offset is the same for
+       every conversion and the alternation of the first delays dies out within one period.
+     - minor
+     - None. A constant start offset drops out of end state minus start state, and no row fails.
+     - edge and lin at tt (rows edge_freeze, linearity); wake at every corner.
