@@ -223,5 +223,6 @@ minor.
        48.7 against 31.8 ps at tt, 35.1 against 19.8 ps at ff_hot). The offset is the same for
        every conversion and the alternation of the first delays dies out within one period.
      - minor
-     - None. A constant start offset drops out of end state minus start state, and no row fails.
+     - None. A constant offset moves every code alike, so neither the slope nor the distance
+       from the best-fit line changes, and no row fails.
      - edge and lin at tt (rows edge_freeze, linearity); wake at every corner.
