@@ -101,8 +101,8 @@ set rb_v = $&readb_errors
 * later, hold and read B
 * read B is strobed 2 ns into the hold, because the odd strobe line takes about 0.7 ns to
 * reset its sixteen cells at ss_cold and ctrl gives at least one 10 ns clock period
-* read A is sampled 2 ns after its strobe (the decision limit) and read B 8 tau after
-* its own, and a low eoc at either sample counts as an error
+* each read is sampled 2 ns after its strobe (the decision limit), and a low eoc at either
+* sample counts as an error
 let vd = $vd_v
 let tau = $tau_v
 let t = 0
@@ -138,7 +138,7 @@ repeat 16
   set keep = ( $keep $&ts $&vd $&ts1 0 $&th0 0 $&th1 $&vd )
   let tb0 = th0 + 2e-9
   let tb1 = tb0 + 0.1e-9
-  let t_b = tb0 + 8 * tau
+  let t_b = tb0 + 2e-9
   set stb = ( $stb $&ta0 0 $&ta1 $&vd $&th0 $&vd $&th1 0 $&tb0 0 $&tb1 $&vd )
   set mask = ( $mask $&th0 0 $&th1 $&vd )
   let t = t_b + 0.05e-9
@@ -165,7 +165,7 @@ repeat 16
     let ts = t + 0.5e-9 + 5 * tau
   end
   let t_a = ts + 2.2e-9
-  let t_b = t_a + 2.05e-9 + 8 * tau
+  let t_b = t_a + 4.05e-9
   let t = t_b + 0.05e-9
   let i = i + 1
 

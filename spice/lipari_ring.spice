@@ -3,12 +3,12 @@
 * each stack is one diffusion strip (rail, gating gate, inner node, data gate, output, data gate,
 * inner node, gating gate, rail), so the inner node is an uncontacted 0.21 um gap
 Xmpa outp inn upa vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 nf=2 ad=0.667 pd=5.18 as=0.483 ps=5.02 $ small, its drain and gate are the ring node
-Xgpa upa run_n vdd vdd sky130_fd_pr__pfet_01v8 w=13.8 l=0.15 nf=2 ad=1.449 pd=14.22 as=4.002 ps=28.76 $ wide, it loads run_n only
-Xgna dna run vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.63 pd=6.42 as=1.74 ps=13.16
+Xgpa upa run_n vdd vdd sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 nf=2 ad=0.966 pd=9.62 as=2.668 ps=19.56 $ twice the data device, a wider inner node keeps moving the output after a freeze
+Xgna dna run vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=0.15 nf=2 ad=0.4252 pd=4.47 as=1.174 ps=9.26
 Xmna outp inn dna vss sky130_fd_pr__nfet_01v8 w=2.025 l=0.15 nf=2 ad=0.2936 pd=2.605 as=0.2126 ps=2.445
 Xmpb outn inp upb vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 nf=2 ad=0.667 pd=5.18 as=0.483 ps=5.02
-Xgpb upb run_n vdd vdd sky130_fd_pr__pfet_01v8 w=13.8 l=0.15 nf=2 ad=1.449 pd=14.22 as=4.002 ps=28.76
-Xgnb dnb run vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.63 pd=6.42 as=1.74 ps=13.16
+Xgpb upb run_n vdd vdd sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 nf=2 ad=0.966 pd=9.62 as=2.668 ps=19.56
+Xgnb dnb run vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=0.15 nf=2 ad=0.4252 pd=4.47 as=1.174 ps=9.26
 Xmnb outn inp dnb vss sky130_fd_pr__nfet_01v8 w=2.025 l=0.15 nf=2 ad=0.2936 pd=2.605 as=0.2126 ps=2.445
 
 * keepers, minimum devices except the pmos that is off in standby (0.2 um long for leakage)
@@ -34,12 +34,12 @@ Xtp outp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd
 * run drivers, skewed so that pull-ups and pull-downs are cut together at a freeze
 Xrap run_a run vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ small load on the run input
 Xran run_a run vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-Xrbp run_b run_a vdd vdd sky130_fd_pr__pfet_01v8 w=21.2 l=0.2 ad=6.148 as=6.148 pd=42.98 ps=42.98 $ pmos off in standby, so 0.2 um long
-Xrbn run_b run_a vss vss sky130_fd_pr__nfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
-Xrcp run_n run_b vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ strong pull-up, so run_n rises with run_p
-Xrcn run_n run_b vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-Xrdp run_p run_a vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.2 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ weak pull-down waits for the longer run_n path
-Xrdn run_p run_a vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.15 ad=1.566 as=1.566 pd=12.58 ps=12.58
+Xrbp run_b run_a vdd vdd sky130_fd_pr__pfet_01v8 w=14.1 l=0.2 ad=4.088 as=4.088 pd=28.78 ps=28.78 $ pmos off in standby, so 0.2 um long
+Xrbn run_b run_a vss vss sky130_fd_pr__nfet_01v8 w=7.05 l=0.15 ad=2.044 as=2.044 pd=14.68 ps=14.68
+Xrcp run_n run_b vdd vdd sky130_fd_pr__pfet_01v8 w=39.9 l=0.15 ad=11.57 as=11.57 pd=80.38 ps=80.38 $ strong pull-up, so run_n rises with run_p
+Xrcn run_n run_b vss vss sky130_fd_pr__nfet_01v8 w=9.98 l=0.15 ad=2.893 as=2.893 pd=20.53 ps=20.53
+Xrdp run_p run_a vdd vdd sky130_fd_pr__pfet_01v8 w=17.3 l=0.2 ad=5.014 as=5.014 pd=35.16 ps=35.16 $ weak pull-down waits for the longer run_n path
+Xrdn run_p run_a vss vss sky130_fd_pr__nfet_01v8 w=3.59 l=0.15 ad=1.041 as=1.041 pd=7.762 ps=7.762
 * wires along the stages, 150 um each
 Crn run_n vss 15f
 Crp run_p vss 15f
