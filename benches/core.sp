@@ -51,7 +51,8 @@ let vd = @vdd[dc]
 set vd_v = $&vd
 
 * free-running period, and read B straight after reset (f = 0)
-tran 20p 7.6n 0 50p
+* a 5 ps step, because 50 ps steps put the pair crossings 20 ps off and tau 4% long
+tran 5p 7.6n 0 5p
 let vh = $vd_v / 2
 let phase = v(xcore.p0) - v(xcore.p8)
 meas tran c2 when phase=0 rise=2
