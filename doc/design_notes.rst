@@ -8,18 +8,22 @@ circuit, the logic or the bench.
 Ring stage
 ----------
 
-One loaded stage (benches/ringstage.sp, each output carrying the full load set of a ring node) was
-simulated at both slow corners before the ring was built, and the stage was sized from it. The
-stage of this revision gives 114.0 ps at ss_cold and 114.3 ps at ss_hot, against 120 ps, and
-80.5 ps at tt and 63.3 ps at ff_hot (signoff sim, bench ringstage, each corner, schematic). The
-free-running core is slower, 117.2 ps at ss_cold (see below). The slow corners set the size, and
-the ratio of slow to typical delay of the standard devices is about 1.4, so tau at tt is well above
-the 50 ps target and the LSB at tt misses the 30 ps stretch goal.
+Each main inverter of the stage is gated at its rail: the gating device (gate on run or run_n)
+sits between the rail and an inner node, and the data device between the inner node and the
+output. While the ring runs the inner node stays at its rail, so the output carries only the small
+data device and the node charges no channel but its own load. The data devices are 4.6 um (pmos)
+and 2.025 um (nmos), the gating devices twice as wide, and the keepers minimum. One loaded stage
+(benches/ringstage.sp, each output carrying the full load set of a ring node) gives 65.5 ps at
+tt, 93.1 ps at ss_cold, 92.9 ps at ss_hot and 52.8 ps at ff_hot, and the free-running core
+66.0 ps at tt, 94.2 ps at ss_cold and 93.2 ps at ss_hot (signoff sim, benches ringstage and core,
+schematic). The slow corners set the size. Tau at tt is above the 50 ps target, so the LSB at tt
+misses the 30 ps stretch goal, and the schematic keeps about 20% of delay margin at the slow
+corners for the drawn core's wire (see Core layout).
 
 Single-ended delays alternate
-   The rise and fall delays of one output differ (70 and 91 ps at tt, 91 and 137 ps at ss_cold),
-   so stage delays alternate with stage parity and leave a systematic DNL. A wider pmos reduces
-   the difference without removing it, and costs energy. The ring-stage bench takes tau as the
+   The rise and fall delays of one output differ (63 and 68 ps at tt, 84 and 102 ps at ss_cold,
+   signoff sim, bench ringstage, schematic), so single-ended delays alternate with stage parity.
+   A wider pmos reduces the difference without removing it, and costs energy. The ring-stage bench takes tau as the
    mean of the four single-ended delays, because delays taken from output-pair crossings read 6 to
    15% fast against the ring's own period.
 
@@ -38,37 +42,41 @@ Core leakage
    pfet_01v8 at l = 0.15 leaks about 57 nA/um at ff_hot, and the core held 9.3 uA in hold. Every
    pmos that is off in standby is now 0.2 long, for 0.73 uA.
 
-Node load and energy
-   Each phase carried 45 to 50 fF (17 um of next-stage gate, about 9 fF of arbiter inputs, 3 fF of
-   wire, a switching dummy counter-buffer inverter), and the ring took 62 pJ of a 20 ns conversion
-   at tt, against 28 pJ in the energy budget. A ring stage transition cost about 1.6 times CV² of
-   its node, because the always-on gating devices, the 0.6 um hold devices of the keepers and the
-   inner stack nodes all swing with the output. The stage now has gating devices narrower than its
-   data devices (pmos 6.95 against 9.2 um, nmos 3.05 against 4.05 um), stacks drawn as one strip
-   with an uncontacted inner node, minimum keepers and reset pmos, and dummy loads that do not
-   switch. The ring still takes about 42 pJ of the core's 50.2 pJ, and the energy row is missed
-   (see Energy).
+Gating next to the output cost energy
+   With the gating devices next to the output, the on gating device's channel and the inner
+   node swung with every transition, and each stage transition cost about 1.6 times CV² of a
+   45 to 50 fF node. Narrower gating devices only traded energy for delay, and the channel stayed
+   at 56.6 pJ against the 50 pJ row (see Energy). With the gating at the rail, one stage cycle
+   costs 176 fJ at tt against 326 fJ, at 93 ps instead of 114 ps at ss_cold (signoff sim, bench
+   ringstage, a zero-volt meter in one stage's supply in a private copy, schematic). The change
+   was reviewed before it was made (design review, rail-gated stage).
 
-Wide gating devices cost energy
-   A gating device as wide as its data device (12/12 um pmos) is on whenever the ring runs, so its
-   channel charge swings with the output and loads the node as much as a gate. Sweeps of the
-   loaded stage (ring-stage deck under the sign-off corner models, tt and both slow corners) gave
-   the least energy for a given slow-corner delay with the gating device at about 0.75 of the data
-   device. Narrower gating devices slow the stage faster than they save.
+Inner node kept moving after a freeze
+   With gating devices three times as wide as the data devices (13.8 and 6 um), the core missed
+   core_readb at ss_cold. The inner node of a wide gating device holds enough charge to carry a
+   half-switched output on through its data device after run falls, so a stop caught just short
+   of a crossing read one code in read A and two codes further in read B. At twice the data
+   device the same stop reads within one code at every corner (signoff sim, bench core,
+   schematic).
 
 Core slower than the loaded stage
-   The free-running core runs 2 to 3% slower than the ring-stage bench (117.2 against 114.0 ps at
-   ss_cold, 116.5 against 114.3 ps at ss_hot, signoff sim, benches core and ringstage,
-   schematic), where the first stage agreed within 1%. Larger run drivers, keepers tied to the
-   rails, dummy loads in place of the two counter buffers, full arbiters in place of the spare
-   preamps and standard in place of lvt arbiter inputs each moved the core's tau by less than
-   0.2 ps at ss_cold, so the cause is not found. The core figure is the one that sets the LSB.
+   The free-running core runs about 1% slower than the ring-stage bench (94.2 against 93.1 ps
+   at ss_cold, 93.2 against 92.9 ps at ss_hot, signoff sim, benches core and ringstage,
+   schematic). The core figure is the one that sets the LSB.
 
-Stage delays spread without mismatch
-   The sixteen stage delays of one free-running period, taken between zero crossings of the eight
-   output pairs, range from 114.3 to 121.3 ps at ss_cold without mismatch (signoff sim, bench
-   core, ss_cold, schematic). The spread comes from the unequal rise and fall delays of the two
-   halves of each stage and is part of the systematic DNL.
+Stage delays read from a coarse waveform
+   The core bench first took its free run with steps of up to 50 ps, and the output-pair
+   crossings between two time points were placed up to 20 ps off, so the sixteen stage delays
+   seemed to range from 37 to 100 ps at tt and tau read 4% long. The free run now takes 5 ps
+   steps, and the sixteen delays lie between 93.8 and 94.7 ps at ss_cold and within 0.4 ps of
+   66.0 ps at tt without mismatch (signoff sim, bench core, schematic).
+
+Read B sampled before the arbiters had reset
+   The core bench strobed read B 5 tau into the hold and sampled it 8 tau later. With the faster
+   ring those times fell below what the arbiters need at ss_cold: the odd strobe line takes about
+   0.7 ns to reset its sixteen cells, and a decision on held rails takes about 0.9 ns from the
+   strobe source. The bench now strobes read B 2 ns into the hold and samples each read 2 ns after
+   its strobe. ctrl gives at least one 10 ns clock period to each of these steps.
 
 Arbiters
 --------
