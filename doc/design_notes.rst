@@ -403,21 +403,21 @@ stage 7.8/5.9 um                                              50.0   1.19   1.40
 stage 7.65/5.8 um, 0.42 um toggle pmos                        48.9   1.19   1.40   42.9   3.43
 stage 9.2/6.95 um, 0.84 um arbiter inputs in two fingers      56.2   1.19   1.40   50.2   3.43
 arbiter latch 2.5 um                                          56.6   1.15   1.40   50.6   3.47
+stage gated at the rail, 4.6/9.2 um                           44.1   1.15   1.40   37.4   4.17
 ============================================================  =====  =====  =====  =====  =====
 
-The stage widths are the pmos data and gating devices, and the nmos pair is 0.44 of them. In a
-copy of the energy deck with meters inside the core (tt, schematic), the core of the second row
-split into 37.1 pJ for the ring, 6.1 pJ for the arbiters and 2.6 pJ for the counter buffers.
+The stage widths are the pmos data and gating devices, and the nmos devices are 0.44 of them.
+Up to the second-last row the gating devices sat next to the output. The last row is the design,
+with the gating devices at the rail, and it meets the row by 5.9 pJ on the schematic. The counter
+takes more than before because the faster ring clocks it more often in the same 20 ns.
 
-The last row is the design, and it misses the row by 6.6 pJ. With single-finger 0.42 um arbiter
-inputs the channel met the row at 48.9 pJ with tau held, but those inputs cannot be drawn as
-common-centroid pairs and their offset missed its row (see Arbiters). Two-finger inputs double
-the arbiter gate on each phase, and the wider stage that holds tau with that load costs 7 pJ.
-The ring's energy at a given slow-corner delay falls only as its node capacitance does, and
-about half of that capacitance (three strobed arbiter inputs, the counter-buffer load, the
-keepers and the wire) does not scale with the stage, so neither the row nor the 40 pJ budget is
-reached by sizing. The whole channel ran in 221 s of CPU time against 284 s before (the same
-bench, unloaded machine).
+With the gating next to the output, the ring's energy at a given slow-corner delay fell only as its
+node capacitance did, and sizing alone reached 48.9 pJ only with single-finger arbiter inputs that
+cannot be drawn as common-centroid pairs. Moving the gating device to the rail removes its channel
+and the inner node from the switched load, so the same slow-corner delay costs about 45% less in
+the ring. The 40 pJ budget is not reached. The figure holds for the schematic's estimated wire of
+3 fF a phase, and the drawn core carries far more (see Core layout), so the row is not yet shown
+on the extracted core.
 
 Enable generation (engen)
 -------------------------
