@@ -23,8 +23,9 @@ FINGER_MAX = {"lipari_arb_cell": 1.5, "lipari_arb_dummy": 1.5, "lipari_ring_stag
               "lipari_arb_tree": 3.0, "lipari_cbuf": 1.68, "lipari_cbuf_load": 1.0}
 
 # device order along each row; "name:k/n" is finger k of n and "~" swaps its source and
-# drain, so the input pairs sit ABBA on shared tails between dummies; "outer+inner" is a
-# series pair; devices left out follow in netlist order
+# drain, so the input pairs sit ABBA on shared tails between dummies; "a+b" is a series pair,
+# drawn from its rail side inward whatever the order of its names; devices left out follow in
+# netlist order
 PREAMP = [
     "dummy_n", "Xn1:0/2~", "Xn2:0/2", "Xn2:1/2~", "Xn1:1/2", "dummy_n", "Xnk1", "Xnk2", "Xnt", "Xnh",
     "dummy_p", "Xp1:0/2~", "Xp2:0/2", "Xp2:1/2~", "Xp1:1/2", "dummy_p", "Xpk1", "Xpk2", "Xpt:0/1~", "Xph:0/1",
@@ -47,11 +48,11 @@ ORDER = {
 
 # tracks nearest the devices, in this order; an empty name leaves a slot free
 TRACKS = {
-    "lipari_arb_cell": ["vss", "tn", "xa", "xb", "tp", "ya", "yb", "", "inp", "", "vdd", "", "inn", "", ""],
-    "lipari_arb_dummy": ["vss", "tn", "xa", "xb", "tp", "ya", "yb", "", "inp", "", "vdd", "", "inn", "", ""],
-    "lipari_ring_stage": ["vss", "", "inp", "", "outp", "", "vdd", "", "inn", "", "outn", ""],
-    "lipari_cbuf": ["vss", "", "in", ""],
-    "lipari_cbuf_load": ["vss", "", "in", ""],
+    "lipari_arb_cell": ["", "inp", "", "inn", "", "vss", "tn", "xa", "xb", "tp", "ya", "yb", "vdd"],
+    "lipari_arb_dummy": ["", "inp", "", "inn", "", "vss", "tn", "xa", "xb", "tp", "ya", "yb", "vdd"],
+    "lipari_ring_stage": ["inp", "", "outp", "", "inn", "", "outn", "", "vss", "vdd"],
+    "lipari_cbuf": ["in", "", "vss"],
+    "lipari_cbuf_load": ["in", "", "vss"],
 }
 
 # ports that face the phase bus, found from the placements
@@ -66,7 +67,7 @@ TRACK_WIDTH = 0.28
 TRACK_PITCH = 0.42
 BUS_WIDTH = 0.40
 BUS_PITCH = 0.80
-PHASE_PITCH = 0.80
+PHASE_PITCH = 1.20
 TAP_EVERY = 8
 
 
@@ -211,9 +212,9 @@ def fingers_of(device, count):
     return [dict(device, w=w) for _ in range(count * device.get("m", 1))]
 
 
-def build_cell(layout, name, spec, dummy=False):
+def build_cell(layout, name, spec):
     """One row of fingers and taps under a channel of met2 tracks."""
-    cell = Cell(layout, name + ("_tied" if dummy else ""))
+    cell = Cell(layout, name)
     devices = {d["name"]: d for d in spec["devices"]}
     widest = FINGER_MAX.get(name, 2.0)
 
@@ -245,13 +246,13 @@ def build_cell(layout, name, spec, dummy=False):
             if device["w"] / n < 0.42:
                 # too narrow to split: one finger takes the first place of the pattern
                 if k == 0:
-                    if not dummy:
-                        print(f"{name}: {names[0]} is too narrow for {n} fingers, drawn as one", file=sys.stderr)
+                    print(f"{name}: {names[0]} is too narrow for {n} fingers, drawn as one", file=sys.stderr)
                     add(dict(device, flipped=entry.endswith("~")))
             else:
                 add(dict(fingers_of(device, n)[k], flipped=entry.endswith("~")))
         elif len(names) == 2 and count(devices[names[0]]) == count(devices[names[1]]):
             # series pair, fingers interleaved so that the middle node is shared diffusion
+            names.sort(key=lambda n: not {devices[n]["d"], devices[n]["s"]} & {"vdd", "vss"})
             outer = fingers_of(devices[names[0]], count(devices[names[0]]))
             inner = fingers_of(devices[names[1]], count(devices[names[1]]))
             for i in range(len(outer)):
@@ -272,9 +273,6 @@ def build_cell(layout, name, spec, dummy=False):
             if finger.get("dummy"):
                 beside = fingers[max(i - 1, 0):i] + fingers[i + 1:i + 2]
                 finger["lvt"] = any(f.get("lvt") and not f.get("dummy") for f in beside)
-    if dummy:
-        runs = [(kind, [dict(f, d=rail, g=rail, s=rail) for f in fingers])
-                for kind, fingers in runs for rail in ["vss" if kind == "n" else "vdd"]]
 
     # row: each run starts with a tap, every pmos run sits in its own nwell
     terminals = []
@@ -345,12 +343,12 @@ def build_cell(layout, name, spec, dummy=False):
     for net in dict.fromkeys(t[0] for t in terminals):
         columns = [t[1] for t in terminals if t[0] == net]
         left, right, side = min(columns) - 0.16, max(columns) + 0.16, None
-        if net in spec["ports"] or (dummy and net in ("vdd", "vss")):
+        if net in spec["ports"]:
             side = "west" if net in phase else "east"
             left, right = (0, max(right, phase_end)) if side == "west" else (left, width)
         spans[net] = (left, right, side)
     slots, assigned = [], {}
-    for i, net in enumerate([] if dummy else TRACKS.get(name, [])):
+    for i, net in enumerate(TRACKS.get(name, [])):
         slots.append([spans[net][:2]] if net in spans else [(0, phase_end + 1.0)])
         if net in spans:
             assigned[net] = i
@@ -382,34 +380,51 @@ def build_cell(layout, name, spec, dummy=False):
 
 # top cell
 
-LEFT = ["lipari_ring_stage", "lipari_ring_drive"]
-FAR = ["lipari_cbuf", "lipari_cbuf_load"]
+SLICE_GAP = 0.5
 BUS_DUMMY = "vss"
+OTHER_SIDE = {"lipari_arb_tree": "west", "lipari_ring_drive": "east"}
 
 
-def assign_stacks(placements):
-    """Even arbiters, ring stages and their drivers left of the phase bus, odd and spare arbiters
-    and the tree right of it, and the counter buffers and their loads in a stack beyond those."""
-    stacks = {"left": [], "right": [], "far": []}
+def folded(stages):
+    """Stages in the order s0 s7 s1 s6 s2 s5 s3 s4, so that every link of the loop spans one or two slices."""
+    return [stages[i // 2] if i % 2 == 0 else stages[-(i // 2) - 1] for i in range(len(stages))]
+
+
+def slot(used):
+    """Side and tier of a cell in its slice, from the stage ports whose phases it takes."""
+    if used == {"outp", "outn"}:
+        return "east", 1
+    if "inp" in used:
+        return "west", 0
+    if "inn" in used:
+        return "west", 1
+    return ("east" if "outp" in used else "west"), 2
+
+
+def assign_slices(placements):
+    """One slice a stage, holding every cell whose phases are all terminals of that stage; where two
+    stages would do, the one that drives more of them."""
+    stages = folded([p for p in placements if p[0] == "lipari_ring_stage"])
+    roles = [{nets[port]: port for port in PHASE_PORTS[name]} for name, nets, _ in stages]
+    slices = [{("east", 0): stage} for stage in stages]
+    others = []
     for placement in placements:
         name, nets, path = placement
-        if name == "lipari_arb_cell":
-            even = path.startswith("Xarb/Xa") and int(path[7:-1]) % 2 == 0
-            stacks["left" if even else "right"].append(placement)
-        elif name in LEFT:
-            stacks["left"].append(placement)
-        elif name in FAR:
-            stacks["far"].append(placement)
-        else:
-            stacks["right"].append(placement)
-    for side in stacks:
-        arbiters = [p for p in stacks[side] if p[0].startswith("lipari_arb_") and p[0] in PHASE_PORTS]
-        others = [p for p in stacks[side] if p not in arbiters]
-        phase = [p for p in others if p[0] in PHASE_PORTS]
-        service = [p for p in others if p[0] not in PHASE_PORTS]
-        ends = [("dummy", {}, "")] if arbiters else []
-        stacks[side] = ends + arbiters + ends + phase + service
-    return stacks
+        if name == "lipari_ring_stage":
+            continue
+        if name not in PHASE_PORTS:
+            others.append(placement)
+            continue
+        phases = [nets[port] for port in PHASE_PORTS[name]]
+        fits = [i for i, role in enumerate(roles) if all(n in role for n in phases)]
+        if not fits:
+            sys.exit(f"{path}: no stage holds all of {phases}")
+        k = max(fits, key=lambda i: sum(roles[i][n].startswith("out") for n in phases))
+        place = slot({roles[k][n] for n in phases})
+        if place in slices[k]:
+            sys.exit(f"{path} and {slices[k][place][2]} want the same place")
+        slices[k][place] = placement
+    return slices, others
 
 
 def via_stack(top, x, y, low, high):
@@ -420,103 +435,113 @@ def via_stack(top, x, y, low, high):
             top.box("met%d" % (level + 1), x - 0.30, y - 0.25, x + 0.30, y + 0.25)
 
 
-def build_top(layout, top, built, dummy_arb, placements, ports):
-    stacks = assign_stacks(placements)
-    phases = sorted({net for name, nets, _ in placements for port, net in nets.items()
-                     if port in PHASE_PORTS.get(name, [])}, key=lambda n: int(n[1:]))
+def build_top(layout, top, built, placements, ports):
+    slices, others = assign_slices(placements)
 
-    def view(name, nets):
-        return (dummy_arb, {"vdd": "vdd", "vss": "vss"}) if name == "dummy" else (built[name], nets)
+    # slices up the column, with the ring drivers and the tree above them
+    tiers = 1 + max(tier for cells in slices for _, tier in cells)
+    tier_height = [max(built[p[0]][2] for cells in slices for (_, t), p in cells.items() if t == tier)
+                   for tier in range(tiers)]
+    pitch = sum(tier_height) + tiers * SLICE_GAP
+    entries = []
+    for index, cells in enumerate(slices):
+        for (side, tier), placement in cells.items():
+            entries.append((side, index * pitch + sum(tier_height[:tier]) + tier * SLICE_GAP, placement))
+    heights = {"west": len(slices) * pitch, "east": len(slices) * pitch}
+    for placement in others:
+        side = OTHER_SIDE.get(placement[0], "east")
+        entries.append((side, heights[side], placement))
+        heights[side] += built[placement[0]][2] + SLICE_GAP
 
-    # service nets of each stack; a net with one connection in the core needs no line
+    # phase lines, each as long as the longest one, packed onto the fewest tracks
+    spans = {}
+    for side, y, (name, nets, _) in entries:
+        for port, (track_y, face) in built[name][3].items():
+            if face == "west":
+                low, high = spans.get(nets[port], (math.inf, -math.inf))
+                spans[nets[port]] = (min(low, y + track_y - 0.5), max(high, y + track_y + 0.5))
+    length = max(high - low for low, high in spans.values())
+    spans = {net: ((low + high - length) / 2, (low + high + length) / 2) for net, (low, high) in spans.items()}
+    ends, track = [], {}
+    for net in sorted(spans, key=lambda n: spans[n][0]):
+        free = [i for i, end in enumerate(ends) if end + 1.0 < spans[net][0]]
+        if not free:
+            ends.append(0)
+            free = [len(ends) - 1]
+        ends[free[0]] = spans[net][1]
+        track[net] = free[0]
+    line_x = {net: (i + 1) * PHASE_PITCH + BUS_WIDTH / 2 for net, i in track.items()}
+    dummy_x = [BUS_WIDTH / 2, (len(ends) + 1) * PHASE_PITCH + BUS_WIDTH / 2]
+    bus_left, bus_right = -0.3, dummy_x[1] + BUS_WIDTH / 2 + 0.3
+
+    # service nets of each side; a net with one connection in the core needs no line
     uses = {}
     for name, nets, _ in placements:
         for port in built[name][3]:
             uses[nets[port]] = uses.get(nets[port], 0) + 1
     service = {}
-    for side, stack in stacks.items():
-        nets = []
-        for name, cell_nets, _ in stack:
-            (cell, width, height, cell_ports), cell_nets = view(name, cell_nets)
-            for port, (_, face) in cell_ports.items():
-                net = cell_nets[port]
-                if face == "east" and net not in nets and (uses.get(net, 2) > 1 or net in ports):
-                    nets.append(net)
-        service[side] = sorted(nets, key=lambda n: (n not in ports, ports.index(n) if n in ports else 0, n))
+    for side in ("west", "east"):
+        found = []
+        for _, _, (name, nets, _) in [e for e in entries if e[0] == side]:
+            for port, (_, face) in built[name][3].items():
+                net = nets[port]
+                if face == "east" and net not in found and (uses.get(net, 2) > 1 or net in ports):
+                    found.append(net)
+        service[side] = sorted(found, key=lambda n: (n not in ports, ports.index(n) if n in ports else 0, n))
 
-    # x of the phase bus, the stacks and their service buses
-    bus = [BUS_DUMMY] + phases + [BUS_DUMMY]
-    lines_x = [(net, i * PHASE_PITCH + BUS_WIDTH / 2, BUS_WIDTH) for i, net in enumerate(bus)]
-    bus_left, bus_right = -0.3, (len(bus) - 1) * PHASE_PITCH + BUS_WIDTH + 0.3
-    widest = {side: max(view(n, {})[0][1] for n, _, _ in stack) for side, stack in stacks.items() if stack}
-    edge = {"left": bus_left - 1.0, "right": bus_right + 1.5}
+    edge = {"west": bus_left - 1.0, "east": bus_right + 1.5}
+    stack_x = bus_right + 1.0
+    widest = {side: max(built[p[0]][1] for s, _, p in entries if s == side) for side in edge}
     service_x = {}
-    for i, net in enumerate(service["left"]):
-        service_x[("left", net)] = edge["left"] - widest["left"] - 1.5 - i * BUS_PITCH
-    for i, net in enumerate(service["right"]):
-        service_x[("right", net)] = edge["right"] + widest["right"] + 1.5 + i * BUS_PITCH
-    stack_x = {"right": bus_right + 1.0,
-               "far": edge["right"] + widest["right"] + 1.5 + len(service["right"]) * BUS_PITCH + 0.7}
-    edge["far"] = stack_x["far"] + 0.8
-    for i, net in enumerate(service["far"]):
-        service_x[("far", net)] = edge["far"] + widest["far"] + 1.5 + i * BUS_PITCH
+    for i, net in enumerate(service["west"]):
+        service_x[("west", net)] = edge["west"] - widest["west"] - 1.5 - i * BUS_PITCH
+    for i, net in enumerate(service["east"]):
+        service_x[("east", net)] = edge["east"] + widest["east"] + 1.5 + i * BUS_PITCH
 
-    # cells up each stack; phase tracks that cross the bus on met4 keep 0.75 um apart
+    # cells; phase tracks of the east side cross the bus on met4 and keep 0.75 um apart
     connections = {}
-    heights = {}
     crossings = []
-    for side in ("left", "right", "far"):
-        y = 0.0
-        for name, nets, path in stacks[side]:
-            (cell, width, height, cell_ports), nets = view(name, nets)
-            phase_ys = [track_y for track_y, face in cell_ports.values() if face == "west"]
-            while side == "far" and any(abs(y + t - c) < 0.75 for t in phase_ys for c in crossings):
-                y += 0.05
-            if side == "left":
-                top.cell.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, 180, True, edge[side], y)))
-                east = edge[side] - width
-            else:
-                top.cell.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, 0, False, edge[side], y)))
-                east = edge[side] + width
-            for port, (track_y, face) in cell_ports.items():
-                connections.setdefault(nets[port], []).append((face, side, y + track_y, east))
-                if face == "west" and side != "left":
-                    crossings.append(y + track_y)
-            y += height + 0.5
-        heights[side] = y
+    for side, y, (name, nets, _) in entries:
+        cell, width, height, cell_ports = built[name]
+        if side == "west":
+            top.cell.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, 180, True, edge[side], y)))
+            outer = edge[side] - width
+        else:
+            top.cell.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, 0, False, edge[side], y)))
+            outer = edge[side] + width
+        for port, (track_y, face) in cell_ports.items():
+            connections.setdefault(nets[port], []).append((face, side, y + track_y, outer))
+            if face == "west" and side == "east":
+                crossings.append(y + track_y)
     crossings.sort()
     if any(b - a < 0.70 for a, b in zip(crossings, crossings[1:])):
         sys.exit("phase tracks that cross the bus on met4 are too close")
 
-    # phase ports: the left stack crosses the bus on met2, the others on met4
-    phase_ys = [item[2] for items in connections.values() for item in items if item[0] == "west"]
-    phase_span = [min(phase_ys), max(phase_ys)]
+    # phase ports: the west side reaches its line on met2, the east side on met4
     for net, items in connections.items():
         for face, side, y, _ in items:
             if face != "west":
                 continue
-            line = [lx for n, lx, _ in lines_x if n == net][0]
-            if side == "left":
-                top.box("met2", edge["left"], y - TRACK_WIDTH / 2, bus_right + 0.3, y + TRACK_WIDTH / 2)
+            line = line_x[net]
+            if side == "west":
+                top.box("met2", edge["west"], y - TRACK_WIDTH / 2, line + 0.25, y + TRACK_WIDTH / 2)
                 top.square("via2", line, y, 0.20)
             else:
-                x = stack_x[side]
-                top.box("met2", x - 0.3, y - TRACK_WIDTH / 2, edge[side], y + TRACK_WIDTH / 2)
-                via_stack(top, x, y, 2, 4)
-                top.box("met4", bus_left - 0.3, y - 0.20, x + 0.25, y + 0.20)
+                top.box("met2", stack_x - 0.3, y - TRACK_WIDTH / 2, edge["east"], y + TRACK_WIDTH / 2)
+                via_stack(top, stack_x, y, 2, 4)
+                top.box("met4", line - 0.25, y - 0.20, stack_x + 0.25, y + 0.20)
                 top.square("via3", line, y, 0.20)
 
-    # straps above the stacks join nets that more than one bus carries
+    # straps above the column join nets that both service buses carry
     top_y = max(heights.values()) + 1.0
-    straps = [net for net in dict.fromkeys(n for nets in service.values() for n in nets)
-              if sum(net in nets for nets in service.values()) > 1]
+    straps = [net for net in service["west"] if net in service["east"]]
     if BUS_DUMMY not in straps:
         straps.append(BUS_DUMMY)
     strap_y = {net: top_y + 0.5 + i * 0.8 for i, net in enumerate(straps)}
     line_top = top_y + 0.5 + len(straps) * 0.8
     labelled = {net: next(side for side in service if net in service[side]) for net in ports}
 
-    # service lines, and the service tracks of each cell across its bus
+    # service lines, and the service tracks of each cell out to their line
     for (side, net), lx in service_x.items():
         ys = [item[2] for item in connections[net] if item[0] == "east" and item[1] == side]
         high = strap_y[net] + 0.3 if net in strap_y else max(ys) + 0.5
@@ -526,22 +551,23 @@ def build_top(layout, top, built, dummy_arb, placements, ports):
         for y in ys:
             top.square("via2", lx, y, 0.20)
     for net, items in connections.items():
-        for face, side, y, east in items:
+        for face, side, y, outer in items:
             if face != "east" or (side, net) not in service_x:
                 continue
-            ends = [lx for (s, n), lx in service_x.items() if s == side]
-            far = min(ends) - 0.3 if side == "left" else max(ends) + 0.3
-            top.box("met2", min(east, far), y - TRACK_WIDTH / 2, max(east, far), y + TRACK_WIDTH / 2)
+            lx = service_x[(side, net)]
+            far = lx - 0.3 if side == "west" else lx + 0.3
+            top.box("met2", min(outer, far), y - TRACK_WIDTH / 2, max(outer, far), y + TRACK_WIDTH / 2)
 
-    # phase lines and the dummy lines at the ends
-    for net, lx, width in lines_x:
-        high = strap_y[BUS_DUMMY] + 0.3 if net == BUS_DUMMY else phase_span[1] + 0.5
-        top.box("met3", lx - width / 2, phase_span[0] - 0.5, lx + width / 2, high)
+    # phase lines, and the vss dummy lines either side of them
+    for net, (low, high) in spans.items():
+        top.box("met3", line_x[net] - BUS_WIDTH / 2, low, line_x[net] + BUS_WIDTH / 2, high)
+    for lx in dummy_x:
+        top.box("met3", lx - BUS_WIDTH / 2, -0.5, lx + BUS_WIDTH / 2, strap_y[BUS_DUMMY] + 0.3)
 
     for net, y in strap_y.items():
         xs = [lx for (side, n), lx in service_x.items() if n == net]
         if net == BUS_DUMMY:
-            xs += [lx for n, lx, _ in lines_x if n == BUS_DUMMY]
+            xs += dummy_x
         top.box("met4", min(xs) - 0.25, y - 0.20, max(xs) + 0.25, y + 0.20)
         for lx in xs:
             top.square("via3", lx, y, 0.20)
@@ -554,9 +580,8 @@ def build_top(layout, top, built, dummy_arb, placements, ports):
         top.cell.shapes(label_layer).insert(db.DText(net, db.DTrans(lx, line_top - 0.4)))
 
     # phase names, for probes on the extracted netlist
-    for net, lx, width in lines_x:
-        if net != BUS_DUMMY:
-            top.cell.shapes(label_layer).insert(db.DText(net, db.DTrans(lx, phase_span[1])))
+    for net, (low, high) in spans.items():
+        top.cell.shapes(label_layer).insert(db.DText(net, db.DTrans(line_x[net], high - 0.3)))
 
 
 def build_core():
@@ -570,15 +595,14 @@ def build_core():
         if phase:
             PHASE_PORTS[name] = phase
     built = {name: build_cell(layout, name, spec) for name, spec in cells.items()}
-    dummy_arb = build_cell(layout, "lipari_arb_cell", cells["lipari_arb_cell"], dummy=True)
-    return layout, top, built, dummy_arb, placements, subckts
+    return layout, top, built, placements, subckts
 
 
 def main():
-    layout, top, built, dummy_arb, placements, subckts = build_core()
+    layout, top, built, placements, subckts = build_core()
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     if len(sys.argv) < 2:
-        build_top(layout, top, built, dummy_arb, placements, subckts["lipari_core"]["ports"])
+        build_top(layout, top, built, placements, subckts["lipari_core"]["ports"])
         layout.write(str(OUTPUT))
         return
 
