@@ -46,11 +46,12 @@ ORDER = {
     ],
 }
 
-# tracks nearest the devices, in this order; an empty name leaves a slot free
+# tracks nearest the devices, in this order; an empty name leaves a slot free; a stage output
+# sits beside the input that moves the same way, because coupling to an opposite phase counts twice
 TRACKS = {
     "lipari_arb_cell": ["", "inp", "", "inn", "", "vss", "tn", "xa", "xb", "tp", "ya", "yb", "vdd"],
     "lipari_arb_dummy": ["", "inp", "", "inn", "", "vss", "tn", "xa", "xb", "tp", "ya", "yb", "vdd"],
-    "lipari_ring_stage": ["inp", "", "outp", "", "inn", "", "outn", "", "vss", "vdd"],
+    "lipari_ring_stage": ["inp", "", "outp", "", "", "outn", "", "inn", "vss", "vdd"],
     "lipari_cbuf": ["in", "", "vss"],
     "lipari_cbuf_load": ["in", "", "vss"],
 }
@@ -453,7 +454,9 @@ def build_top(layout, top, built, placements, ports):
         entries.append((side, heights[side], placement))
         heights[side] += built[placement[0]][2] + SLICE_GAP
 
-    # phase lines, each as long as the longest one, packed onto the fewest tracks
+    # phase lines, each as long as the longest one, packed onto the fewest tracks; outp and outn
+    # lines pack apart with a vss line between them, because neighbours that swing the opposite
+    # way couple twice over
     spans = {}
     for side, y, (name, nets, _) in entries:
         for port, (track_y, face) in built[name][3].items():
@@ -462,17 +465,20 @@ def build_top(layout, top, built, placements, ports):
                 spans[nets[port]] = (min(low, y + track_y - 0.5), max(high, y + track_y + 0.5))
     length = max(high - low for low, high in spans.values())
     spans = {net: ((low + high - length) / 2, (low + high + length) / 2) for net, (low, high) in spans.items()}
-    ends, track = [], {}
-    for net in sorted(spans, key=lambda n: spans[n][0]):
-        free = [i for i, end in enumerate(ends) if end + 1.0 < spans[net][0]]
-        if not free:
-            ends.append(0)
-            free = [len(ends) - 1]
-        ends[free[0]] = spans[net][1]
-        track[net] = free[0]
-    line_x = {net: (i + 1) * PHASE_PITCH + BUS_WIDTH / 2 for net, i in track.items()}
-    dummy_x = [BUS_WIDTH / 2, (len(ends) + 1) * PHASE_PITCH + BUS_WIDTH / 2]
-    bus_left, bus_right = -0.3, dummy_x[1] + BUS_WIDTH / 2 + 0.3
+    family = {nets[port]: port for name, nets, _ in placements if name == "lipari_ring_stage"
+              for port in ("outp", "outn")}
+    line_x, dummy_x = {}, [BUS_WIDTH / 2]
+    for group in ("outp", "outn"):
+        ends = []
+        for net in sorted((n for n in spans if family[n] == group), key=lambda n: spans[n][0]):
+            free = [i for i, end in enumerate(ends) if end + 1.0 < spans[net][0]]
+            if not free:
+                ends.append(0)
+                free = [len(ends) - 1]
+            ends[free[0]] = spans[net][1]
+            line_x[net] = dummy_x[-1] + (free[0] + 1) * PHASE_PITCH
+        dummy_x.append(dummy_x[-1] + (len(ends) + 1) * PHASE_PITCH)
+    bus_left, bus_right = -0.3, dummy_x[-1] + BUS_WIDTH / 2 + 0.3
 
     # service nets of each side; a net with one connection in the core needs no line
     uses = {}
@@ -558,7 +564,7 @@ def build_top(layout, top, built, placements, ports):
             far = lx - 0.3 if side == "west" else lx + 0.3
             top.box("met2", min(outer, far), y - TRACK_WIDTH / 2, max(outer, far), y + TRACK_WIDTH / 2)
 
-    # phase lines, and the vss dummy lines either side of them
+    # phase lines, and the vss dummy lines beside them
     for net, (low, high) in spans.items():
         top.box("met3", line_x[net] - BUS_WIDTH / 2, low, line_x[net] + BUS_WIDTH / 2, high)
     for lx in dummy_x:
