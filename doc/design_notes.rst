@@ -136,7 +136,7 @@ Core layout
 
 Implant gap at the well edge
    The nsdm of the last nmos and the nsdm of the first ntap in the nwell stood 0.35 um apart,
-   under the 0.38 um nsdm spacing. The nsdm now runs on across the gap between the two runs.
+   under the 0.38 um nsdm spacing. The nsdm runs on across the gap between the two runs.
 
 Contacts off the 5 nm grid
    Contact columns centred on a computed midpoint fell between grid points, and rounding left
@@ -144,27 +144,47 @@ Contacts off the 5 nm grid
 
 Narrow shield lines
    Vss shields of 0.30 um between the phase lines gave too little met3 enclosure for the via3 of
-   their strap. The shields were dropped. The phase bus has a vss dummy line at each end, so the
-   end phases see the same neighbours as the others, and no phase line carries a shield.
+   their strap, and they add load to every phase. The phase bus has no shields. A vss dummy line
+   at each side of it gives the outer tracks a neighbour, and the lines sit at a 1.2 um pitch to
+   keep their coupling low.
 
 met4 crossings too close
    The preamp-only spare arbiter first took the default track order, so its inp and inn tracks
    lay 0.42 um apart and their met4 crossings of the phase bus violated the 0.3 um met4 spacing
-   and shorted phases. It now has the arbiter's track order, and the script stops when two met4
+   and shorted phases. It has the arbiter's track order, and the script stops when two met4
    crossings come closer than 0.7 um.
 
 Phase nodes slowed by wire
-   The drawn core puts 118 to 127 fF of wire on each phase node, against the 3 fF that the
-   schematic estimated, and the extracted ring runs three to four times slower than the
-   schematic (table of the core layout reference). The core bench's free run lasts 7.6 ns and
-   finds at most one crossing of p0 - p8 on the extracted core, so core_order is not measured at
-   any corner. A first floorplan, with vss shields between the phase lines, carried about 195 fF a
-   phase. Dropping the shields, moving the input quads to the cell edge that faces the bus,
-   sharing diffusion and channel tracks, a third stack for the counter buffers and a 0.8 um bus
-   pitch brought it to the present value. The rest comes from the layout style and is not fixed.
-   One channel track a net makes every cell 10 to 13 um tall, so the phase bus runs about 200 um
-   along 48 cells, and each phase connection crosses the whole bus. Only a denser cell style, with
-   local wiring in li1 and met1 and fewer, shared channels, can bring tau near the schematic.
+   The column of slices keeps every phase line to 84 um, but each phase node still carries 66 to
+   79 fF of extracted wire against the 3 fF that the schematic estimated. About two thirds of it
+   is inside the cells, where every phase finger has its own met1 stub beside the stubs of its
+   source and drain. The table gives the wire on each phase port of a cell, extracted from the
+   cell alone with its ports labelled (``layout/lipari_core.py CELL``, then ``signoff extract``).
+   A phase carries one stage output, one stage input, three arbiter inputs and one buffer input,
+   which adds up to 48 to 55 fF. The rest, about 20 fF, is the bus line and the tracks and
+   crossings that reach it. The 10 to 15 fF that would keep the extracted ring within 10% of the
+   schematic needs a cell style in which the phase gates of a quad and the stage outputs are
+   joined in li1 or poly beside the row, rather than by stubs through the channel. Cells in two
+   or more rows of fingers, which would also halve the length of the stage's phase tracks, are not
+   drawn. The extracted ring runs 2.84 times slower than the schematic at tt (table of the core
+   layout reference), and the core bench's free run finds no whole ring period, so core_order is
+   not measured.
+
+   .. list-table:: Magic extraction, cells alone
+      :header-rows: 1
+
+      * - Port
+        - Wire (fF)
+      * - lipari_ring_stage outp, outn
+        - 14.7, 16.6
+      * - lipari_ring_stage inp, inn
+        - 9.5, 15.4
+      * - lipari_arb_cell inp, inn
+        - 7.4, 8.6
+      * - lipari_arb_dummy inp, inn
+        - 6.3, 7.5
+      * - lipari_cbuf_load in
+        - 1.5
 
 Front end (qfe)
 ---------------
