@@ -173,6 +173,6 @@ extracted core (signoff/lipari_core.toml) and on the schematic with its 3 fF pha
      - 236.7
      - 2.84
 
-The extracted core is still far from the 60 ps LSB of the specification. The phase nodes carry
+The extracted core is far from the 60 ps LSB of the specification. The phase nodes carry
 more wire than devices, and most of it is inside the cells. The design notes give the split
 under Core layout.

@@ -155,7 +155,7 @@ met4 crossings too close
    crossings come closer than 0.7 um.
 
 Phase nodes slowed by wire
-   The column of slices keeps every phase line to 84 um, but each phase node still carries 66 to
+   The column of slices keeps every phase line to 84 um, but each phase node carries 66 to
    79 fF of extracted wire against the 3 fF that the schematic estimated. About two thirds of it
    is inside the cells, where every phase finger has its own met1 stub beside the stubs of its
    source and drain. The table gives the wire on each phase port of a cell, extracted from the
