@@ -19,41 +19,38 @@ LAYERS = {
 }
 
 # widest finger of each cell, in um
-FINGER_MAX = {"lipari_arb_cell": 1.5, "lipari_arb_dummy": 1.5, "lipari_ring_stage": 4.0, "lipari_ring_drive": 4.0,
+FINGER_MAX = {"lipari_arb_cell": 0.9, "lipari_arb_dummy": 0.9, "lipari_ring_stage": 2.3, "lipari_ring_drive": 4.0,
               "lipari_arb_tree": 3.0, "lipari_cbuf": 1.68, "lipari_cbuf_load": 1.0}
 
-# device order along each row; "name:k/n" is finger k of n and "~" swaps its source and
-# drain, so the input pairs sit ABBA on shared tails between dummies; "a+b" is a series pair,
-# drawn from its rail side inward whatever the order of its names; devices left out follow in
-# netlist order
+# device order along the nmos and pmos rows; "name:k/n" is finger k of n and "~" swaps its
+# source and drain, so the input pairs sit ABBA on shared tails between dummies; "a+b" is a
+# series pair, drawn from its rail side inward whatever the order of its names; devices left
+# out follow in netlist order
 PREAMP = [
     "dummy_n", "Xn1:0/2~", "Xn2:0/2", "Xn2:1/2~", "Xn1:1/2", "dummy_n", "Xnk1", "Xnk2", "Xnt", "Xnh",
-    "dummy_p", "Xp1:0/2~", "Xp2:0/2", "Xp2:1/2~", "Xp1:1/2", "dummy_p", "Xpk1", "Xpk2", "Xpt:0/1~", "Xph:0/1",
+    "dummy_p", "Xp1:0/2~", "Xp2:0/2", "Xp2:1/2~", "Xp1:1/2", "dummy_p", "Xpk1", "Xpk2", "Xpt", "Xph",
 ]
 ORDER = {
     "lipari_arb_dummy": PREAMP,
     "lipari_arb_cell": PREAMP + [
-        "Xstn", "Xpc1:0/1~", "Xpc2:0/1", "Xgan:0/1~", "Xgbn:0/1",
-        "Xlan:0/1~", "Xlbn:0/1", "Xha2+Xha1", "Xhb2+Xhb1", "Xian:0/1~", "Xibn:0/1",
-        "Xdan:0/1~", "Xdbn:0/1", "Xcd+Xcc",
-        "Xstp", "Xnc1:0/1~", "Xnc2:0/1",
-        "Xgap:0/1~", "Xgbp:0/1", "Xlap:0/1~", "Xlbp:0/1", "Xlt", "Xiap:0/1~", "Xibp:0/1",
-        "Xdap:0/1~", "Xdbp:0/1", "Xca:0/1~", "Xcb:0/1",
+        "Xstn", "Xpc1", "Xpc2", "Xgan", "Xgbn", "Xlan", "Xlbn", "Xha2+Xha1", "Xhb2+Xhb1",
+        "Xian", "Xibn", "Xdan", "Xdbn", "Xcd+Xcc",
+        "Xstp", "Xnc1", "Xnc2", "Xgap", "Xgbp", "Xlap", "Xlbp", "Xlt", "Xiap", "Xibp",
+        "Xdap", "Xdbp", "Xca", "Xcb",
     ],
+    # data devices, keepers and reset nearest the bus, the wide gating devices at the far end
     "lipari_ring_stage": [
-        "Xmna+Xgna", "Xkna+Xhna", "Xrn", "Xmnb+Xgnb", "Xknb+Xhnb", "Xtn",
-        "Xmpa+Xgpa", "Xkpa+Xhpa", "Xtp", "Xmpb+Xgpb", "Xkpb+Xhpb", "Xrp",
+        "Xmna", "Xmnb", "Xkna+Xhna", "Xrn", "Xknb+Xhnb", "Xtn", "Xgna", "Xgnb",
+        "Xmpa", "Xmpb", "Xkpa+Xhpa", "Xtp", "Xkpb+Xhpb", "Xrp", "Xgpa", "Xgpb",
     ],
 }
 
-# tracks nearest the devices, in this order; an empty name leaves a slot free; a stage output
-# sits beside the input that moves the same way, because coupling to an opposite phase counts twice
-TRACKS = {
-    "lipari_arb_cell": ["", "inp", "", "inn", "", "vss", "tn", "xa", "xb", "tp", "ya", "yb", "vdd"],
-    "lipari_arb_dummy": ["", "inp", "", "inn", "", "vss", "tn", "xa", "xb", "tp", "ya", "yb", "vdd"],
-    "lipari_ring_stage": ["inp", "", "outp", "", "", "outn", "", "inn", "vss", "vdd"],
-    "lipari_cbuf": ["in", "", "vss"],
-    "lipari_cbuf_load": ["in", "", "vss"],
+# phase tracks in the lane between the rows, from the nmos side up; an empty name leaves a slot
+# free; a stage output sits beside the input that moves the same way
+LANE = {
+    "lipari_arb_cell": ["inp", "", "", "", "inn"],
+    "lipari_arb_dummy": ["inp", "", "", "", "inn"],
+    "lipari_ring_stage": ["inp", "", "outp", "", "outn", "", "inn"],
 }
 
 # ports that face the phase bus, found from the placements
@@ -63,13 +60,15 @@ PHASE_PORTS = {}
 PITCH = 0.40            # met1 column pitch
 DIFF_SPACE = 0.27
 TAP_SPACE = 0.30
-WELL_GAP = 0.60         # ndiff to pdiff across the nwell edge
 TRACK_WIDTH = 0.28
 TRACK_PITCH = 0.42
 BUS_WIDTH = 0.40
 BUS_PITCH = 0.80
 PHASE_PITCH = 1.20
 TAP_EVERY = 8
+GATE_CONTACT = 0.335    # diffusion edge to gate contact centre
+GATE_LEVEL = 0.65       # second row of lane gate contacts, below the first
+CONNECTOR_PITCH = 0.80
 
 
 def snap(value):
@@ -155,8 +154,25 @@ class Cell:
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
+class Frame(Cell):
+    """A row's own coordinates: diffusion from y = 0 outward, the lane at negative y."""
+
+    def __init__(self, cell, base, sign, shift=0, dry=False):
+        self.layout, self.cell, self.base, self.sign = cell.layout, cell.cell, base, sign
+        self.shift, self.dry = shift, dry
+
+    def y(self, value):
+        return self.base + self.sign * value
+
+    def box(self, layer, x1, y1, x2, y2):
+        if not self.dry:
+            low, high = sorted((self.y(y1), self.y(y2)))
+            super().box(layer, x1 + self.shift, low, x2 + self.shift, high)
+
+
 def contact_column(cell, x, y1, y2):
-    """Licons along a source or drain of height y2 - y1, with li1, mcons and met1 over them."""
+    """Licons along a source or drain of height y2 - y1, with li1 and mcons over them; returns
+    the extent that met1 must cover."""
     count = max(1, int((y2 - y1 - 0.12 + 0.17) / 0.34))
     start = snap((y1 + y2) / 2 - (count - 1) * 0.34 / 2)
     for i in range(count):
@@ -169,7 +185,7 @@ def contact_column(cell, x, y1, y2):
     first = snap((low + high) / 2 - (mcons - 1) * 0.36 / 2)
     for i in range(mcons):
         cell.square("mcon", x, first + i * 0.36, 0.17)
-    return first - 0.085 - 0.06
+    return first - 0.145, first + (mcons - 1) * 0.36 + 0.145
 
 
 def device_width(finger):
@@ -180,31 +196,26 @@ def gate_offset(length):
     return snap(max(PITCH, length / 2 + 0.14))
 
 
-def draw_finger(cell, x, finger):
-    """One transistor finger with its left diffusion edge at x; returns its three terminal columns."""
+def draw_finger(cell, x, finger, gate_y):
+    """One transistor finger with its left diffusion edge at x and its gate contact at gate_y;
+    returns its source and drain columns and the x of its gate."""
     w, l = finger["w"], finger["l"]
     offset = gate_offset(l)
     xs, xg, xd = x + 0.145, x + 0.145 + offset, x + 0.145 + 2 * offset
     cell.box("diff", x, 0, xd + 0.145, w)
-    bottoms = {}
-    bottoms["s"] = contact_column(cell, xs, 0, w)
-    bottoms["d"] = contact_column(cell, xd, 0, w)
-
-    contact = w + 0.25 + 0.085
-    cell.box("poly", xg - l / 2, -0.13, xg + l / 2, contact)
-    cell.box("poly", xg - 0.165, contact - 0.135, xg + 0.165, contact + 0.135)
-    cell.square("licon", xg, contact, 0.17)
-    cell.square("npc", xg, contact, 0.37)
-    cell.box("li", xg - 0.085, contact - 0.20, xg + 0.085, contact + 0.20)
-    cell.square("mcon", xg, contact, 0.17)
-    bottoms["g"] = contact - 0.085 - 0.06
-    return {"s": (xs, bottoms["s"]), "g": (xg, bottoms["g"]), "d": (xd, bottoms["d"])}
+    source = contact_column(cell, xs, 0, w)
+    drain = contact_column(cell, xd, 0, w)
+    cell.box("poly", xg - l / 2, min(-0.13, gate_y), xg + l / 2, max(w + 0.13, gate_y))
+    cell.box("poly", xg - 0.165, gate_y - 0.135, xg + 0.165, gate_y + 0.135)
+    cell.square("licon", xg, gate_y, 0.17)
+    cell.square("npc", xg, gate_y, 0.37)
+    cell.box("li", xg - 0.085, gate_y - 0.20, xg + 0.085, gate_y + 0.20)
+    return (xs, *source), xg, (xd, *drain)
 
 
 def draw_tap(cell, x, height):
     cell.box("tap", x, 0, x + 0.41, height)
-    bottom = contact_column(cell, x + 0.205, 0, height)
-    return x + 0.205, bottom
+    return (x + 0.205, *contact_column(cell, x + 0.205, 0, height))
 
 
 def fingers_of(device, count):
@@ -213,19 +224,11 @@ def fingers_of(device, count):
     return [dict(device, w=w) for _ in range(count * device.get("m", 1))]
 
 
-def build_cell(layout, name, spec):
-    """One row of fingers and taps under a channel of met2 tracks."""
-    cell = Cell(layout, name)
+def ordered_fingers(name, spec):
+    """Fingers of a cell in the order of ORDER, then the devices that it leaves out."""
     devices = {d["name"]: d for d in spec["devices"]}
     widest = FINGER_MAX.get(name, 2.0)
-
-    # fingers in row order, in runs of one kind
-    runs = []
-
-    def add(finger):
-        if not runs or runs[-1][0] != finger["kind"]:
-            runs.append((finger["kind"], []))
-        runs[-1][1].append(finger)
+    fingers = []
 
     def count(device):
         return max(device["nf"], math.ceil(device["w"] / widest - 1e-9))
@@ -234,7 +237,7 @@ def build_cell(layout, name, spec):
     for entry in ORDER.get(name, []):
         if entry.startswith("dummy_"):
             rail = "vss" if entry[-1] == "n" else "vdd"
-            add({"kind": entry[-1], "d": rail, "g": rail, "s": rail, "w": 0.42, "l": 0.15, "dummy": True})
+            fingers.append({"kind": entry[-1], "d": rail, "g": rail, "s": rail, "w": 0.42, "l": 0.15, "dummy": True})
             continue
         names = entry.rstrip("~").split(":")[0].split("+")
         if any(n not in devices for n in names):
@@ -248,135 +251,243 @@ def build_cell(layout, name, spec):
                 # too narrow to split: one finger takes the first place of the pattern
                 if k == 0:
                     print(f"{name}: {names[0]} is too narrow for {n} fingers, drawn as one", file=sys.stderr)
-                    add(dict(device, flipped=entry.endswith("~")))
+                    fingers.append(dict(device, flipped=entry.endswith("~")))
             else:
-                add(dict(fingers_of(device, n)[k], flipped=entry.endswith("~")))
+                fingers.append(dict(fingers_of(device, n)[k], flipped=entry.endswith("~")))
         elif len(names) == 2 and count(devices[names[0]]) == count(devices[names[1]]):
             # series pair, fingers interleaved so that the middle node is shared diffusion
             names.sort(key=lambda n: not {devices[n]["d"], devices[n]["s"]} & {"vdd", "vss"})
             outer = fingers_of(devices[names[0]], count(devices[names[0]]))
             inner = fingers_of(devices[names[1]], count(devices[names[1]]))
             for i in range(len(outer)):
-                for finger in ((outer[i], inner[i]) if i % 2 == 0 else (inner[i], outer[i])):
-                    add(finger)
+                fingers.extend((outer[i], inner[i]) if i % 2 == 0 else (inner[i], outer[i]))
         else:
             for device_name in names:
-                for finger in fingers_of(devices[device_name], count(devices[device_name])):
-                    add(finger)
-    for kind in ("n", "p"):
-        for device in spec["devices"]:
-            if device["name"] in placed or device["kind"] != kind:
-                continue
-            for finger in fingers_of(device, count(device)):
-                add(finger)
-    for kind, fingers in runs:
-        for i, finger in enumerate(fingers):
-            if finger.get("dummy"):
-                beside = fingers[max(i - 1, 0):i] + fingers[i + 1:i + 2]
-                finger["lvt"] = any(f.get("lvt") and not f.get("dummy") for f in beside)
+                fingers.extend(fingers_of(devices[device_name], count(devices[device_name])))
+    for device in spec["devices"]:
+        if device["name"] not in placed:
+            fingers.extend(fingers_of(device, count(device)))
+    return fingers
 
-    # row: each run starts with a tap, every pmos run sits in its own nwell
+
+def lane_levels(fingers, phase):
+    """Contact level of each phase gate in a row: a net whose fingers enclose those of another
+    (the A of an ABBA quad) takes the second level, so that both can be strapped in li1."""
+    order = [f["g"] for f in fingers if f["g"] in phase]
+    levels = {}
+    for net in dict.fromkeys(order):
+        first, last = order.index(net), len(order) - 1 - order[::-1].index(net)
+        levels[net] = 2 if any(n != net for n in order[first:last]) else 1
+    spans = sorted((order.index(n), len(order) - order[::-1].index(n)) for n in levels if levels[n] == 2)
+    if any(b[0] < a[1] for a, b in zip(spans, spans[1:])):
+        sys.exit(f"phase gates {order} need more than two contact levels")
+    return levels
+
+
+def draw_row(frame, kind, fingers, levels):
+    """Taps and fingers of one kind along x; returns terminals (net, x, low, high) in frame y
+    and the right end of the row."""
     terminals = []
-    x = 0.5
-    drawn = []
+    straps = {}
     extents = []
-    tap_height = 0.42
-    for index, (kind, fingers) in enumerate(runs):
-        if index:
-            x += WELL_GAP - DIFF_SPACE
-        run_start = x
-        implant_edges = [drawn[-1][3][-1] if drawn else x - 0.125]
-        previous = None
-        for i, finger in enumerate(fingers):
-            if i % TAP_EVERY == 0:
-                if i:
-                    x += TAP_SPACE - DIFF_SPACE
-                    implant_edges.append(x - TAP_SPACE / 2)
-                column, bottom = draw_tap(cell, x, tap_height)
-                terminals.append(("vss" if kind == "n" else "vdd", column, bottom))
-                x += 0.41 + TAP_SPACE
+    x = 0.5
+    implant_edges = [x - 0.125]
+    previous = None
+    for i, finger in enumerate(fingers):
+        if i % TAP_EVERY == 0:
+            if i:
+                x += TAP_SPACE - DIFF_SPACE
                 implant_edges.append(x - TAP_SPACE / 2)
-                previous = None
-            flipped = finger.get("flipped", False)
-            if previous and previous["w"] == finger["w"]:
-                if finger["d" if flipped else "s"] == previous["net"]:
-                    x = previous["column"] - 0.145
-                elif not flipped and finger["d"] == previous["net"]:
-                    x, flipped = previous["column"] - 0.145, True
-            columns = draw_finger(cell, x, finger)
-            extents.append((finger, x, x + device_width(finger)))
-            left, right = ("d", "s") if flipped else ("s", "d")
-            terminals.append((finger[left], *columns["s"]))
-            terminals.append((finger["g"], *columns["g"]))
-            terminals.append((finger[right], *columns["d"]))
-            previous = {"net": finger[right], "w": finger["w"], "column": columns["d"][0]}
-            x += device_width(finger) + DIFF_SPACE
-        x -= DIFF_SPACE
-        implant_edges.append(x + 0.125)
-        drawn.append((kind, run_start, x, implant_edges))
-        x += DIFF_SPACE
+            terminals.append(("vss" if kind == "n" else "vdd", *draw_tap(frame, x, 0.42)))
+            x += 0.41 + TAP_SPACE
+            implant_edges.append(x - TAP_SPACE / 2)
+            previous = None
+        flipped = finger.get("flipped", False)
+        if previous and previous["w"] == finger["w"]:
+            if finger["d" if flipped else "s"] == previous["net"]:
+                x = previous["column"] - 0.145
+            elif not flipped and finger["d"] == previous["net"]:
+                x, flipped = previous["column"] - 0.145, True
+        gate = finger["g"]
+        if gate in levels:
+            gate_y = -GATE_CONTACT - GATE_LEVEL * (levels[gate] - 1)
+        else:
+            gate_y = finger["w"] + GATE_CONTACT
+        left, xg, right = draw_finger(frame, x, finger, gate_y)
+        if gate in levels:
+            straps.setdefault(gate, []).append(xg)
+        else:
+            frame.square("mcon", xg, gate_y, 0.17)
+            terminals.append((gate, xg, gate_y - 0.145, gate_y + 0.145))
+        first, last = ("d", "s") if flipped else ("s", "d")
+        terminals.append((finger[first], *left))
+        terminals.append((finger[last], *right))
+        extents.append((finger, x, x + device_width(finger)))
+        previous = {"net": finger[last], "w": finger["w"], "column": right[0]}
+        x += device_width(finger) + DIFF_SPACE
+    end = x - DIFF_SPACE
+    implant_edges.append(end + 0.125)
 
-    height = max([f["w"] for kind, fingers in runs for f in fingers] + [tap_height])
-    for kind, start, end, edges in drawn:
-        tap_implant = "psdm" if kind == "n" else "nsdm"
-        device_implant = "nsdm" if kind == "n" else "psdm"
-        for i in range(len(edges) - 1):
-            implant = tap_implant if i % 2 == 0 else device_implant
-            cell.box(implant, edges[i], -0.255, edges[i + 1], height + 0.125)
-        if kind == "p":
-            cell.box("nwell", start - 0.18, -0.30, end + 0.18, height + 0.30)
+    # phase gates strapped in li1 beside the row, one stub each from the end nearest the bus
+    for net, xs in straps.items():
+        y = -GATE_CONTACT - GATE_LEVEL * (levels[net] - 1)
+        frame.box("li", min(xs) - 0.085, y - 0.085, max(xs) + 0.085, y + 0.085)
+        frame.square("mcon", min(xs), y, 0.17)
+        terminals.append((net, min(xs), y - 0.145, y + 0.145))
+
+    # implants and well
+    height = max([f["w"] for f in fingers] + [0.42])
+    tap_implant, device_implant = ("psdm", "nsdm") if kind == "n" else ("nsdm", "psdm")
+    for i in range(len(implant_edges) - 1):
+        implant = tap_implant if i % 2 == 0 else device_implant
+        frame.box(implant, implant_edges[i], -0.255, implant_edges[i + 1], height + 0.125)
+    if kind == "p":
+        frame.box("nwell", 0.5 - 0.18, -0.30, end + 0.18, height + 0.30)
 
     # low-vt groups, with the dummies beside them
     group = None
-    for finger, left, right in extents + [({}, 0, 0)]:
+    for finger, low, high in extents + [({}, 0, 0)]:
         if finger.get("lvt"):
-            group = [group[0] if group else left, right]
+            group = [group[0] if group else low, high]
             continue
         if group:
-            cell.box("lvtn", group[0] - 0.18, -0.18, group[1] + 0.18, height + 0.18)
+            frame.box("lvtn", group[0] - 0.18, -0.18, group[1] + 0.18, height + 0.18)
         group = None
+    return terminals, end, height
 
-    # channel, where nets whose spans do not overlap share a track
-    width = x + 0.5
-    phase = [n for n in PHASE_PORTS.get(name, []) if any(t[0] == n for t in terminals)]
-    phase_end = max((t[1] for t in terminals if t[0] in phase), default=0) + 0.16
-    spans = {}
-    for net in dict.fromkeys(t[0] for t in terminals):
-        columns = [t[1] for t in terminals if t[0] == net]
-        left, right, side = min(columns) - 0.16, max(columns) + 0.16, None
-        if net in spec["ports"]:
-            side = "west" if net in phase else "east"
-            left, right = (0, max(right, phase_end)) if side == "west" else (left, width)
-        spans[net] = (left, right, side)
+
+def assign_tracks(spans):
+    """Slots of a channel; nets whose spans do not overlap share one."""
     slots, assigned = [], {}
-    for i, net in enumerate(TRACKS.get(name, [])):
-        slots.append([spans[net][:2]] if net in spans else [(0, phase_end + 1.0)])
-        if net in spans:
-            assigned[net] = i
-    for net in sorted((n for n in spans if n not in assigned), key=lambda n: spans[n][0]):
-        left, right, _ = spans[net]
+    for net in sorted(spans, key=lambda n: spans[n][0]):
+        left, right = spans[net]
         free = [i for i, used in enumerate(slots) if all(right + 0.3 < a or left > b + 0.3 for a, b in used)]
         if not free:
             slots.append([])
             free = [len(slots) - 1]
         slots[free[0]].append((left, right))
         assigned[net] = free[0]
-    channel = height + 0.85
-    tracks = {}
-    for net, slot in assigned.items():
-        y = channel + TRACK_WIDTH / 2 + slot * TRACK_PITCH
-        tracks[net] = (y, spans[net][2])
-        cell.box("met2", spans[net][0], y - TRACK_WIDTH / 2, spans[net][1], y + TRACK_WIDTH / 2)
+    return assigned
+
+
+def build_cell(layout, name, spec):
+    """An nmos row and a pmos row facing each other across a lane that carries the phase nets
+    alone; every other net takes a channel of met2 tracks on the outer side of its row."""
+    cell = Cell(layout, name)
+    phase = set(PHASE_PORTS.get(name, []))
+    fingers = ordered_fingers(name, spec)
+    rows = {kind: [f for f in fingers if f["kind"] == kind] for kind in "np"}
+    for row in rows.values():
+        for i, finger in enumerate(row):
+            if finger.get("dummy"):
+                beside = row[max(i - 1, 0):i] + row[i + 1:i + 2]
+                finger["lvt"] = any(f.get("lvt") and not f.get("dummy") for f in beside)
+
+    # lane: room for both rows' gate contacts and the phase tracks
+    levels = {kind: lane_levels(rows[kind], phase) for kind in rows}
+    reach = {kind: GATE_CONTACT + 0.2 + GATE_LEVEL * (max(levels[kind].values(), default=1) - 1) for kind in rows}
+    lane_order = LANE.get(name, sorted(phase))
+    lane_span = (len(lane_order) - 1) * TRACK_PITCH + TRACK_WIDTH if lane_order else 0
+    lane = snap(max(0.7, reach["n"] + reach["p"] + 0.3, lane_span + 0.6))
+    lane_first = (lane - lane_span) / 2 + TRACK_WIDTH / 2
+    lane_y = {net: lane_first + i * TRACK_PITCH for i, net in enumerate(lane_order) if net}
+
+    # the pmos row slides along x until none of its lane stubs comes near an nmos stub, unless
+    # the two are on one net and in line
+    stubs = {}
+    for kind, frame in (("n", Frame(cell, 0, -1, dry=True)), ("p", Frame(cell, lane, 1, dry=True))):
+        found = draw_row(frame, kind, rows[kind], levels[kind])[0] if rows[kind] else []
+        stubs[kind] = [(net, x, min(frame.y(low), frame.y(high), lane_y[net] - 0.16),
+                        max(frame.y(low), frame.y(high), lane_y[net] + 0.16))
+                       for net, x, low, high in found if net in phase]
+
+    def clashes(shift):
+        return sum(1 for net, x, low, high in stubs["n"] for other, xp, low_p, high_p in stubs["p"]
+                   if (net != other or abs(x - xp - shift) > 0.001) and abs(x - xp - shift) < 0.41
+                   and high + 0.14 > low_p and high_p + 0.14 > low)
+
+    shift = next((snap(0.05 * i) for i in range(40) if not clashes(0.05 * i)), None)
+    if shift is None:
+        sys.exit(f"{name}: lane stubs of the two rows cannot be kept apart")
+    frames = {"n": Frame(cell, 0, -1), "p": Frame(cell, lane, 1, shift)}
+
+    terminals, ends, heights = [], [], {}
+    for kind in "np":
+        if not rows[kind]:
+            continue
+        found, end, heights[kind] = draw_row(frames[kind], kind, rows[kind], levels[kind])
+        ends.append(end + frames[kind].shift)
+        for net, x, low, high in found:
+            low, high = sorted((frames[kind].y(low), frames[kind].y(high)))
+            terminals.append((net, kind if net not in phase else "lane", x + frames[kind].shift, low, high))
+    width = max(ends) + 0.5
+
+    # phase tracks, from the west edge to their last terminal
+    track_y = {}
+    lane_end = 0
+    for net, y in lane_y.items():
+        xs = [t[2] for t in terminals if t[0] == net]
+        if not xs:
+            continue
+        track_y[("lane", net)] = y
+        lane_end = max(lane_end, max(xs) + 0.16)
+        cell.box("met2", 0, y - TRACK_WIDTH / 2, max(xs) + 0.16, y + TRACK_WIDTH / 2)
+
+    # nets on both outer channels meet on a met3 connector beyond the phase tracks
+    columns = {kind: {} for kind in "np"}
+    for net, side, x, _, _ in terminals:
+        if side != "lane":
+            columns[side].setdefault(net, []).append(x)
+    connectors = {}
+    candidates = [snap(lane_end + 0.6 + i * CONNECTOR_PITCH) for i in range(int(width / CONNECTOR_PITCH) + 40)]
+    for net in [n for n in columns["n"] if n in columns["p"]]:
+        xs = columns["n"][net] + columns["p"][net]
+        centre = sum(xs) / len(xs)
+        x = min((c for c in candidates if c not in connectors.values()), key=lambda c: abs(c - centre))
+        connectors[net] = x
+    width = max([width] + [x + 0.5 for x in connectors.values()])
+
+    # outer channels; a port leaves on the east edge from the first channel that has it
+    ports = {}
+    for kind in "np":
+        if not columns[kind]:
+            continue
+        spans = {}
+        for net, xs in columns[kind].items():
+            left, right = min(xs) - 0.16, max(xs) + 0.16
+            if net in connectors:
+                left, right = min(left, connectors[net] - 0.25), max(right, connectors[net] + 0.25)
+            if net in spec["ports"] and (kind == "n" or net not in columns["n"]):
+                right = width
+                ports[net] = kind
+            spans[net] = (left, right)
+        assigned = assign_tracks(spans)
+        frame = frames[kind]
+        channel = heights[kind] + 0.3
+        for net, slot in assigned.items():
+            y = channel + TRACK_WIDTH / 2 + slot * TRACK_PITCH
+            track_y[(kind, net)] = frame.y(y)
+            low, high = sorted((frame.y(y - TRACK_WIDTH / 2), frame.y(y + TRACK_WIDTH / 2)))
+            cell.box("met2", spans[net][0], low, spans[net][1], high)
 
     # stubs from every terminal to its track
-    for net, column, bottom in terminals:
-        y = tracks[net][0]
-        cell.box("met1", column - 0.13, bottom, column + 0.13, y + 0.16)
-        cell.square("via1", column, y, 0.15)
+    for net, side, x, low, high in terminals:
+        y = track_y[(side, net)]
+        cell.box("met1", x - 0.13, min(low, y - 0.16), x + 0.13, max(high, y + 0.16))
+        cell.square("via1", x, y, 0.15)
+    for net, x in connectors.items():
+        low, high = sorted((track_y[("n", net)], track_y[("p", net)]))
+        cell.box("met3", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
+        cell.square("via2", x, low, 0.20)
+        cell.square("via2", x, high, 0.20)
 
-    top = channel + len(slots) * TRACK_PITCH + 0.3
-    ports = {net: (y, side) for net, (y, side) in tracks.items() if side}
-    return cell.cell, width, top + 0.4, ports
+    # origin at the bottom of the drawing
+    box = cell.cell.dbbox()
+    lift = snap(0.2 - box.bottom)
+    cell.cell.transform(db.DTrans(db.DVector(0, lift)))
+    port_y = {net: (track_y[(kind, net)] + lift, "east") for net, kind in ports.items()}
+    port_y.update({net: (track_y[("lane", net)] + lift, "west") for net in phase if ("lane", net) in track_y})
+    return cell.cell, width, box.top + lift + 0.2, port_y
 
 
 # top cell
@@ -444,10 +555,18 @@ def build_top(layout, top, built, placements, ports):
     tier_height = [max(built[p[0]][2] for cells in slices for (_, t), p in cells.items() if t == tier)
                    for tier in range(tiers)]
     pitch = sum(tier_height) + tiers * SLICE_GAP
+    # a slice whose stage drives a stage further down the column has its tiers upside down, so
+    # that every phase line reaches from one stage to the next and no further
     entries = []
     for index, cells in enumerate(slices):
+        stage_nets = cells[("east", 0)][1]
+        below = any(stage_nets["outp"] in (slices[k][("east", 0)][1]["inp"], slices[k][("east", 0)][1]["inn"])
+                    for k in range(index))
         for (side, tier), placement in cells.items():
-            entries.append((side, index * pitch + sum(tier_height[:tier]) + tier * SLICE_GAP, placement))
+            offset = sum(tier_height[:tier]) + tier * SLICE_GAP
+            if below:
+                offset = pitch - SLICE_GAP - offset - tier_height[tier]
+            entries.append((side, index * pitch + offset, placement))
     heights = {"west": len(slices) * pitch, "east": len(slices) * pitch}
     for placement in others:
         side = OTHER_SIDE.get(placement[0], "east")
@@ -468,7 +587,7 @@ def build_top(layout, top, built, placements, ports):
     family = {nets[port]: port for name, nets, _ in placements if name == "lipari_ring_stage"
               for port in ("outp", "outn")}
     line_x, dummy_x = {}, [BUS_WIDTH / 2]
-    for group in ("outp", "outn"):
+    for group in ("outn", "outp"):
         ends = []
         for net in sorted((n for n in spans if family[n] == group), key=lambda n: spans[n][0]):
             free = [i for i, end in enumerate(ends) if end + 1.0 < spans[net][0]]
