@@ -5,23 +5,59 @@ The drawn core (lipari_core) is written by ``layout/lipari_core.py`` with klayou
 built by ``make layout`` into build/gds/lipari_core.gds. ``make layout-png`` draws
 doc/lipari_core_layout.png from it. The script reads the subcircuits of the three core netlists
 and draws every MOSFET of them, so a change of W, L or nf in the netlists needs no edit of the
-script. Device order along each cell row and the track order nearest the devices are written out
-in the script. The floorplan is found from the connectivity of the core netlist.
+script. The device order along each row and the order of the phase tracks are written out in the
+script, and devices that the order does not name are placed after it in netlist order. The
+floorplan is found from the connectivity of the core netlist.
 
 Cells
 -----
 
-Each cell is one row of transistor fingers under a channel of horizontal met2 tracks. Every
-source, drain and gate has its own met1 stub that runs straight up to the track of its net, and
-nets whose spans do not overlap share a track. The phase tracks take the slots nearest the
-devices, so the phase stubs are the shortest in the cell. Devices are split into at least nf
-fingers of at most 1.5 um in the arbiters and 4 um in the ring, and fingers that meet on the same
-net share their diffusion. A series pair of equal finger count is interleaved as rail, outer gate,
-inner node, inner gate, output, inner gate, inner node, outer gate, rail. The outer device of a
-pair is the one with a terminal on a rail, whatever its place in the netlist. Where the two
-devices of a pair have different finger counts, they are drawn one after the other and their
-inner nodes are tied by a short track. Each nmos run starts with a substrate tap and each pmos run
-sits in its own nwell with an n tap, with a further tap every eight fingers.
+Each cell has an nmos row and a pmos row that face each other across a lane. The lane carries
+the cell's phase nets and nothing else. Every other net runs in a channel of horizontal met2
+tracks on the outer side of its row, reached by met1 stubs, and nets whose spans do not overlap
+share a track. A net that both channels carry joins them on a vertical met3 connector placed
+beyond the end of the phase tracks.
+
+A phase gate is contacted on the lane side of its row. The fingers of one phase gate are strapped
+in li1 just beside the diffusion, and one stub runs from the end of the strap nearest the bus to
+the net's track in the lane. Where the fingers of one gate enclose those of another, as the A
+fingers of an ABBA quad enclose the B fingers, the outer gate is contacted 0.65 um further into
+the lane, so both straps fit in li1. A phase source or drain drops into the lane on the stub of
+its own contact column. Each phase track runs from the west edge of the cell, which faces the
+phase bus, to the last terminal of its net, and phase tracks are kept apart by free slots.
+
+Both rows carry stubs into the lane, so the pmos row is shifted along x, in 0.05 um steps, until
+none of its lane stubs comes within met1 spacing of an nmos lane stub. Two stubs of one net may
+lie exactly in line. The script stops if no shift below 2 um does this.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Lane tracks, from the nmos side
+     - Phase track length (um)
+   * - lipari_ring_stage
+     - inp, free, outp, free, outn, free, inn
+     - 3.1 to 12.3
+   * - lipari_arb_cell, lipari_arb_dummy
+     - inp, three free, inn
+     - 3.3 and 4.1
+   * - lipari_cbuf, lipari_cbuf_load
+     - in
+     - 1.9
+
+A stage output sits beside the input that moves the same way, and the two outputs, which move
+opposite ways, are one free slot apart. In the ring stage the data devices, keepers and reset are
+nearest the bus and the wide gating devices at the far end of each row, so no gating finger
+lengthens a phase track. The inner node between a data device and its gating device is
+contacted on both diffusions and joined by a channel track.
+
+Devices are split into at least nf fingers of at most 0.9 um in the arbiters and 2.3 um in the
+ring stage, and fingers that meet on the same net share their diffusion. A series pair of equal
+finger count is interleaved as rail, outer gate, inner node, inner gate, output, inner gate, inner
+node, outer gate, rail. The outer device of a pair is the one with a terminal on a rail. Each row
+starts with a substrate or well tap and has a further tap every eight fingers, and the pmos row
+sits in its own nwell.
 
 .. list-table::
    :header-rows: 1
@@ -29,35 +65,43 @@ sits in its own nwell with an n tap, with a further tap every eight fingers.
    * - Cell
      - Contents
      - Placed
+     - Size (um)
    * - lipari_arb_cell
      - one arbiter
      - 16
+     - 44.4 by 11.5
    * - lipari_arb_dummy
      - spare arbiter, preamps only
      - 8
+     - 26.2 by 10.3
    * - lipari_ring_stage
      - one pseudo-differential stage with keepers and reset
      - 8
+     - 25.1 by 13.1
    * - lipari_cbuf
      - counter buffer
      - 2
+     - 9.0 by 7.3
    * - lipari_cbuf_load
      - dummy counter-buffer load
      - 14
+     - 2.8 by 3.4
    * - lipari_ring_drive
      - run, keep and reset drivers of the ring
      - 1
+     - 36.9 by 17.5
    * - lipari_arb_tree
      - strobe drivers and the end-of-conversion tree
      - 1
+     - 40.8 by 24.6
 
 Floorplan
 ---------
 
 The core is one column of eight slices, one for each ring stage, in the folded order s0 s7 s1 s6
 s2 s5 s3 s4. Every stage-to-stage link therefore spans two slices, except s7 to s0 and s3 to s4,
-which span one. A short phase bus of vertical met3 lines runs up the middle of the column, with
-cells on either side of it.
+which span one. A phase bus of vertical met3 lines runs up the middle of the column, with cells on
+either side of it.
 
 A slice holds exactly the cells whose phases are all terminals of its stage. Stage i drives p(i)
 and p(i+8), so the slice of stage i holds the arbiter on those two outputs, the odd arbiter and
@@ -81,14 +125,18 @@ it shares.
      - counter buffer or load on outn
      - counter buffer or load on outp
 
-Every slice has the same tiers and the same pitch, so every phase meets the same cells at the
-same distances. Each phase line runs from its stage output in one slice to the next stage's input
-in another. Every line is made as long as the longest (84 um). The outp lines (p0 to p7) and the
-outn lines (p8 to p15) are packed onto four tracks each at a 1.2 um pitch, with a vss dummy line
-between the two groups and at each side of the bus, so that no phase line runs beside its own
-complement. Phase tracks of the west
-cells reach their line on met2. Those of the east cells rise to met4 beside the bus and cross to
-their line on met4, and the script stops if two such crossings come closer than 0.7 um.
+The slices of s4 to s7, whose next stage lies lower in the column, have their tiers in reverse
+order, with the stage at the top. Every phase line then reaches from the stage that drives it to
+the stage that it drives and no further. Every slice has the same tiers and the same pitch, so
+every phase meets the same cells at the same distances, and every line is made as long as the
+longest (85.8 um).
+
+The outn lines (p8 to p15) take the west half of the bus and the outp lines (p0 to p7) the east
+half, because an outp line has four of its six cells on the east side. Each half packs its lines
+onto four tracks at a 1.2 um pitch, with a vss dummy line between the halves and at each side of
+the bus, so that no phase line runs beside its own complement. Phase tracks of the west cells
+reach their line on met2. Those of the east cells rise to met4 beside the bus and cross to their
+line on met4, and the script stops if two such crossings come closer than 0.7 um.
 
 Every other net runs on a met3 line of a service bus on the outer side of each column of cells.
 Nets that both service buses carry are joined by met4 straps above the column. The ring drivers
@@ -100,9 +148,9 @@ Matching
 
 In every arbiter and spare arbiter the input pairs (Xn1 and Xn2, Xp1 and Xp2) are split into two
 fingers each and placed as A B B A on a shared tail diffusion, with a dummy finger tied to the rail
-at each end. The quads sit at the cell edge that faces the phase bus. The inp and inn tracks take
-the second and fourth slots of the channel, with a free slot on either side, and are cut to the
-same length.
+at each end. The quads sit at the start of their rows, next to the west edge.
+The B gates are strapped at the first contact level and the A gates at the second, and the inp
+and inn tracks are four slots apart.
 
 Ports
 -----
@@ -129,8 +177,9 @@ Results
 -------
 
 The checks below come from ``signoff run signoff/lipari_core.toml`` of this revision. The wire
-capacitance is summed from the capacitors of ``signoff extract signoff/lipari_core.toml`` that
-touch each net, to ground and to every other net.
+capacitance of a net is the sum of the capacitors of ``signoff extract signoff/lipari_core.toml``
+that touch it, to ground and to every other net. The figures for a cell alone come from the same
+extraction of the cell written with its ports labelled (``layout/lipari_core.py CELL``).
 
 .. list-table::
    :header-rows: 1
@@ -144,22 +193,81 @@ touch each net, to ground and to every other net.
    * - Fault phase_via_left_out (tests/faults/core_phase_via.patch)
      - caught by LVS
    * - Area
-     - 58,728 um2 (208.7 um by 281.5 um)
+     - 49,826 um2 (155.1 um by 321.3 um)
    * - Wire capacitance (Magic, whole core)
-     - 7,668 fF
-   * - Wire capacitance a phase node, p0 to p7
-     - 66.5 to 73.8 fF
-   * - Wire capacitance a phase node, p8 to p15
-     - 72.1 to 78.6 fF
-   * - core_order (bench core, extracted)
-     - not measured at any corner, because the bench's 7.6 ns free run finds no third rising
-       crossing of p0 - p8 (the second falls at 6.76 ns at tt and 5.68 ns at ff_hot, and at
-       neither slow corner is there a second one)
+     - 5,265 fF
+   * - Phase line length
+     - 85.8 um
 
-The free-running tau below comes from the circuit of the core bench with its free run lengthened
-to 16 ns and the conversions left out, run by ``signoff sim ... core --corner tt`` on the
-extracted core (signoff/lipari_core.toml) and on the schematic with its 3 fF phase-wire estimates
-(signoff/lipari.toml). It is not a bench of the project, and the other corners were not run.
+.. list-table:: Wire on each phase node, whole core
+   :header-rows: 1
+
+   * - Phase
+     - Wire (fF)
+     - Phase
+     - Wire (fF)
+   * - p0
+     - 29.6
+     - p8
+     - 29.9
+   * - p1
+     - 30.5
+     - p9
+     - 30.6
+   * - p2
+     - 29.7
+     - p10
+     - 29.4
+   * - p3
+     - 30.6
+     - p11
+     - 30.5
+   * - p4
+     - 29.5
+     - p12
+     - 29.8
+   * - p5
+     - 31.6
+     - p13
+     - 30.9
+   * - p6
+     - 29.6
+     - p14
+     - 29.6
+   * - p7
+     - 31.1
+     - p15
+     - 30.8
+
+.. list-table:: Wire on each phase port, cells alone
+   :header-rows: 1
+
+   * - Cell
+     - Port
+     - Wire (fF)
+   * - lipari_ring_stage
+     - outp, outn
+     - 4.0, 4.3
+   * - lipari_ring_stage
+     - inp, inn
+     - 2.2, 1.8
+   * - lipari_arb_cell
+     - inp, inn
+     - 1.8, 1.5
+   * - lipari_arb_dummy
+     - inp, inn
+     - 1.8, 1.5
+   * - lipari_cbuf, lipari_cbuf_load
+     - in
+     - 0.6
+
+A phase carries one stage output, one stage input, three arbiter inputs and one buffer input,
+which add up to 11.5 to 12 fF inside the cells. The other 18 fF or so is the phase line and the
+met2 and met4 wires that join the cells to it.
+
+The extracted tau below comes from bench core in the same ``signoff run`` (core_order row) and
+the schematic tau from ``signoff sim signoff/lipari.toml core --corner tt --samples 0 -j 1``,
+with its 3 fF phase-wire estimates. The schematic was not simulated at the other corners.
 
 .. list-table::
    :header-rows: 1
@@ -168,11 +276,29 @@ extracted core (signoff/lipari_core.toml) and on the schematic with its 3 fF pha
      - Schematic tau (ps)
      - Extracted tau (ps)
      - Ratio
+     - core_order errors, extracted
    * - tt
-     - 83.3
-     - 236.7
-     - 2.84
+     - 62.5
+     - 137.4
+     - 2.20
+     - 16 of 16 stops
+   * - ff_hot
+     - not run
+     - 108.0
+     -
+     - 16 of 16 stops
+   * - ss_cold
+     - not run
+     - not measured
+     -
+     - no value
+   * - ss_hot
+     - not run
+     - not measured
+     -
+     - no value
 
-The extracted core is far from the 60 ps LSB of the specification. The phase nodes carry
-more wire than devices, and most of it is inside the cells. The design notes give the split
-under Core layout.
+At ss_cold and ss_hot the second rising crossing of p0 - p8 falls at 6.41 ns and 6.22 ns of the
+bench's 7.6 ns free run and there is no third, so the bench has no tau and runs no conversion.
+The extracted core is far from the 60 ps LSB of the specification, and most of its phase wire
+is on the phase lines. The design notes give the reasons under Core layout.

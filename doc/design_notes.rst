@@ -151,40 +151,34 @@ Narrow shield lines
 met4 crossings too close
    The preamp-only spare arbiter first took the default track order, so its inp and inn tracks
    lay 0.42 um apart and their met4 crossings of the phase bus violated the 0.3 um met4 spacing
-   and shorted phases. It has the arbiter's track order, and the script stops when two met4
+   and shorted phases. It has the arbiter's lane order, and the script stops when two met4
    crossings come closer than 0.7 um.
 
+Lane stubs of the two rows
+   The nmos and pmos rows both drop stubs into the lane. With 1.15 um fingers in the ring stage an
+   outp drain stub of one row landed 0.16 um from an outn gate stub of the other, which LVS
+   reported as outp shorted to outn. The pmos row is shifted along x until none of its lane stubs
+   comes within met1 spacing of an nmos stub, and the script stops if no shift below 2 um does
+   this.
+
 Phase nodes slowed by wire
-   The column of slices keeps every phase line to 84 um, but each phase node carries 66 to
-   79 fF of extracted wire against the 3 fF that the schematic estimated. About two thirds of it
-   is inside the cells, where every phase finger has its own met1 stub beside the stubs of its
-   source and drain. The table gives the wire on each phase port of a cell, extracted from the
-   cell alone with its ports labelled (``layout/lipari_core.py CELL``, then ``signoff extract``).
-   A phase carries one stage output, one stage input, three arbiter inputs and one buffer input,
-   which adds up to 48 to 55 fF. The rest, about 20 fF, is the bus line and the tracks and
-   crossings that reach it. The 10 to 15 fF that would keep the extracted ring within 10% of the
-   schematic needs a cell style in which the phase gates of a quad and the stage outputs are
-   joined in li1 or poly beside the row, rather than by stubs through the channel. Cells in two
-   or more rows of fingers, which would also halve the length of the stage's phase tracks, are not
-   drawn. The extracted ring runs 2.84 times slower than the schematic at tt (table of the core
-   layout reference), and the core bench's free run finds no whole ring period, so core_order is
-   not measured.
+   Each phase node carries about 30 fF of extracted wire against the 3 fF that the schematic
+   estimated, and the extracted ring runs 2.2 times slower than the schematic at tt (Results of
+   the core layout reference). Inside the cells the phase nets keep to the lane, so a cell adds
+   1.5 to 4.3 fF to a phase. The larger part, about 18 fF, is the 85.8 um phase line and the
+   wires that join the cells to it. A line spans two slices, because in the folded order every
+   stage drives a stage two slices away, and a slice is 34.6 um tall (stage, arbiter and buffer
+   tiers, with the 7.3 um counter buffer setting the third tier). The line length follows the
+   slice pitch, not the spacing of the lines. Trial extractions (``signoff extract``) with the
+   lines at 0.8 to 2.0 um pitch, or with lines from opposite ends of the column side by side,
+   moved coupling between neighbours onto vss and did not lower the highest phase.
 
-   .. list-table:: Magic extraction, cells alone
-      :header-rows: 1
-
-      * - Port
-        - Wire (fF)
-      * - lipari_ring_stage outp, outn
-        - 14.7, 16.6
-      * - lipari_ring_stage inp, inn
-        - 9.5, 15.4
-      * - lipari_arb_cell inp, inn
-        - 7.4, 8.6
-      * - lipari_arb_dummy inp, inn
-        - 6.3, 7.5
-      * - lipari_cbuf_load in
-        - 1.5
+   The gated stage has small data devices, so its phase nodes carry little device load. At tt
+   the extracted tau grows by about 75 ps for the 27 fF of wire beyond the schematic's estimate.
+   Taken as linear, that puts the wire that would keep the extracted ring within 15% of the
+   schematic at about 6 fF a phase, which is less than the cells alone hold now. A ring that fast
+   needs a shorter slice or another floorplan, with the arbiters and buffers of a phase between
+   the two stages that it joins, as well as smaller cells.
 
 Front end (qfe)
 ---------------
