@@ -67,7 +67,7 @@ BUS_PITCH = 0.80
 PHASE_PITCH = 1.20
 TAP_EVERY = 8
 GATE_CONTACT = 0.335    # diffusion edge to gate contact centre
-GATE_LEVEL = 0.65       # second row of lane gate contacts, below the first
+GATE_LEVEL = 0.65       # second level of lane gate contacts, further into the lane
 CONNECTOR_PITCH = 0.80
 
 
