@@ -503,14 +503,14 @@ def folded(stages):
 
 
 def slot(used):
-    """Side and tier of a cell in its slice, from the stage ports whose phases it takes."""
-    if used == {"outp", "outn"}:
-        return "east", 1
-    if "inp" in used:
-        return "west", 0
-    if "inn" in used:
-        return "west", 1
-    return ("east" if "outp" in used else "west"), 2
+    """Side and place of a cell in its slice, counted from the end that faces the previous stage,
+    from the stage ports whose phases it takes."""
+    places = {
+        frozenset({"outp"}): ("east", 0), frozenset({"outp", "outn"}): ("east", 2),
+        frozenset({"inp", "outn"}): ("west", 0), frozenset({"outp", "inn"}): ("west", 1),
+        frozenset({"outn"}): ("west", 2),
+    }
+    return places[frozenset(used)]
 
 
 def assign_slices(placements):
@@ -518,7 +518,7 @@ def assign_slices(placements):
     stages would do, the one that drives more of them."""
     stages = folded([p for p in placements if p[0] == "lipari_ring_stage"])
     roles = [{nets[port]: port for port in PHASE_PORTS[name]} for name, nets, _ in stages]
-    slices = [{("east", 0): stage} for stage in stages]
+    slices = [{("east", 1): stage} for stage in stages]
     others = []
     for placement in placements:
         name, nets, path = placement
@@ -550,23 +550,34 @@ def via_stack(top, x, y, low, high):
 def build_top(layout, top, built, placements, ports):
     slices, others = assign_slices(placements)
 
-    # slices up the column, with the ring drivers and the tree above them
-    tiers = 1 + max(tier for cells in slices for _, tier in cells)
-    tier_height = [max(built[p[0]][2] for cells in slices for (_, t), p in cells.items() if t == tier)
-                   for tier in range(tiers)]
-    pitch = sum(tier_height) + tiers * SLICE_GAP
-    # a slice whose stage drives a stage further down the column has its tiers upside down, so
+    # slices up the column, with the ring drivers and the tree above them; each side of a slice is
+    # a stack of its own, so the pitch is the taller stack of a slice with counter-buffer loads
+    def stack(cells, side):
+        return [cells[place] for place in sorted(place for place in cells if place[0] == side)]
+
+    def stack_height(cells):
+        return sum(built[name][2] + SLICE_GAP for name, _, _ in cells)
+
+    pitch = max(stack_height(stack(cells, side)) for cells in slices[1:] for side in ("west", "east"))
+    # a slice whose stage drives a stage further down the column is stacked upside down, so
     # that every phase line reaches from one stage to the next and no further
     entries = []
     for index, cells in enumerate(slices):
-        stage_nets = cells[("east", 0)][1]
-        below = any(stage_nets["outp"] in (slices[k][("east", 0)][1]["inp"], slices[k][("east", 0)][1]["inn"])
+        stage_nets = cells[("east", 1)][1]
+        below = any(stage_nets["outp"] in (slices[k][("east", 1)][1]["inp"], slices[k][("east", 1)][1]["inn"])
                     for k in range(index))
-        for (side, tier), placement in cells.items():
-            offset = sum(tier_height[:tier]) + tier * SLICE_GAP
-            if below:
-                offset = pitch - SLICE_GAP - offset - tier_height[tier]
-            entries.append((side, index * pitch + offset, placement))
+        for side in ("west", "east"):
+            column = stack(cells, side)
+            # the slice of s0 holds the two counter buffers, which are taller than the loads; it
+            # is the lowest slice, so its stacks grow downward and leave the pitch alone
+            offset = min(0, pitch - stack_height(column))
+            if offset and (index or below):
+                sys.exit("a slice taller than the pitch is not the lowest one")
+            for placement in column:
+                height = built[placement[0]][2]
+                y = pitch - SLICE_GAP - offset - height if below else offset
+                entries.append((side, index * pitch + y, placement))
+                offset += height + SLICE_GAP
     heights = {"west": len(slices) * pitch, "east": len(slices) * pitch}
     for placement in others:
         side = OTHER_SIDE.get(placement[0], "east")
@@ -598,6 +609,7 @@ def build_top(layout, top, built, placements, ports):
             line_x[net] = dummy_x[-1] + (free[0] + 1) * PHASE_PITCH
         dummy_x.append(dummy_x[-1] + (len(ends) + 1) * PHASE_PITCH)
     bus_left, bus_right = -0.3, dummy_x[-1] + BUS_WIDTH / 2 + 0.3
+    bottom = min(y for _, y, _ in entries) - 0.5
 
     # service nets of each side; a net with one connection in the core needs no line
     uses = {}
@@ -687,7 +699,7 @@ def build_top(layout, top, built, placements, ports):
     for net, (low, high) in spans.items():
         top.box("met3", line_x[net] - BUS_WIDTH / 2, low, line_x[net] + BUS_WIDTH / 2, high)
     for lx in dummy_x:
-        top.box("met3", lx - BUS_WIDTH / 2, -0.5, lx + BUS_WIDTH / 2, strap_y[BUS_DUMMY] + 0.3)
+        top.box("met3", lx - BUS_WIDTH / 2, bottom, lx + BUS_WIDTH / 2, strap_y[BUS_DUMMY] + 0.3)
 
     for net, y in strap_y.items():
         xs = [lx for (side, n), lx in service_x.items() if n == net]
