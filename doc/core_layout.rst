@@ -73,11 +73,11 @@ sits in its own nwell.
    * - lipari_arb_dummy
      - spare arbiter, preamps only
      - 8
-     - 26.2 by 10.3
+     - 26.2 by 10.2
    * - lipari_ring_stage
      - one pseudo-differential stage with keepers and reset
      - 8
-     - 25.1 by 13.1
+     - 21.9 by 13.1
    * - lipari_cbuf
      - counter buffer
      - 2
@@ -89,7 +89,7 @@ sits in its own nwell.
    * - lipari_ring_drive
      - run, keep and reset drivers of the ring
      - 1
-     - 36.9 by 17.5
+     - 28.4 by 17.4
    * - lipari_arb_tree
      - strobe drivers and the end-of-conversion tree
      - 1
@@ -106,37 +106,43 @@ either side of it.
 A slice holds exactly the cells whose phases are all terminals of its stage. Stage i drives p(i)
 and p(i+8), so the slice of stage i holds the arbiter on those two outputs, the odd arbiter and
 the spare arbiter that each take one output and one input of the stage, and the two counter
-buffers or loads on its outputs. The side and tier of each cell follow from the stage ports that
-it shares.
+buffers or loads on its outputs. The side and place of each cell follow from the stage ports
+that it shares. Each side of a slice is a stack of its own, and the cells of the two sides are
+not aligned in tiers.
 
 .. list-table::
    :header-rows: 1
 
-   * - Tier
+   * - Place, from the end away from the next stage
      - West of the bus (mirrored)
      - East of the bus
    * - 0
-     - arbiter on the stage input inp (the spare arbiter, or a15 in the twisted slice of s0)
-     - ring stage
+     - arbiter on inp and outn (the spare arbiter, or a15 in the twisted slice of s0)
+     - counter buffer or load on outp
    * - 1
-     - arbiter on the stage input inn (the odd arbiter, or b7 in the slice of s0)
-     - arbiter on both stage outputs (the even arbiter)
+     - arbiter on outp and inn (the odd arbiter, or b7 in the slice of s0)
+     - ring stage
    * - 2
      - counter buffer or load on outn
-     - counter buffer or load on outp
+     - arbiter on both stage outputs (the even arbiter)
 
-The slices of s4 to s7, whose next stage lies lower in the column, have their tiers in reverse
-order, with the stage at the top. Every phase line then reaches from the stage that drives it to
-the stage that it drives and no further. Every slice has the same tiers and the same pitch, so
-every phase meets the same cells at the same distances, and every line is made as long as the
-longest (85.8 um).
+The slice pitch is the taller stack of a slice with counter-buffer loads, 30.7 um (the east
+stack). The slice of s0 holds the two counter buffers, which are 3.9 um taller than the loads.
+It is the lowest slice, so its stacks grow downward from the pitch and leave every other slice
+where it is, and the script stops if a slice taller than the pitch is anywhere else. The slices
+of s4 to s7, whose next stage lies lower in the column, are stacked upside down. Every phase line
+then reaches from the stage that drives it to the stage that it drives and no further. The slices
+of s1 to s7 are alike apart from that reversal. The phases that touch the slice of s0 or take a
+one-slice link (s7 to s0, s3 to s4) meet their cells at other distances, so every line is made as
+long as the longest (76.2 um).
 
 The outn lines (p8 to p15) take the west half of the bus and the outp lines (p0 to p7) the east
 half, because an outp line has four of its six cells on the east side. Each half packs its lines
-onto four tracks at a 1.2 um pitch, with a vss dummy line between the halves and at each side of
-the bus, so that no phase line runs beside its own complement. Phase tracks of the west cells
-reach their line on met2. Those of the east cells rise to met4 beside the bus and cross to their
-line on met4, and the script stops if two such crossings come closer than 0.7 um.
+onto four tracks at a 1.2 um pitch (four lines overlap along the column), with a vss dummy line
+between the halves and at each side of the bus, so that no phase line runs beside its own
+complement. Phase tracks of the west cells reach their line on met2. Those of the east cells rise
+to met4 beside the bus and cross to their line on met4, and the script stops if two such
+crossings come closer than 0.7 um.
 
 Every other net runs on a met3 line of a service bus on the outer side of each column of cells.
 Nets that both service buses carry are joined by met4 straps above the column. The ring drivers
@@ -176,10 +182,11 @@ netlist.
 Results
 -------
 
-The checks below come from ``signoff run signoff/lipari_core.toml`` of this revision. The wire
-capacitance of a net is the sum of the capacitors of ``signoff extract signoff/lipari_core.toml``
-that touch it, to ground and to every other net. The figures for a cell alone come from the same
-extraction of the cell written with its ports labelled (``layout/lipari_core.py CELL``).
+The checks below come from ``signoff run signoff/lipari_core.toml -j 2`` of this revision. The
+wire capacitance of a net is the sum of the capacitors of ``signoff extract
+signoff/lipari_core.toml`` that touch it, to ground and to every other net. The figures for a cell
+alone come from the same extraction of the cell written with its ports labelled
+(``layout/lipari_core.py CELL``).
 
 .. list-table::
    :header-rows: 1
@@ -193,11 +200,13 @@ extraction of the cell written with its ports labelled (``layout/lipari_core.py 
    * - Fault phase_via_left_out (tests/faults/core_phase_via.patch)
      - caught by LVS
    * - Area
-     - 49,826 um2 (155.1 um by 321.3 um)
+     - 44,717 um2 (155.1 um by 288.3 um)
    * - Wire capacitance (Magic, whole core)
-     - 5,265 fF
+     - 5,086 fF
+   * - Slice pitch
+     - 30.7 um
    * - Phase line length
-     - 85.8 um
+     - 76.2 um
 
 .. list-table:: Wire on each phase node, whole core
    :header-rows: 1
@@ -207,37 +216,37 @@ extraction of the cell written with its ports labelled (``layout/lipari_core.py 
      - Phase
      - Wire (fF)
    * - p0
-     - 29.6
+     - 30.3
      - p8
-     - 29.9
+     - 28.7
    * - p1
-     - 30.5
+     - 29.3
      - p9
-     - 30.6
+     - 29.3
    * - p2
-     - 29.7
+     - 28.6
      - p10
-     - 29.4
+     - 28.2
    * - p3
-     - 30.6
+     - 29.2
      - p11
-     - 30.5
+     - 29.2
    * - p4
-     - 29.5
+     - 28.5
      - p12
-     - 29.8
+     - 28.4
    * - p5
-     - 31.6
+     - 30.3
      - p13
-     - 30.9
+     - 29.4
    * - p6
-     - 29.6
+     - 28.5
      - p14
-     - 29.6
+     - 28.3
    * - p7
-     - 31.1
+     - 28.5
      - p15
-     - 30.8
+     - 29.6
 
 .. list-table:: Wire on each phase port, cells alone
    :header-rows: 1
@@ -257,17 +266,18 @@ extraction of the cell written with its ports labelled (``layout/lipari_core.py 
    * - lipari_arb_dummy
      - inp, inn
      - 1.8, 1.5
-   * - lipari_cbuf, lipari_cbuf_load
+   * - lipari_cbuf_load
      - in
      - 0.6
 
 A phase carries one stage output, one stage input, three arbiter inputs and one buffer input,
-which add up to 11.5 to 12 fF inside the cells. The other 18 fF or so is the phase line and the
-met2 and met4 wires that join the cells to it.
+which add up to about 12 fF inside the cells. The other 16 to 18 fF is the phase line and the
+met2 and met4 wires that join the six cells to it across the bus.
 
 The extracted tau below comes from bench core in the same ``signoff run`` (core_order row) and
 the schematic tau from ``signoff sim signoff/lipari.toml core --corner tt --samples 0 -j 1``,
-with its 3 fF phase-wire estimates. The schematic was not simulated at the other corners.
+with its 3 fF phase-wire estimates. The schematic was not simulated at the other corners, and
+no mismatch sample was run on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -278,13 +288,13 @@ with its 3 fF phase-wire estimates. The schematic was not simulated at the other
      - Ratio
      - core_order errors, extracted
    * - tt
-     - 62.5
-     - 137.4
-     - 2.20
+     - 68.9
+     - 148.1
+     - 2.15
      - 16 of 16 stops
    * - ff_hot
      - not run
-     - 108.0
+     - 115.6
      -
      - 16 of 16 stops
    * - ss_cold
@@ -298,7 +308,7 @@ with its 3 fF phase-wire estimates. The schematic was not simulated at the other
      -
      - no value
 
-At ss_cold and ss_hot the second rising crossing of p0 - p8 falls at 6.41 ns and 6.22 ns of the
+At ss_cold and ss_hot the second rising crossing of p0 - p8 falls at 6.69 ns and 6.47 ns of the
 bench's 7.6 ns free run and there is no third, so the bench has no tau and runs no conversion.
 The extracted core is far from the 60 ps LSB of the specification, and most of its phase wire
-is on the phase lines. The design notes give the reasons under Core layout.
+is outside the cells. The design notes give the reasons under Core layout.

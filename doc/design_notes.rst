@@ -162,23 +162,30 @@ Lane stubs of the two rows
    this.
 
 Phase nodes slowed by wire
-   Each phase node carries about 30 fF of extracted wire against the 3 fF that the schematic
-   estimated, and the extracted ring runs 2.2 times slower than the schematic at tt (Results of
-   the core layout reference). Inside the cells the phase nets keep to the lane, so a cell adds
-   1.5 to 4.3 fF to a phase. The larger part, about 18 fF, is the 85.8 um phase line and the
-   wires that join the cells to it. A line spans two slices, because in the folded order every
-   stage drives a stage two slices away, and a slice is 34.6 um tall (stage, arbiter and buffer
-   tiers, with the 7.3 um counter buffer setting the third tier). The line length follows the
-   slice pitch, not the spacing of the lines. Trial extractions (``signoff extract``) with the
-   lines at 0.8 to 2.0 um pitch, or with lines from opposite ends of the column side by side,
-   moved coupling between neighbours onto vss and did not lower the highest phase.
+   Each phase node carries 28.2 to 30.3 fF of extracted wire against the 3 fF that the schematic
+   estimates, and the extracted ring runs 2.15 times slower than the schematic at tt (Results of
+   the core layout reference). Inside the cells the phase nets keep to the lane, so the six cells
+   on a phase add about 12 fF between them (stage output 4.0 to 4.3, stage input 1.8 to 2.2,
+   three arbiter inputs of 1.5 to 1.8, buffer input 0.6). The other 16 to 18 fF is the 76.2 um
+   phase line and the met2 and met4 wires that join the cells to it across the 13 um bus. In the
+   folded order every stage drives a stage two slices away, so a line spans about two slice
+   pitches. Each side of a slice is stacked on its own, not in tiers aligned across the bus, so
+   the 7.3 um counter buffers of the slice of s0 do not set a tier in every slice. The pitch is
+   30.7 um, against 34.6 um with aligned tiers, and the line 76.2 um against 85.8 um, which is
+   about 1.3 fF less on each phase.
 
-   The gated stage has small data devices, so its phase nodes carry little device load. At tt
-   the extracted tau grows by about 75 ps for the 27 fF of wire beyond the schematic's estimate.
-   Taken as linear, that puts the wire that would keep the extracted ring within 15% of the
-   schematic at about 6 fF a phase, which is less than the cells alone hold now. A ring that fast
-   needs a shorter slice or another floorplan, with the arbiters and buffers of a phase between
-   the two stages that it joins, as well as smaller cells.
+   A single column cannot go much further with these cells. A phase joins six cells 3.4 to 13.1 um
+   tall, spread over two slices, and a loop folded into one column has links two slices long. A
+   search over the side and order of every cell in the column (simulated annealing on the cell
+   heights and lane positions, a one-off script kept outside the project) found no placement
+   with a longest phase line below about 70 um. About 15 fF a phase leaves some 3 fF outside the
+   cells, which is roughly 20 um of line and joining wire at the 0.14 fF/um that the shorter
+   lines gave. The cells that a phase touches must then be far smaller along the bus. That is a
+   phase strip, with the eight stages and the input quads of the 24 arbiters (with their
+   cascodes) in one short row along the bus and the rest of each arbiter beyond them. The preamp
+   outputs (fna, fnb, fpa, fpb) would then run from the strip to their arbiters and must stay
+   short, because their capacitance slows the decision, which has little margin at ss_cold. The
+   phase strip is not drawn.
 
 Front end (qfe)
 ---------------

@@ -503,8 +503,8 @@ def folded(stages):
 
 
 def slot(used):
-    """Side and place of a cell in its slice, counted from the end that faces the previous stage,
-    from the stage ports whose phases it takes."""
+    """Side and place of a cell in its slice, counted from the end away from the next stage, from
+    the stage ports whose phases it takes."""
     places = {
         frozenset({"outp"}): ("east", 0), frozenset({"outp", "outn"}): ("east", 2),
         frozenset({"inp", "outn"}): ("west", 0), frozenset({"outp", "inn"}): ("west", 1),
