@@ -144,7 +144,7 @@ Core layout
 
 Implant gap at the well edge
    The nsdm of the last nmos and the nsdm of the first ntap in the nwell stood 0.35 um apart,
-   under the 0.38 um nsdm spacing. The nsdm now runs on across the gap between the two runs.
+   under the 0.38 um nsdm spacing. The nsdm runs on across the gap between the two runs.
 
 Contacts off the 5 nm grid
    Contact columns centred on a computed midpoint fell between grid points, and rounding left
@@ -152,27 +152,48 @@ Contacts off the 5 nm grid
 
 Narrow shield lines
    Vss shields of 0.30 um between the phase lines gave too little met3 enclosure for the via3 of
-   their strap. The shields were dropped. The phase bus has a vss dummy line at each end, so the
-   end phases see the same neighbours as the others, and no phase line carries a shield.
+   their strap, and they add load to every phase. The phase bus has no shields. A vss dummy line
+   at each side of it gives the outer tracks a neighbour, and the lines sit at a 1.2 um pitch to
+   keep their coupling low.
 
 met4 crossings too close
    The preamp-only spare arbiter first took the default track order, so its inp and inn tracks
    lay 0.42 um apart and their met4 crossings of the phase bus violated the 0.3 um met4 spacing
-   and shorted phases. It now has the arbiter's track order, and the script stops when two met4
+   and shorted phases. It has the arbiter's lane order, and the script stops when two met4
    crossings come closer than 0.7 um.
 
+Lane stubs of the two rows
+   The nmos and pmos rows both drop stubs into the lane. With 1.15 um fingers in the ring stage an
+   outp drain stub of one row landed 0.16 um from an outn gate stub of the other, which LVS
+   reported as outp shorted to outn. The pmos row is shifted along x until none of its lane stubs
+   comes within met1 spacing of an nmos stub, and the script stops if no shift below 2 um does
+   this.
+
 Phase nodes slowed by wire
-   The drawn core puts 118 to 127 fF of wire on each phase node, against the 3 fF that the
-   schematic estimated, and the extracted ring runs three to four times slower than the
-   schematic (table of the core layout reference). The core bench's free run lasts 7.6 ns and
-   finds at most one crossing of p0 - p8 on the extracted core, so core_order is not measured at
-   any corner. A first floorplan, with vss shields between the phase lines, carried about 195 fF a
-   phase. Dropping the shields, moving the input quads to the cell edge that faces the bus,
-   sharing diffusion and channel tracks, a third stack for the counter buffers and a 0.8 um bus
-   pitch brought it to the present value. The rest comes from the layout style and is not fixed.
-   One channel track a net makes every cell 10 to 13 um tall, so the phase bus runs about 200 um
-   along 48 cells, and each phase connection crosses the whole bus. Only a denser cell style, with
-   local wiring in li1 and met1 and fewer, shared channels, can bring tau near the schematic.
+   Each phase node carries 28.2 to 30.3 fF of extracted wire against the 3 fF that the schematic
+   estimates, and the extracted ring runs 2.15 times slower than the schematic at tt (Results of
+   the core layout reference). Inside the cells the phase nets keep to the lane, so the six cells
+   on a phase add about 12 fF between them (stage output 4.0 to 4.3, stage input 1.8 to 2.2,
+   three arbiter inputs of 1.5 to 1.8, buffer input 0.6). The other 16 to 18 fF is the 76.2 um
+   phase line and the met2 and met4 wires that join the cells to it across the 13 um bus. In the
+   folded order every stage drives a stage two slices away, so a line spans about two slice
+   pitches. Each side of a slice is stacked on its own, not in tiers aligned across the bus, so
+   the 7.3 um counter buffers of the slice of s0 do not set a tier in every slice. The pitch is
+   30.7 um, against 34.6 um with aligned tiers, and the line 76.2 um against 85.8 um, which is
+   about 1.3 fF less on each phase.
+
+   A single column cannot go much further with these cells. A phase joins six cells 3.4 to 13.1 um
+   tall, spread over two slices, and a loop folded into one column has links two slices long. A
+   search over the side and order of every cell in the column (simulated annealing on the cell
+   heights and lane positions, a one-off script kept outside the project) found no placement
+   with a longest phase line below about 70 um. About 15 fF a phase leaves some 3 fF outside the
+   cells, which is roughly 20 um of line and joining wire at the 0.14 fF/um that the shorter
+   lines gave. The cells that a phase touches must then be far smaller along the bus. That is a
+   phase strip, with the eight stages and the input quads of the 24 arbiters (with their
+   cascodes) in one short row along the bus and the rest of each arbiter beyond them. The preamp
+   outputs (fna, fnb, fpa, fpb) would then run from the strip to their arbiters and must stay
+   short, because their capacitance slows the decision, which has little margin at ss_cold. The
+   phase strip is not drawn.
 
 Front end (qfe)
 ---------------
