@@ -119,11 +119,66 @@ Offset search lost its bounds
    error. The bounds are kept in control-language variables.
 
 Offset large at the edges of the common-mode range
-   With mismatch the p0/p8 arbiter's input offset is 5 to 14 mV at mid-rail, where the even
-   arbiters decide, but up to the 80 mV end of the search at 0.25 or 0.75 vdd, where only one
-   preamp conducts well and the odd arbiters decide (signoff sim, bench arb, ss_cold, mismatch
-   samples, schematic). Two-finger inputs did not reduce it, so the weakly conducting preamp and
-   the latch set it, not the input pair. It is not fixed, and the offset row fails.
+   With mismatch the p0/p8 arbiter's input offset is 3 to 34 mV at mid-rail, but the worse of
+   0.25 and 0.75 vdd is 37 to 80 mV, above 60 mV in seven of ten samples, and 80 mV is the end of
+   the search (signoff sim, bench arb, ss_cold, 10 samples, schematic). The weakly conducting
+   preamp does not cause it. At either edge the strongly conducting preamp carries its drains past
+   the release threshold within about 100 ps, so both latch outputs are let go almost together.
+   The latch then holds both outputs near 0.7 V for about 0.6 ns and resolves on its own mismatch.
+   At 0.75 vdd the lvt pair also runs in triode under the cascodes, whose threshold then moves the
+   current more than the input does.
+   A 20 mV source in series with one gate of a matched pair moves the offset as follows (copy of
+   bench arb with only the p0/p8 arbiter and its four neighbours, ss_cold, schematic, 1.25 mV
+   resolution).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - 0.25 vdd (mV)
+        - 0.75 vdd (mV)
+      * - Xp1 (pmos input)
+        - 20.0
+        - 0
+      * - Xn1 (lvt input)
+        - 0
+        - 20.0
+      * - Xpk1 (pmos cascode)
+        - 8.8
+        - 0
+      * - Xnk1 (nmos cascode)
+        - 0
+        - 38.8
+      * - Xlap (latch pmos)
+        - 23.8
+        - 80 or more
+      * - Xha1 (release, nmos preamp)
+        - 0
+        - 20.0
+      * - Xgan (release inverter)
+        - 3.8
+        - 0
+
+   The latch pmos (9.6 mV sigma) and the nmos cascode (10.8 mV sigma) are therefore larger terms
+   than the input pair at 0.75 vdd. A preamp that is slower at the edges integrates for longer and
+   opens a wider gap between the two releases. A 1.5 um long nmos tail (Xnt) and a 0.42/0.3 um pmos
+   tail (Xpt) bring the latch pmos term down to 8.8 mV at 0.25 vdd and 21 mV at 0.75 vdd, the
+   nmos cascode to 10 mV and the release device to 5 mV. The latch tail then fights the hold
+   stacks for longer, and one read of the arbiter block draws 11% more charge at tt (copy of bench
+   arb with zero-volt sources in the supplies, tt, schematic). Low-threshold cascodes left the latch
+   term at 0.75 vdd unchanged.
+
+   With the latch tail (Xlt) cut to 1 um to pay for the slower preamps, the offset fell to 13 to
+   69 mV, and one sample of ten stayed above 60 mV with 69.1 mV at 0.25 vdd, where it gave 79.7 mV
+   before (signoff sim, bench arb, ss_cold, 10 samples, schematic). The charge of a read was still 0.5%
+   above that of the present cell, and the 1 mV decision at 0.35 vdd rose from 1.55 ns to 1.96 ns
+   (signoff sim, bench arb, ss_cold, schematic). A 1.5 um latch tail kept 4.5% of the extra
+   charge. In the failing sample the thresholds of the pmos input pair alone differ by 52 mV (the
+   drawn thresholds printed from a copy of that sample's deck), so the row holds there only if the
+   devices after the pair add less than 8 mV. None of these sizes
+   went into the cell, and the offset row stays pending. The extra charge is the current that the
+   latch tail drives through the hold stacks until the release, so a release stage without that
+   path is needed before the preamps can be slowed.
 
 Late end of conversion at a stop on a crossing
    The core bench samples eoc 2 ns after the read-A strobe source. At ss_cold one of its sixteen
