@@ -129,13 +129,13 @@ LSB of that corner (make vex, signoff sim of bench conversion, schematic).
 
 | corner | LSB (ps) | codes at 2 ns, VEX 0.8, 1.2, 1.5 V | codes at 5 ns | offset at 0.8 V | offset at 1.5 V |
 |---|---|---|---|---|---|
-| tt | 40.5 | 46, 51, 52 | 120, 125, 126 | -5 LSB (-203 ps) | +1 LSB (+41 ps) |
-| ss_cold | 57.7 | 31, 37, 38 | 84, 89, 90 | -6 and -5 LSB (about -320 ps) | +1 LSB (+58 ps) |
-| ss_hot | 56.6 | 33, 37, 38 | 86, 90, 91 | -4 LSB (-226 ps) | +1 LSB (+57 ps) |
-| ff_hot | 31.6 | 60, 64, 65 | 155, 159, 160 | -4 LSB (-126 ps) | +1 LSB (+32 ps) |
+| tt | 33.3 | 56, 62, 63 | 147, 152, 153 | -6 and -5 LSB (about -183 ps) | +1 LSB (+33 ps) |
+| ss_cold | 47.6 | 39, 45, 46 | 102, 108, 110 | -6 LSB (-286 ps) | +1 and +2 LSB (about +71 ps) |
+| ss_hot | 47.6 | 41, 46, 47 | 105, 109, 111 | -5 and -4 LSB (about -214 ps) | +1 and +2 LSB (about +71 ps) |
+| ff_hot | 26.8 | 72, 77, 78 | 184, 189, 190 | -5 LSB (-134 ps) | +1 LSB (+27 ps) |
 
 At VEX = 0.8 V the anode takes longer to reach the trip, so a conversion reads 4 to 6 LSB low,
-and at 1.5 V it reads one LSB high. The offset is a constant of the channel at one VEX and
+and at 1.5 V it reads one or two LSB high. The offset is a constant of the channel at one VEX and
 temperature and leaves the LSB unchanged.
 
 ## Intervals below the range
