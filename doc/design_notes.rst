@@ -677,11 +677,10 @@ the locked rows, so CI never runs it. ff_cold holds the fastest ring.
      - low
 
 Every figure below comes from ``signoff sim corners/lipari_crossed.toml BENCH --corner CORNER``
-on the schematic, one run a bench and corner, and every row of the configuration is met. The ring,
-arbiter and core netlists are those of this revision. qfe, engen and cnt hold no kit resistor or
-capacitor, so their figures at ss_hot_rclow, ss_cold_rclow and ff_hot_rchigh equal those at
-ss_hot, ss_cold and ff_hot. The cnt bench counts at 1.25 GHz at 1.62 V, above the ring's 0.74 GHz
-at ff_hot_lowv (core tau 84.3 ps).
+on the schematic, one run a bench and corner, and every row of the configuration is met. qfe,
+engen and cnt hold no kit resistor or capacitor, so their figures at ss_hot_rclow, ss_cold_rclow
+and ff_hot_rchigh equal those at ss_hot, ss_cold and ff_hot. The cnt bench counts at 1.25 GHz at
+1.62 V, above the ring's 0.89 GHz at ff_hot_lowv (core tau 70.2 ps).
 
 .. list-table::
    :header-rows: 1
@@ -729,12 +728,13 @@ at ff_hot_lowv (core tau 84.3 ps).
      - 0 (2.5 GHz)
      - 0 (2.5 GHz)
 The ring, arbiter and core benches at the same corners (``make crossed``, schematic) give the
-figures below. With the arbiter latch at 1.5 um, core_order was missed at two corners, one stop
-of sixteen each. At ss_cold_rclow the ninth read A had the right code (14) but eoc was still low
-2 ns after the strobe, and at ff_cold read A gave 15, 16, 15, 16 over four stops a quarter LSB
-apart. Both are mended by the 2.5 um latch (see Arbiters). The core figures at those two
-corners below are taken with it (signoff sim corners/lipari_crossed.toml core, schematic), the
-others and the arbiter figures with the 1.5 um latch, which decides 1 mV about 20 ps slower.
+figures below. The ring-stage and core figures are those of the rail-gated ring of this revision
+(make crossed with the ringstage and core benches). The arbiter figures were taken with a 1.5 um
+latch, which decides 1 mV about 20 ps slower than the 2.5 um latch of this revision. With that
+latch, core_order was missed at two corners, one stop of sixteen each. At ss_cold_rclow the ninth
+read A had the right code (14) but eoc was still low 2 ns after the strobe, and at ff_cold read A
+gave 15, 16, 15, 16 over four stops a quarter LSB apart. Both are mended by the 2.5 um latch (see
+Arbiters).
 
 .. list-table::
    :header-rows: 1
@@ -748,11 +748,11 @@ others and the arbiter figures with the 1.5 um latch, which decides 1 mV about 2
      - ff_cold
    * - ringstage
      - stage delay (ps)
-     - 114.3
-     - 114.0
-     - 85.9
-     - 63.3
-     - 58.9
+     - 92.9
+     - 93.1
+     - 70.0
+     - 52.8
+     - 48.7
    * - arb
      - decision for 1 mV (ns), wrong decisions
      - 1.33, 0
@@ -762,8 +762,8 @@ others and the arbiter figures with the 1.5 um latch, which decides 1 mV about 2
      - 0.60, 0
    * - core
      - free-running tau (ps), order errors, read B errors
-     - 116.5, 0, 0
-     - 117.2, 0, 0
-     - 89.3, 0, 0
-     - 65.5, 0, 0
-     - 61.3, 0, 0
+     - 93.2, 0, 0
+     - 94.2, 0, 0
+     - 70.2, 0, 0
+     - 52.9, 0, 0
+     - 49.4, 0, 0
