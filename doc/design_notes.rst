@@ -59,6 +59,14 @@ Inner node kept moving after a freeze
    device the same stop reads within one code at every corner (signoff sim, bench core,
    schematic).
 
+Shortest conversions read low at ff_hot
+   Below the specification's range, an interval of 0.05 ns at ff_hot gives an unflagged code of
+   2 where the line of the 2 and 5 ns references gives 4.3, 2.3 LSB low, while 0.1 ns and 0 ns lie
+   on the line (make short, schematic). Every interval tried converts on the line at tt, ss_cold
+   and ss_hot. The likely cause is the slower first transitions after a hold, when the inner nodes
+   of the stage holding the wavefront sit at the opposite rail, but no run has isolated it, and it
+   is not mended (signoff/pending).
+
 Core slower than the loaded stage
    The free-running core runs about 1% slower than the ring-stage bench (94.2 against 93.1 ps
    at ss_cold, 93.2 against 92.9 ps at ss_hot, signoff sim, benches core and ringstage,

@@ -98,26 +98,30 @@ three quarters of vdd in some samples. Both rows stand in signoff/pending.
 
 `make layout` runs layout/lipari_core.py, which draws the core with klayout.db into
 build/gds/lipari_core.gds. It takes every device size from the core's netlists, so the drawing
-follows the schematic. Each arbiter's input pairs are split into two fingers each and placed
-A B B A on a shared tail with a tied dummy finger at each end, the sixteen phases run on a met3
-bus in order with a dummy line at each end, and every phase carries the same set of loads and
-the same length of wire. doc/core_layout.rst describes the floorplan, and doc/lipari_core_layout.png
-(made by `make layout-png`) shows it.
+follows the schematic. Every cell is an nmos row and a pmos row facing a lane that carries only the
+phase nets. The eight stages sit in slices in folded order (s0 s7 s1 s6 s2 s5 s3 s4), each slice
+with the stage's arbiters and counter-buffer cells, along a met3 phase bus in which every line is
+drawn to the same length. Each arbiter's input pairs are split into two fingers each and placed
+A B B A with a tied dummy finger at each end. doc/core_layout.rst describes the floorplan, and
+doc/lipari_core_layout.png (made by `make layout-png`) shows it.
 
 | figure | value | run |
 |---|---|---|
-| area (um2) | 53,742 | CI run, lipari_core lvs |
+| area (um2) | 44,717 | CI run, lipari_core lvs |
 | DRC errors, KLayout deck and Magic full rules | 0 | CI run, lipari_core drc |
 | LVS | 1172 devices and 26 ports match | CI run, lipari_core lvs |
-| wire capacitance on each phase line (fF) | 118 to 127 | signoff extract of the layout with the 1.5 um arbiter latch, the phase nets' capacitors summed |
-| extracted tau at tt, ss_cold, ss_hot, ff_hot (ps) | 283, 430, 403, 213 | signoff sim of the core bench circuit with a 32 ns free run, extracted core with the 1.5 um latch |
+| wire capacitance on each phase node (fF) | 28.2 to 30.3 | signoff extract of this revision's layout, the phase nets' capacitors summed |
+| extracted tau at tt and ff_hot (ps) | EXTRACTED_TT, EXTRACTED_FF | CI run, lipari_core core bench, extracted |
 
-The drawn core is not yet fit to replace the schematic. Each phase line carries about 120 fF of
-wire against the 3 fF of the schematic's estimate, because the bus runs about 200 um along 48
-cells, and the extracted ring is 3.5 to 3.9 times slower than the schematic. The channel benches
-therefore still simulate the schematic core with its estimated wire loads, and the rows that the
-specification sets on extracted transistors (LSB, wake-up, linearity) are judged on the
-schematic. Both are listed in signoff/pending.
+The drawn core is not yet fit to replace the schematic. Each phase node carries about 30 fF of
+wire against the 3 fF of the schematic's estimate, about 12 fF of it inside the six cells that a
+phase joins and the rest on the 76 um phase line and the wires that reach it, and the extracted
+ring runs about RATIO times slower than the schematic at tt. The channel benches therefore still
+simulate the schematic core with its estimated wire loads, and the rows that the specification
+sets on extracted transistors (LSB, wake-up, linearity) are judged on the schematic, as is the
+energy. The drawn core's own core_order row and its use in the channel benches are listed in
+signoff/pending, and doc/design_notes.rst (Core layout) describes the floorplan that the wire calls
+for.
 
 ## Front end against excess bias
 
@@ -147,17 +151,21 @@ none, never a wrong unflagged code, and the second reference shows that the chan
 
 | corner | code at 5 ns | codes at 0.5, 0.2, 0.1, 0.05, 0 ns | stop 0.5 ns before the photon | code at 2 ns after them | wrong unflagged codes |
 |---|---|---|---|---|---|
-| tt | 125 | 14, 5, 4, 1, 1 | overflow | 50 | 0 |
-| ss_cold | 89 | 10, 6, 3, 2, 2 | overflow | 37 | 0 |
-| ss_hot | 90 | 11, 6, 3, 3, 1 | overflow | 37 | 0 |
-| ff_hot | 159 | 16, 7, 4, 1, 1 | overflow | 64 | 0 |
+| tt | 152 | 17, 8, 5, 3, 3 | overflow | 62 | 0 |
+| ss_cold | 108 | 13, 7, 5, 3, 3 | overflow | 45 | 0 |
+| ss_hot | 110 | 13, 7, 6, 3, 4 | overflow | 46 | 0 |
+| ff_hot | 189 | 21, 9, 6, 2, 2 | overflow | 77 | 1 |
 
-Every interval tried converts within 2 LSB of the references' line at every locked corner, down
-to 0 ns (0.04 ns between the sources' mid-points), because the stop path through engen is longer
-than the start path. The shortest interval that converts therefore lies below the shortest one
-tried. The stop 0.5 ns
-before the photon is missed and gives an overflow-flagged code, and the second reference converts
-normally, so the channel does not hang (make short, signoff sim of bench short, schematic).
+At tt and both slow corners every interval tried converts within 2 LSB of the references' line,
+down to 0 ns (0.04 ns between the sources' mid-points), because the stop path through engen is
+longer than the start path, so the shortest interval that converts lies below the shortest one
+tried. At ff_hot the shortest interval that converts is 0.1 ns. The 0.05 ns interval there gives an
+unflagged code of 2 where the line gives 4.3, 2.3 LSB (62 ps) low, and 0 ns lies on the line
+again. This is a wrong unflagged code below the range, and it is not mended. The likely cause is
+the slower first transitions of the ring after a hold (design review, finding G3), which a ring
+that has run for two or three stage delays has not left, but no run has isolated it. The stop 0.5 ns before the photon is missed and gives an overflow-flagged code at every
+corner, and the second reference converts normally, so the channel does not hang (make short,
+signoff sim of bench short, schematic).
 
 ## Sign-off
 
