@@ -2,14 +2,14 @@
 * main inverters, gated at the rail
 * each stack is one diffusion strip (rail, gating gate, inner node, data gate, output, data gate,
 * inner node, gating gate, rail), so the inner node is an uncontacted 0.21 um gap
-Xmpa outp inn upa vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 nf=2 ad=0.667 pd=5.18 as=0.483 ps=5.02 $ small, its drain and gate are the ring node
-Xgpa upa run_n vdd vdd sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 nf=2 ad=0.966 pd=9.62 as=2.668 ps=19.56 $ twice the data device, a wider inner node keeps moving the output after a freeze
-Xgna dna run vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=0.15 nf=2 ad=0.4252 pd=4.47 as=1.174 ps=9.26
-Xmna outp inn dna vss sky130_fd_pr__nfet_01v8 w=2.025 l=0.15 nf=2 ad=0.2936 pd=2.605 as=0.2126 ps=2.445
-Xmpb outn inp upb vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 nf=2 ad=0.667 pd=5.18 as=0.483 ps=5.02
-Xgpb upb run_n vdd vdd sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 nf=2 ad=0.966 pd=9.62 as=2.668 ps=19.56
-Xgnb dnb run vss vss sky130_fd_pr__nfet_01v8 w=4.05 l=0.15 nf=2 ad=0.4252 pd=4.47 as=1.174 ps=9.26
-Xmnb outn inp dnb vss sky130_fd_pr__nfet_01v8 w=2.025 l=0.15 nf=2 ad=0.2936 pd=2.605 as=0.2126 ps=2.445
+Xmpa outp inn upa vdd sky130_fd_pr__pfet_01v8 w=5.52 l=0.15 nf=2 ad=0.8004 pd=6.1 as=0.5796 ps=5.94 $ small, its drain and gate are the ring node
+Xgpa upa run_n vdd vdd sky130_fd_pr__pfet_01v8 w=8.28 l=0.15 nf=2 ad=0.8694 pd=8.7 as=2.401 ps=17.72 $ one and a half times the data device, wider leaves enough charge on the inner node to move the output after a freeze
+Xgna dna run vss vss sky130_fd_pr__nfet_01v8 w=3.64 l=0.15 nf=2 ad=0.3822 pd=4.06 as=1.056 ps=8.44
+Xmna outp inn dna vss sky130_fd_pr__nfet_01v8 w=2.43 l=0.15 nf=2 ad=0.3523 pd=3.01 as=0.2551 ps=2.85
+Xmpb outn inp upb vdd sky130_fd_pr__pfet_01v8 w=5.52 l=0.15 nf=2 ad=0.8004 pd=6.1 as=0.5796 ps=5.94
+Xgpb upb run_n vdd vdd sky130_fd_pr__pfet_01v8 w=8.28 l=0.15 nf=2 ad=0.8694 pd=8.7 as=2.401 ps=17.72
+Xgnb dnb run vss vss sky130_fd_pr__nfet_01v8 w=3.64 l=0.15 nf=2 ad=0.3822 pd=4.06 as=1.056 ps=8.44
+Xmnb outn inp dnb vss sky130_fd_pr__nfet_01v8 w=2.43 l=0.15 nf=2 ad=0.3523 pd=3.01 as=0.2551 ps=2.85
 
 * keepers, minimum devices except the pmos that is off in standby (0.2 um long for leakage)
 Xkpa kupa outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -34,12 +34,12 @@ Xtp outp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd
 * run drivers, skewed so that pull-ups and pull-downs are cut together at a freeze
 Xrap run_a run vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ small load on the run input
 Xran run_a run vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-Xrbp run_b run_a vdd vdd sky130_fd_pr__pfet_01v8 w=14.1 l=0.2 ad=4.088 as=4.088 pd=28.78 ps=28.78 $ pmos off in standby, so 0.2 um long
-Xrbn run_b run_a vss vss sky130_fd_pr__nfet_01v8 w=7.05 l=0.15 ad=2.044 as=2.044 pd=14.68 ps=14.68
-Xrcp run_n run_b vdd vdd sky130_fd_pr__pfet_01v8 w=39.9 l=0.15 ad=11.57 as=11.57 pd=80.38 ps=80.38 $ strong pull-up, so run_n rises with run_p
-Xrcn run_n run_b vss vss sky130_fd_pr__nfet_01v8 w=9.98 l=0.15 ad=2.893 as=2.893 pd=20.53 ps=20.53
-Xrdp run_p run_a vdd vdd sky130_fd_pr__pfet_01v8 w=17.3 l=0.2 ad=5.014 as=5.014 pd=35.16 ps=35.16 $ weak pull-down waits for the longer run_n path
-Xrdn run_p run_a vss vss sky130_fd_pr__nfet_01v8 w=3.59 l=0.15 ad=1.041 as=1.041 pd=7.762 ps=7.762
+Xrbp run_b run_a vdd vdd sky130_fd_pr__pfet_01v8 w=12.7 l=0.2 ad=3.689 as=3.689 pd=26.02 ps=26.02 $ pmos off in standby, so 0.2 um long
+Xrbn run_b run_a vss vss sky130_fd_pr__nfet_01v8 w=6.36 l=0.15 ad=1.844 as=1.844 pd=13.3 ps=13.3
+Xrcp run_n run_b vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ strong pull-up, so run_n rises with run_p
+Xrcn run_n run_b vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+Xrdp run_p run_a vdd vdd sky130_fd_pr__pfet_01v8 w=15.6 l=0.2 ad=4.524 as=4.524 pd=31.78 ps=31.78 $ weak pull-down waits for the longer run_n path
+Xrdn run_p run_a vss vss sky130_fd_pr__nfet_01v8 w=3.24 l=0.15 ad=0.9396 as=0.9396 pd=7.06 ps=7.06
 * wires along the stages, 150 um each
 Crn run_n vss 15f
 Crp run_p vss 15f
