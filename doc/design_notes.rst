@@ -11,8 +11,8 @@ Ring stage
 Each main inverter of the stage is gated at its rail: the gating device (gate on run or run_n)
 sits between the rail and an inner node, and the data device between the inner node and the
 output. While the ring runs the inner node stays at its rail, so the output carries only the small
-data device and the node charges no channel but its own load. The data devices are 4.6 um (pmos)
-and 2.025 um (nmos), the gating devices twice as wide, and the keepers minimum. One loaded stage
+data device and the node charges no channel but its own load. The data devices are 5.52 um (pmos)
+and 2.43 um (nmos), the gating devices one and a half times as wide, and the keepers minimum. One loaded stage
 (benches/ringstage.sp, each output carrying the full load set of a ring node) gives 65.5 ps at
 tt, 93.1 ps at ss_cold, 92.9 ps at ss_hot and 52.8 ps at ff_hot, and the free-running core
 66.0 ps at tt, 94.2 ps at ss_cold and 93.2 ps at ss_hot (signoff sim, benches ringstage and core,
@@ -47,7 +47,50 @@ Gating next to the output cost energy
    node swung with every transition, and each stage transition cost about 1.6 times CV² of a
    45 to 50 fF node. Narrower gating devices only traded energy for delay, and the channel stayed
    at 56.6 pJ against the 50 pJ row (see Energy). With the gating at the rail, one stage cycle
-   costs 176 fJ at tt against 326 fJ, at 93 ps instead of 114 ps at ss_cold (signoff sim, bench
+   costs 193 fJ at tt against 326 fJ, at 92.6 ps instead of 114 ps at ss_cold (signoff sim, bench
+   ringstage, a zero-volt meter in one stage's supply in a private copy, schematic). The change
+   was reviewed before it was made (design review, rail-gated stage).
+
+Inner node kept moving after a freeze
+   With gating devices three times as wide as the data devices (13.8 and 6 um against 4.6 and
+   2.025 um), the core missed core_readb at ss_cold. The inner node of a wide gating device holds
+   enough charge to carry a half-switched output on through its data device after run falls, so
+   a stop caught just short of a crossing read one code in read A and two codes further in read B
+   (signoff sim, bench core, ss_cold, schematic). At twice the data device every corner held
+   without mismatch, but two of ten fixed-seed samples at ss_cold still read 14 in read A and 16
+   in read B (whole CI run, bench core, ss_cold, 10 samples, schematic). With equal widths
+   (6.44 um pmos) one sample missed its first read after reset. At one and a half times, with
+   5.52 and 2.43 um data devices, all ten samples hold read B (signoff sim, bench core, ss_cold,
+   10 samples, schematic).
+
+Single-ended delays alternate
+   The rise and fall delays of one output differ (63 and 68 ps at tt, 84 and 102 ps at ss_cold,
+   signoff sim, bench ringstage, schematic), so single-ended delays alternate with stage parity.
+   A wider pmos reduces the difference without removing it, and costs energy. The ring-stage bench takes tau as the
+   mean of the four single-ended delays, because delays taken from output-pair crossings read 6 to
+   15% fast against the ring's own period.
+
+Ring reset too short
+   A 0.2 ns ring_rst did not overturn the phases held by the keepers, so ring_rst must stay high
+   for at least 1 ns. The reset nmos on one output also turns off the keeper nmos that holds the
+   other output low, so a minimum reset pmos (0.42/0.2) settles both outputs within that time
+   (core bench, read B after every reset, all four corners).
+
+Freeze skew
+   run_p and run_n reached the ring 50 to 75 ps apart, so rising nodes kept moving after the
+   freeze and codes went backwards at ff_hot. The drivers were resized to bring the skew within
+   15 ps.
+
+Core leakage
+   pfet_01v8 at l = 0.15 leaks about 57 nA/um at ff_hot, and the core held 9.3 uA in hold. Every
+   pmos that is off in standby is now 0.2 long, for 0.73 uA.
+
+Gating next to the output cost energy
+   With the gating devices next to the output, the on gating device's channel and the inner
+   node swung with every transition, and each stage transition cost about 1.6 times CV² of a
+   45 to 50 fF node. Narrower gating devices only traded energy for delay, and the channel stayed
+   at 56.6 pJ against the 50 pJ row (see Energy). With the gating at the rail, one stage cycle
+   costs 193 fJ at tt against 326 fJ, at 92.6 ps instead of 114 ps at ss_cold (signoff sim, bench
    ringstage, a zero-volt meter in one stage's supply in a private copy, schematic). The change
    was reviewed before it was made (design review, rail-gated stage).
 
@@ -488,11 +531,14 @@ stage 7.65/5.8 um, 0.42 um toggle pmos                        48.9   1.19   1.40
 stage 9.2/6.95 um, 0.84 um arbiter inputs in two fingers      56.2   1.19   1.40   50.2   3.43
 arbiter latch 2.5 um                                          56.6   1.15   1.40   50.6   3.47
 stage gated at the rail, 4.6/9.2 um                           44.1   1.15   1.40   37.4   4.17
+stage gated at the rail, 5.52/8.28 um                         46.7   1.15   1.39   39.9   4.29
 ============================================================  =====  =====  =====  =====  =====
 
 The stage widths are the pmos data and gating devices, and the nmos devices are 0.44 of them.
-Up to the second-last row the gating devices sat next to the output. The last row is the design,
-with the gating devices at the rail, and it meets the row by 5.9 pJ on the schematic. The counter
+Up to the seventh row the gating devices sat next to the output. The last row is the design,
+with the gating devices at the rail, and it meets the row by 3.3 pJ on the schematic. The row
+before it spent 2.6 pJ less, but its wider gating devices let a frozen node drift under mismatch
+(see Ring stage). The counter
 takes more than before because the faster ring clocks it more often in the same 20 ns.
 
 With the gating next to the output, the ring's energy at a given slow-corner delay fell only as its
