@@ -28,7 +28,7 @@ phase bus, to the last terminal of its net, and phase tracks are kept apart by f
 
 Both rows carry stubs into the lane, so the pmos row is shifted along x, in 0.05 um steps, until
 none of its lane stubs comes within met1 spacing of an nmos lane stub. Two stubs of one net may
-lie exactly in line. The script stops if no shift below 2 um does this.
+lie exactly in line. The script stops if no shift below 10 um does this.
 
 .. list-table::
    :header-rows: 1

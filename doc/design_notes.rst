@@ -272,7 +272,7 @@ Lane stubs of the two rows
    The nmos and pmos rows both drop stubs into the lane. With 1.15 um fingers in the ring stage an
    outp drain stub of one row landed 0.16 um from an outn gate stub of the other, which LVS
    reported as outp shorted to outn. The pmos row is shifted along x until none of its lane stubs
-   comes within met1 spacing of an nmos stub, and the script stops if no shift below 2 um does
+   comes within met1 spacing of an nmos stub, and the script stops if no shift below 10 um does
    this.
 
 Phase nodes slowed by wire

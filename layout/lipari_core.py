@@ -406,7 +406,7 @@ def build_cell(layout, name, spec):
                    if (net != other or abs(x - xp - shift) > 0.001) and abs(x - xp - shift) < 0.41
                    and high + 0.14 > low_p and high_p + 0.14 > low)
 
-    shift = next((snap(0.05 * i) for i in range(40) if not clashes(0.05 * i)), None)
+    shift = next((snap(0.05 * i) for i in range(200) if not clashes(0.05 * i)), None)
     if shift is None:
         sys.exit(f"{name}: lane stubs of the two rows cannot be kept apart")
     frames = {"n": Frame(cell, 0, -1), "p": Frame(cell, lane, 1, shift)}
