@@ -105,7 +105,8 @@ Inner node kept moving after a freeze
 Shortest conversions read low at ff_hot
    Below the specification's range, an interval of 0.05 ns at ff_hot gives an unflagged code of
    2 where the line of the 2 and 5 ns references gives 4.3, 2.3 LSB low, while 0.1 ns and 0 ns lie
-   on the line (make short, schematic). Every interval tried converts on the line at tt, ss_cold
+   on the line (make short, schematic, with gating devices twice the data devices; not rerun with
+   the present sizing). Every interval tried converts on the line at tt, ss_cold
    and ss_hot. The likely cause is the slower first transitions after a hold, when the inner nodes
    of the stage holding the wavefront sit at the opposite rail, but no run has isolated it, and it
    is not mended (signoff/pending).
@@ -734,7 +735,7 @@ Every figure below comes from ``signoff sim corners/lipari_crossed.toml BENCH --
 on the schematic, one run a bench and corner, and every row of the configuration is met. qfe,
 engen and cnt hold no kit resistor or capacitor, so their figures at ss_hot_rclow, ss_cold_rclow
 and ff_hot_rchigh equal those at ss_hot, ss_cold and ff_hot. The cnt bench counts at 1.25 GHz at
-1.62 V, above the ring's 0.89 GHz at ff_hot_lowv (core tau 70.2 ps).
+1.62 V, above the ring's 0.90 GHz at ff_hot_lowv (core tau 69.7 ps).
 
 .. list-table::
    :header-rows: 1
@@ -782,8 +783,10 @@ and ff_hot_rchigh equal those at ss_hot, ss_cold and ff_hot. The cnt bench count
      - 0 (2.5 GHz)
      - 0 (2.5 GHz)
 The ring, arbiter and core benches at the same corners (``make crossed``, schematic) give the
-figures below. The ring-stage and core figures are those of the rail-gated ring of this revision
-(make crossed with the ringstage and core benches). The arbiter figures were taken with a 1.5 um
+figures below. The ring-stage figures and the core figures at the first three corners are those
+of the rail-gated ring of this revision (make crossed with the ringstage and core benches). The
+core figures at ff_hot_rchigh and ff_cold were taken with gating devices twice the data devices
+(4.6 and 9.2 um pmos), whose core runs within 1% of this one at the slow corners. The arbiter figures were taken with a 1.5 um
 latch, which decides 1 mV about 20 ps slower than the 2.5 um latch of this revision. With that
 latch, core_order was missed at two corners, one stop of sixteen each. At ss_cold_rclow the ninth
 read A had the right code (14) but eoc was still low 2 ns after the strobe, and at ff_cold read A
@@ -802,11 +805,11 @@ Arbiters).
      - ff_cold
    * - ringstage
      - stage delay (ps)
-     - 92.9
-     - 93.1
-     - 70.0
-     - 52.8
-     - 48.7
+     - 92.1
+     - 92.6
+     - 69.5
+     - 52.3
+     - 48.0
    * - arb
      - decision for 1 mV (ns), wrong decisions
      - 1.33, 0
@@ -816,8 +819,8 @@ Arbiters).
      - 0.60, 0
    * - core
      - free-running tau (ps), order errors, read B errors
-     - 93.2, 0, 0
-     - 94.2, 0, 0
-     - 70.2, 0, 0
+     - 92.5, 0, 0
+     - 93.7, 0, 0
+     - 69.7, 0, 0
      - 52.9, 0, 0
      - 49.4, 0, 0

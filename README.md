@@ -85,10 +85,10 @@ stage, flagged as such, because ngspice's devices are silent in a transient.
 | energy of a 20 ns conversion at tt | pJ |
 |---|---|
 | qfe | 1.15 |
-| engen | 1.40 |
-| core (ring, arbiters, counter buffers and dummies) | 50.6 |
-| counter | 3.47 |
-| total | 56.6 |
+| engen | 1.39 |
+| core (ring, arbiters, counter buffers and dummies) | 39.9 |
+| counter | 4.29 |
+| total | 46.7 |
 
 The mismatch rows run ten fixed-seed samples at ss_cold. One sample skips a code in the core
 bench, and the p0/p8 arbiter's input offset reaches the 80 mV end of its search at a quarter and
@@ -129,7 +129,10 @@ det waits for the anode to come close to the SPAD's excess bias, so the front en
 with it the code depend on VEX. `make vex` converts two intervals at VEX = 0.8, 1.2 and 1.5 V
 (the highest VEX at every corner, min(1.5 V, vdd - 0.1 V)) at each locked corner. The table
 gives the codes at 2 and 5 ns and the offset of each VEX against 1.2 V, in LSB and in ps at the
-LSB of that corner (make vex, signoff sim of bench conversion, schematic).
+LSB of that corner (make vex, signoff sim of bench conversion, schematic). Both this table and
+the next were taken with the stage's gating devices at twice its data devices (4.6 and 9.2 um
+pmos), whose core runs within 1% of the present stage's at ss_cold, and were not rerun with the
+present sizing.
 
 | corner | LSB (ps) | codes at 2 ns, VEX 0.8, 1.2, 1.5 V | codes at 5 ns | offset at 0.8 V | offset at 1.5 V |
 |---|---|---|---|---|---|
