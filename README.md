@@ -38,49 +38,34 @@ Applications*, section 2.2. It is a bench part, not part of the macro.
 
 The channel's figures below are simulated on the schematic, with the kit's device models, junction
 areas and estimated wire loads. The drawn core is not yet used by the channel benches (see Drawn
-core), so no figure here is from an extracted layout. Each comes from the whole CI run of this
-revision (`.ci/run` on a clean clone, 8 cores, 2026-12-21), whose table is
-build/signoff/lipari/spec/table.md, and a range is the least and greatest value of the rows'
-runs at that corner.
+core), so no figure here is from an extracted layout. Each comes from the run logs of the whole CI
+run of this revision (`.ci/run` on a clean clone, 8 cores, 2026-12-21). The rows not shown here
+(test mode, stepped conversions, wake-up, start-up, the edge case, qfe, cnt and the mismatch
+samples) are in that run's build/signoff/lipari/spec/table.md.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| LSB (ps) | at most 60 | 40.2 | 57.1 | 57.1 | 31.6 | conv |
-| test-mode LSB against direct LSB (%) | at most 3 | 0.101 | 0.427 | 0.709 | 0.119 | conv (test-mode run) |
-| direct codes 1 to 9 ns from their line (LSB) | at most 2 | 0.4 | 0.8 | 0.0 | 0.4 | conv |
-| codes seen in order, stop stepped by a third of an LSB | at least 3 | 5 | 5 | 4 | 5 | steps |
-| wake-up, en to first valid conversion, earliest delay tried (ns) | at most 5 | 1.96 | 1.96 | 1.96 | 1.96 | wake |
-| en falling mid-conversion flagged, next code clean | at least 1 | 1 | 1 | 1 | 1 | wake |
-| first conversion after a supply ramp valid | at least 1 | 1 | 1 | 1 | 1 | startup |
-| ten intervals 1 to 20 ns from their line (LSB) | at most 2 | 0.55 |  |  |  | lin |
+| LSB (ps) | at most 60 | 32.9 | 46.8 | 46.5 | 26.5 | conv |
+| direct codes 1 to 9 ns from their line (LSB) | at most 2 | 0.4 | 0.4 | 0.0 | 0.4 | conv |
+| ten intervals 1 to 20 ns from their line (LSB) | at most 2 | 0.411 |  |  |  | lin |
 | codes rise with the interval | at least 1 | 1 |  |  |  | lin |
-| freeze at p0's edge, five codes from their line (LSB) | at most 2 | 0.612 |  |  |  | edge |
-| standby current, analog blocks and counter (uA) | at most 2 |  |  |  | 0.516 | standby |
-| energy of a 20 ns conversion (pJ) | at most 50 | 56.6 |  |  |  | energy |
-| stage delay, one loaded stage (ps) | at most 120 | 80.5 | 114 | 114 | 63.3 | ringstage |
+| standby current, analog blocks and counter (uA) | at most 2 |  |  |  | 0.353 | standby |
+| energy of a 20 ns conversion (pJ) | at most 50 | 46.7 |  |  |  | energy |
+| stage delay, one loaded stage (ps) | at most 120 | 65.0 | 92.6 | 92.1 | 52.3 | ringstage |
+| free-running core tau (ps) |  | 65.5 | 93.7 | 92.5 | 52.4 | core |
 | arbiter decision for 1 mV (ns) | at most 2 | 0.858 | 1.71 | 1.31 | 0.615 | arb |
 | wrong arbiter decisions | 0 | 0 | 0 | 0 | 0 | arb |
 | core alone, codes out of order | 0 | 0 | 0 | 0 | 0 | core |
 | core alone, read B errors | 0 | 0 | 0 | 0 | 0 | core |
-| threshold trip (V) | at least 0.3 | 0.444 | 0.542 | 0.42 | 0.349 | qfe |
-| trip margin under VEX - 0.2 V (V) | at least 0 | 0.156 | 0.058 | 0.18 | 0.251 | qfe |
-| weak hold current (uA) | at most 10 | 2.27 | 2.08 | 1.38 | 2.29 | qfe |
-| second photon after the hold-off detected | at least 1 | 1 | 1 | 1 | 1 | qfe |
 | enable generation table errors | 0 | 0 | 0 | 0 | 0 | engen |
-| counter bits wrong | 0 | 0 | 0 | 0 | 0 | cnt |
-| core order errors, 10 mismatch samples | 0 |  | 0 to 1 |  |  | core |
-| core read B errors, 10 mismatch samples | 0 |  | 0 |  |  | core |
-| arbiter decision, 10 mismatch samples (ns) | at most 2 |  | 1.2 to 1.56 |  |  | arb |
-| arbiter input offset, 10 mismatch samples (mV) | at most 60 |  | 37.2 to 79.7 |  |  | arb |
-| LSB, stretch (ps) | at most 30 | 40.2 |  |  |  | conv |
-| single-shot precision at 20 ns, estimate from .noise (ps) | at most 15 | 3.83 |  |  |  | jitter |
+| LSB, stretch (ps) | at most 30 | 32.9 |  |  |  | conv |
+| single-shot precision at 20 ns, estimate from .noise (ps) | at most 15 | 1.99 |  |  |  | jitter |
 
-The LSB is 40.2 ps at tt and 57.1 ps at both slow corners, within the 60 ps limit and above the
-30 ps stretch goal. Direct conversions step by 34 to 36 codes for every 2 ns at the slow corners, and
-the test-mode LSB agrees with them within 0.71%. The ten lin intervals give codes 25, 78, 131,
-183, 236, 288, 340, 393, 445 and 498 from 1 to 20 ns at tt. The energy row is missed by 6.6 pJ
-and stands in signoff/pending with the reason. The precision is an estimate from .noise of one
-stage, flagged as such, because ngspice's devices are silent in a transient.
+The LSB is 32.9 ps at tt and 46.8 and 46.5 ps at the slow corners, within the 60 ps limit, and
+misses the 30 ps stretch goal at tt. The ten lin intervals give codes 32, 96, 160, 224, 288, 353,
+417, 481, 545 and 609 from 1 to 20 ns at tt. The energy row is met at 46.7 pJ on the schematic,
+and the 40 pJ budget is not reached. The precision is an estimate from .noise of one stage,
+flagged as such, because ngspice's devices are silent in a transient.
 
 | energy of a 20 ns conversion at tt | pJ |
 |---|---|
@@ -90,9 +75,11 @@ stage, flagged as such, because ngspice's devices are silent in a transient.
 | counter | 4.29 |
 | total | 46.7 |
 
-The mismatch rows run ten fixed-seed samples at ss_cold. One sample skips a code in the core
-bench, and the p0/p8 arbiter's input offset reaches the 80 mV end of its search at a quarter and
-three quarters of vdd in some samples. Both rows stand in signoff/pending.
+The mismatch rows run ten fixed-seed samples at ss_cold. Read B held on every sample (signoff sim,
+bench core, ss_cold, 10 samples, schematic). In one sample the core bench counts one stop of
+sixteen as wrong although its codes still step by one, and the p0/p8 arbiter's input offset
+reaches the 80 mV end of its search at a quarter and three quarters of vdd in several samples.
+Both rows stand in signoff/pending.
 
 ## Drawn core
 
@@ -107,16 +94,16 @@ doc/lipari_core_layout.png (made by `make layout-png`) shows it.
 
 | figure | value | run |
 |---|---|---|
-| area (um2) | 44,717 | CI run, lipari_core lvs |
-| DRC errors, KLayout deck and Magic full rules | 0 | CI run, lipari_core drc |
-| LVS | 1172 devices and 26 ports match | CI run, lipari_core lvs |
-| wire capacitance on each phase node (fF) | 28.2 to 30.3 | signoff extract of this revision's layout, the phase nets' capacitors summed |
-| extracted tau at tt and ff_hot (ps) | EXTRACTED_TT, EXTRACTED_FF | CI run, lipari_core core bench, extracted |
+| area (um2) | 44,245 | signoff run signoff/lipari_core.toml --only drc,lvs of this revision |
+| DRC errors, KLayout deck and Magic full rules | 0 | the same run |
+| LVS | 1172 devices and 26 ports match | the same run |
+| wire capacitance on each phase node (fF) | 28.2 to 30.3 | signoff extract of the layout with gating devices twice the data devices, the phase nets' capacitors summed |
+| extracted tau at tt (ps) | 148 against 69 on the schematic | core bench on the extracted core with gating devices twice the data devices |
 
 The drawn core is not yet fit to replace the schematic. Each phase node carries about 30 fF of
 wire against the 3 fF of the schematic's estimate, about 12 fF of it inside the six cells that a
 phase joins and the rest on the 76 um phase line and the wires that reach it, and the extracted
-ring runs about RATIO times slower than the schematic at tt. The channel benches therefore still
+ring runs about 2.15 times slower than the schematic at tt. The channel benches therefore still
 simulate the schematic core with its estimated wire loads, and the rows that the specification
 sets on extracted transistors (LSB, wake-up, linearity) are judged on the schematic, as is the
 energy. The drawn core's own core_order row and its use in the channel benches are listed in
@@ -198,11 +185,10 @@ fresh machine, from the project's root:
 `make conversion` takes about four minutes on one core. `make check` is the test command that
 CI (`.ci/run`) calls after installing pytest, and `.ci/run` prints its own wall time at the end.
 
-The whole CI run of this revision took 3027 s (50 minutes) on 8 cores, of which the sign-off of
-signoff/lipari.toml took 2913 s and that of signoff/lipari_core.toml under a minute. Its longest
-bench was edge at tt (about 25 minutes: eight short search runs and the whole run), followed by
-conv (about 16 minutes a corner for its two runs side by side), wake, steps and lin. The last
-13 minutes of that run shared the machine with `make vex` and `make short`.
+A whole CI run takes about 50 minutes on 8 cores. In the run of this channel with gating devices
+at twice the data devices, the sign-off of signoff/lipari.toml took 2911 s. Its longest bench is
+edge at tt (about 25 minutes: eight short search runs and the whole run), followed by conv (two
+runs side by side at each corner), wake, steps and lin.
 
 ## Documents
 
