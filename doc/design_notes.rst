@@ -8,24 +8,24 @@ circuit, the logic or the bench.
 Ring stage
 ----------
 
-Each main inverter of the stage is gated at its rail: the gating device (gate on run or run_n)
-sits between the rail and an inner node, and the data device between the inner node and the
-output. While the ring runs the inner node stays at its rail, so the output carries only the small
-data device and the node charges no channel but its own load. The data devices are 5.52 um (pmos)
-and 2.43 um (nmos), the gating devices one and a half times as wide, and the keepers minimum. One loaded stage
-(benches/ringstage.sp, each output carrying the full load set of a ring node) gives 65.5 ps at
-tt, 93.1 ps at ss_cold, 92.9 ps at ss_hot and 52.8 ps at ff_hot, and the free-running core
-66.0 ps at tt, 94.2 ps at ss_cold and 93.2 ps at ss_hot (signoff sim, benches ringstage and core,
-schematic). The slow corners set the size. Tau at tt is above the 50 ps target, so the LSB at tt
-misses the 30 ps stretch goal, and the schematic keeps about 20% of delay margin at the slow
+Each main inverter of the stage is gated at its rail: the gating device (gate on run or run_n) sits
+between the rail and an inner node, and the data device between the inner node and the output. While
+the ring runs the inner node stays at its rail, so the output carries only the small data device and
+the node charges no channel but its own load. The data devices are 5.52 um (pmos) and 2.43 um
+(nmos), the gating devices one and a half times as wide, and the keepers minimum. One loaded stage
+(benches/ringstage.sp, each output carrying the full load set of a ring node) gives 65.0 ps at tt,
+92.6 ps at ss_cold, 92.1 ps at ss_hot and 52.3 ps at ff_hot, and the free-running core 65.5 ps at
+tt, 93.7 ps at ss_cold, 92.5 ps at ss_hot and 52.4 ps at ff_hot (whole CI run, benches ringstage and
+core, schematic). The slow corners set the size. Tau at tt is above the 50 ps target, so the LSB at
+tt misses the 30 ps stretch goal, and the schematic keeps about 20% of delay margin at the slow
 corners for the drawn core's wire (see Core layout).
 
 Single-ended delays alternate
-   The rise and fall delays of one output differ (63 and 68 ps at tt, 84 and 102 ps at ss_cold,
-   signoff sim, bench ringstage, schematic), so single-ended delays alternate with stage parity.
-   A wider pmos reduces the difference without removing it, and costs energy. The ring-stage bench takes tau as the
-   mean of the four single-ended delays, because delays taken from output-pair crossings read 6 to
-   15% fast against the ring's own period.
+   The rise and fall delays of one output differ (61 and 69 ps at tt, 82 and 103 ps at ss_cold,
+   whole CI run, bench ringstage, schematic), so single-ended delays alternate with stage parity. A
+   wider pmos reduces the difference without removing it, and costs energy. The ring-stage bench
+   takes tau as the mean of the four single-ended delays, because delays taken from output-pair
+   crossings read 6 to 15% fast against the ring's own period.
 
 Ring reset too short
    A 0.2 ns ring_rst did not overturn the phases held by the keepers, so ring_rst must stay high
@@ -63,65 +63,27 @@ Inner node kept moving after a freeze
    5.52 and 2.43 um data devices, all ten samples hold read B (signoff sim, bench core, ss_cold,
    10 samples, schematic).
 
-Single-ended delays alternate
-   The rise and fall delays of one output differ (63 and 68 ps at tt, 84 and 102 ps at ss_cold,
-   signoff sim, bench ringstage, schematic), so single-ended delays alternate with stage parity.
-   A wider pmos reduces the difference without removing it, and costs energy. The ring-stage bench takes tau as the
-   mean of the four single-ended delays, because delays taken from output-pair crossings read 6 to
-   15% fast against the ring's own period.
-
-Ring reset too short
-   A 0.2 ns ring_rst did not overturn the phases held by the keepers, so ring_rst must stay high
-   for at least 1 ns. The reset nmos on one output also turns off the keeper nmos that holds the
-   other output low, so a minimum reset pmos (0.42/0.2) settles both outputs within that time
-   (core bench, read B after every reset, all four corners).
-
-Freeze skew
-   run_p and run_n reached the ring 50 to 75 ps apart, so rising nodes kept moving after the
-   freeze and codes went backwards at ff_hot. The drivers were resized to bring the skew within
-   15 ps.
-
-Core leakage
-   pfet_01v8 at l = 0.15 leaks about 57 nA/um at ff_hot, and the core held 9.3 uA in hold. Every
-   pmos that is off in standby is now 0.2 long, for 0.73 uA.
-
-Gating next to the output cost energy
-   With the gating devices next to the output, the on gating device's channel and the inner
-   node swung with every transition, and each stage transition cost about 1.6 times CV² of a
-   45 to 50 fF node. Narrower gating devices only traded energy for delay, and the channel stayed
-   at 56.6 pJ against the 50 pJ row (see Energy). With the gating at the rail, one stage cycle
-   costs 193 fJ at tt against 326 fJ, at 92.6 ps instead of 114 ps at ss_cold (signoff sim, bench
-   ringstage, a zero-volt meter in one stage's supply in a private copy, schematic). The change
-   was reviewed before it was made (design review, rail-gated stage).
-
-Inner node kept moving after a freeze
-   With gating devices three times as wide as the data devices (13.8 and 6 um), the core missed
-   core_readb at ss_cold. The inner node of a wide gating device holds enough charge to carry a
-   half-switched output on through its data device after run falls, so a stop caught just short
-   of a crossing read one code in read A and two codes further in read B. At twice the data
-   device the same stop reads within one code at every corner (signoff sim, bench core,
-   schematic).
-
 Shortest conversions read low at ff_hot
-   Below the specification's range, an interval of 0.05 ns at ff_hot gives an unflagged code of
-   2 where the line of the 2 and 5 ns references gives 4.3, 2.3 LSB low, while 0.1 ns and 0 ns lie
-   on the line (make short, schematic, with gating devices twice the data devices; not rerun with
-   the present sizing). Every interval tried converts on the line at tt, ss_cold
-   and ss_hot. The likely cause is the slower first transitions after a hold, when the inner nodes
-   of the stage holding the wavefront sit at the opposite rail, but no run has isolated it, and it
-   is not mended (signoff/pending).
+   Below the specification's range, an interval of 0.05 ns at ff_hot gives an unflagged code of 2
+   where the line of the 2 and 5 ns references gives 4.3, 2.3 LSB low, while 0.1 ns and 0 ns lie on
+   the line (make short, schematic, with gating devices twice the data devices; not rerun with the
+   present sizing). Every interval tried converts on the line at tt, ss_cold and ss_hot. The likely
+   cause is the slower first transitions after a hold, when the inner nodes of the stage holding the
+   wavefront sit at the opposite rail, but no run has isolated it, and it is not mended
+   (signoff/pending).
 
 Core slower than the loaded stage
-   The free-running core runs about 1% slower than the ring-stage bench (94.2 against 93.1 ps
-   at ss_cold, 93.2 against 92.9 ps at ss_hot, signoff sim, benches core and ringstage,
+   The free-running core runs about 1% slower than the ring-stage bench (93.7 against 92.6 ps
+   at ss_cold, 92.5 against 92.1 ps at ss_hot, whole CI run, benches core and ringstage,
    schematic). The core figure is the one that sets the LSB.
 
 Stage delays read from a coarse waveform
-   The core bench first took its free run with steps of up to 50 ps, and the output-pair
-   crossings between two time points were placed up to 20 ps off, so the sixteen stage delays
-   seemed to range from 37 to 100 ps at tt and tau read 4% long. The free run now takes 5 ps
-   steps, and the sixteen delays lie between 93.8 and 94.7 ps at ss_cold and within 0.4 ps of
-   66.0 ps at tt without mismatch (signoff sim, bench core, schematic).
+   The core bench first took its free run with steps of up to 50 ps, and the output-pair crossings
+   between two time points were placed up to 20 ps off, so the sixteen stage delays seemed to range
+   from 37 to 100 ps at tt and tau read 4% long (signoff sim, bench core, tt, schematic, gating
+   devices twice the data devices). The free run now takes 5 ps steps, and the sixteen delays lie
+   between 93.1 and 94.4 ps at ss_cold and between 65.3 and 65.8 ps at tt without mismatch (whole CI
+   run, bench core, schematic).
 
 Read B sampled before the arbiters had reset
    The core bench strobed read B 5 tau into the hold and sampled it 8 tau later. With the faster
@@ -220,17 +182,17 @@ Offset large at the edges of the common-mode range
    arb with zero-volt sources in the supplies, tt, schematic). Low-threshold cascodes left the latch
    term at 0.75 vdd unchanged.
 
-   With the latch tail (Xlt) cut to 1 um to pay for the slower preamps, the offset fell to 13 to
-   69 mV, and one sample of ten stayed above 60 mV with 69.1 mV at 0.25 vdd, where it gave 79.7 mV
-   before (signoff sim, bench arb, ss_cold, 10 samples, schematic). The charge of a read was still 0.5%
-   above that of the present cell, and the 1 mV decision at 0.35 vdd rose from 1.55 ns to 1.96 ns
-   (signoff sim, bench arb, ss_cold, schematic). A 1.5 um latch tail kept 4.5% of the extra
+   With the latch tail (Xlt) cut to 1 um to pay for the slower preamps, the offset fell to 13 to 69
+   mV, and one sample of ten stayed above 60 mV with 69.1 mV at 0.25 vdd, where it gave 79.7 mV
+   before (signoff sim, bench arb, ss_cold, 10 samples, schematic). The charge of a read was still
+   0.5% above that of the present cell, and the 1 mV decision at 0.35 vdd rose from 1.55 ns to 1.96
+   ns (signoff sim, bench arb, ss_cold, schematic). A 1.5 um latch tail kept 4.5% of the extra
    charge. In the failing sample the thresholds of the pmos input pair alone differ by 52 mV (the
    drawn thresholds printed from a copy of that sample's deck), so the row holds there only if the
-   devices after the pair add less than 8 mV. None of these sizes
-   went into the cell, and the offset row stays pending. The extra charge is the current that the
-   latch tail drives through the hold stacks until the release, so a release stage without that
-   path is needed before the preamps can be slowed.
+   devices after the pair add less than 8 mV. None of these sizes went into the cell, and the offset
+   row stays pending. The extra charge is the current that the latch tail drives through the hold
+   stacks until the release, so a release stage without that path is needed before the preamps can
+   be slowed.
 
 Late end of conversion at a stop on a crossing
    The core bench samples eoc 2 ns after the read-A strobe source. At ss_cold one of its sixteen
@@ -783,15 +745,15 @@ and ff_hot_rchigh equal those at ss_hot, ss_cold and ff_hot. The cnt bench count
      - 0 (2.5 GHz)
      - 0 (2.5 GHz)
 The ring, arbiter and core benches at the same corners (``make crossed``, schematic) give the
-figures below. The ring-stage figures and the core figures at the first three corners are those
-of the rail-gated ring of this revision (make crossed with the ringstage and core benches). The
-core figures at ff_hot_rchigh and ff_cold were taken with gating devices twice the data devices
-(4.6 and 9.2 um pmos), whose core runs within 1% of this one at the slow corners. The arbiter figures were taken with a 1.5 um
-latch, which decides 1 mV about 20 ps slower than the 2.5 um latch of this revision. With that
-latch, core_order was missed at two corners, one stop of sixteen each. At ss_cold_rclow the ninth
-read A had the right code (14) but eoc was still low 2 ns after the strobe, and at ff_cold read A
-gave 15, 16, 15, 16 over four stops a quarter LSB apart. Both are mended by the 2.5 um latch (see
-Arbiters).
+figures below. The ring-stage figures and the core figures at the first three corners are those of
+the rail-gated ring of this revision (make crossed with the ringstage and core benches). The core
+figures at ff_hot_rchigh and ff_cold were taken with gating devices twice the data devices (4.6 and
+9.2 um pmos), whose core runs within 1% of this one at the slow corners. The arbiter figures were
+taken with a 1.5 um latch, which decides 1 mV about 20 ps slower than the 2.5 um latch of this
+revision. With that latch, core_order was missed at two corners, one stop of sixteen each. At
+ss_cold_rclow the ninth read A had the right code (14) but eoc was still low 2 ns after the strobe,
+and at ff_cold read A gave 15, 16, 15, 16 over four stops a quarter LSB apart. Both are mended by
+the 2.5 um latch (see Arbiters).
 
 .. list-table::
    :header-rows: 1
