@@ -126,7 +126,7 @@ not aligned in tiers.
      - counter buffer or load on outn
      - arbiter on both stage outputs (the even arbiter)
 
-The slice pitch is the taller stack of a slice with counter-buffer loads, 30.7 um (the east
+The slice pitch is the taller stack of a slice with counter-buffer loads, 30.3 um (the east
 stack). The slice of s0 holds the two counter buffers, which are 3.9 um taller than the loads.
 It is the lowest slice, so its stacks grow downward from the pitch and leave every other slice
 where it is, and the script stops if a slice taller than the pitch is anywhere else. The slices
@@ -134,7 +134,7 @@ of s4 to s7, whose next stage lies lower in the column, are stacked upside down.
 then reaches from the stage that drives it to the stage that it drives and no further. The slices
 of s1 to s7 are alike apart from that reversal. The phases that touch the slice of s0 or take a
 one-slice link (s7 to s0, s3 to s4) meet their cells at other distances, so every line is made as
-long as the longest (76.2 um).
+long as the longest (75.8 um).
 
 The outn lines (p8 to p15) take the west half of the bus and the outp lines (p0 to p7) the east
 half, because an outp line has four of its six cells on the east side. Each half packs its lines
@@ -182,11 +182,12 @@ netlist.
 Results
 -------
 
-The checks below come from ``signoff run signoff/lipari_core.toml -j 2`` of this revision. The
-wire capacitance of a net is the sum of the capacitors of ``signoff extract
-signoff/lipari_core.toml`` that touch it, to ground and to every other net. The figures for a cell
-alone come from the same extraction of the cell written with its ports labelled
-(``layout/lipari_core.py CELL``).
+The checks below come from the signoff/lipari_core.toml run of the whole CI run of this
+revision. The wire capacitance of a net is the sum of the capacitors of ``signoff extract
+signoff/lipari_core.toml`` (this revision's layout) that touch it, to ground and to every other net.
+The figures for a cell alone come from the same extraction of the cell written with its ports
+labelled (``layout/lipari_core.py CELL``), with the stage's data devices at 4.6 um and its gating
+devices at 9.2 um; the arbiter and buffer cells have not changed since.
 
 .. list-table::
    :header-rows: 1
@@ -200,13 +201,13 @@ alone come from the same extraction of the cell written with its ports labelled
    * - Fault phase_via_left_out (tests/faults/core_phase_via.patch)
      - caught by LVS
    * - Area
-     - 44,717 um2 (155.1 um by 288.3 um)
+     - 44,245 um2 (155.1 um by 285.3 um)
    * - Wire capacitance (Magic, whole core)
-     - 5,086 fF
+     - 5,072 fF
    * - Slice pitch
-     - 30.7 um
+     - 30.3 um
    * - Phase line length
-     - 76.2 um
+     - 75.8 um
 
 .. list-table:: Wire on each phase node, whole core
    :header-rows: 1
@@ -216,37 +217,37 @@ alone come from the same extraction of the cell written with its ports labelled
      - Phase
      - Wire (fF)
    * - p0
-     - 30.3
+     - 33.6
      - p8
-     - 28.7
+     - 31.3
    * - p1
-     - 29.3
+     - 32.7
      - p9
-     - 29.3
+     - 31.8
    * - p2
-     - 28.6
+     - 32.0
      - p10
-     - 28.2
+     - 30.7
    * - p3
-     - 29.2
+     - 32.5
      - p11
-     - 29.2
+     - 31.7
    * - p4
-     - 28.5
+     - 31.9
      - p12
-     - 28.4
+     - 30.9
    * - p5
-     - 30.3
+     - 33.7
      - p13
-     - 29.4
+     - 31.9
    * - p6
-     - 28.5
+     - 31.8
      - p14
-     - 28.3
+     - 30.8
    * - p7
-     - 28.5
+     - 31.5
      - p15
-     - 29.6
+     - 32.4
 
 .. list-table:: Wire on each phase port, cells alone
    :header-rows: 1
@@ -271,13 +272,12 @@ alone come from the same extraction of the cell written with its ports labelled
      - 0.6
 
 A phase carries one stage output, one stage input, three arbiter inputs and one buffer input,
-which add up to about 12 fF inside the cells. The other 16 to 18 fF is the phase line and the
-met2 and met4 wires that join the six cells to it across the bus.
+which add up to about 12 fF inside the cells. The rest is the phase line and the met2 and met4
+wires that join the six cells to it across the bus.
 
-The extracted tau below comes from bench core in the same ``signoff run`` (core_order row) and
-the schematic tau from ``signoff sim signoff/lipari.toml core --corner tt --samples 0 -j 1``,
-with its 3 fF phase-wire estimates. The schematic was not simulated at the other corners, and
-no mismatch sample was run on the extracted core.
+The tau figures below come from bench core in the same whole CI run, on the extracted core
+(signoff/lipari_core.toml, row core_order) and on the schematic with its 3 fF phase-wire
+estimates (signoff/lipari.toml). No mismatch sample was run on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -288,27 +288,27 @@ no mismatch sample was run on the extracted core.
      - Ratio
      - core_order errors, extracted
    * - tt
-     - 68.9
-     - 148.1
-     - 2.15
+     - 65.5
+     - 147.2
+     - 2.25
      - 16 of 16 stops
    * - ff_hot
-     - not run
-     - 115.6
-     -
+     - 52.4
+     - 113.7
+     - 2.17
      - 16 of 16 stops
    * - ss_cold
-     - not run
+     - 93.7
      - not measured
      -
      - no value
    * - ss_hot
-     - not run
+     - 92.5
      - not measured
      -
      - no value
 
-At ss_cold and ss_hot the second rising crossing of p0 - p8 falls at 6.69 ns and 6.47 ns of the
+At ss_cold and ss_hot the second rising crossing of p0 - p8 falls at 6.71 ns and 6.46 ns of the
 bench's 7.6 ns free run and there is no third, so the bench has no tau and runs no conversion.
 The extracted core is far from the 60 ps LSB of the specification, and most of its phase wire
 is outside the cells. The design notes give the reasons under Core layout.

@@ -239,16 +239,18 @@ Lane stubs of the two rows
    this.
 
 Phase nodes slowed by wire
-   Each phase node carries 28.2 to 30.3 fF of extracted wire against the 3 fF that the schematic
-   estimates, and the extracted ring runs 2.15 times slower than the schematic at tt (Results of
+   Each phase node carries 30.7 to 33.7 fF of extracted wire against the 3 fF that the schematic
+   estimates, and the extracted ring runs 2.25 times slower than the schematic at tt (Results of
    the core layout reference). Inside the cells the phase nets keep to the lane, so the six cells
    on a phase add about 12 fF between them (stage output 4.0 to 4.3, stage input 1.8 to 2.2,
-   three arbiter inputs of 1.5 to 1.8, buffer input 0.6). The other 16 to 18 fF is the 76.2 um
+   three arbiter inputs of 1.5 to 1.8, buffer input 0.6, with the stage's data devices at 4.6 um).
+   The other 19 to 22 fF is the 75.8 um
    phase line and the met2 and met4 wires that join the cells to it across the 13 um bus. In the
    folded order every stage drives a stage two slices away, so a line spans about two slice
    pitches. Each side of a slice is stacked on its own, not in tiers aligned across the bus, so
    the 7.3 um counter buffers of the slice of s0 do not set a tier in every slice. The pitch is
-   30.7 um, against 34.6 um with aligned tiers, and the line 76.2 um against 85.8 um, which is
+   30.3 um and the line 75.8 um (make layout, this revision). With the stage's data devices at
+   4.6 um, aligned tiers gave 34.6 um and 85.8 um against 30.7 um and 76.2 um for separate stacks,
    about 1.3 fF less on each phase.
 
    A single column cannot go much further with these cells. A phase joins six cells 3.4 to 13.1 um

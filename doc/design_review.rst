@@ -103,8 +103,8 @@ Second review
        one row on the core alone. The core's layout key in signoff/lipari.toml makes every channel
        bench simulate its extracted netlist at every corner, and a missing layout fails there.
      - Still open, listed in signoff/pending. The core is drawn (layout/lipari_core.py) and passes
-       DRC and LVS in signoff/lipari_core.toml, but each phase node carries 28 to 30 fF of wire
-       against the schematic's 3 fF, so the extracted ring is 2.15 times slower than the
+       DRC and LVS in signoff/lipari_core.toml, but each phase node carries 31 to 34 fF of wire
+       against the schematic's 3 fF, so the extracted ring is 2.25 times slower than the
        schematic at tt. The channel benches therefore still simulate the schematic core with its
        estimated wire loads.
    * - 2

@@ -94,16 +94,16 @@ doc/lipari_core_layout.png (made by `make layout-png`) shows it.
 
 | figure | value | run |
 |---|---|---|
-| area (um2) | 44,245 | signoff run signoff/lipari_core.toml --only drc,lvs of this revision |
-| DRC errors, KLayout deck and Magic full rules | 0 | the same run |
-| LVS | 1172 devices and 26 ports match | the same run |
-| wire capacitance on each phase node (fF) | 28.2 to 30.3 | signoff extract of the layout with gating devices twice the data devices, the phase nets' capacitors summed |
-| extracted tau at tt (ps) | 148 against 69 on the schematic | core bench on the extracted core with gating devices twice the data devices |
+| area (um2) | 44,245 (155.1 um by 285.3 um) | whole CI run, lipari_core lvs |
+| DRC errors, KLayout deck and Magic full rules | 0 | whole CI run, lipari_core drc |
+| LVS | 1172 devices and 26 ports match | whole CI run, lipari_core lvs |
+| wire capacitance on each phase node (fF) | 30.7 to 33.7 | signoff extract of this revision's layout, every capacitor that touches the phase net summed |
+| extracted tau at tt and ff_hot (ps) | 147.2 and 113.7, against 65.5 and 52.4 on the schematic | whole CI run, core bench of signoff/lipari_core.toml (extracted) and of signoff/lipari.toml (schematic) |
 
-The drawn core is not yet fit to replace the schematic. Each phase node carries about 30 fF of
+The drawn core is not yet fit to replace the schematic. Each phase node carries 31 to 34 fF of
 wire against the 3 fF of the schematic's estimate, about 12 fF of it inside the six cells that a
 phase joins and the rest on the 76 um phase line and the wires that reach it, and the extracted
-ring runs about 2.15 times slower than the schematic at tt. The channel benches therefore still
+ring runs about 2.25 times slower than the schematic at tt. The channel benches therefore still
 simulate the schematic core with its estimated wire loads, and the rows that the specification
 sets on extracted transistors (LSB, wake-up, linearity) are judged on the schematic, as is the
 energy. The drawn core's own core_order row and its use in the channel benches are listed in
