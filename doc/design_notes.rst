@@ -747,10 +747,8 @@ and ff_hot_rchigh equal those at ss_hot, ss_cold and ff_hot. The cnt bench count
      - 0 (2.5 GHz)
      - 0 (2.5 GHz)
 The ring, arbiter and core benches at the same corners (``make crossed``, schematic) give the
-figures below. The ring-stage figures and the core figures at the first three corners are those of
-the rail-gated ring of this revision (make crossed with the ringstage and core benches). The core
-figures at ff_hot_rchigh and ff_cold were taken with gating devices twice the data devices (4.6 and
-9.2 um pmos), whose core runs within 1% of this one at the slow corners. The arbiter figures were
+figures below. The ring-stage and core figures are those of the rail-gated ring of this revision
+(make crossed with the ringstage and core benches). The arbiter figures were
 taken with a 1.5 um latch, which decides 1 mV about 20 ps slower than the 2.5 um latch of this
 revision. With that latch, core_order was missed at two corners, one stop of sixteen each. At
 ss_cold_rclow the ninth read A had the right code (14) but eoc was still low 2 ns after the strobe,
@@ -786,5 +784,5 @@ the 2.5 um latch (see Arbiters).
      - 92.5, 0, 0
      - 93.7, 0, 0
      - 69.7, 0, 0
-     - 52.9, 0, 0
-     - 49.4, 0, 0
+     - 52.4, 0, 0
+     - 48.7, 0, 0
