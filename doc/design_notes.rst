@@ -746,6 +746,7 @@ and ff_hot_rchigh equal those at ss_hot, ss_cold and ff_hot. The cnt bench count
      - 0
      - 0 (2.5 GHz)
      - 0 (2.5 GHz)
+
 The ring, arbiter and core benches at the same corners (``make crossed``, schematic) give the
 figures below. The ring-stage and core figures are those of the rail-gated ring of this revision
 (make crossed with the ringstage and core benches). The arbiter figures were
