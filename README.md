@@ -38,34 +38,52 @@ Applications*, section 2.2. It is a bench part, not part of the macro.
 
 The channel's figures below are simulated on the schematic, with the kit's device models, junction
 areas and estimated wire loads. The drawn core is not yet used by the channel benches (see Drawn
-core), so no figure here is from an extracted layout. Each comes from the run logs of the whole CI
-run of this revision (`.ci/run` on a clean clone, 8 cores, 2026-12-21). The rows not shown here
-(test mode, stepped conversions, wake-up, start-up, the edge case, qfe, cnt and the mismatch
-samples) are in that run's build/signoff/lipari/spec/table.md.
+core), so no figure here is from an extracted layout. Each comes from the whole CI run of this
+revision (`.ci/run` on a clean clone, 8 cores, 2026-12-21), whose table is
+build/signoff/lipari/spec/table.md, and a range is the least and greatest value of the rows'
+runs at that corner.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
 | LSB (ps) | at most 60 | 32.9 | 46.8 | 46.5 | 26.5 | conv |
+| test-mode LSB against direct LSB (%) | at most 3 | 0.164 | 0.176 | 0.116 | 0.231 | conv (test-mode run) |
 | direct codes 1 to 9 ns from their line (LSB) | at most 2 | 0.4 | 0.4 | 0.0 | 0.4 | conv |
+| codes seen in order, stop stepped by a third of an LSB | at least 3 | 6 | 6 | 6 | 4 | steps |
+| wake-up, en to first valid conversion, earliest delay tried (ns) | at most 5 | 1.96 | 1.96 | 1.96 | 1.96 | wake |
+| en falling mid-conversion flagged, next code clean | at least 1 | 1 | 1 | 1 | 1 | wake |
+| first conversion after a supply ramp valid | at least 1 | 1 | 1 | 1 | 1 | startup |
 | ten intervals 1 to 20 ns from their line (LSB) | at most 2 | 0.411 |  |  |  | lin |
 | codes rise with the interval | at least 1 | 1 |  |  |  | lin |
+| freeze at p0's edge, five codes from their line (LSB) | at most 2 | 0.529 |  |  |  | edge |
 | standby current, analog blocks and counter (uA) | at most 2 |  |  |  | 0.353 | standby |
 | energy of a 20 ns conversion (pJ) | at most 50 | 46.7 |  |  |  | energy |
 | stage delay, one loaded stage (ps) | at most 120 | 65.0 | 92.6 | 92.1 | 52.3 | ringstage |
-| free-running core tau (ps) |  | 65.5 | 93.7 | 92.5 | 52.4 | core |
 | arbiter decision for 1 mV (ns) | at most 2 | 0.858 | 1.71 | 1.31 | 0.615 | arb |
 | wrong arbiter decisions | 0 | 0 | 0 | 0 | 0 | arb |
 | core alone, codes out of order | 0 | 0 | 0 | 0 | 0 | core |
 | core alone, read B errors | 0 | 0 | 0 | 0 | 0 | core |
+| threshold trip (V) | at least 0.3 | 0.444 | 0.542 | 0.42 | 0.349 | qfe |
+| trip margin under VEX - 0.2 V (V) | at least 0 | 0.156 | 0.058 | 0.18 | 0.251 | qfe |
+| weak hold current (uA) | at most 10 | 2.27 | 2.08 | 1.38 | 2.29 | qfe |
+| second photon after the hold-off detected | at least 1 | 1 | 1 | 1 | 1 | qfe |
 | enable generation table errors | 0 | 0 | 0 | 0 | 0 | engen |
+| counter bits wrong | 0 | 0 | 0 | 0 | 0 | cnt |
+| core order errors, 10 mismatch samples | 0 |  | 0 to 1 |  |  | core |
+| core read B errors, 10 mismatch samples | 0 |  | 0 |  |  | core |
+| arbiter decision, 10 mismatch samples (ns) | at most 2 |  | 1.2 to 1.56 |  |  | arb |
+| arbiter input offset, 10 mismatch samples (mV) | at most 60 |  | 37.2 to 79.7 |  |  | arb |
 | LSB, stretch (ps) | at most 30 | 32.9 |  |  |  | conv |
 | single-shot precision at 20 ns, estimate from .noise (ps) | at most 15 | 1.99 |  |  |  | jitter |
 
 The LSB is 32.9 ps at tt and 46.8 and 46.5 ps at the slow corners, within the 60 ps limit, and
-misses the 30 ps stretch goal at tt. The ten lin intervals give codes 32, 96, 160, 224, 288, 353,
-417, 481, 545 and 609 from 1 to 20 ns at tt. The energy row is met at 46.7 pJ on the schematic,
-and the 40 pJ budget is not reached. The precision is an estimate from .noise of one stage,
-flagged as such, because ngspice's devices are silent in a transient.
+misses the 30 ps stretch goal at tt. The test-mode LSB agrees with the direct conversions within
+0.23%. The ten lin intervals give codes 32, 96, 160, 224, 288, 353, 417, 481, 545 and 609 from 1
+to 20 ns at tt. The energy row is met at 46.7 pJ on the schematic, and the 40 pJ budget is not
+reached. The precision is an estimate from .noise of one stage, flagged as such, because
+ngspice's devices are silent in a transient.
+
+The energy bench splits the conversion by block, from a zero-volt meter in each block's supply
+(same run).
 
 | energy of a 20 ns conversion at tt | pJ |
 |---|---|
@@ -75,11 +93,10 @@ flagged as such, because ngspice's devices are silent in a transient.
 | counter | 4.29 |
 | total | 46.7 |
 
-The mismatch rows run ten fixed-seed samples at ss_cold. Read B held on every sample (signoff sim,
-bench core, ss_cold, 10 samples, schematic). In one sample the core bench counts one stop of
-sixteen as wrong although its codes still step by one, and the p0/p8 arbiter's input offset
-reaches the 80 mV end of its search at a quarter and three quarters of vdd in several samples.
-Both rows stand in signoff/pending.
+The mismatch rows run ten fixed-seed samples at ss_cold. Read B holds on every sample. In one
+sample the core bench counts one stop of sixteen as wrong although its codes still step by one,
+and the p0/p8 arbiter's input offset exceeds 60 mV in seven samples, at a quarter or three
+quarters of vdd, up to the 80 mV end of its search. Both rows stand in signoff/pending.
 
 ## Drawn core
 
