@@ -64,13 +64,12 @@ Inner node kept moving after a freeze
    10 samples, schematic).
 
 Shortest conversions read low at ff_hot
-   Below the specification's range, an interval of 0.05 ns at ff_hot gives an unflagged code of 2
-   where the line of the 2 and 5 ns references gives 4.3, 2.3 LSB low, while 0.1 ns and 0 ns lie on
-   the line (make short, schematic, with gating devices twice the data devices; not rerun with the
-   present sizing). Every interval tried converts on the line at tt, ss_cold and ss_hot. The likely
-   cause is the slower first transitions after a hold, when the inner nodes of the stage holding the
-   wavefront sit at the opposite rail, but no run has isolated it, and it is not mended
-   (signoff/pending).
+   Below the specification's range, with the gating devices at twice the data devices, an
+   interval of 0.05 ns at ff_hot gave an unflagged code of 2 where the line of the 2 and 5 ns
+   references gave 4.3, 2.3 LSB low (make short, schematic). With the present stage the same
+   interval gives 2 against a line of 2.9, and every interval tried converts within 2 LSB of the
+   line at every corner (make short, schematic). The cause of the earlier miss, most likely the
+   slower first transitions after a hold, was not isolated, so make short keeps the case.
 
 Core slower than the loaded stage
    The free-running core runs about 1% slower than the ring-stage bench (93.7 against 92.6 ps

@@ -133,19 +133,16 @@ det waits for the anode to come close to the SPAD's excess bias, so the front en
 with it the code depend on VEX. `make vex` converts two intervals at VEX = 0.8, 1.2 and 1.5 V
 (the highest VEX at every corner, min(1.5 V, vdd - 0.1 V)) at each locked corner. The table
 gives the codes at 2 and 5 ns and the offset of each VEX against 1.2 V, in LSB and in ps at the
-LSB of that corner (make vex, signoff sim of bench conversion, schematic). Both this table and
-the next were taken with the stage's gating devices at twice its data devices (4.6 and 9.2 um
-pmos), whose core runs within 1% of the present stage's at ss_cold, and were not rerun with the
-present sizing.
+LSB of that corner (make vex, signoff sim of bench conversion, schematic).
 
 | corner | LSB (ps) | codes at 2 ns, VEX 0.8, 1.2, 1.5 V | codes at 5 ns | offset at 0.8 V | offset at 1.5 V |
 |---|---|---|---|---|---|
-| tt | 33.3 | 56, 62, 63 | 147, 152, 153 | -6 and -5 LSB (about -183 ps) | +1 LSB (+33 ps) |
-| ss_cold | 47.6 | 39, 45, 46 | 102, 108, 110 | -6 LSB (-286 ps) | +1 and +2 LSB (about +71 ps) |
-| ss_hot | 47.6 | 41, 46, 47 | 105, 109, 111 | -5 and -4 LSB (about -214 ps) | +1 and +2 LSB (about +71 ps) |
-| ff_hot | 26.8 | 72, 77, 78 | 184, 189, 190 | -5 LSB (-134 ps) | +1 LSB (+27 ps) |
+| tt | 33.0 | 57, 62, 63 | 148, 153, 155 | -5 LSB (-165 ps) | +1 and +2 LSB (about +49 ps) |
+| ss_cold | 46.9 | 39, 45, 46 | 102, 109, 110 | -6 and -7 LSB (about -305 ps) | +1 LSB (+47 ps) |
+| ss_hot | 46.9 | 41, 46, 47 | 105, 110, 111 | -5 LSB (-234 ps) | +1 LSB (+47 ps) |
+| ff_hot | 26.5 | 73, 78, 79 | 186, 191, 192 | -5 LSB (-133 ps) | +1 LSB (+27 ps) |
 
-At VEX = 0.8 V the anode takes longer to reach the trip, so a conversion reads 4 to 6 LSB low,
+At VEX = 0.8 V the anode takes longer to reach the trip, so a conversion reads 5 to 7 LSB low,
 and at 1.5 V it reads one or two LSB high. The offset is a constant of the channel at one VEX and
 temperature and leaves the LSB unchanged.
 
@@ -158,20 +155,16 @@ none, never a wrong unflagged code, and the second reference shows that the chan
 
 | corner | code at 5 ns | codes at 0.5, 0.2, 0.1, 0.05, 0 ns | stop 0.5 ns before the photon | code at 2 ns after them | wrong unflagged codes |
 |---|---|---|---|---|---|
-| tt | 152 | 17, 8, 5, 3, 3 | overflow | 62 | 0 |
-| ss_cold | 108 | 13, 7, 5, 3, 3 | overflow | 45 | 0 |
-| ss_hot | 110 | 13, 7, 6, 3, 4 | overflow | 46 | 0 |
-| ff_hot | 189 | 21, 9, 6, 2, 2 | overflow | 77 | 1 |
+| tt | 153 | 17, 8, 4, 3, 2 | overflow | 62 | 0 |
+| ss_cold | 109 | 13, 7, 4, 3, 3 | overflow | 45 | 0 |
+| ss_hot | 110 | 13, 7, 6, 3, 3 | overflow | 46 | 0 |
+| ff_hot | 191 | 20, 9, 6, 2, 2 | overflow | 77 | 0 |
 
-At tt and both slow corners every interval tried converts within 2 LSB of the references' line,
-down to 0 ns (0.04 ns between the sources' mid-points), because the stop path through engen is
-longer than the start path, so the shortest interval that converts lies below the shortest one
-tried. At ff_hot the shortest interval that converts is 0.1 ns. The 0.05 ns interval there gives an
-unflagged code of 2 where the line gives 4.3, 2.3 LSB (62 ps) low, and 0 ns lies on the line
-again. This is a wrong unflagged code below the range, and it is not mended. The likely cause is
-the slower first transitions of the ring after a hold (design review, finding G3), which a ring
-that has run for two or three stage delays has not left, but no run has isolated it. The stop 0.5 ns before the photon is missed and gives an overflow-flagged code at every
-corner, and the second reference converts normally, so the channel does not hang (make short,
+At every corner every interval tried converts within 2 LSB of the references' line, down to 0 ns
+(0.04 ns between the sources' mid-points), because the stop path through engen is longer than the
+start path, so the shortest interval that converts lies below the shortest one tried. The stop
+0.5 ns before the photon is missed and gives an overflow-flagged code at every corner, and the
+second reference converts normally, so the channel does not hang (make short,
 signoff sim of bench short, schematic).
 
 ## Sign-off
