@@ -141,9 +141,10 @@ findings were serious.
      - Gating devices narrower than the data devices (6.95 and 3.05 um against 9.2 and 4.05 um),
        each stack drawn as one strip with an uncontacted inner node, minimum keepers, the eight
        spare odd arbiters reduced to their preamps, dummy counter-buffer loads that no longer
-       switch, smaller counter buffers. The row is still missed (see signoff/pending and the
-       Energy entry of the design notes), because the common-centroid arbiter pairs need
-       two-finger inputs of 0.84 um on every phase.
+       switch, smaller counter buffers. This reached 56.6 pJ. The stage gated at the rail (Review
+       of the rail-gated stage) then brought the schematic to 46.7 pJ at tt (whole CI run,
+       energy), under the 50 pJ row but above the 40 pJ aimed at (Energy entry of the design
+       notes).
      - energy at tt (row energy), which prints each block's share.
    * - L2
      - A whole CI run took 86 minutes before the extracted core, the mismatch samples and the
@@ -216,7 +217,8 @@ minor.
      - The slow-corner margin was judged on the ring-stage bench, but the free-running core sets
        the LSB and runs 2 to 3% slower.
      - minor
-     - The stage is sized from the core's tau at both slow corners, on the extracted core.
+     - The stage is sized from the core's tau at both slow corners, on the schematic core,
+       because the channel benches do not yet take the extracted core.
      - core at every corner (core_tau_ps); conv at every corner (row lsb).
    * - G3
      - On resume after a hold, the inner nodes of the stage that holds the wavefront sit at the
