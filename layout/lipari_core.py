@@ -19,8 +19,8 @@ LAYERS = {
 }
 
 # widest finger of each cell, in um
-FINGER_MAX = {"lipari_arb_cell": 0.9, "lipari_arb_dummy": 0.9, "lipari_ring_stage": 2.3, "lipari_ring_drive": 4.0,
-              "lipari_arb_tree": 3.0, "lipari_cbuf": 1.68, "lipari_cbuf_load": 1.0}
+FINGER_MAX = {"lipari_arb_back": 0.9, "lipari_arb_dummy_back": 0.9, "lipari_ring_drive": 4.0, "lipari_arb_tree": 3.0,
+              "lipari_cbuf_back": 1.68, "strip_stage": 4.2, "strip_front": 1.0, "strip_load": 1.0}
 
 # device order along the nmos and pmos rows; "name:k/n" is finger k of n and "~" swaps its
 # source and drain, so the input pairs sit ABBA on shared tails between dummies; "a+b" is a
@@ -30,30 +30,43 @@ PREAMP = [
     "dummy_n", "Xn1:0/2~", "Xn2:0/2", "Xn2:1/2~", "Xn1:1/2", "dummy_n", "Xnk1", "Xnk2", "Xnt", "Xnh",
     "dummy_p", "Xp1:0/2~", "Xp2:0/2", "Xp2:1/2~", "Xp1:1/2", "dummy_p", "Xpk1", "Xpk2", "Xpt", "Xph",
 ]
+BACK = [
+    "Xstn", "Xpc1", "Xpc2", "Xgan", "Xgbn", "Xlan", "Xlbn", "Xha2+Xha1", "Xhb2+Xhb1",
+    "Xian", "Xibn", "Xdan", "Xdbn", "Xcd+Xcc",
+    "Xstp", "Xnc1", "Xnc2", "Xgap", "Xgbp", "Xlap", "Xlbp", "Xlt", "Xiap", "Xibp",
+    "Xdap", "Xdbp", "Xca", "Xcb",
+]
 ORDER = {
-    "lipari_arb_dummy": PREAMP,
-    "lipari_arb_cell": PREAMP + [
-        "Xstn", "Xpc1", "Xpc2", "Xgan", "Xgbn", "Xlan", "Xlbn", "Xha2+Xha1", "Xhb2+Xhb1",
-        "Xian", "Xibn", "Xdan", "Xdbn", "Xcd+Xcc",
-        "Xstp", "Xnc1", "Xnc2", "Xgap", "Xgbp", "Xlap", "Xlbp", "Xlt", "Xiap", "Xibp",
-        "Xdap", "Xdbp", "Xca", "Xcb",
+    "lipari_arb_back": BACK,
+    "lipari_arb_dummy_back": ["Xstn", "Xpc1", "Xpc2", "Xgan", "Xgbn", "Xha1", "Xhb1", "Xstp", "Xnc1", "Xnc2", "Xgap", "Xgbp", "Xlt"],
+    # strip units: the nmos and pmos lists pair up finger by finger, so that a phase gate is one
+    # column in both rows and every phase drain meets its twin in line
+    "strip_front": PREAMP,
+    "strip_stage": [
+        "Xgna+Xmna", "Xkna+Xhna", "Xrn", "Xtn", "Xhnb", "Xknb", "Xgnb+Xmnb",
+        "Xgpa+Xmpa", "Xkpa+Xhpa", "Xtp", "Xrp", "Xhpb", "Xkpb", "Xgpb+Xmpb",
     ],
-    # data devices, keepers and reset nearest the bus, the wide gating devices at the far end
-    "lipari_ring_stage": [
-        "Xmna", "Xmnb", "Xkna+Xhna", "Xrn", "Xknb+Xhnb", "Xtn", "Xgna", "Xgnb",
-        "Xmpa", "Xmpb", "Xkpa+Xhpa", "Xtp", "Xkpb+Xhpb", "Xrp", "Xgpa", "Xgpb",
-    ],
+    "strip_load": ["Xin", "Xip"],
 }
 
-# phase tracks in the lane between the rows, from the nmos side up; an empty name leaves a slot
-# free; a stage output sits beside the input that moves the same way
+# devices of each cell that sit in the phase strip; the rest of the cell is drawn beside it
+FRONT = {
+    "lipari_arb_cell": ("strip_front", ["Xn1", "Xn2", "Xnk1", "Xnk2", "Xnt", "Xnh", "Xp1", "Xp2", "Xpk1", "Xpk2", "Xpt", "Xph"]),
+    "lipari_arb_dummy": ("strip_front", ["Xn1", "Xn2", "Xnk1", "Xnk2", "Xnt", "Xnh", "Xp1", "Xp2", "Xpk1", "Xpk2", "Xpt", "Xph"]),
+    "lipari_cbuf": ("strip_load", ["Xin", "Xip"]),
+    "lipari_cbuf_load": ("strip_load", ["Xin", "Xip"]),
+    "lipari_ring_stage": ("strip_stage", None),
+}
+
+# tracks in the lane of a back cell, from the nmos side up; an empty name leaves a slot free, so
+# that the met3 joins to the strip keep their spacing
 LANE = {
-    "lipari_arb_cell": ["inp", "", "", "", "inn"],
-    "lipari_arb_dummy": ["inp", "", "", "", "inn"],
-    "lipari_ring_stage": ["inp", "", "outp", "", "outn", "", "inn"],
+    "lipari_arb_back": ["fna", "", "fnb", "", "st", "", "fpa", "", "fpb"],
+    "lipari_arb_dummy_back": ["fna", "", "fnb", "", "st", "", "fpa", "", "fpb"],
+    "lipari_cbuf_back": ["x1"],
 }
 
-# ports that face the phase bus, found from the placements
+# ports that face the strip, found from the placements
 PHASE_PORTS = {}
 
 # layout rules used below, in um
@@ -490,54 +503,230 @@ def build_cell(layout, name, spec):
     return cell.cell, width, box.top + lift + 0.2, port_y
 
 
-# top cell
+# phase strip
 
-SLICE_GAP = 0.5
-BUS_DUMMY = "vss"
+LANE_PITCH = 0.70
+STRIP_GAP = 1.0         # between the two strips, nmos channels facing
+JOIN_GAP = 1.5          # strip edge to its back cells
+BACK_GAP = 0.5
+END_PITCH = 1.0         # turns and exits beyond the ends of the strips
 OTHER_SIDE = {"lipari_arb_tree": "west", "lipari_ring_drive": "east"}
 
 
-def folded(stages):
-    """Stages in the order s0 s7 s1 s6 s2 s5 s3 s4, so that every link of the loop spans one or two slices."""
-    return [stages[i // 2] if i % 2 == 0 else stages[-(i // 2) - 1] for i in range(len(stages))]
+def is_phase(net):
+    return re.fullmatch(r"p\d+", net) is not None
 
 
-def slot(used):
-    """Side and place of a cell in its slice, counted from the end away from the next stage, from
-    the stage ports whose phases it takes."""
-    places = {
-        frozenset({"outp"}): ("east", 0), frozenset({"outp", "outn"}): ("east", 2),
-        frozenset({"inp", "outn"}): ("west", 0), frozenset({"outp", "inn"}): ("west", 1),
-        frozenset({"outn"}): ("west", 2),
-    }
-    return places[frozenset(used)]
+def strip_unit(kind, spec, nets, path):
+    """Fingers of one unit of the strip on core nets, as nmos and pmos lists of one length."""
+    def net(name):
+        return name if name in ("vdd", "vss") else nets.get(name, path + name)
+
+    rows = {}
+    for side in "np":
+        row = [dict(f, d=net(f["d"]), g=net(f["g"]), s=net(f["s"])) for f in ordered_fingers(kind, spec)
+               if f["kind"] == side]
+        for i, finger in enumerate(row):
+            if finger.get("dummy"):
+                beside = row[max(i - 1, 0):i] + row[i + 1:i + 2]
+                finger["lvt"] = any(f.get("lvt") and not f.get("dummy") for f in beside)
+        rows[side] = row
+    length = max(len(row) for row in rows.values())
+    return {side: row + [None] * (length - len(row)) for side, row in rows.items()}
 
 
-def assign_slices(placements):
-    """One slice a stage, holding every cell whose phases are all terminals of that stage; where two
-    stages would do, the one that drives more of them."""
-    stages = folded([p for p in placements if p[0] == "lipari_ring_stage"])
-    roles = [{nets[port]: port for port in PHASE_PORTS[name]} for name, nets, _ in stages]
-    slices = [{("east", 1): stage} for stage in stages]
-    others = []
-    for placement in placements:
-        name, nets, path = placement
-        if name == "lipari_ring_stage":
+def plan_columns(rows):
+    """Left edge of every finger and tap, common to both rows; a finger shares the diffusion of the
+    one before it only where every row that has both fingers can share."""
+    count = len(rows["n"])
+    plan, flips = [], {side: [False] * count for side in rows}
+    previous = {side: None for side in rows}
+    x, last_x = 0.5, None
+    for i in range(count):
+        if i % TAP_EVERY == 0:
+            if i:
+                x += TAP_SPACE - DIFF_SPACE
+            plan.append(("tap", x))
+            x += 0.41 + TAP_SPACE
+            previous = {side: None for side in rows}
+        offsets = {gate_offset(row[i]["l"]) for row in rows.values() if row[i]}
+        if len(offsets) > 1:
+            sys.exit(f"column {i} of the strip mixes gate pitches")
+        choices = {}
+        for side, row in rows.items():
+            finger, before = row[i], previous[side]
+            if finger is None or before is None:
+                continue
+            flipped = finger.get("flipped", False)
+            choices[side] = None
+            if before["w"] == finger["w"]:
+                if finger["d" if flipped else "s"] == before["net"]:
+                    choices[side] = flipped
+                elif not flipped and finger["d"] == before["net"]:
+                    choices[side] = True
+        shared = bool(choices) and all(c is not None for c in choices.values())
+        if shared:
+            x = last_x + 2 * offsets.pop()
+        for side, row in rows.items():
+            finger = row[i]
+            if finger is None:
+                previous[side] = None
+                continue
+            flipped = choices[side] if shared and side in choices else finger.get("flipped", False)
+            flips[side][i] = flipped
+            previous[side] = {"net": finger["s" if flipped else "d"], "w": finger["w"]}
+        plan.append(("finger", i, x))
+        last_x = x
+        x += 2 * max(offsets or {PITCH}) + 0.29 + DIFF_SPACE
+    return plan, flips, x - DIFF_SPACE
+
+
+def draw_strip_row(frame, kind, row, plan, flips, end):
+    """One row of the strip; returns terminals (net, x, low, high) in frame y and the row height."""
+    terminals, extents, taps = [], [], []
+    for entry in plan:
+        if entry[0] == "tap":
+            taps.append(entry[1])
+            terminals.append(("vss" if kind == "n" else "vdd", *draw_tap(frame, entry[1], 0.42)))
             continue
-        if name not in PHASE_PORTS:
-            others.append(placement)
+        _, i, x = entry
+        finger = row[i]
+        if finger is None:
             continue
-        phases = [nets[port] for port in PHASE_PORTS[name]]
-        fits = [i for i, role in enumerate(roles) if all(n in role for n in phases)]
-        if not fits:
-            sys.exit(f"{path}: no stage holds all of {phases}")
-        k = max(fits, key=lambda i: sum(roles[i][n].startswith("out") for n in phases))
-        place = slot({roles[k][n] for n in phases})
-        if place in slices[k]:
-            sys.exit(f"{path} and {slices[k][place][2]} want the same place")
-        slices[k][place] = placement
-    return slices, others
+        gate_y = -GATE_CONTACT if is_phase(finger["g"]) else finger["w"] + GATE_CONTACT
+        left, xg, right = draw_finger(frame, x, finger, gate_y)
+        frame.square("mcon", xg, gate_y, 0.17)
+        terminals.append((finger["g"], xg, gate_y - 0.145, gate_y + 0.145))
+        first, last = ("d", "s") if flips[i] else ("s", "d")
+        terminals.append((finger[first], *left))
+        terminals.append((finger[last], *right))
+        extents.append((finger, x, x + device_width(finger)))
 
+    # implants and well
+    height = max([f["w"] for f in row if f] + [0.42])
+    tap_implant, device_implant = ("psdm", "nsdm") if kind == "n" else ("nsdm", "psdm")
+    for k, tx in enumerate(taps):
+        frame.box(tap_implant, tx - (0.125 if k == 0 else TAP_SPACE / 2), -0.255, tx + 0.41 + TAP_SPACE / 2, height + 0.125)
+        stop = taps[k + 1] - TAP_SPACE / 2 if k + 1 < len(taps) else end + 0.125
+        frame.box(device_implant, tx + 0.41 + TAP_SPACE / 2, -0.255, stop, height + 0.125)
+    if kind == "p":
+        frame.box("nwell", 0.5 - 0.18, -0.30, end + 0.18, height + 0.30)
+
+    # low-vt groups, with the dummies beside them
+    group = None
+    for finger, low, high in extents + [({}, 0, 0)]:
+        if finger.get("lvt"):
+            group = [group[0] if group else low, high]
+            continue
+        if group:
+            frame.box("lvtn", group[0] - 0.18, -0.18, group[1] + 0.18, height + 0.18)
+        group = None
+    return terminals, height
+
+
+def build_strip(layout, name, rows, joins, turns, exits):
+    """A double row with the phase lane between: phase gates are contacted in the lane and phase
+    drains drop into it, every other net runs on met2 tracks outside the rows. joins are the nets
+    taken up to the pmos edge on met3 (net, x), turns the phase tracks carried on to an x beyond
+    the ends, exits the nets carried on to an x and up to met4."""
+    cell = Cell(layout, name)
+    plan, flips, end = plan_columns(rows)
+
+    # lane: one track a phase, sharing a slot where the spans leave room
+    found = {side: draw_strip_row(Frame(cell, 0, 1, dry=True), side, rows[side], plan, flips[side], end)[0]
+             for side in rows}
+    lane_xs = {}
+    for side in rows:
+        for net, x, _, _ in found[side]:
+            if is_phase(net):
+                lane_xs.setdefault(net, []).append(x)
+    for net, x in turns.items():
+        lane_xs[net].append(x)
+    slots = assign_tracks({net: (min(xs) - 0.3, max(xs) + 0.3) for net, xs in lane_xs.items()})
+    count = max(slots.values()) + 1
+    lane = snap(max(2 * GATE_CONTACT + 0.6, (count - 1) * LANE_PITCH + 1.4))
+    first = (lane - (count - 1) * LANE_PITCH) / 2
+    lane_y = {net: snap(first + slot * LANE_PITCH) for net, slot in slots.items()}
+
+    # rows
+    frames = {"n": Frame(cell, 0, -1), "p": Frame(cell, lane, 1)}
+    terminals, heights = [], {}
+    for side in "np":
+        found, heights[side] = draw_strip_row(frames[side], side, rows[side], plan, flips[side], end)
+        for net, x, low, high in found:
+            low, high = sorted((frames[side].y(low), frames[side].y(high)))
+            terminals.append((net, "lane" if is_phase(net) else side, x, low, high))
+
+    # a lane terminal must not share a column with another phase in the other row
+    for net, side, x, low, high in terminals:
+        for other, side_o, xo, low_o, high_o in terminals:
+            if side == side_o == "lane" and net != other and abs(x - xo) < 0.395:
+                a = (min(low, lane_y[net]), max(high, lane_y[net]))
+                b = (min(low_o, lane_y[other]), max(high_o, lane_y[other]))
+                if a[1] + 0.3 > b[0] and b[1] + 0.3 > a[0]:
+                    sys.exit(f"{name}: lane stubs of {net} and {other} meet at x = {x:.2f}")
+
+    for net, y in lane_y.items():
+        xs = lane_xs[net]
+        cell.box("met2", min(xs) - 0.16, y - TRACK_WIDTH / 2, max(xs) + 0.16, y + TRACK_WIDTH / 2)
+        cell.cell.shapes(layout.layer(*LAYERS["met2_label"])).insert(db.DText(net, db.DTrans(min(xs), y)))
+    for net, x in turns.items():
+        cell.square("via2", x, lane_y[net], 0.20)
+        cell.box("met3", x - 0.2, lane_y[net] - 0.2, x + 0.2, lane_y[net] + 0.2)
+
+    # outer channels; nets on both meet on a met3 connector, or on their met3 join
+    columns = {side: {} for side in "np"}
+    for net, side, x, _, _ in terminals:
+        if side != "lane":
+            columns[side].setdefault(net, []).append(x)
+    joined = dict(joins)
+    reserved = [x for _, x in joins]
+    connectors = {}
+    for net in [n for n in columns["n"] if n in columns["p"] and n not in joined]:
+        xs = columns["n"][net] + columns["p"][net]
+        centre = sum(xs) / len(xs)
+        candidates = [snap(1.0 + k * 0.8) for k in range(int(end / 0.8))]
+        free = [c for c in candidates if all(abs(c - r) > 0.75 for r in reserved)]
+        x = min(free, key=lambda c: abs(c - centre))
+        connectors[net] = x
+        reserved.append(x)
+    track_y = {}
+    for side in "np":
+        spans = {}
+        for net, xs in columns[side].items():
+            xs = xs + [v for n, v in list(connectors.items()) + list(joined.items()) + list(exits.items()) if n == net]
+            spans[net] = (min(xs) - 0.25, max(xs) + 0.25)
+        for net, slot in assign_tracks(spans).items():
+            y = heights[side] + 0.3 + TRACK_WIDTH / 2 + slot * TRACK_PITCH
+            track_y[(side, net)] = frames[side].y(y)
+            low, high = sorted((frames[side].y(y - TRACK_WIDTH / 2), frames[side].y(y + TRACK_WIDTH / 2)))
+            cell.box("met2", spans[net][0], low, spans[net][1], high)
+
+    # stubs from every terminal to its track
+    for net, side, x, low, high in terminals:
+        y = lane_y[net] if side == "lane" else track_y[(side, net)]
+        cell.box("met1", x - 0.13, min(low, y - 0.16), x + 0.13, max(high, y + 0.16))
+        cell.square("via1", x, y, 0.15)
+
+    # connectors, joins and exits
+    top = max(y for (side, _), y in track_y.items() if side == "p") + 0.5
+    bottom = min(y for (side, _), y in track_y.items() if side == "n") - 0.5
+    for net, x in list(connectors.items()) + list(joins):
+        ys = [track_y[(side, net)] for side in "np" if (side, net) in track_y]
+        high = top if net in joined else max(ys) + 0.2
+        cell.box("met3", x - 0.2, min(ys) - 0.2, x + 0.2, high)
+        for y in ys:
+            cell.square("via2", x, y, 0.20)
+    exit_y = {}
+    for net, x in exits.items():
+        side = "n" if ("n", net) in track_y else "p"
+        exit_y[net] = track_y[(side, net)]
+        via_stack(cell, x, exit_y[net], 2, 4)
+        cell.box("met4", x - 0.25, exit_y[net] - 0.25, x + 0.25, exit_y[net] + 0.25)
+    return cell.cell, {"end": end, "lane": lane_y, "exits": exit_y, "top": top, "bottom": bottom}
+
+
+# top cell
 
 def via_stack(top, x, y, low, high):
     """Vias from met(low) to met(high), with landing pads."""
@@ -547,87 +736,149 @@ def via_stack(top, x, y, low, high):
             top.box("met%d" % (level + 1), x - 0.30, y - 0.25, x + 0.30, y + 0.25)
 
 
-def build_top(layout, top, built, placements, ports):
-    slices, others = assign_slices(placements)
+def strip_groups(placements):
+    """Units of each strip in order along it: stage i sits between the two fronts that take one of
+    its inputs and the front, the counter-buffer input and the load on its outputs."""
+    by_phases = {}
+    for placement in placements:
+        name, nets, _ = placement
+        if name in FRONT and name != "lipari_ring_stage":
+            by_phases[frozenset(nets[port] for port in PHASE_PORTS[name])] = placement
+    stages = {frozenset((p[1]["inp"], p[1]["inn"])): p for p in placements if p[0] == "lipari_ring_stage"}
+    stage = next(p for p in stages.values() if p[2] == "Xring/Xs0/")
+    order = []
+    for _ in range(len(stages)):
+        order.append(stage)
+        stage = stages[frozenset((stage[1]["outp"], stage[1]["outn"]))]
+    groups = []
+    for stage in order:
+        inp, inn, outp, outn = (stage[1][port] for port in ("inp", "inn", "outp", "outn"))
+        cells = [by_phases.pop(frozenset(pair)) for pair in ((inp, outn), (outp, inn), (outp, outn), (outp,), (outn,))]
+        groups.append(cells[:2] + [stage] + cells[2:])
+    if by_phases:
+        sys.exit(f"cells left out of the strip: {sorted(p[2] for p in by_phases.values())}")
+    half = len(groups) // 2
+    return [sum(groups[:half], []), sum(groups[half:], [])]
 
-    # slices up the column, with the ring drivers and the tree above them; each side of a slice is
-    # a stack of its own, so the pitch is the taller stack of a slice with counter-buffer loads
-    def stack(cells, side):
-        return [cells[place] for place in sorted(place for place in cells if place[0] == side)]
 
-    def stack_height(cells):
-        return sum(built[name][2] + SLICE_GAP for name, _, _ in cells)
+def build_top(layout, top, built, cells, placements, ports):
+    strips = strip_groups(placements)
+    back_of = {name: name.replace("_cell", "") + "_back" for name in FRONT}
 
-    pitch = max(stack_height(stack(cells, side)) for cells in slices[1:] for side in ("west", "east"))
-    # a slice whose stage drives a stage further down the column is stacked upside down, so
-    # that every phase line reaches from one stage to the next and no further
-    entries = []
-    for index, cells in enumerate(slices):
-        stage_nets = cells[("east", 1)][1]
-        below = any(stage_nets["outp"] in (slices[k][("east", 1)][1]["inp"], slices[k][("east", 1)][1]["inn"])
-                    for k in range(index))
-        for side in ("west", "east"):
-            column = stack(cells, side)
-            # the slice of s0 holds the two counter buffers, which are taller than the loads; it
-            # is the lowest slice, so its stacks grow downward and leave the pitch alone
-            offset = min(0, pitch - stack_height(column))
-            if offset and (index or below):
-                sys.exit("a slice taller than the pitch is not the lowest one")
-            for placement in column:
-                height = built[placement[0]][2]
-                y = pitch - SLICE_GAP - offset - height if below else offset
-                entries.append((side, index * pitch + y, placement))
-                offset += height + SLICE_GAP
-    heights = {"west": len(slices) * pitch, "east": len(slices) * pitch}
-    for placement in others:
-        side = OTHER_SIDE.get(placement[0], "east")
-        entries.append((side, heights[side], placement))
-        heights[side] += built[placement[0]][2] + SLICE_GAP
+    # rows of each strip, and the x of each unit along it
+    rows, centres, ends = [], [], []
+    for units in strips:
+        row = {"n": [], "p": []}
+        spans = []
+        for name, nets, path in units:
+            kind, names = FRONT[name]
+            spec = {"devices": [d for d in cells[name]["devices"] if names is None or d["name"] in names]}
+            unit = strip_unit(kind, spec, nets, path)
+            spans.append((len(row["n"]), len(row["n"]) + len(unit["n"])))
+            for side in "np":
+                row[side] += unit[side]
+        plan, _, end = plan_columns(row)
+        xs = {entry[1]: entry[2] for entry in plan if entry[0] == "finger"}
+        centres.append([(xs[a] + xs[b - 1] + device_width(row["n"][a] or row["p"][a])) / 2 for a, b in spans])
+        rows.append(row)
+        ends.append(end)
 
-    # phase lines, each as long as the longest one, packed onto the fewest tracks; outp and outn
-    # lines pack apart with a vss line between them, because neighbours that swing the opposite
-    # way couple twice over
-    spans = {}
-    for side, y, (name, nets, _) in entries:
-        for port, (track_y, face) in built[name][3].items():
-            if face == "west":
-                low, high = spans.get(nets[port], (math.inf, -math.inf))
-                spans[nets[port]] = (min(low, y + track_y - 0.5), max(high, y + track_y + 0.5))
-    length = max(high - low for low, high in spans.values())
-    spans = {net: ((low + high - length) / 2, (low + high + length) / 2) for net, (low, high) in spans.items()}
-    family = {nets[port]: port for name, nets, _ in placements if name == "lipari_ring_stage"
-              for port in ("outp", "outn")}
-    line_x, dummy_x = {}, [BUS_WIDTH / 2]
-    for group in ("outn", "outp"):
-        ends = []
-        for net in sorted((n for n in spans if family[n] == group), key=lambda n: spans[n][0]):
-            free = [i for i, end in enumerate(ends) if end + 1.0 < spans[net][0]]
-            if not free:
-                ends.append(0)
-                free = [len(ends) - 1]
-            ends[free[0]] = spans[net][1]
-            line_x[net] = dummy_x[-1] + (free[0] + 1) * PHASE_PITCH
-        dummy_x.append(dummy_x[-1] + (len(ends) + 1) * PHASE_PITCH)
-    bus_left, bus_right = -0.3, dummy_x[-1] + BUS_WIDTH / 2 + 0.3
-    bottom = min(y for _, y, _ in entries) - 0.5
+    # strip a runs up from s0 to s3 and strip b down from s4 to s7; y along the core is x along
+    # strip a and ends[1] - x along strip b
+    def along(k, y):
+        return y if k == 0 else ends[1] - y
+
+    # back cells beside their fronts, west of strip a and east of strip b
+    entries, joins = [], [[], []]
+    heights = {}
+    for k, side in enumerate(("west", "east")):
+        wanted = sorted((along(k, centre), placement) for centre, placement in zip(centres[k], strips[k])
+                        if back_of.get(placement[0]) in built)
+        y = -math.inf
+        for centre, (name, nets, path) in wanted:
+            back = back_of[name]
+            cell, width, height, cell_ports = built[back]
+            y = max(snap(centre - height / 2), y + BACK_GAP)
+            mapping = {port: nets.get(port, path + port) for port in cells[back]["ports"]}
+            entries.append((side, y, (back, mapping, path)))
+            for port, (port_y, face) in cell_ports.items():
+                if face == "west":
+                    joins[k].append((mapping[port], along(k, y + port_y)))
+            y += height
+        heights[side] = y + 1.0
+    for placement in placements:
+        if placement[0] in OTHER_SIDE:
+            side = OTHER_SIDE[placement[0]]
+            entries.append((side, heights[side], placement))
+            heights[side] += built[placement[0]][2] + 0.5
+
+    # phases that pass from one strip to the other, at the end where they meet
+    high = max(ends) + 0.8
+    turns = [{}, {}]
+    turn_y = {}
+    lane_nets = [{f["g"] for side in "np" for f in row[side] if f and is_phase(f["g"])} for row in rows]
+    for net in sorted(lane_nets[0] & lane_nets[1], key=lambda n: int(n[1:])):
+        index = [f and f["g"] for f in rows[0]["n"]].index(net)
+        at_top = index > len(rows[0]["n"]) / 2
+        used = [y for y in turn_y.values() if (y > 0) == at_top]
+        turn_y[net] = (high + len(used) * END_PITCH) if at_top else -(0.8 + len(used) * END_PITCH)
+        for k in range(2):
+            turns[k][net] = along(k, turn_y[net])
+    first_exit = max(turn_y.values()) + 1.2
+
+    # nets that leave a strip for the drivers, the tree or the service buses
+    outside = {nets[port] for side, _, (name, nets, _) in entries for port, (_, face) in built[name][3].items()
+               if face == "east"}
+    exits, exit_y = [{}, {}], {}
+    for k, row in enumerate(rows):
+        strip_nets = {f[t] for side in "np" for f in row[side] if f for t in "dgs"}
+        for net in sorted(strip_nets & outside):
+            exit_y[(k, net)] = first_exit + len(exit_y) * END_PITCH
+            exits[k][net] = along(k, exit_y[(k, net)])
+
+    strip_cells = [build_strip(layout, f"lipari_strip_{'ab'[k]}", rows[k], joins[k], turns[k], exits[k])
+                   for k in range(2)]
+    (cell_a, info_a), (cell_b, info_b) = strip_cells
+    x_a = info_a["bottom"] - STRIP_GAP / 2
+    x_b = STRIP_GAP / 2 - info_b["bottom"]
+    top.cell.insert(db.DCellInstArray(cell_a.cell_index(), db.DCplxTrans(1, 90, False, x_a, 0)))
+    top.cell.insert(db.DCellInstArray(cell_b.cell_index(), db.DCplxTrans(1, 270, False, x_b, ends[1])))
+
+    def strip_x(k, y):
+        return x_a - y if k == 0 else x_b + y
+
+    # joins to the back cells, turns between the strips
+    edge = {"west": strip_x(0, info_a["top"]) - JOIN_GAP, "east": strip_x(1, info_b["top"]) + JOIN_GAP}
+    for k, side in enumerate(("west", "east")):
+        info = strip_cells[k][1]
+        sign = -1 if k == 0 else 1
+        for net, x in joins[k]:
+            y = along(k, x)
+            start, stop = strip_x(k, info["top"]) - sign * 0.2, edge[side] + sign * 0.45
+            top.box("met3", min(start, stop), y - 0.2, max(start, stop), y + 0.2)
+            top.square("via2", edge[side] + sign * 0.25, y, 0.20)
+    for net, y in turn_y.items():
+        xs = (strip_x(0, info_a["lane"][net]), strip_x(1, info_b["lane"][net]))
+        top.box("met3", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
 
     # service nets of each side; a net with one connection in the core needs no line
     uses = {}
-    for name, nets, _ in placements:
-        for port in built[name][3]:
-            uses[nets[port]] = uses.get(nets[port], 0) + 1
+    for _, _, (name, nets, _) in entries:
+        for port, (_, face) in built[name][3].items():
+            if face == "east":
+                uses[nets[port]] = uses.get(nets[port], 0) + 1
+    for k, net in exit_y:
+        uses[net] = uses.get(net, 0) + 1
     service = {}
     for side in ("west", "east"):
         found = []
         for _, _, (name, nets, _) in [e for e in entries if e[0] == side]:
             for port, (_, face) in built[name][3].items():
                 net = nets[port]
-                if face == "east" and net not in found and (uses.get(net, 2) > 1 or net in ports):
+                if face == "east" and net not in found and (uses.get(net, 0) > 1 or net in ports):
                     found.append(net)
         service[side] = sorted(found, key=lambda n: (n not in ports, ports.index(n) if n in ports else 0, n))
 
-    edge = {"west": bus_left - 1.0, "east": bus_right + 1.5}
-    stack_x = bus_right + 1.0
     widest = {side: max(built[p[0]][1] for s, _, p in entries if s == side) for side in edge}
     service_x = {}
     for i, net in enumerate(service["west"]):
@@ -635,9 +886,8 @@ def build_top(layout, top, built, placements, ports):
     for i, net in enumerate(service["east"]):
         service_x[("east", net)] = edge["east"] + widest["east"] + 1.5 + i * BUS_PITCH
 
-    # cells; phase tracks of the east side cross the bus on met4 and keep 0.75 um apart
+    # cells
     connections = {}
-    crossings = []
     for side, y, (name, nets, _) in entries:
         cell, width, height, cell_ports = built[name]
         if side == "west":
@@ -647,64 +897,39 @@ def build_top(layout, top, built, placements, ports):
             top.cell.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, 0, False, edge[side], y)))
             outer = edge[side] + width
         for port, (track_y, face) in cell_ports.items():
-            connections.setdefault(nets[port], []).append((face, side, y + track_y, outer))
-            if face == "west" and side == "east":
-                crossings.append(y + track_y)
-    crossings.sort()
-    if any(b - a < 0.70 for a, b in zip(crossings, crossings[1:])):
-        sys.exit("phase tracks that cross the bus on met4 are too close")
+            if face == "east":
+                connections.setdefault(nets[port], []).append((side, y + track_y, outer))
 
-    # phase ports: the west side reaches its line on met2, the east side on met4
-    for net, items in connections.items():
-        for face, side, y, _ in items:
-            if face != "west":
-                continue
-            line = line_x[net]
-            if side == "west":
-                top.box("met2", edge["west"], y - TRACK_WIDTH / 2, line + 0.25, y + TRACK_WIDTH / 2)
-                top.square("via2", line, y, 0.20)
-            else:
-                top.box("met2", stack_x - 0.3, y - TRACK_WIDTH / 2, edge["east"], y + TRACK_WIDTH / 2)
-                via_stack(top, stack_x, y, 2, 4)
-                top.box("met4", line - 0.25, y - 0.20, stack_x + 0.25, y + 0.20)
-                top.square("via3", line, y, 0.20)
+    # exits of the strips reach their service line on met4
+    for (k, net), y in exit_y.items():
+        side = "west" if ("west", net) in service_x else "east"
+        lx = service_x[(side, net)]
+        x = strip_x(k, exits[k][net] and strip_cells[k][1]["exits"][net])
+        top.box("met4", min(x, lx) - 0.25, y - 0.2, max(x, lx) + 0.25, y + 0.2)
+        top.square("via3", lx, y, 0.20)
+        connections.setdefault(net, []).append((side, y, None))
 
-    # straps above the column join nets that both service buses carry
-    top_y = max(heights.values()) + 1.0
+    # straps above the core join nets that both service buses carry
+    top_y = max(list(heights.values()) + list(exit_y.values())) + 1.0
     straps = [net for net in service["west"] if net in service["east"]]
-    if BUS_DUMMY not in straps:
-        straps.append(BUS_DUMMY)
     strap_y = {net: top_y + 0.5 + i * 0.8 for i, net in enumerate(straps)}
     line_top = top_y + 0.5 + len(straps) * 0.8
     labelled = {net: next(side for side in service if net in service[side]) for net in ports}
 
     # service lines, and the service tracks of each cell out to their line
     for (side, net), lx in service_x.items():
-        ys = [item[2] for item in connections[net] if item[0] == "east" and item[1] == side]
+        ys = [item[1] for item in connections[net] if item[0] == side]
         high = strap_y[net] + 0.3 if net in strap_y else max(ys) + 0.5
         if labelled.get(net) == side:
             high = max(high, line_top)
         top.box("met3", lx - BUS_WIDTH / 2, min(ys) - 0.5, lx + BUS_WIDTH / 2, high)
-        for y in ys:
-            top.square("via2", lx, y, 0.20)
-    for net, items in connections.items():
-        for face, side, y, outer in items:
-            if face != "east" or (side, net) not in service_x:
-                continue
-            lx = service_x[(side, net)]
-            far = lx - 0.3 if side == "west" else lx + 0.3
-            top.box("met2", min(outer, far), y - TRACK_WIDTH / 2, max(outer, far), y + TRACK_WIDTH / 2)
-
-    # phase lines, and the vss dummy lines beside them
-    for net, (low, high) in spans.items():
-        top.box("met3", line_x[net] - BUS_WIDTH / 2, low, line_x[net] + BUS_WIDTH / 2, high)
-    for lx in dummy_x:
-        top.box("met3", lx - BUS_WIDTH / 2, bottom, lx + BUS_WIDTH / 2, strap_y[BUS_DUMMY] + 0.3)
-
+        for side_c, y, outer in connections[net]:
+            if side_c == side and outer is not None:
+                top.square("via2", lx, y, 0.20)
+                far = lx - 0.3 if side == "west" else lx + 0.3
+                top.box("met2", min(outer, far), y - TRACK_WIDTH / 2, max(outer, far), y + TRACK_WIDTH / 2)
     for net, y in strap_y.items():
         xs = [lx for (side, n), lx in service_x.items() if n == net]
-        if net == BUS_DUMMY:
-            xs += dummy_x
         top.box("met4", min(xs) - 0.25, y - 0.20, max(xs) + 0.25, y + 0.20)
         for lx in xs:
             top.square("via3", lx, y, 0.20)
@@ -716,10 +941,6 @@ def build_top(layout, top, built, placements, ports):
         top.box("met3_pin", lx - BUS_WIDTH / 2, line_top - 0.8, lx + BUS_WIDTH / 2, line_top)
         top.cell.shapes(label_layer).insert(db.DText(net, db.DTrans(lx, line_top - 0.4)))
 
-    # phase names, for probes on the extracted netlist
-    for net, (low, high) in spans.items():
-        top.cell.shapes(label_layer).insert(db.DText(net, db.DTrans(line_x[net], high - 0.3)))
-
 
 def build_core():
     subckts = read_subckts("lipari_ring.spice", "lipari_arb.spice", "lipari_core.spice")
@@ -728,18 +949,32 @@ def build_core():
     layout.dbu = 0.001
     top = Cell(layout, "lipari_core")
     for name, nets, _ in placements:
-        phase = [port for port, net in nets.items() if re.fullmatch(r"p\d+", net)]
+        phase = [port for port, net in nets.items() if is_phase(net)]
         if phase:
             PHASE_PORTS[name] = phase
-    built = {name: build_cell(layout, name, spec) for name, spec in cells.items()}
-    return layout, top, built, placements, subckts
+
+    # the part of each cell that is not in the strip, with the nets that it shares with the strip
+    # in its lane
+    for name, (_, names) in FRONT.items():
+        spec = cells.get(name)
+        if names is None or spec is None or all(d["name"] in names for d in spec["devices"]):
+            continue
+        front = {n for d in spec["devices"] if d["name"] in names for n in (d["d"], d["g"], d["s"])}
+        devices = [d for d in spec["devices"] if d["name"] not in names]
+        inner = {n for d in devices for n in (d["d"], d["g"], d["s"])}
+        shared = sorted((inner & front) - set(spec["ports"]))
+        back = name.replace("_cell", "") + "_back"
+        cells[back] = {"ports": [p for p in spec["ports"] if p in inner | {"vdd", "vss"}] + shared, "devices": devices}
+        PHASE_PORTS[back] = shared
+    built = {name: build_cell(layout, name, cells[name]) for name in cells if name not in FRONT}
+    return layout, top, built, cells, placements, subckts
 
 
 def main():
-    layout, top, built, placements, subckts = build_core()
+    layout, top, built, cells, placements, subckts = build_core()
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     if len(sys.argv) < 2:
-        build_top(layout, top, built, placements, subckts["lipari_core"]["ports"])
+        build_top(layout, top, built, cells, placements, subckts["lipari_core"]["ports"])
         layout.write(str(OUTPUT))
         return
 
