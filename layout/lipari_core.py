@@ -31,38 +31,40 @@ PREAMP = [
     "dummy_p", "Xp1:0/2~", "Xp2:0/2", "Xp2:1/2~", "Xp1:1/2", "dummy_p", "Xpk1", "Xpk2", "Xpt", "Xph",
 ]
 BACK = [
-    "Xstn", "Xpc1", "Xpc2", "Xgan", "Xgbn", "Xlan", "Xlbn", "Xha2+Xha1", "Xhb2+Xhb1",
+    "Xnk1", "Xnk2", "Xnt", "Xnh", "Xstn", "Xpc1", "Xpc2", "Xgan", "Xgbn", "Xlan", "Xlbn", "Xha2+Xha1", "Xhb2+Xhb1",
     "Xian", "Xibn", "Xdan", "Xdbn", "Xcd+Xcc",
-    "Xstp", "Xnc1", "Xnc2", "Xgap", "Xgbp", "Xlap", "Xlbp", "Xlt", "Xiap", "Xibp",
+    "Xpk1", "Xpk2", "Xpt", "Xph", "Xstp", "Xnc1", "Xnc2", "Xgap", "Xgbp", "Xlap", "Xlbp", "Xlt", "Xiap", "Xibp",
     "Xdap", "Xdbp", "Xca", "Xcb",
 ]
 ORDER = {
     "lipari_arb_back": BACK,
-    "lipari_arb_dummy_back": ["Xstn", "Xpc1", "Xpc2", "Xgan", "Xgbn", "Xha1", "Xhb1", "Xstp", "Xnc1", "Xnc2", "Xgap", "Xgbp", "Xlt"],
+    "lipari_arb_dummy_back": [
+        "Xnk1", "Xnk2", "Xnt", "Xnh", "Xstn", "Xpc1", "Xpc2", "Xgan", "Xgbn", "Xha1", "Xhb1",
+        "Xpk1", "Xpk2", "Xpt", "Xph", "Xstp", "Xnc1", "Xnc2", "Xgap", "Xgbp", "Xlt",
+    ],
     # strip units: the nmos and pmos lists pair up finger by finger, so that a phase gate is one
     # column in both rows and every phase drain meets its twin in line
-    "strip_front": PREAMP,
+    "strip_front": PREAMP[:6] + PREAMP[10:16],
     "strip_stage": [
-        "Xgna+Xmna", "Xkna+Xhna", "Xrn", "Xtn", "Xhnb", "Xknb", "Xgnb+Xmnb",
-        "Xgpa+Xmpa", "Xkpa+Xhpa", "Xtp", "Xrp", "Xhpb", "Xkpb", "Xgpb+Xmpb",
+        "Xgna+Xmna", "Xgnb+Xmnb", "Xkna+Xhna", "Xrn", "Xtn", "Xhnb", "Xknb",
+        "Xgpa+Xmpa", "Xgpb+Xmpb", "Xkpa+Xhpa", "Xtp", "Xrp", "Xhpb", "Xkpb",
     ],
     "strip_load": ["Xin", "Xip"],
 }
 
 # devices of each cell that sit in the phase strip; the rest of the cell is drawn beside it
 FRONT = {
-    "lipari_arb_cell": ("strip_front", ["Xn1", "Xn2", "Xnk1", "Xnk2", "Xnt", "Xnh", "Xp1", "Xp2", "Xpk1", "Xpk2", "Xpt", "Xph"]),
-    "lipari_arb_dummy": ("strip_front", ["Xn1", "Xn2", "Xnk1", "Xnk2", "Xnt", "Xnh", "Xp1", "Xp2", "Xpk1", "Xpk2", "Xpt", "Xph"]),
+    "lipari_arb_cell": ("strip_front", ["Xn1", "Xn2", "Xp1", "Xp2"]),
+    "lipari_arb_dummy": ("strip_front", ["Xn1", "Xn2", "Xp1", "Xp2"]),
     "lipari_cbuf": ("strip_load", ["Xin", "Xip"]),
     "lipari_cbuf_load": ("strip_load", ["Xin", "Xip"]),
     "lipari_ring_stage": ("strip_stage", None),
 }
 
-# tracks in the lane of a back cell, from the nmos side up; an empty name leaves a slot free, so
-# that the met3 joins to the strip keep their spacing
+# tracks in the lane of a back cell, from the nmos side up, at the pitch of the met3 joins to the strip
 LANE = {
-    "lipari_arb_back": ["fna", "", "fnb", "", "st", "", "fpa", "", "fpb"],
-    "lipari_arb_dummy_back": ["fna", "", "fnb", "", "st", "", "fpa", "", "fpb"],
+    "lipari_arb_back": ["xa", "xb", "tn", "ya", "yb", "tp"],
+    "lipari_arb_dummy_back": ["xa", "xb", "tn", "ya", "yb", "tp"],
     "lipari_cbuf_back": ["x1"],
 }
 
@@ -82,6 +84,7 @@ TAP_EVERY = 8
 GATE_CONTACT = 0.335    # diffusion edge to gate contact centre
 GATE_LEVEL = 0.65       # second level of lane gate contacts, further into the lane
 CONNECTOR_PITCH = 0.80
+JOIN_PITCH = 0.70
 
 
 def snap(value):
@@ -400,10 +403,10 @@ def build_cell(layout, name, spec):
     levels = {kind: lane_levels(rows[kind], phase) for kind in rows}
     reach = {kind: GATE_CONTACT + 0.2 + GATE_LEVEL * (max(levels[kind].values(), default=1) - 1) for kind in rows}
     lane_order = LANE.get(name, sorted(phase))
-    lane_span = (len(lane_order) - 1) * TRACK_PITCH + TRACK_WIDTH if lane_order else 0
+    lane_span = (len(lane_order) - 1) * JOIN_PITCH + TRACK_WIDTH if lane_order else 0
     lane = snap(max(0.7, reach["n"] + reach["p"] + 0.3, lane_span + 0.6))
     lane_first = (lane - lane_span) / 2 + TRACK_WIDTH / 2
-    lane_y = {net: lane_first + i * TRACK_PITCH for i, net in enumerate(lane_order) if net}
+    lane_y = {net: snap(lane_first + i * JOIN_PITCH) for i, net in enumerate(lane_order) if net}
 
     # the pmos row slides along x until none of its lane stubs comes near an nmos stub, unless
     # the two are on one net and in line
@@ -508,8 +511,8 @@ def build_cell(layout, name, spec):
 LANE_PITCH = 0.70
 STRIP_GAP = 1.0         # between the two strips, nmos channels facing
 JOIN_GAP = 1.5          # strip edge to its back cells
-BACK_GAP = 0.5
-END_PITCH = 1.0         # turns and exits beyond the ends of the strips
+BACK_GAP = 0.0
+END_PITCH = 1.5         # turns and exits beyond the ends of the strips
 OTHER_SIDE = {"lipari_arb_tree": "west", "lipari_ring_drive": "east"}
 
 
@@ -642,7 +645,14 @@ def build_strip(layout, name, rows, joins, turns, exits):
                 lane_xs.setdefault(net, []).append(x)
     for net, x in turns.items():
         lane_xs[net].append(x)
-    slots = assign_tracks({net: (min(xs) - 0.3, max(xs) + 0.3) for net, xs in lane_xs.items()})
+    # a phase's complement runs two tracks away, because neighbours that swing the opposite way
+    # couple twice over
+    spans = {net: (min(xs) - 0.3, max(xs) + 0.3) for net, xs in lane_xs.items()}
+    slots = {net: int(net[1:]) % 2 + 2 * (int(net[1:]) // 8) for net in spans}
+    for a in spans:
+        for b in spans:
+            if a < b and slots[a] == slots[b] and spans[a][0] < spans[b][1] + 0.3 and spans[b][0] < spans[a][1] + 0.3:
+                slots = assign_tracks(spans)
     count = max(slots.values()) + 1
     lane = snap(max(2 * GATE_CONTACT + 0.6, (count - 1) * LANE_PITCH + 1.4))
     first = (lane - (count - 1) * LANE_PITCH) / 2
@@ -668,11 +678,11 @@ def build_strip(layout, name, rows, joins, turns, exits):
 
     for net, y in lane_y.items():
         xs = lane_xs[net]
-        cell.box("met2", min(xs) - 0.16, y - TRACK_WIDTH / 2, max(xs) + 0.16, y + TRACK_WIDTH / 2)
+        cell.box("met2", min(xs) - 0.25, y - TRACK_WIDTH / 2, max(xs) + 0.25, y + TRACK_WIDTH / 2)
         cell.cell.shapes(layout.layer(*LAYERS["met2_label"])).insert(db.DText(net, db.DTrans(min(xs), y)))
     for net, x in turns.items():
         cell.square("via2", x, lane_y[net], 0.20)
-        cell.box("met3", x - 0.2, lane_y[net] - 0.2, x + 0.2, lane_y[net] + 0.2)
+        cell.box("met3", x - 0.3, lane_y[net] - 0.3, x + 0.3, lane_y[net] + 0.3)
 
     # outer channels; nets on both meet on a met3 connector, or on their met3 join
     columns = {side: {} for side in "np"}
@@ -788,13 +798,15 @@ def build_top(layout, top, built, cells, placements, ports):
     def along(k, y):
         return y if k == 0 else ends[1] - y
 
-    # back cells beside their fronts, west of strip a and east of strip b
+    # back cells beside their fronts, west of strip a and east of strip b; a stack longer than
+    # its strip is centred on it
     entries, joins = [], [[], []]
     heights = {}
     for k, side in enumerate(("west", "east")):
         wanted = sorted((along(k, centre), placement) for centre, placement in zip(centres[k], strips[k])
                         if back_of.get(placement[0]) in built)
-        y = -math.inf
+        length = sum(built[back_of[p[0]]][2] + BACK_GAP for _, p in wanted) - BACK_GAP
+        y = (max(ends) - length) / 2 - BACK_GAP if length > max(ends) else -math.inf
         for centre, (name, nets, path) in wanted:
             back = back_of[name]
             cell, width, height, cell_ports = built[back]
@@ -813,18 +825,23 @@ def build_top(layout, top, built, cells, placements, ports):
             heights[side] += built[placement[0]][2] + 0.5
 
     # phases that pass from one strip to the other, at the end where they meet
-    high = max(ends) + 0.8
-    turns = [{}, {}]
-    turn_y = {}
+    # every wire that crosses between the strips or leaves one at an end keeps clear of the joins
+    taken = [(along(k, x), 0.8) for k in range(2) for _, x in joins[k]]
+
+    def free(start, step):
+        y = snap(start)
+        while any(abs(y - other) < space for other, space in taken):
+            y = snap(y + step * 0.05)
+        taken.append((y, END_PITCH))
+        return y
+
+    turns, turn_y = [{}, {}], {}
     lane_nets = [{f["g"] for side in "np" for f in row[side] if f and is_phase(f["g"])} for row in rows]
     for net in sorted(lane_nets[0] & lane_nets[1], key=lambda n: int(n[1:])):
         index = [f and f["g"] for f in rows[0]["n"]].index(net)
-        at_top = index > len(rows[0]["n"]) / 2
-        used = [y for y in turn_y.values() if (y > 0) == at_top]
-        turn_y[net] = (high + len(used) * END_PITCH) if at_top else -(0.8 + len(used) * END_PITCH)
+        turn_y[net] = free(max(ends) + 0.8, 1) if index > len(rows[0]["n"]) / 2 else free(-0.8, -1)
         for k in range(2):
             turns[k][net] = along(k, turn_y[net])
-    first_exit = max(turn_y.values()) + 1.2
 
     # nets that leave a strip for the drivers, the tree or the service buses
     outside = {nets[port] for side, _, (name, nets, _) in entries for port, (_, face) in built[name][3].items()
@@ -833,7 +850,7 @@ def build_top(layout, top, built, cells, placements, ports):
     for k, row in enumerate(rows):
         strip_nets = {f[t] for side in "np" for f in row[side] if f for t in "dgs"}
         for net in sorted(strip_nets & outside):
-            exit_y[(k, net)] = first_exit + len(exit_y) * END_PITCH
+            exit_y[(k, net)] = free(max(turn_y.values()) + 1.2, 1)
             exits[k][net] = along(k, exit_y[(k, net)])
 
     strip_cells = [build_strip(layout, f"lipari_strip_{'ab'[k]}", rows[k], joins[k], turns[k], exits[k])
