@@ -31,10 +31,10 @@ PREAMP = [
     "dummy_p", "Xp1:0/2~", "Xp2:0/2", "Xp2:1/2~", "Xp1:1/2", "dummy_p", "Xpk1", "Xpk2", "Xpt", "Xph",
 ]
 BACK = [
-    "Xnk1", "Xnk2", "Xnt", "Xnh", "Xstn", "Xpc1", "Xpc2", "Xgan", "Xgbn", "Xlan", "Xlbn", "Xha2+Xha1", "Xhb2+Xhb1",
-    "Xian", "Xibn", "Xdan", "Xdbn", "Xcd+Xcc",
-    "Xpk1", "Xpk2", "Xpt", "Xph", "Xstp", "Xnc1", "Xnc2", "Xgap", "Xgbp", "Xlap", "Xlbp", "Xlt", "Xiap", "Xibp",
-    "Xdap", "Xdbp", "Xca", "Xcb",
+    "Xnk1", "Xnk2", "Xnt", "Xnh", "Xpc1", "Xpc2", "Xgan", "Xgbn", "Xha2+Xha1", "Xhb2+Xhb1", "Xstn",
+    "Xlan", "Xlbn", "Xian", "Xibn", "Xdan", "Xdbn", "Xcd+Xcc",
+    "Xpk1", "Xpk2", "Xpt", "Xph", "Xnc1", "Xnc2", "Xgap", "Xgbp", "Xstp",
+    "Xlap", "Xlbp", "Xlt", "Xiap", "Xibp", "Xdap", "Xdbp", "Xca", "Xcb",
 ]
 ORDER = {
     "lipari_arb_back": BACK,
@@ -529,10 +529,13 @@ def strip_unit(kind, spec, nets, path):
     for side in "np":
         row = [dict(f, d=net(f["d"]), g=net(f["g"]), s=net(f["s"])) for f in ordered_fingers(kind, spec)
                if f["kind"] == side]
+        levels = lane_levels(row, {f["g"] for f in row if is_phase(f["g"])})
         for i, finger in enumerate(row):
             if finger.get("dummy"):
                 beside = row[max(i - 1, 0):i] + row[i + 1:i + 2]
                 finger["lvt"] = any(f.get("lvt") and not f.get("dummy") for f in beside)
+            if finger["g"] in levels:
+                finger["strap"] = (path, levels[finger["g"]])
         rows[side] = row
     length = max(len(row) for row in rows.values())
     return {side: row + [None] * (length - len(row)) for side, row in rows.items()}
@@ -586,7 +589,7 @@ def plan_columns(rows):
 
 def draw_strip_row(frame, kind, row, plan, flips, end):
     """One row of the strip; returns terminals (net, x, low, high) in frame y and the row height."""
-    terminals, extents, taps = [], [], []
+    terminals, extents, taps, straps = [], [], [], {}
     for entry in plan:
         if entry[0] == "tap":
             taps.append(entry[1])
@@ -596,14 +599,26 @@ def draw_strip_row(frame, kind, row, plan, flips, end):
         finger = row[i]
         if finger is None:
             continue
-        gate_y = -GATE_CONTACT if is_phase(finger["g"]) else finger["w"] + GATE_CONTACT
-        left, xg, right = draw_finger(frame, x, finger, gate_y)
-        frame.square("mcon", xg, gate_y, 0.17)
-        terminals.append((finger["g"], xg, gate_y - 0.145, gate_y + 0.145))
+        if "strap" in finger:
+            gate_y = -GATE_CONTACT - GATE_LEVEL * (finger["strap"][1] - 1)
+            left, xg, right = draw_finger(frame, x, finger, gate_y)
+            straps.setdefault((finger["strap"], finger["g"]), []).append(xg)
+        else:
+            gate_y = finger["w"] + GATE_CONTACT
+            left, xg, right = draw_finger(frame, x, finger, gate_y)
+            frame.square("mcon", xg, gate_y, 0.17)
+            terminals.append((finger["g"], xg, gate_y - 0.145, gate_y + 0.145))
         first, last = ("d", "s") if flips[i] else ("s", "d")
         terminals.append((finger[first], *left))
         terminals.append((finger[last], *right))
         extents.append((finger, x, x + device_width(finger)))
+
+    # phase gates of one unit strapped in li1 beside the row, one stub each
+    for ((_, level), net), xs in straps.items():
+        y = -GATE_CONTACT - GATE_LEVEL * (level - 1)
+        frame.box("li", min(xs) - 0.085, y - 0.085, max(xs) + 0.085, y + 0.085)
+        frame.square("mcon", min(xs), y, 0.17)
+        terminals.append((net, min(xs), y - 0.145, y + 0.145))
 
     # implants and well
     height = max([f["w"] for f in row if f] + [0.42])
@@ -654,7 +669,7 @@ def build_strip(layout, name, rows, joins, turns, exits):
             if a < b and slots[a] == slots[b] and spans[a][0] < spans[b][1] + 0.3 and spans[b][0] < spans[a][1] + 0.3:
                 slots = assign_tracks(spans)
     count = max(slots.values()) + 1
-    lane = snap(max(2 * GATE_CONTACT + 0.6, (count - 1) * LANE_PITCH + 1.4))
+    lane = snap(max(2 * (GATE_CONTACT + GATE_LEVEL) + 0.6, (count - 1) * LANE_PITCH + 0.8))
     first = (lane - (count - 1) * LANE_PITCH) / 2
     lane_y = {net: snap(first + slot * LANE_PITCH) for net, slot in slots.items()}
 
