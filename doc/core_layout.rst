@@ -5,59 +5,124 @@ The drawn core (lipari_core) is written by ``layout/lipari_core.py`` with klayou
 built by ``make layout`` into build/gds/lipari_core.gds. ``make layout-png`` draws
 doc/lipari_core_layout.png from it. The script reads the subcircuits of the three core netlists
 and draws every MOSFET of them, so a change of W, L or nf in the netlists needs no edit of the
-script. The device order along each row and the order of the phase tracks are written out in the
-script, and devices that the order does not name are placed after it in netlist order. The
-floorplan is found from the connectivity of the core netlist.
+script. The device order along each row is written out in the script, and devices that the order
+does not name are placed after it in netlist order. The floorplan is found from the connectivity
+of the core netlist.
 
-Cells
+Every phase node is wired inside a phase strip: two double rows of devices, each with a lane
+between its nmos and pmos rows that carries the phase tracks. The strips hold the eight ring
+stages, the input quads of the 16 arbiters and 8 spare arbiters, and the input pairs of the
+counter buffers and their loads. The rest of each arbiter and of each counter buffer is a back
+cell beside the strip, joined to its quads on met3.
+
+Floorplan
+---------
+
+Strip a holds s0 to s3 and runs up the core. Strip b holds s4 to s7 and runs down beside it, with
+its nmos side facing that of strip a. The ring is therefore folded into one loop, in which s3 sits
+next to s4 at the top and s7 next to s0 at the bottom. Every stage is a unit of the strip, between
+the units whose phases it touches.
+
+.. list-table:: Units along a strip for stage i, in order
+   :header-rows: 1
+
+   * - Unit
+     - Phases
+     - Arbiter for s1 (example)
+   * - quads of the spare arbiter on the stage's inp and outn
+     - p(i-1), p(i+8)
+     - b0
+   * - quads of the odd arbiter on the stage's outp and inn
+     - p(i), p(i+7)
+     - a1
+   * - ring stage
+     - p(i-1), p(i+7), p(i), p(i+8)
+     - s1
+   * - quads of the even arbiter on both stage outputs
+     - p(i), p(i+8)
+     - a2
+   * - counter-buffer input or load on outp
+     - p(i)
+     - cl1
+   * - counter-buffer input or load on outn
+     - p(i+8)
+     - cl9
+
+The twisted link of stage 0 takes a15 and b7 into the first two places of its group. A phase
+therefore runs from the odd or spare arbiter ahead of its stage, through the stage and the units
+after it, to the input devices of the next stage. The four phases that pass between the strips
+(p3 and p11 at the top, p7 and p15 at the bottom) cross on met3 beyond the ends of the strips.
+
+The back cells of strip a are stacked west of it and those of strip b east of it, each beside
+its own quads where the stack allows. The back cells of strip a are 7.4 um longer than the strip,
+so that stack is centred on it and its end cells sit up to 3.7 um beyond its ends. Every other net
+leaves the strips at their top ends and reaches a met3 line of a service bus on met4. The service
+buses run outside the back cells, and nets that both buses carry are joined by met4 straps above
+the core. The ring drivers sit above the back cells on the east side, and the strobe drivers and
+the end-of-conversion tree on the west side.
+
+Strip
 -----
 
-Each cell has an nmos row and a pmos row that face each other across a lane. The lane carries
-the cell's phase nets and nothing else. Every other net runs in a channel of horizontal met2
-tracks on the outer side of its row, reached by met1 stubs, and nets whose spans do not overlap
-share a track. A net that both channels carry joins them on a vertical met3 connector placed
-beyond the end of the phase tracks.
+Each strip is one nmos row and one pmos row in column: a finger in one row has its twin in the
+other row at the same x, so a phase gate or a phase drain is one column in both rows and its two
+stubs meet in line. A finger shares the diffusion of the one before it only where both rows can
+share. The stage is drawn as the two gated stacks (gating finger, data finger, output, data finger,
+gating finger), then the keepers, the reset devices and their idle twins, with its nmos and pmos
+devices paired as Xmna and Xmpa, Xkna and Xkpa, Xrn and Xtp, Xtn and Xrp, and so on. Both
+inputs sit at the end of the stage that faces the stage before it. Each row has a substrate or
+well tap every eight fingers.
 
-A phase gate is contacted on the lane side of its row. The fingers of one phase gate are strapped
-in li1 just beside the diffusion, and one stub runs from the end of the strap nearest the bus to
-the net's track in the lane. Where the fingers of one gate enclose those of another, as the A
-fingers of an ABBA quad enclose the B fingers, the outer gate is contacted 0.65 um further into
-the lane, so both straps fit in li1. A phase source or drain drops into the lane on the stub of
-its own contact column. Each phase track runs from the west edge of the cell, which faces the
-phase bus, to the last terminal of its net, and phase tracks are kept apart by free slots.
-
-Both rows carry stubs into the lane, so the pmos row is shifted along x, in 0.05 um steps, until
-none of its lane stubs comes within met1 spacing of an nmos lane stub. Two stubs of one net may
-lie exactly in line. The script stops if no shift below 10 um does this.
+Phase gates are contacted in the lane. The phase fingers of one unit on one net are strapped in
+li1 and leave the strap on one met1 stub, and where the fingers of one net enclose those of
+another (the A fingers of a quad enclose the B fingers) the outer net is contacted 0.65 um
+further into the lane. Phase drains drop into the lane on their contact columns. The lane carries
+one met2 track a phase, from its first to its last stub, and tracks whose spans leave 0.3 um
+between them share a slot. The slot of p(k) is k mod 2 for the outp phases and k mod 2 + 2 for
+the outn phases, so a phase and its complement lie two tracks apart. Every other net runs on a
+met2 track in a channel outside its row, and a net on both channels meets on a met3 connector.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cell
-     - Lane tracks, from the nmos side
-     - Phase track length (um)
-   * - lipari_ring_stage
-     - inp, free, outp, free, outn, free, inn
-     - 3.1 to 12.3
-   * - lipari_arb_cell, lipari_arb_dummy
-     - inp, three free, inn
-     - 3.3 and 4.1
-   * - lipari_cbuf, lipari_cbuf_load
-     - in
-     - 1.9
+   * - Strip
+     - Columns
+     - Length (um)
+     - Lane slots and pitch
+   * - a (s0 to s3)
+     - 136
+     - 161.3
+     - 4, at 0.7 um
+   * - b (s4 to s7)
+     - 136
+     - 160.2
+     - 4, at 0.7 um
 
-A stage output sits beside the input that moves the same way, and the two outputs, which move
-opposite ways, are one free slot apart. In the ring stage the data devices, keepers and reset are
-nearest the bus and the wide gating devices at the far end of each row, so no gating finger
-lengthens a phase track. The inner node between a data device and its gating device is
-contacted on both diffusions and joined by a channel track.
+.. list-table:: Columns of each unit
+   :header-rows: 1
 
-Devices are split into at least nf fingers of at most 0.9 um in the arbiters and 2.3 um in the
-ring stage, and fingers that meet on the same net share their diffusion. A series pair of equal
-finger count is interleaved as rail, outer gate, inner node, inner gate, output, inner gate, inner
-node, outer gate, rail. The outer device of a pair is the one with a terminal on a rail. Each row
-starts with a substrate or well tap and has a further tap every eight fingers, and the pmos row
-sits in its own nwell.
+   * - Unit
+     - Columns
+     - Devices
+   * - ring stage
+     - 14
+     - all 24 devices of lipari_ring_stage, the main devices in two fingers each
+   * - arbiter input quads
+     - 6
+     - Xn1, Xn2 (nmos row) and Xp1, Xp2 (pmos row), A B B A between two dummies
+   * - counter-buffer input or load
+     - 1
+     - Xin, Xip
+
+Back cells
+----------
+
+A back cell is drawn in the cell style of the drivers and the tree: an nmos row and a pmos row
+facing a lane, every other net on channel tracks outside the rows, and ports on the east edge.
+Its lane carries the nets that it shares with its quads, at 0.7 um, which is the pitch of the met3
+joins. Each join runs straight across the strip edge onto the west end of its lane track. The
+preamp devices of the arbiter (cascodes, tails, precharge) come first in the back cell's rows,
+followed by the release stage, the latch and the outputs.
 
 .. list-table::
    :header-rows: 1
@@ -65,105 +130,49 @@ sits in its own nwell.
    * - Cell
      - Contents
      - Placed
+     - Joined to the strip on
      - Size (um)
-   * - lipari_arb_cell
-     - one arbiter
+   * - lipari_arb_back
+     - arbiter less its input quads
      - 16
-     - 44.4 by 11.5
-   * - lipari_arb_dummy
-     - spare arbiter, preamps only
+     - xa, xb, tn, ya, yb, tp
+     - 37.2 by 13.2
+   * - lipari_arb_dummy_back
+     - spare arbiter less its input quads
      - 8
-     - 26.2 by 10.2
-   * - lipari_ring_stage
-     - one pseudo-differential stage with keepers and reset
-     - 8
-     - 21.9 by 13.1
-   * - lipari_cbuf
-     - counter buffer
+     - xa, xb, tn, ya, yb, tp
+     - 18.4 by 12.4
+   * - lipari_cbuf_back
+     - counter buffer less its input pair
      - 2
-     - 9.0 by 7.3
-   * - lipari_cbuf_load
-     - dummy counter-buffer load
-     - 14
-     - 2.8 by 3.4
+     - x1
+     - 7.8 by 6.8
    * - lipari_ring_drive
      - run, keep and reset drivers of the ring
      - 1
-     - 28.4 by 17.4
+     -
+     - 26.9 by 17.4
    * - lipari_arb_tree
      - strobe drivers and the end-of-conversion tree
      - 1
-     - 40.8 by 24.6
-
-Floorplan
----------
-
-The core is one column of eight slices, one for each ring stage, in the folded order s0 s7 s1 s6
-s2 s5 s3 s4. Every stage-to-stage link therefore spans two slices, except s7 to s0 and s3 to s4,
-which span one. A phase bus of vertical met3 lines runs up the middle of the column, with cells on
-either side of it.
-
-A slice holds exactly the cells whose phases are all terminals of its stage. Stage i drives p(i)
-and p(i+8), so the slice of stage i holds the arbiter on those two outputs, the odd arbiter and
-the spare arbiter that each take one output and one input of the stage, and the two counter
-buffers or loads on its outputs. The side and place of each cell follow from the stage ports
-that it shares. Each side of a slice is a stack of its own, and the cells of the two sides are
-not aligned in tiers.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Place, from the end away from the next stage
-     - West of the bus (mirrored)
-     - East of the bus
-   * - 0
-     - arbiter on inp and outn (the spare arbiter, or a15 in the twisted slice of s0)
-     - counter buffer or load on outp
-   * - 1
-     - arbiter on outp and inn (the odd arbiter, or b7 in the slice of s0)
-     - ring stage
-   * - 2
-     - counter buffer or load on outn
-     - arbiter on both stage outputs (the even arbiter)
-
-The slice pitch is the taller stack of a slice with counter-buffer loads, 30.3 um (the east
-stack). The slice of s0 holds the two counter buffers, which are 3.9 um taller than the loads.
-It is the lowest slice, so its stacks grow downward from the pitch and leave every other slice
-where it is, and the script stops if a slice taller than the pitch is anywhere else. The slices
-of s4 to s7, whose next stage lies lower in the column, are stacked upside down. Every phase line
-then reaches from the stage that drives it to the stage that it drives and no further. The slices
-of s1 to s7 are alike apart from that reversal. The phases that touch the slice of s0 or take a
-one-slice link (s7 to s0, s3 to s4) meet their cells at other distances, so every line is made as
-long as the longest (75.8 um).
-
-The outn lines (p8 to p15) take the west half of the bus and the outp lines (p0 to p7) the east
-half, because an outp line has four of its six cells on the east side. Each half packs its lines
-onto four tracks at a 1.2 um pitch (four lines overlap along the column), with a vss dummy line
-between the halves and at each side of the bus, so that no phase line runs beside its own
-complement. Phase tracks of the west cells reach their line on met2. Those of the east cells rise
-to met4 beside the bus and cross to their line on met4, and the script stops if two such
-crossings come closer than 0.7 um.
-
-Every other net runs on a met3 line of a service bus on the outer side of each column of cells.
-Nets that both service buses carry are joined by met4 straps above the column. The ring drivers
-sit above the slices on the east side and the strobe drivers and end-of-conversion tree on the
-west side.
+     -
+     - 41.1 by 25.0
 
 Matching
 --------
 
 In every arbiter and spare arbiter the input pairs (Xn1 and Xn2, Xp1 and Xp2) are split into two
 fingers each and placed as A B B A on a shared tail diffusion, with a dummy finger tied to the rail
-at each end. The quads sit at the start of their rows, next to the west edge.
-The B gates are strapped at the first contact level and the A gates at the second, and the inp
-and inn tracks are four slots apart.
+at each end. The nmos quad and the pmos quad of one arbiter are one column set, and the A gates
+are strapped at the second contact level. Every quad of the strip is drawn alike, and every phase
+meets the same units: one stage output, one stage input, three quads and one buffer input or
+load.
 
 Ports
 -----
 
 Every port is labelled on met3 at the top of its service-bus line, in the order of the schematic.
-The phase lines carry labels p0 to p15, so the benches can probe the phases of the extracted
-netlist.
+The lane tracks carry labels p0 to p15.
 
 .. list-table::
    :header-rows: 1
@@ -182,12 +191,9 @@ netlist.
 Results
 -------
 
-The checks below come from the signoff/lipari_core.toml run of the whole CI run of this
-revision. The wire capacitance of a net is the sum of the capacitors of ``signoff extract
-signoff/lipari_core.toml`` (this revision's layout) that touch it, to ground and to every other net.
-The figures for a cell alone come from the same extraction of the cell written with its ports
-labelled (``layout/lipari_core.py CELL``), with the stage's data devices at 4.6 um and its gating
-devices at 9.2 um; the arbiter and buffer cells have not changed since.
+The checks come from ``signoff run signoff/lipari_core.toml`` on this revision. The wire
+capacitance of a net is the sum of the capacitors of ``signoff extract signoff/lipari_core.toml``
+(this revision's layout) that touch it, to ground and to every other net.
 
 .. list-table::
    :header-rows: 1
@@ -199,84 +205,102 @@ devices at 9.2 um; the arbiter and buffer cells have not changed since.
    * - LVS against the schematic without its wire estimates (build/lvs, written by make layout)
      - 1172 devices and 26 ports match
    * - Fault phase_via_left_out (tests/faults/core_phase_via.patch)
-     - caught by LVS
+     - caught by LVS (611 nets against 607, the four turned phases each in two pieces)
    * - Area
-     - 44,245 um2 (155.1 um by 285.3 um)
+     - 36,037 um2 (169.6 um by 212.4 um)
    * - Wire capacitance (Magic, whole core)
-     - 5,072 fF
-   * - Slice pitch
-     - 30.3 um
-   * - Phase line length
-     - 75.8 um
+     - 5,183 fF
 
 .. list-table:: Wire on each phase node, whole core
    :header-rows: 1
 
    * - Phase
      - Wire (fF)
+     - Lane tracks (um)
      - Phase
      - Wire (fF)
+     - Lane tracks (um)
    * - p0
-     - 33.6
+     - 16.4
+     - 54
      - p8
-     - 31.3
+     - 17.5
+     - 56
    * - p1
-     - 32.7
+     - 19.3
+     - 53
      - p9
-     - 31.8
+     - 15.6
+     - 54
    * - p2
-     - 32.0
+     - 17.5
+     - 52
      - p10
-     - 30.7
+     - 16.2
+     - 53
    * - p3
-     - 32.5
+     - 21.3
+     - 39 and 32
      - p11
-     - 31.7
+     - 21.0
+     - 45 and 27
    * - p4
-     - 31.9
+     - 17.5
+     - 55
      - p12
-     - 30.9
+     - 17.0
+     - 54
    * - p5
-     - 33.7
+     - 19.1
+     - 53
      - p13
-     - 31.9
+     - 15.6
+     - 54
    * - p6
-     - 31.8
+     - 17.4
+     - 52
      - p14
-     - 30.8
+     - 16.2
+     - 53
    * - p7
-     - 31.5
+     - 18.7
+     - 32 and 18
      - p15
-     - 32.4
+     - 19.6
+     - 39 and 25
 
-.. list-table:: Wire on each phase port, cells alone
+A phase that passes between the strips has a lane track in each strip and a met3 turn of 16.3 or
+19.1 um between them. Of each phase's wire, 6.7 to 10.1 fF couples to the other phases and 5.1 to
+9.2 fF goes to the rails. About 5.5 fF of a typical phase is its lane track (0.1 fF/um, from a copy
+of the script with the diffusion spacing 1 um wider, which lengthened the lane tracks by 18 um and
+added 1.9 fF, make layout and signoff extract with the phase gates contacted one finger at a time). The rest is in its twelve
+columns of stubs, straps, contacts and stage drains.
+
+.. list-table:: Wire on the nets that join the strip to a back cell
    :header-rows: 1
 
-   * - Cell
-     - Port
-     - Wire (fF)
-   * - lipari_ring_stage
-     - outp, outn
-     - 4.0, 4.3
-   * - lipari_ring_stage
-     - inp, inn
-     - 2.2, 1.8
-   * - lipari_arb_cell
-     - inp, inn
-     - 1.8, 1.5
-   * - lipari_arb_dummy
-     - inp, inn
-     - 1.8, 1.5
-   * - lipari_cbuf_load
-     - in
-     - 0.6
+   * - Arbiter
+     - xa, xb, tn (fF)
+     - ya, yb, tp (fF)
+     - fna, fnb, fpa, fpb (fF)
+   * - a0
+     - 6.3, 6.6, 7.1
+     - 5.3, 3.7, 5.4
+     - 7.6, 7.3, 8.5, 8.8
+   * - a5
+     - 11.2, 11.3, 13.0
+     - 10.6, 8.0, 11.1
+     - 7.6, 7.3, 8.5, 8.7
+   * - b3
+     - 6.5, 7.2, 7.5
+     - 5.4, 4.7, 6.3
+     - 7.7, 7.4, 8.7, 7.2
 
-A phase carries one stage output, one stage input, three arbiter inputs and one buffer input,
-which add up to about 12 fF inside the cells. The rest is the phase line and the met2 and met4
-wires that join the six cells to it across the bus.
+The joins of a5 are longest because its back cell sits furthest from its quads along the stack.
+The preamp outputs fna to fpb stay inside the back cell.
 
-The tau figures below come from bench core in the same whole CI run, on the extracted core
-(signoff/lipari_core.toml, row core_order) and on the schematic with its 3 fF phase-wire
+The tau figures come from bench core of ``signoff run signoff/lipari_core.toml`` on this revision
+(extracted, row core_order) and from the whole CI run on the schematic with its 3 fF phase-wire
 estimates (signoff/lipari.toml). No mismatch sample was run on the extracted core.
 
 .. list-table::
@@ -289,13 +313,13 @@ estimates (signoff/lipari.toml). No mismatch sample was run on the extracted cor
      - core_order errors, extracted
    * - tt
      - 65.5
-     - 147.2
-     - 2.25
+     - 114.0
+     - 1.74
      - 16 of 16 stops
    * - ff_hot
      - 52.4
-     - 113.7
-     - 2.17
+     - 88.9
+     - 1.70
      - 16 of 16 stops
    * - ss_cold
      - 93.7
@@ -308,7 +332,12 @@ estimates (signoff/lipari.toml). No mismatch sample was run on the extracted cor
      -
      - no value
 
-At ss_cold and ss_hot the second rising crossing of p0 - p8 falls at 6.71 ns and 6.46 ns of the
+At ss_cold and ss_hot the second rising crossing of p0 - p8 falls at 5.83 ns and 5.66 ns of the
 bench's 7.6 ns free run and there is no third, so the bench has no tau and runs no conversion.
-The extracted core is far from the 60 ps LSB of the specification, and most of its phase wire
-is outside the cells. The design notes give the reasons under Core layout.
+The extracted core therefore misses the 60 ps LSB at the slow corners. At tt and ff_hot the read
+A codes do not step with the stop time, and read B fails 14 and 17 of the bench's 17 checks
+(core_readb_errors), so the extracted core also fails core_order for a reason that the slower
+ring alone does not explain. The strobe lines carry 324 fF (strobe_even_n) and 458 fF (strobe_odd_n)
+and the run lines 146 fF (run_p) and 158 fF (run_n), against 6, 12 and 15 fF in the schematic's
+estimates, and the joins add 3.7 to 13 fF to the preamp nodes xa to tp. No run has isolated the
+cause.

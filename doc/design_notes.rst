@@ -219,52 +219,60 @@ Contacts off the 5 nm grid
    Contact columns centred on a computed midpoint fell between grid points, and rounding left
    0.165 um between licons. Every contact centre is snapped to the 5 nm grid before it is drawn.
 
-Narrow shield lines
-   Vss shields of 0.30 um between the phase lines gave too little met3 enclosure for the via3 of
-   their strap, and they add load to every phase. The phase bus has no shields. A vss dummy line
-   at each side of it gives the outer tracks a neighbour, and the lines sit at a 1.2 um pitch to
-   keep their coupling low.
-
-met4 crossings too close
-   The preamp-only spare arbiter first took the default track order, so its inp and inn tracks
-   lay 0.42 um apart and their met4 crossings of the phase bus violated the 0.3 um met4 spacing
-   and shorted phases. It has the arbiter's lane order, and the script stops when two met4
-   crossings come closer than 0.7 um.
-
 Lane stubs of the two rows
-   The nmos and pmos rows both drop stubs into the lane. With 1.15 um fingers in the ring stage an
-   outp drain stub of one row landed 0.16 um from an outn gate stub of the other, which LVS
-   reported as outp shorted to outn. The pmos row is shifted along x until none of its lane stubs
-   comes within met1 spacing of an nmos stub, and the script stops if no shift below 10 um does
-   this.
+   In a back cell, the driver cell and the tree, the nmos and pmos rows both drop stubs into the
+   lane. With 1.15 um fingers an outp drain stub of one row landed 0.16 um from an outn gate stub
+   of the other, which LVS reported as outp shorted to outn. The pmos row of these cells is
+   shifted along x until none of its lane stubs comes within met1 spacing of an nmos stub, and the
+   script stops if no shift below 10 um does this. The strip needs no shift, because its two rows
+   are drawn in column and a phase stub meets only its own net in line.
+
+Whole preamps made the strip too long
+   With each arbiter's whole preamp in the strip (input quads, cascodes and tails, ten columns a
+   unit), the strips were 248 um long and the lane tracks of the phases that stay in one strip 84
+   to 87 um, for 21.5 to 28.6 fF on each phase (make layout and signoff extract
+   signoff/lipari_core.toml). Only the input quads sit in the strip now. The cascodes and tails
+   moved to the back cell, joined on xa, xb, tn, ya, yb and tp, which carry 3.7 to 13 fF each,
+   where an arbiter drawn in one piece carries 2.6 fF on xa and 3.7 fF on tn (make layout and
+   signoff extract of the one-piece cell).
+
+Back cells longer than the strip
+   With the joins four slots (0.84 um) apart, the arbiter back cells were 14.3 um tall and the
+   stack of strip a ran past the ends of the strip. The joins of its end cells landed on the met3
+   pads of the turns and exits, and LVS found phases merged (p0, p7 and p8 among them). The joins are now 0.7 um
+   apart, the back cells abut, the stack is centred on its strip, and the turns and exits are
+   placed clear of every join.
+
+Turn vias short of metal2
+   Magic (via2.4a) and the KLayout deck (via2.5) refused the via2 of each turn, because the lane
+   track ended 0.16 um past the via centre and the met3 pad was 0.4 um. The lane tracks run 0.25 um
+   past their last point and the turn pads are 0.6 um.
+
+Complements on neighbouring tracks
+   Slots taken in order of span put each phase next to its complement, and p1 coupled 5.5 fF to
+   p9. A phase and its complement now lie two slots apart, which brought this to 3.0 fF (make
+   layout and signoff extract).
+
+Rail tracks in the lane
+   A vss track below the phase tracks and a vdd track above them, so that the outer phases would
+   have two neighbours like the inner ones, raised the wire on every phase from 15.6 to 21.3 fF
+   (mean 17.9 fF) to 18.6 to 26.1 fF (mean 21.3 fF), because the lane grew by two slots and every
+   stub with it (make layout and signoff extract). They are not drawn. A wider lane pitch costs
+   for the same reason: 1.4 um gave a mean of 22.4 fF against 21.1 fF at 0.7 um on an earlier
+   state of the strip.
 
 Phase nodes slowed by wire
-   Each phase node carries 30.7 to 33.7 fF of extracted wire against the 3 fF that the schematic
-   estimates, and the extracted ring runs 2.25 times slower than the schematic at tt (Results of
-   the core layout reference). Inside the cells the phase nets keep to the lane, so the six cells
-   on a phase add about 12 fF between them (stage output 4.0 to 4.3, stage input 1.8 to 2.2,
-   three arbiter inputs of 1.5 to 1.8, buffer input 0.6, with the stage's data devices at 4.6 um).
-   The other 19 to 22 fF is the 75.8 um
-   phase line and the met2 and met4 wires that join the cells to it across the 13 um bus. In the
-   folded order every stage drives a stage two slices away, so a line spans about two slice
-   pitches. Each side of a slice is stacked on its own, not in tiers aligned across the bus, so
-   the 7.3 um counter buffers of the slice of s0 do not set a tier in every slice. The pitch is
-   30.3 um and the line 75.8 um (make layout, this revision). With the stage's data devices at
-   4.6 um, aligned tiers gave 34.6 um and 85.8 um against 30.7 um and 76.2 um for separate stacks,
-   about 1.3 fF less on each phase.
-
-   A single column cannot go much further with these cells. A phase joins six cells 3.4 to 13.1 um
-   tall, spread over two slices, and a loop folded into one column has links two slices long. A
-   search over the side and order of every cell in the column (simulated annealing on the cell
-   heights and lane positions, a one-off script kept outside the project) found no placement
-   with a longest phase line below about 70 um. About 15 fF a phase leaves some 3 fF outside the
-   cells, which is roughly 20 um of line and joining wire at the 0.14 fF/um that the shorter
-   lines gave. The cells that a phase touches must then be far smaller along the bus. That is a
-   phase strip, with the eight stages and the input quads of the 24 arbiters (with their
-   cascodes) in one short row along the bus and the rest of each arbiter beyond them. The preamp
-   outputs (fna, fnb, fpa, fpb) would then run from the strip to their arbiters and must stay
-   short, because their capacitance slows the decision, which has little margin at ss_cold. The
-   phase strip is not drawn.
+   Each phase node carries 15.6 to 21.3 fF of extracted wire (Results of the core layout
+   reference) against the 3 fF that the schematic estimates and the 10 fF that the LSB and
+   energy rows allow. In a single row a phase spans its stage, the three quads and the load after
+   it, and the first units of the next stage: about 53 um of lane track, which costs about 5.5 fF.
+   The other 10 to 16 fF lies in the twelve columns that the phase touches in both rows (stage
+   drains, strapped gates and their stubs across the lane) and in their coupling to the other
+   phases, which is about half of the total. The strip cannot be shortened much while the back
+   cells beside it, three of them 12.4 to 13.2 um long for every stage, are longer than its 40 um of
+   units per stage. The four phases that pass between the strips carry 18.7 to 21.3 fF, with
+   lane tracks in both strips and a 16 or 19 um turn. Reaching 10 fF needs fewer phase columns
+   and less coupling between them, and this is not drawn.
 
 Front end (qfe)
 ---------------

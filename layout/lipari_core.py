@@ -20,15 +20,15 @@ LAYERS = {
 
 # widest finger of each cell, in um
 FINGER_MAX = {"lipari_arb_back": 0.9, "lipari_arb_dummy_back": 0.9, "lipari_ring_drive": 4.0, "lipari_arb_tree": 3.0,
-              "lipari_cbuf_back": 1.68, "strip_stage": 4.2, "strip_front": 1.0, "strip_load": 1.0}
+              "lipari_cbuf_back": 1.68, "strip_stage": 4.2, "strip_front": 0.9, "strip_load": 1.0}
 
 # device order along the nmos and pmos rows; "name:k/n" is finger k of n and "~" swaps its
 # source and drain, so the input pairs sit ABBA on shared tails between dummies; "a+b" is a
 # series pair, drawn from its rail side inward whatever the order of its names; devices left
 # out follow in netlist order
-PREAMP = [
-    "dummy_n", "Xn1:0/2~", "Xn2:0/2", "Xn2:1/2~", "Xn1:1/2", "dummy_n", "Xnk1", "Xnk2", "Xnt", "Xnh",
-    "dummy_p", "Xp1:0/2~", "Xp2:0/2", "Xp2:1/2~", "Xp1:1/2", "dummy_p", "Xpk1", "Xpk2", "Xpt", "Xph",
+QUADS = [
+    "dummy_n", "Xn1:0/2~", "Xn2:0/2", "Xn2:1/2~", "Xn1:1/2", "dummy_n",
+    "dummy_p", "Xp1:0/2~", "Xp2:0/2", "Xp2:1/2~", "Xp1:1/2", "dummy_p",
 ]
 BACK = [
     "Xnk1", "Xnk2", "Xnt", "Xnh", "Xpc1", "Xpc2", "Xgan", "Xgbn", "Xha2+Xha1", "Xhb2+Xhb1", "Xstn",
@@ -44,7 +44,7 @@ ORDER = {
     ],
     # strip units: the nmos and pmos lists pair up finger by finger, so that a phase gate is one
     # column in both rows and every phase drain meets its twin in line
-    "strip_front": PREAMP[:6] + PREAMP[10:16],
+    "strip_front": QUADS,
     "strip_stage": [
         "Xgna+Xmna", "Xgnb+Xmnb", "Xkna+Xhna", "Xrn", "Xtn", "Xhnb", "Xknb",
         "Xgpa+Xmpa", "Xgpb+Xmpb", "Xkpa+Xhpa", "Xtp", "Xrp", "Xhpb", "Xkpb",
@@ -79,7 +79,6 @@ TRACK_WIDTH = 0.28
 TRACK_PITCH = 0.42
 BUS_WIDTH = 0.40
 BUS_PITCH = 0.80
-PHASE_PITCH = 1.20
 TAP_EVERY = 8
 GATE_CONTACT = 0.335    # diffusion edge to gate contact centre
 GATE_LEVEL = 0.65       # second level of lane gate contacts, further into the lane
@@ -511,7 +510,6 @@ def build_cell(layout, name, spec):
 LANE_PITCH = 0.70
 STRIP_GAP = 1.0         # between the two strips, nmos channels facing
 JOIN_GAP = 1.5          # strip edge to its back cells
-BACK_GAP = 0.0
 END_PITCH = 1.5         # turns and exits beyond the ends of the strips
 OTHER_SIDE = {"lipari_arb_tree": "west", "lipari_ring_drive": "east"}
 
@@ -813,19 +811,19 @@ def build_top(layout, top, built, cells, placements, ports):
     def along(k, y):
         return y if k == 0 else ends[1] - y
 
-    # back cells beside their fronts, west of strip a and east of strip b; a stack longer than
-    # its strip is centred on it
+    # back cells abut beside their quads, west of strip a and east of strip b; a stack longer
+    # than its strip is centred on it
     entries, joins = [], [[], []]
     heights = {}
     for k, side in enumerate(("west", "east")):
         wanted = sorted((along(k, centre), placement) for centre, placement in zip(centres[k], strips[k])
                         if back_of.get(placement[0]) in built)
-        length = sum(built[back_of[p[0]]][2] + BACK_GAP for _, p in wanted) - BACK_GAP
-        y = (max(ends) - length) / 2 - BACK_GAP if length > max(ends) else -math.inf
+        length = sum(built[back_of[p[0]]][2] for _, p in wanted)
+        y = (max(ends) - length) / 2 if length > max(ends) else -math.inf
         for centre, (name, nets, path) in wanted:
             back = back_of[name]
             cell, width, height, cell_ports = built[back]
-            y = max(snap(centre - height / 2), y + BACK_GAP)
+            y = max(snap(centre - height / 2), y)
             mapping = {port: nets.get(port, path + port) for port in cells[back]["ports"]}
             entries.append((side, y, (back, mapping, path)))
             for port, (port_y, face) in cell_ports.items():
@@ -839,8 +837,8 @@ def build_top(layout, top, built, cells, placements, ports):
             entries.append((side, heights[side], placement))
             heights[side] += built[placement[0]][2] + 0.5
 
-    # phases that pass from one strip to the other, at the end where they meet
-    # every wire that crosses between the strips or leaves one at an end keeps clear of the joins
+    # phases that pass from one strip to the other cross at the end where they meet; these turns
+    # and the exits keep clear of every join
     taken = [(along(k, x), 0.8) for k in range(2) for _, x in joins[k]]
 
     def free(start, step):
@@ -936,7 +934,7 @@ def build_top(layout, top, built, cells, placements, ports):
     for (k, net), y in exit_y.items():
         side = "west" if ("west", net) in service_x else "east"
         lx = service_x[(side, net)]
-        x = strip_x(k, exits[k][net] and strip_cells[k][1]["exits"][net])
+        x = strip_x(k, strip_cells[k][1]["exits"][net])
         top.box("met4", min(x, lx) - 0.25, y - 0.2, max(x, lx) + 0.25, y + 0.2)
         top.square("via3", lx, y, 0.20)
         connections.setdefault(net, []).append((side, y, None))

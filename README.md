@@ -102,30 +102,32 @@ quarters of vdd, up to the 80 mV end of its search. Both rows stand in signoff/p
 
 `make layout` runs layout/lipari_core.py, which draws the core with klayout.db into
 build/gds/lipari_core.gds. It takes every device size from the core's netlists, so the drawing
-follows the schematic. Every cell is an nmos row and a pmos row facing a lane that carries only the
-phase nets. The eight stages sit in slices in folded order (s0 s7 s1 s6 s2 s5 s3 s4), each slice
-with the stage's arbiters and counter-buffer cells, along a met3 phase bus in which every line is
-drawn to the same length. Each arbiter's input pairs are split into two fingers each and placed
-A B B A with a tied dummy finger at each end. doc/core_layout.rst describes the floorplan, and
-doc/lipari_core_layout.png (made by `make layout-png`) shows it.
+follows the schematic. Every phase node is wired in a phase strip: two double rows, folded into one
+loop, that hold the eight stages, the input quads of the 24 arbiters and the counter-buffer inputs,
+with the phase tracks in the lane between each strip's nmos and pmos rows. The rest of each
+arbiter and counter buffer is a back cell beside the strip, joined to its quads on met3. Each
+arbiter's input pairs are split into two fingers each and placed A B B A with a tied dummy finger
+at each end. doc/core_layout.rst describes the floorplan, and doc/lipari_core_layout.png (made by
+`make layout-png`) shows it.
 
 | figure | value | run |
 |---|---|---|
-| area (um2) | 44,245 (155.1 um by 285.3 um) | whole CI run, lipari_core lvs |
-| DRC errors, KLayout deck and Magic full rules | 0 | whole CI run, lipari_core drc |
-| LVS | 1172 devices and 26 ports match | whole CI run, lipari_core lvs |
-| wire capacitance on each phase node (fF) | 30.7 to 33.7 | signoff extract of this revision's layout, every capacitor that touches the phase net summed |
-| extracted tau at tt and ff_hot (ps) | 147.2 and 113.7, against 65.5 and 52.4 on the schematic | whole CI run, core bench of signoff/lipari_core.toml (extracted) and of signoff/lipari.toml (schematic) |
+| area (um2) | 36,037 (169.6 um by 212.4 um) | signoff run signoff/lipari_core.toml, lvs |
+| DRC errors, KLayout deck and Magic full rules | 0 | signoff run signoff/lipari_core.toml, drc |
+| LVS | 1172 devices and 26 ports match | signoff run signoff/lipari_core.toml, lvs |
+| wire capacitance on each phase node (fF) | 15.6 to 21.3 | signoff extract of this revision's layout, every capacitor that touches the phase net summed |
+| extracted tau at tt and ff_hot (ps) | 114.0 and 88.9, against 65.5 and 52.4 on the schematic | signoff run signoff/lipari_core.toml, core bench (extracted); whole CI run, core bench of signoff/lipari.toml (schematic) |
 
-The drawn core is not yet fit to replace the schematic. Each phase node carries 31 to 34 fF of
-wire against the 3 fF of the schematic's estimate, about 12 fF of it inside the six cells that a
-phase joins and the rest on the 76 um phase line and the wires that reach it, and the extracted
-ring runs about 2.25 times slower than the schematic at tt. The channel benches therefore still
-simulate the schematic core with its estimated wire loads, and the rows that the specification
-sets on extracted transistors (LSB, wake-up, linearity) are judged on the schematic, as is the
-energy. The drawn core's own core_order row and its use in the channel benches are listed in
-signoff/pending, and doc/design_notes.rst (Core layout) describes the floorplan that the wire calls
-for.
+The drawn core is not yet fit to replace the schematic. Each phase node carries 15.6 to 21.3 fF of
+wire against the 3 fF of the schematic's estimate and the 10 fF that the LSB and energy rows
+allow, about 5.5 fF of it on the phase's lane track and the rest in the columns that it touches
+in the strip, and the extracted ring runs about 1.74 times slower than the schematic at tt. The
+extracted core also reads wrong codes at tt and ff_hot, for a cause that is not yet isolated. The
+channel benches therefore still simulate the schematic core with its estimated wire loads, and
+the rows that the specification sets on extracted transistors (LSB, wake-up, linearity) are
+judged on the schematic, as is the energy. The drawn core's own core_order row and its use in the
+channel benches are listed in signoff/pending, and doc/design_notes.rst (Core layout) gives what
+sets the phase wire.
 
 ## Front end against excess bias
 
