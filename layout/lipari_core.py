@@ -185,9 +185,9 @@ class Frame(Cell):
             super().box(layer, x1 + self.shift, low, x2 + self.shift, high)
 
 
-def contact_column(cell, x, y1, y2):
-    """Licons along a source or drain of height y2 - y1, with li1 and mcons over them; returns
-    the extent that met1 must cover."""
+def contact_column(cell, x, y1, y2, single=False):
+    """Licons along a source or drain of height y2 - y1, with li1 and mcons over them (or one mcon
+    at the y1 end); returns the extent that met1 must cover."""
     count = max(1, int((y2 - y1 - 0.12 + 0.17) / 0.34))
     start = snap((y1 + y2) / 2 - (count - 1) * 0.34 / 2)
     for i in range(count):
@@ -196,6 +196,9 @@ def contact_column(cell, x, y1, y2):
     if high - low < 0.40:
         low, high = (low + high) / 2 - 0.20, (low + high) / 2 + 0.20
     cell.box("li", x - 0.085, low, x + 0.085, high)
+    if single:
+        cell.square("mcon", x, start, 0.17)
+        return start - 0.145, start + 0.145
     mcons = max(1, int((high - low - 0.06 + 0.19) / 0.36))
     first = snap((low + high) / 2 - (mcons - 1) * 0.36 / 2)
     for i in range(mcons):
@@ -211,15 +214,15 @@ def gate_offset(length):
     return snap(max(PITCH, length / 2 + 0.14))
 
 
-def draw_finger(cell, x, finger, gate_y):
+def draw_finger(cell, x, finger, gate_y, single=(False, False)):
     """One transistor finger with its left diffusion edge at x and its gate contact at gate_y;
     returns its source and drain columns and the x of its gate."""
     w, l = finger["w"], finger["l"]
     offset = gate_offset(l)
     xs, xg, xd = x + 0.145, x + 0.145 + offset, x + 0.145 + 2 * offset
     cell.box("diff", x, 0, xd + 0.145, w)
-    source = contact_column(cell, xs, 0, w)
-    drain = contact_column(cell, xd, 0, w)
+    source = contact_column(cell, xs, 0, w, single[0])
+    drain = contact_column(cell, xd, 0, w, single[1])
     cell.box("poly", xg - l / 2, min(-0.13, gate_y), xg + l / 2, max(w + 0.13, gate_y))
     cell.box("poly", xg - 0.165, gate_y - 0.135, xg + 0.165, gate_y + 0.135)
     cell.square("licon", xg, gate_y, 0.17)
@@ -597,16 +600,17 @@ def draw_strip_row(frame, kind, row, plan, flips, end):
         finger = row[i]
         if finger is None:
             continue
+        first, last = ("d", "s") if flips[i] else ("s", "d")
+        single = (is_phase(finger[first]), is_phase(finger[last]))
         if "strap" in finger:
             gate_y = -GATE_CONTACT - GATE_LEVEL * (finger["strap"][1] - 1)
-            left, xg, right = draw_finger(frame, x, finger, gate_y)
+            left, xg, right = draw_finger(frame, x, finger, gate_y, single)
             straps.setdefault((finger["strap"], finger["g"]), []).append(xg)
         else:
             gate_y = finger["w"] + GATE_CONTACT
-            left, xg, right = draw_finger(frame, x, finger, gate_y)
+            left, xg, right = draw_finger(frame, x, finger, gate_y, single)
             frame.square("mcon", xg, gate_y, 0.17)
             terminals.append((finger["g"], xg, gate_y - 0.145, gate_y + 0.145))
-        first, last = ("d", "s") if flips[i] else ("s", "d")
         terminals.append((finger[first], *left))
         terminals.append((finger[last], *right))
         extents.append((finger, x, x + device_width(finger)))
@@ -667,7 +671,7 @@ def build_strip(layout, name, rows, joins, turns, exits):
             if a < b and slots[a] == slots[b] and spans[a][0] < spans[b][1] + 0.3 and spans[b][0] < spans[a][1] + 0.3:
                 slots = assign_tracks(spans)
     count = max(slots.values()) + 1
-    lane = snap(max(2 * (GATE_CONTACT + GATE_LEVEL) + 0.6, (count - 1) * LANE_PITCH + 0.8))
+    lane = snap(max(2 * (GATE_CONTACT + GATE_LEVEL) + 0.65, (count - 1) * LANE_PITCH + 0.5))
     first = (lane - (count - 1) * LANE_PITCH) / 2
     lane_y = {net: snap(first + slot * LANE_PITCH) for net, slot in slots.items()}
 
