@@ -76,7 +76,8 @@ well tap every eight fingers.
 Phase gates are contacted in the lane. The phase fingers of one unit on one net are strapped in
 li1 and leave the strap on one met1 stub, and where the fingers of one net enclose those of
 another (the A fingers of a quad enclose the B fingers) the outer net is contacted 0.65 um
-further into the lane. Phase drains drop into the lane on their contact columns. The lane carries
+further into the lane. A phase source or drain is contacted along its diffusion in li1 and meets
+met1 at its lane end only, where one stub takes it to its track. The lane, 2.62 um wide, carries
 one met2 track a phase, from its first to its last stub, and tracks whose spans leave 0.3 um
 between them share a slot. The slot of p(k) is k mod 2 for the outp phases and k mod 2 + 2 for
 the outn phases, so a phase and its complement lie two tracks apart. Every other net runs on a
@@ -106,7 +107,7 @@ met2 track in a channel outside its row, and a net on both channels meets on a m
      - Devices
    * - ring stage
      - 14
-     - all 24 devices of lipari_ring_stage, the main devices in two fingers each
+     - all 20 devices of lipari_ring_stage, the main devices in two fingers each
    * - arbiter input quads
      - 6
      - Xn1, Xn2 (nmos row) and Xp1, Xp2 (pmos row), A B B A between two dummies
@@ -117,10 +118,10 @@ met2 track in a channel outside its row, and a net on both channels meets on a m
 Back cells
 ----------
 
-A back cell is drawn in the cell style of the drivers and the tree: an nmos row and a pmos row
-facing a lane, every other net on channel tracks outside the rows, and ports on the east edge.
-Its lane carries the nets that it shares with its quads, at 0.7 um, which is the pitch of the met3
-joins. Each join runs straight across the strip edge onto the west end of its lane track. The
+The back cells, the ring drivers and the tree share one cell style: an nmos row and a pmos row
+facing a lane, every other net on channel tracks outside the rows, and ports on the east edge. The
+lane of a back cell carries the nets that it shares with its quads, at 0.7 um, which is the pitch
+of the met3 joins. Each join runs straight across the strip edge onto the west end of its lane track. The
 preamp devices of the arbiter (cascodes, tails, precharge) come first in the back cell's rows,
 followed by the release stage, the latch and the outputs.
 
@@ -207,9 +208,9 @@ capacitance of a net is the sum of the capacitors of ``signoff extract signoff/l
    * - Fault phase_via_left_out (tests/faults/core_phase_via.patch)
      - caught by LVS (611 nets against 607, the four turned phases each in two pieces)
    * - Area
-     - 36,037 um2 (169.6 um by 212.4 um)
+     - 35,918 um2 (169.1 um by 212.4 um)
    * - Wire capacitance (Magic, whole core)
-     - 5,183 fF
+     - 5,171 fF
 
 .. list-table:: Wire on each phase node, whole core
    :header-rows: 1
@@ -221,57 +222,57 @@ capacitance of a net is the sum of the capacitors of ``signoff extract signoff/l
      - Wire (fF)
      - Lane tracks (um)
    * - p0
-     - 16.4
+     - 15.9
      - 54
      - p8
-     - 17.5
+     - 16.8
      - 56
    * - p1
-     - 19.3
+     - 18.0
      - 53
      - p9
-     - 15.6
+     - 15.2
      - 54
    * - p2
-     - 17.5
+     - 17.0
      - 52
      - p10
-     - 16.2
+     - 15.5
      - 53
    * - p3
-     - 21.3
+     - 20.4
      - 39 and 32
      - p11
-     - 21.0
+     - 20.1
      - 45 and 27
    * - p4
-     - 17.5
+     - 17.0
      - 55
      - p12
-     - 17.0
+     - 16.3
      - 54
    * - p5
-     - 19.1
+     - 17.9
      - 53
      - p13
-     - 15.6
+     - 15.2
      - 54
    * - p6
-     - 17.4
+     - 16.9
      - 52
      - p14
-     - 16.2
+     - 15.5
      - 53
    * - p7
-     - 18.7
+     - 17.8
      - 32 and 18
      - p15
-     - 19.6
+     - 18.8
      - 39 and 25
 
-A phase that passes between the strips has a lane track in each strip and a met3 turn of 16.3 or
-19.1 um between them. Of each phase's wire, 6.7 to 10.1 fF couples to the other phases and 5.1 to
-9.2 fF goes to the rails. About 5.5 fF of a typical phase is its lane track (0.1 fF/um, from a copy
+A phase that passes between the strips has a lane track in each strip and a met3 turn of 16.0 or
+18.8 um between them. Of each phase's wire, 6.4 to 9.9 fF couples to the other phases and 4.9 to
+8.8 fF goes to the rails. About 5.5 fF of a typical phase is its lane track (0.1 fF/um, from a copy
 of the script with the diffusion spacing 1 um wider, which lengthened the lane tracks by 18 um and
 added 1.9 fF, make layout and signoff extract with the phase gates contacted one finger at a time). The rest is in its twelve
 columns of stubs, straps, contacts and stage drains.
@@ -284,15 +285,15 @@ columns of stubs, straps, contacts and stage drains.
      - ya, yb, tp (fF)
      - fna, fnb, fpa, fpb (fF)
    * - a0
-     - 6.3, 6.6, 7.1
+     - 6.3, 6.5, 7.0
      - 5.3, 3.7, 5.4
      - 7.6, 7.3, 8.5, 8.8
    * - a5
-     - 11.2, 11.3, 13.0
+     - 11.1, 11.2, 13.0
      - 10.6, 8.0, 11.1
      - 7.6, 7.3, 8.5, 8.7
    * - b3
-     - 6.5, 7.2, 7.5
+     - 6.5, 7.2, 7.4
      - 5.4, 4.7, 6.3
      - 7.7, 7.4, 8.7, 7.2
 
@@ -313,13 +314,13 @@ estimates (signoff/lipari.toml). No mismatch sample was run on the extracted cor
      - core_order errors, extracted
    * - tt
      - 65.5
-     - 114.0
-     - 1.74
+     - 112.0
+     - 1.71
      - 16 of 16 stops
    * - ff_hot
      - 52.4
-     - 88.9
-     - 1.70
+     - 87.4
+     - 1.67
      - 16 of 16 stops
    * - ss_cold
      - 93.7
@@ -332,7 +333,7 @@ estimates (signoff/lipari.toml). No mismatch sample was run on the extracted cor
      -
      - no value
 
-At ss_cold and ss_hot the second rising crossing of p0 - p8 falls at 5.83 ns and 5.66 ns of the
+At ss_cold and ss_hot the second rising crossing of p0 - p8 falls at 5.78 ns and 5.61 ns of the
 bench's 7.6 ns free run and there is no third, so the bench has no tau and runs no conversion.
 The extracted core therefore misses the 60 ps LSB at the slow corners. At tt and ff_hot the read
 A codes do not step with the stop time, and read B fails 14 and 17 of the bench's 17 checks

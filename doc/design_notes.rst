@@ -255,22 +255,27 @@ Complements on neighbouring tracks
 
 Rail tracks in the lane
    A vss track below the phase tracks and a vdd track above them, so that the outer phases would
-   have two neighbours like the inner ones, raised the wire on every phase from 15.6 to 21.3 fF
-   (mean 17.9 fF) to 18.6 to 26.1 fF (mean 21.3 fF), because the lane grew by two slots and every
-   stub with it (make layout and signoff extract). They are not drawn. A wider lane pitch costs
-   for the same reason: 1.4 um gave a mean of 22.4 fF against 21.1 fF at 0.7 um on an earlier
-   state of the strip.
+   have two neighbours like the inner ones, raised the wire on the phases from 15.6 to 21.3 fF
+   (mean 17.9 fF) to 18.6 to 26.1 fF (mean 21.3 fF) on an earlier state of the strip, because the
+   lane grew by two slots and every stub with it (make layout and signoff extract). They are not
+   drawn, and the outer two slots have a row of gate contacts on their other side. A wider lane
+   pitch costs for the same reason: 1.4 um gave a mean of 22.4 fF against 21.1 fF at 0.7 um.
+
+Gate contacts crowded in a narrow lane
+   A 2.6 um lane brought the npc squares of the second-level gate contacts of the two rows within
+   0.26 um of each other (KLayout npc.2, 48 places). The lane is at least 2.62 um wide, which
+   keeps them 0.27 um apart.
 
 Phase nodes slowed by wire
-   Each phase node carries 15.6 to 21.3 fF of extracted wire (Results of the core layout
+   Each phase node carries 15.2 to 20.4 fF of extracted wire (Results of the core layout
    reference) against the 3 fF that the schematic estimates and the 10 fF that the LSB and
    energy rows allow. In a single row a phase spans its stage, the three quads and the load after
    it, and the first units of the next stage: about 53 um of lane track, which costs about 5.5 fF.
-   The other 10 to 16 fF lies in the twelve columns that the phase touches in both rows (stage
+   The other 10 to 15 fF lies in the twelve columns that the phase touches in both rows (stage
    drains, strapped gates and their stubs across the lane) and in their coupling to the other
    phases, which is about half of the total. The strip cannot be shortened much while the back
-   cells beside it, three of them 12.4 to 13.2 um long for every stage, are longer than its 40 um of
-   units per stage. The four phases that pass between the strips carry 18.7 to 21.3 fF, with
+   cells beside it, three of them 12.4 to 13.2 um long for every stage, are longer than its 40 um
+   of units per stage. The four phases that pass between the strips carry 17.8 to 20.4 fF, with
    lane tracks in both strips and a 16 or 19 um turn. Reaching 10 fF needs fewer phase columns
    and less coupling between them, and this is not drawn.
 

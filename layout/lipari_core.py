@@ -645,8 +645,8 @@ def draw_strip_row(frame, kind, row, plan, flips, end):
 
 
 def build_strip(layout, name, rows, joins, turns, exits):
-    """A double row with the phase lane between: phase gates are contacted in the lane and phase
-    drains drop into it, every other net runs on met2 tracks outside the rows. joins are the nets
+    """A double row with the phase lane between: phase gates and phase sources and drains meet their
+    tracks in the lane, every other net runs on met2 tracks outside the rows. joins are the nets
     taken up to the pmos edge on met3 (net, x), turns the phase tracks carried on to an x beyond
     the ends, exits the nets carried on to an x and up to met4."""
     cell = Cell(layout, name)
@@ -666,10 +666,9 @@ def build_strip(layout, name, rows, joins, turns, exits):
     # couple twice over
     spans = {net: (min(xs) - 0.3, max(xs) + 0.3) for net, xs in lane_xs.items()}
     slots = {net: int(net[1:]) % 2 + 2 * (int(net[1:]) // 8) for net in spans}
-    for a in spans:
-        for b in spans:
-            if a < b and slots[a] == slots[b] and spans[a][0] < spans[b][1] + 0.3 and spans[b][0] < spans[a][1] + 0.3:
-                slots = assign_tracks(spans)
+    if any(a < b and slots[a] == slots[b] and spans[a][0] < spans[b][1] + 0.3 and spans[b][0] < spans[a][1] + 0.3
+           for a in spans for b in spans):
+        slots = assign_tracks(spans)
     count = max(slots.values()) + 1
     lane = snap(max(2 * (GATE_CONTACT + GATE_LEVEL) + 0.65, (count - 1) * LANE_PITCH + 0.5))
     first = (lane - (count - 1) * LANE_PITCH) / 2
@@ -764,8 +763,9 @@ def via_stack(top, x, y, low, high):
 
 
 def strip_groups(placements):
-    """Units of each strip in order along it: stage i sits between the two fronts that take one of
-    its inputs and the front, the counter-buffer input and the load on its outputs."""
+    """Units of each strip in order along it: each stage follows the quads of the two arbiters that
+    take one of its inputs, and precedes the quads of the arbiter on both its outputs and the
+    buffer inputs or loads on them."""
     by_phases = {}
     for placement in placements:
         name, nets, _ = placement

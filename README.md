@@ -112,16 +112,16 @@ at each end. doc/core_layout.rst describes the floorplan, and doc/lipari_core_la
 
 | figure | value | run |
 |---|---|---|
-| area (um2) | 36,037 (169.6 um by 212.4 um) | signoff run signoff/lipari_core.toml, lvs |
+| area (um2) | 35,918 (169.1 um by 212.4 um) | signoff run signoff/lipari_core.toml, lvs |
 | DRC errors, KLayout deck and Magic full rules | 0 | signoff run signoff/lipari_core.toml, drc |
 | LVS | 1172 devices and 26 ports match | signoff run signoff/lipari_core.toml, lvs |
-| wire capacitance on each phase node (fF) | 15.6 to 21.3 | signoff extract of this revision's layout, every capacitor that touches the phase net summed |
-| extracted tau at tt and ff_hot (ps) | 114.0 and 88.9, against 65.5 and 52.4 on the schematic | signoff run signoff/lipari_core.toml, core bench (extracted); whole CI run, core bench of signoff/lipari.toml (schematic) |
+| wire capacitance on each phase node (fF) | 15.2 to 20.4 | signoff extract of this revision's layout, every capacitor that touches the phase net summed |
+| extracted tau at tt and ff_hot (ps) | 112.0 and 87.4, against 65.5 and 52.4 on the schematic | signoff run signoff/lipari_core.toml, core bench (extracted); whole CI run, core bench of signoff/lipari.toml (schematic) |
 
-The drawn core is not yet fit to replace the schematic. Each phase node carries 15.6 to 21.3 fF of
+The drawn core is not yet fit to replace the schematic. Each phase node carries 15.2 to 20.4 fF of
 wire against the 3 fF of the schematic's estimate and the 10 fF that the LSB and energy rows
 allow, about 5.5 fF of it on the phase's lane track and the rest in the columns that it touches
-in the strip, and the extracted ring runs about 1.74 times slower than the schematic at tt. The
+in the strip, and the extracted ring runs about 1.71 times slower than the schematic at tt. The
 extracted core also reads wrong codes at tt and ff_hot, for a cause that is not yet isolated. The
 channel benches therefore still simulate the schematic core with its estimated wire loads, and
 the rows that the specification sets on extracted transistors (LSB, wake-up, linearity) are
