@@ -272,10 +272,11 @@ capacitance of a net is the sum of the capacitors of ``signoff extract signoff/l
 
 A phase that passes between the strips has a lane track in each strip and a met3 turn of 16.0 or
 18.8 um between them. Of each phase's wire, 6.4 to 9.9 fF couples to the other phases and 4.9 to
-8.8 fF goes to the rails. About 5.5 fF of a typical phase is its lane track (0.1 fF/um, from a copy
-of the script with the diffusion spacing 1 um wider, which lengthened the lane tracks by 18 um and
-added 1.9 fF, make layout and signoff extract with the phase gates contacted one finger at a time). The rest is in its twelve
-columns of stubs, straps, contacts and stage drains.
+8.8 fF goes to the rails. About 5.5 fF of a typical phase is its lane track, at 0.1 fF/um. That
+slope comes from a copy of the script with the diffusion spacing 1 um wider, which lengthened the
+lane tracks by 18 um and added 1.9 fF (make layout and signoff extract, with the phase gates
+contacted one finger at a time). The rest is in its twelve columns of stubs, straps, contacts and
+stage drains.
 
 .. list-table:: Wire on the nets that join the strip to a back cell
    :header-rows: 1
@@ -298,7 +299,8 @@ columns of stubs, straps, contacts and stage drains.
      - 7.7, 7.4, 8.7, 7.2
 
 The joins of a5 are longest because its back cell sits furthest from its quads along the stack.
-The preamp outputs fna to fpb stay inside the back cell.
+The preamp outputs fna to fpb stay inside the back cell, where they carry 7.2 to 8.8 fF, about
+half of it coupling to st and to each other on the cell's channel tracks.
 
 The tau figures come from bench core of ``signoff run signoff/lipari_core.toml`` on this revision
 (extracted, row core_order) and from the whole CI run on the schematic with its 3 fF phase-wire
