@@ -300,7 +300,7 @@ stage drains.
 
 The joins of a5 are longest because its back cell sits furthest from its quads along the stack.
 The preamp outputs fna to fpb stay inside the back cell, where they carry 7.2 to 8.8 fF, about
-half of it coupling to st and to each other on the cell's channel tracks.
+half of it coupling to the neighbouring channel tracks (st, strobe_n and each other).
 
 The tau figures come from bench core of ``signoff run signoff/lipari_core.toml`` on this revision
 (extracted, row core_order) and from the whole CI run on the schematic with its 3 fF phase-wire
