@@ -201,6 +201,19 @@ Late end of conversion at a stop on a crossing
    They load only the arbiter's own nodes, and the same stop decides in time (signoff sim, bench
    core, ss_cold, schematic), with the 1 mV decision at 1.71 ns (bench arb, ss_cold).
 
+Late decision far from balance under mismatch
+   In one mismatch sample of ten at ss_cold, the second stop of the core bench left the odd
+   arbiter a11 with p6 at 0.29 V and p13 at 0.07 V, 220 mV apart at a common mode of 0.11 vdd,
+   below the 0.2 to 0.8 vdd of the decision row, because the ring runs on for about 0.4 ns after
+   the stop edge before it freezes. Both inputs hold the pmos pair hard on and the lvt pair off,
+   so fpa and fpb rise together and both latch outputs are released about 1.2 ns after the stop.
+   They sit near 0.67 V until the latch resolves on its own mismatch, 2.2 to 2.4 ns after the
+   stop, later than the bench samples eoc. Read A gives code 11 with eoc still low, and read B
+   gives 12, the right code (copy of sample 5's deck from the whole CI run with the arbiter's
+   nodes printed, ss_cold, schematic). This is the release of both outputs that sets the offset at
+   the edges of the common-mode range, so the row core_order_mc stays pending with the offset
+   row. In the channel, ctrl flags a code whose eoc does not come within its wait and reads again.
+
 Arbiter energy stays above its budget
    The two reads and their resets take about 6 pJ a conversion against 4 pJ in the energy
    budget, 4.1 pJ of it in read A and its reset (copy of the energy deck with meters inside the
@@ -265,6 +278,15 @@ Gate contacts crowded in a narrow lane
    0.26 um of each other (KLayout npc.2, 48 places). The lane is at least 2.62 um wide, which
    keeps them 0.27 um apart.
 
+Shields and met4 crossings of the column floorplan
+   The column floorplan that came before the phase strip carried the phases on a met3 bus. Vss
+   shields of 0.30 um between its lines gave too little met3 enclosure for the via3 of their strap
+   and added load to every phase, so the bus was drawn without shields at a 1.2 um pitch. Its
+   preamp-only spare arbiter first took the default track order, so its inp and inn crossings of
+   the bus in met4 came 0.42 um apart, under the 0.3 um met4 spacing once drawn, and shorted two
+   phases. The spare arbiter took the arbiter's lane order, and the script stopped when two met4
+   crossings came closer than 0.7 um. The phase strip has no bus and no met4 crossings.
+
 Phase nodes slowed by wire
    Each phase node carries 15.2 to 20.4 fF of extracted wire (Results of the core layout
    reference) against the 3 fF that the schematic estimates and the 10 fF that the LSB and
@@ -277,6 +299,48 @@ Phase nodes slowed by wire
    of units per stage. The four phases that pass between the strips carry 17.8 to 20.4 fF, with
    lane tracks in both strips and a 16 or 19 um turn. Reaching 10 fF needs fewer phase columns
    and less coupling between them, and this is not drawn.
+
+   Three floorplans have been drawn, DRC and LVS clean, and none reaches the 10 fF.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Floorplan
+        - Wire on each phase (fF)
+        - Extracted tau against the schematic at tt
+        - Run
+      * - every cell one long row of fingers along a 200 um met3 bus
+        - 118 to 127
+        - 3.5 to 3.9 times
+        - whole CI run of that layout, lipari_core core bench
+      * - column of eight slices in folded order, phases in the lane of each cell and on a 75.8 um
+          met3 bus
+        - 30.7 to 33.7
+        - 147.2 against 65.5 ps (2.25 times)
+        - whole CI run of that layout, lipari_core core bench, and signoff extract
+      * - phase strip (this layout)
+        - 15.2 to 20.4
+        - 112.0 against 65.5 ps (1.71 times)
+        - signoff run signoff/lipari_core.toml and signoff extract
+
+   Against the schematic, tau at tt rises by 2.8 to 3.3 ps for each fF of wire above its 3 fF
+   (second and third rows). If ss_cold scales as tt does (93.7 against 65.5 ps on the schematic),
+   the 60 ps LSB row there leaves room for about 6 fF more, about 9 fF a phase in all. The stage's
+   devices would have to grow with any more wire than that, and the energy with them, which the
+   50 pJ row does not allow.
+
+Service lines of the drawn core
+   The extracted core reads every stop wrong at tt and ff_hot, and its service lines explain it.
+   They carry far more wire than the schematic gives them: strobe_odd_n 458 fF and strobe_even_n
+   324 fF against 12 and 6 fF, the ring's run, keep and reset lines 135 to 158 fF against 15 fF,
+   and the arbiters' dec lines 31 to 99 fF against 4 fF (signoff extract of this layout). With
+   these loads added to the schematic core and its phases left at 3 fF, tau stays at 65.5 ps but
+   15 of 16 stops read wrong and 13 read B checks fail at tt. The ring's lines alone (145 fF each)
+   give 15 wrong stops, with read A codes scattered over the whole period, and the strobe and dec
+   lines alone (70 fF each on dec) give one wrong stop and three read B failures (signoff sim,
+   bench core, tt, private copies of the schematic with each set of loads). The drivers of these
+   lines are sized for the schematic's estimates. Neither the drivers nor the estimates are
+   changed yet, so the drawn core's own row stays pending with the wire on its phases.
 
 Front end (qfe)
 ---------------

@@ -119,15 +119,19 @@ at each end. doc/core_layout.rst describes the floorplan, and doc/lipari_core_la
 | extracted tau at tt and ff_hot (ps) | 112.0 and 87.4, against 65.5 and 52.4 on the schematic | signoff run signoff/lipari_core.toml, core bench (extracted); whole CI run, core bench of signoff/lipari.toml (schematic) |
 
 The drawn core is not yet fit to replace the schematic. Each phase node carries 15.2 to 20.4 fF of
-wire against the 3 fF of the schematic's estimate and the 10 fF that the LSB and energy rows
-allow, about 5.5 fF of it on the phase's lane track and the rest in the columns that it touches
-in the strip, and the extracted ring runs about 1.71 times slower than the schematic at tt. The
-extracted core also reads wrong codes at tt and ff_hot, for a cause that is not yet isolated. The
-channel benches therefore still simulate the schematic core with its estimated wire loads, and
-the rows that the specification sets on extracted transistors (LSB, wake-up, linearity) are
-judged on the schematic, as is the energy. The drawn core's own core_order row and its use in the
-channel benches are listed in signoff/pending, and doc/design_notes.rst (Core layout) gives what
-sets the phase wire.
+wire against the 3 fF of the schematic's estimate and the 9 fF or so that the LSB row allows,
+about 5.5 fF of it on the phase's lane track and the rest in the columns that it touches in the
+strip, and the extracted ring runs about 1.71 times slower than the schematic at tt. This is the
+third floorplan drawn, and the design notes (Core layout) give all three with their figures. The
+wire also differs by up to 5 fF between phases, with the most on the four phases that pass
+between the strips, and the outer lane tracks have gate contacts rather than a phase beside them,
+so the phases do not all carry the same wire and neighbours. The extracted core reads wrong codes
+at tt and ff_hot, because its run, keep, reset and strobe lines carry ten to forty times the wire
+that their drivers are sized for (design notes, Service lines of the drawn core). The channel
+benches therefore still simulate the schematic core with its estimated wire loads, and the rows
+that the specification sets on extracted transistors (LSB, wake-up, linearity) are judged on the
+schematic, as is the energy. The drawn core's own core_order row and its use in the channel
+benches are listed in signoff/pending.
 
 ## Front end against excess bias
 
