@@ -112,11 +112,11 @@ at each end. doc/core_layout.rst describes the floorplan, and doc/lipari_core_la
 
 | figure | value | run |
 |---|---|---|
-| area (um2) | 35,918 (169.1 um by 212.4 um) | signoff run signoff/lipari_core.toml, lvs |
-| DRC errors, KLayout deck and Magic full rules | 0 | signoff run signoff/lipari_core.toml, drc |
-| LVS | 1172 devices and 26 ports match | signoff run signoff/lipari_core.toml, lvs |
+| area (um2) | 35,918 (169.1 um by 212.4 um) | whole CI run, lipari_core |
+| DRC errors, KLayout deck and Magic full rules | 0 | whole CI run, lipari_core drc |
+| LVS | 1172 devices and 26 ports match | whole CI run, lipari_core lvs |
 | wire capacitance on each phase node (fF) | 15.2 to 20.4 | signoff extract of this revision's layout, every capacitor that touches the phase net summed |
-| extracted tau at tt and ff_hot (ps) | 112.0 and 87.4, against 65.5 and 52.4 on the schematic | signoff run signoff/lipari_core.toml, core bench (extracted); whole CI run, core bench of signoff/lipari.toml (schematic) |
+| extracted tau at tt and ff_hot (ps) | 112.0 and 87.4, against 65.5 and 52.4 on the schematic | whole CI run, core bench of signoff/lipari_core.toml (extracted) and of signoff/lipari.toml (schematic) |
 
 The drawn core is not yet fit to replace the schematic. Each phase node carries 15.2 to 20.4 fF of
 wire against the 3 fF of the schematic's estimate and the 9 fF or so that the LSB row allows,
@@ -201,10 +201,10 @@ fresh machine, from the project's root:
 `make conversion` takes about four minutes on one core. `make check` is the test command that
 CI (`.ci/run`) calls after installing pytest, and `.ci/run` prints its own wall time at the end.
 
-A whole CI run takes about 50 minutes on 8 cores. In the run of this channel with gating devices
-at twice the data devices, the sign-off of signoff/lipari.toml took 2911 s. Its longest bench is
-edge at tt (about 25 minutes: eight short search runs and the whole run), followed by conv (two
-runs side by side at each corner), wake, steps and lin.
+A whole CI run takes about 56 minutes on 8 cores (3339 s in the run of this revision, of which
+the sign-off of signoff/lipari.toml took 2415 s and the simulations of signoff/lipari_core.toml
+867 s). The longest bench is edge at tt (about 21 minutes: eight short search runs and the whole
+run), followed by conv, wake and steps (11 to 12 minutes a corner) and lin (10 minutes).
 
 ## Documents
 
