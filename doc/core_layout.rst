@@ -337,10 +337,11 @@ estimates (signoff/lipari.toml). No mismatch sample was run on the extracted cor
 
 At ss_cold and ss_hot the second rising crossing of p0 - p8 falls at 5.78 ns and 5.61 ns of the
 bench's 7.6 ns free run and there is no third, so the bench has no tau and runs no conversion.
-The extracted core therefore misses the 60 ps LSB at the slow corners. At tt and ff_hot the read
-A codes do not step with the stop time, and read B fails 14 and 17 of the bench's 17 checks
-(core_readb_errors), so the extracted core also fails core_order for a reason that the slower
-ring alone does not explain. The strobe lines carry 324 fF (strobe_even_n) and 458 fF (strobe_odd_n)
-and the run lines 146 fF (run_p) and 158 fF (run_n), against 6, 12 and 15 fF in the schematic's
-estimates, and the joins add 3.7 to 13 fF to the preamp nodes xa to tp. No run has isolated the
-cause.
+If the slow corners slow down as tt does (1.71 times), tau there is about 160 ps and the LSB
+about 80 ps, above the 60 ps row; this is an estimate, not a run. At tt and ff_hot the read A
+codes do not step with the stop time, and read B fails 14 and 17 of the bench's 17 checks
+(core_readb_errors). The service lines alone account for this. The strobe lines
+carry 324 fF (strobe_even_n) and 458 fF (strobe_odd_n) and the ring's run, keep and reset lines
+135 to 158 fF, against 6, 12 and 15 fF in the schematic's estimates, and the same loads put on
+the schematic core make it read 15 of 16 stops wrong at tt (design notes, Service lines of the
+drawn core).

@@ -359,6 +359,11 @@ def draw_row(frame, kind, fingers, levels):
     for i in range(len(implant_edges) - 1):
         implant = tap_implant if i % 2 == 0 else device_implant
         frame.box(implant, implant_edges[i], -0.255, implant_edges[i + 1], height + 0.125)
+    draw_well_and_lvt(frame, kind, end, height, extents)
+    return terminals, end, height
+
+
+def draw_well_and_lvt(frame, kind, end, height, extents):
     if kind == "p":
         frame.box("nwell", 0.5 - 0.18, -0.30, end + 0.18, height + 0.30)
 
@@ -371,7 +376,6 @@ def draw_row(frame, kind, fingers, levels):
         if group:
             frame.box("lvtn", group[0] - 0.18, -0.18, group[1] + 0.18, height + 0.18)
         group = None
-    return terminals, end, height
 
 
 def assign_tracks(spans):
@@ -629,18 +633,7 @@ def draw_strip_row(frame, kind, row, plan, flips, end):
         frame.box(tap_implant, tx - (0.125 if k == 0 else TAP_SPACE / 2), -0.255, tx + 0.41 + TAP_SPACE / 2, height + 0.125)
         stop = taps[k + 1] - TAP_SPACE / 2 if k + 1 < len(taps) else end + 0.125
         frame.box(device_implant, tx + 0.41 + TAP_SPACE / 2, -0.255, stop, height + 0.125)
-    if kind == "p":
-        frame.box("nwell", 0.5 - 0.18, -0.30, end + 0.18, height + 0.30)
-
-    # low-vt groups, with the dummies beside them
-    group = None
-    for finger, low, high in extents + [({}, 0, 0)]:
-        if finger.get("lvt"):
-            group = [group[0] if group else low, high]
-            continue
-        if group:
-            frame.box("lvtn", group[0] - 0.18, -0.18, group[1] + 0.18, height + 0.18)
-        group = None
+    draw_well_and_lvt(frame, kind, end, height, extents)
     return terminals, height
 
 
