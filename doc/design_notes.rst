@@ -251,9 +251,9 @@ Whole preamps made the strip too long
 Back cells longer than the strip
    With the joins four slots (0.84 um) apart, the arbiter back cells were 14.3 um tall and the
    stack of strip a ran past the ends of the strip. The joins of its end cells landed on the met3
-   pads of the turns and exits, and LVS found phases merged (p0, p7 and p8 among them). The joins are now 0.7 um
-   apart, the back cells abut, the stack is centred on its strip, and the turns and exits are
-   placed clear of every join.
+   pads of the turns and exits, and LVS found phases merged (p0, p7 and p8 among them). The joins
+   are now 0.7 um apart, the back cells abut, the stack is centred on its strip, and the turns and
+   exits are placed clear of every join.
 
 Turn vias short of metal2
    Magic (via2.4a) and the KLayout deck (via2.5) refused the via2 of each turn, because the lane
