@@ -201,10 +201,12 @@ fresh machine, from the project's root:
 `make conversion` takes about four minutes on one core. `make check` is the test command that
 CI (`.ci/run`) calls after installing pytest, and `.ci/run` prints its own wall time at the end.
 
-A whole CI run takes about 56 minutes on 8 cores (3339 s in the run of this revision, of which
-the sign-off of signoff/lipari.toml took 2415 s and the simulations of signoff/lipari_core.toml
-867 s). The longest bench is edge at tt (about 21 minutes: eight short search runs and the whole
-run), followed by conv, wake and steps (11 to 12 minutes a corner) and lin (10 minutes).
+A whole CI run took 4444 s (74 minutes) on 8 cores in the run of this revision, of which the
+sign-off of signoff/lipari.toml took 3524 s and the simulations of signoff/lipari_core.toml 850 s.
+Another whole run of the same circuits and layout on the same machine took 3339 s (2415 s and
+867 s); neither shared the machine with other jobs. In the first of the two the longest bench is
+edge at tt (about 32 minutes: eight short search runs and the whole run), followed by steps (about
+20 minutes a corner) and wake (up to 16 minutes).
 
 ## Documents
 
