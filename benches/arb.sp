@@ -1,8 +1,9 @@
-lipari arbiter decision at 1 mV across the input common mode
+lipari arbiter decision at 1 mV across the input common mode, and on the frozen core's low pairs
 .include $ROOT/spice/lipari_arb.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param cm=0.5 dv=1m polarity=1 spread=0 masked=0
+* lift moves the pair in volts, so that a pair can sit at a fixed level above ground or below vdd
+.param cm=0.5 lift=0 dv=1m polarity=1 spread=0 masked=0
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -15,8 +16,8 @@ C1 n vss 30f
 
 * p0 and p8 under test, the rest far apart with p1 = p7 and p9 = p15, so that p0 and p8
 * see the same kick from their other arbiters
-Vt0 t0 0 {cm*vdd + polarity*(dv + spread*vdd)/2}
-Vt8 t8 0 {cm*vdd - polarity*(dv + spread*vdd)/2}
+Vt0 t0 0 {cm*vdd + lift + polarity*(dv + spread*vdd)/2}
+Vt8 t8 0 {cm*vdd + lift - polarity*(dv + spread*vdd)/2}
 Vlo lo 0 0
 Vhi hi 0 {vdd}
 Xh0 p0 t0 vss held_phase
@@ -66,14 +67,31 @@ Xle eoc vss vss vdd vdd oe sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save strobe eoc d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+save strobe eoc p0 p8 t0 t8 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 let worst = 0
 let wrong = 0
+let kick = 0
 
-* decision at 1 mV, both signs, across the common mode
-foreach level 0.2 0.35 0.5 0.65 0.8
+* 1 mV across the common mode, then the pairs that a frozen core leaves on its odd arbiters:
+* both inputs 0.07 to 0.42 V above ground (cm 0) or as far below vdd (cm 1), where one
+* preamp is hard on and the other off
+foreach place 0.2 0.35 0.5 0.65 0.8 0 1
+  set mids = 0
+  set gaps = 1m
+  if $place = 0
+    set mids = ( 0.18 0.315 )
+    set gaps = ( 1m 0.07 0.22 )
+  end
+  if $place = 1
+    set mids = ( -0.18 -0.315 )
+    set gaps = ( 1m 0.07 0.22 )
+  end
+  foreach mid $mids
+  foreach gap $gaps
   foreach sign 1 -1
-    alterparam cm = $level
+    alterparam cm = $place
+    alterparam lift = $mid
+    alterparam dv = $gap
     alterparam polarity = $sign
     reset
     tran 10p 3.5n
@@ -102,12 +120,28 @@ foreach level 0.2 0.35 0.5 0.65 0.8
       meas tran x find v(d$k) at=3.4n
       let wrong = wrong + (x gt vh)
     end
-    echo "cm $level sign $sign strobe to eoc $&decide s, bad bits so far $&wrong"
+    let t_kick = t_strobe + 1n
+    let moved0 = abs(v(p0) - v(t0))
+    let moved8 = abs(v(p8) - v(t8))
+    meas tran kick0 max moved0 from=$&t_strobe to=$&t_kick
+    meas tran kick8 max moved8 from=$&t_strobe to=$&t_kick
+    if kick0 > kick
+      let kick = kick0
+    end
+    if kick8 > kick
+      let kick = kick8
+    end
+    echo "cm $place lift $mid dv $gap sign $sign strobe to eoc $&decide s, bad bits so far $&wrong"
+  end
+  end
   end
 end
+let arb_kick_mv = kick * 1e3
+print arb_kick_mv
 
 * read with mask on the reset state, where the odd pair across the wavefront sees equal rails
 alterparam cm = 0.5
+alterparam lift = 0
 alterparam polarity = -1
 alterparam dv = 0
 alterparam spread = 1
@@ -128,17 +162,19 @@ let arb_decide_ns = worst * 1e9
 let arb_wrong = wrong
 print arb_decide_ns arb_wrong
 
-* input offset of the p0/p8 arbiter: the difference at which d0 flips, found by bisection
-* over +-80 mV at the common modes where even and odd pairs cross
+* input offset of the p0/p8 arbiter at the common modes where even and odd pairs cross: the
+* difference at which d0 flips, by bisection over +-240 mV to 0.94 mV. An offset that ends
+* within two steps of the bound is printed as the bound, so that it can only fail the row.
 alterparam masked = 0
 alterparam spread = 0
 alterparam polarity = 1
+set bound = 0.24
 set offset_worst = 0
 foreach level 0.25 0.5 0.75
   alterparam cm = $level
-  set lo = -0.08
-  set hi = 0.08
-  repeat 8
+  set lo = -$bound
+  set hi = $bound
+  repeat 9
     let mid = ($lo + $hi) / 2
     set mid_v = $&mid
     alterparam dv = $mid_v
@@ -153,7 +189,12 @@ foreach level 0.25 0.5 0.75
     end
   end
   let offset = abs($lo + $hi) / 2
-  echo "cm $level input offset $&offset V"
+  if offset > $bound * (1 - 4 / 512)
+    let offset = $bound
+    echo "cm $level input offset beyond the search bound of $bound V"
+  else
+    echo "cm $level input offset $&offset V"
+  end
   if offset > $offset_worst
     set offset_worst = $&offset
   end
