@@ -31,7 +31,9 @@ rstop stop_src stop_in 50
 
 .control
 set num_threads=1
-save v(photon) v(stop_src) v(vdd_dig)
+save v(photon) v(stop_src) v(vdd_dig) v(xchan.eoc)
++ v(xchan.d0) v(xchan.d1) v(xchan.d2) v(xchan.d3) v(xchan.d4) v(xchan.d5) v(xchan.d6) v(xchan.d7)
++ v(xchan.d8) v(xchan.d9) v(xchan.d10) v(xchan.d11) v(xchan.d12) v(xchan.d13) v(xchan.d14) v(xchan.d15)
 tran 20p 870n 0 1n uic
 let half = v(vdd_dig)[length(v(vdd_dig)) - 1] / 2
 let k = 1
@@ -41,6 +43,28 @@ while k <= 2
   let photon_ps = tphoton * 1e12
   let stop_ps = tstop * 1e12
   echo "lipari_conv line $&photon_ps $&stop_ps"
+  let k = k + 1
+end
+
+* every arbiter word after reset, taken 1 ns after eoc rises; the rises are counted first so
+* that no meas runs past the last one
+let high = v(xchan.eoc) gt half
+let late = time gt 300e-9
+let n = length(high)
+let reads = floor(mean((high[1,n-1] gt high[0,n-2]) * late[1,n-1]) * (n - 1) + 0.5)
+let k = 1
+while k <= reads
+  meas tran teoc when v(xchan.eoc)=$&half rise=$&k td=300n
+  let tword = teoc + 1n
+  let word = 0
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran level find v(xchan.d$bit) at=$&tword
+    let word = word + weight * (level gt half)
+    let weight = weight * 2
+  end
+  let word_ps = tword * 1e12
+  echo "lipari_word $&word_ps $&word"
   let k = k + 1
 end
 quit

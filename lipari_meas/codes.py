@@ -38,6 +38,7 @@ class Record:
     conversions: list
     window_ps: float = None
     enables: list = None
+    words: list = None
 
 
 def _fields(line, count, lineno):
@@ -48,9 +49,9 @@ def _fields(line, count, lineno):
 
 
 def parse_log(text):
-    """Collects lipari_code, lipari_conv and lipari_window lines; any such line that
-    does not parse is an error, never skipped."""
-    record = Record(codes=[], conversions=[], enables=[])
+    """Collects lipari_code, lipari_conv, lipari_en, lipari_word and lipari_window lines;
+    any such line that does not parse is an error, never skipped."""
+    record = Record(codes=[], conversions=[], enables=[], words=[])
     for lineno, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if not line.startswith("lipari_"):
@@ -69,6 +70,12 @@ def parse_log(text):
             elif head == "lipari_en":
                 _, rise = _fields(line, 2, lineno)
                 record.enables.append(float(rise))
+            elif head == "lipari_word":
+                _, t, word = _fields(line, 3, lineno)
+                value = float(word)
+                if value != int(value) or not 0 <= value < 1 << 16:
+                    raise MeasurementError(f"line {lineno}: not a 16-bit word: {line!r}")
+                record.words.append((float(t), int(value)))
             elif head == "lipari_window":
                 _, window = _fields(line, 2, lineno)
                 record.window_ps = float(window)
@@ -82,7 +89,7 @@ def parse_log(text):
 def merge_records(records):
     """One record of several runs, each later run shifted past the end of the one before,
     so that the codes of one run never fall between the events of another."""
-    merged = Record(codes=[], conversions=[], enables=[])
+    merged = Record(codes=[], conversions=[], enables=[], words=[])
     offset = 0.0
     for record in records:
         merged.codes += [Code(c.time_ps + offset, c.coarse, c.fine, c.overflow, c.error, c.tm)
@@ -90,12 +97,14 @@ def merge_records(records):
         merged.conversions += [Conversion(c.kind, c.photon_ps + offset, c.stop_ps + offset)
                                for c in record.conversions]
         merged.enables += [t + offset for t in record.enables]
+        merged.words += [(t + offset, word) for t, word in record.words]
         if record.window_ps is not None:
             if merged.window_ps is not None and merged.window_ps != record.window_ps:
                 raise MeasurementError("the runs give different test-mode windows")
             merged.window_ps = record.window_ps
         times = ([c.time_ps for c in record.codes] + [c.stop_ps for c in record.conversions]
-                 + [c.photon_ps for c in record.conversions] + list(record.enables))
+                 + [c.photon_ps for c in record.conversions] + list(record.enables)
+                 + [t for t, _ in record.words])
         offset += max(times, default=0.0) + 1e6
     return merged
 
@@ -199,3 +208,20 @@ def wake_up_ns(record, tolerance_lsb=2):
             break
         wake = delay
     return wake, expected
+
+
+def _johnson(bits):
+    """Words of a twisted ring of the given length with one wavefront: ones filling from
+    bit 0, then clearing from bit 0."""
+    full = (1 << bits) - 1
+    return {(1 << k) - 1 for k in range(bits + 1)} | {full ^ ((1 << k) - 1) for k in range(1, bits)}
+
+
+READ_A_WORDS = frozenset(_johnson(16))
+READ_B_WORDS = frozenset(sum(((even >> k) & 1) << (2 * k) for k in range(8)) for even in _johnson(8))
+
+
+def single_wavefront(word):
+    """True for an arbiter word that one wavefront can leave: a full read (32 words) or a
+    masked read with every odd bit low (16 words)."""
+    return word in READ_A_WORDS or word in READ_B_WORDS

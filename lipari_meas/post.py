@@ -7,8 +7,9 @@ The log defaults to $SIGNOFF_DIR/run.log.
 import os
 import sys
 
-from .codes import (MeasurementError, codes_between, fit_error_lsb, line_fit,
-                    lsb_ps, match_codes, monotonic, parse_log, wake_up_ns, window_error_pct)
+from .codes import (MeasurementError, codes_between, fit_error_lsb, line_fit, lsb_ps,
+                    match_codes, monotonic, parse_log, single_wavefront, wake_up_ns,
+                    window_error_pct)
 
 
 def stepped_codes(record, least_span=3):
@@ -136,26 +137,33 @@ def wake_figures(record):
 
 
 def startup_figures(record):
-    """Valid when both conversions after the supply ramp give clean codes whose slope is
-    that of one wavefront. An LSB between 15 and 120 ps spans the corners; three wavefronts
-    would advance the code three times as fast, which falls below it at tt and ff."""
+    """Valid when both conversions after the supply ramp give clean codes with the slope of
+    one wavefront, and every arbiter word read after reset is one that a single wavefront
+    leaves. The slope window of 15 to 120 ps spans the corners but cannot tell three
+    wavefronts from one at ss_cold (46.8 / 3 = 15.6 ps), so the words decide there."""
     events = sorted(record.conversions, key=lambda c: c.photon_ps)
     ends = [c.photon_ps for c in events[1:]] + [float("inf")]
+    if len(events) < 2:
+        raise MeasurementError("the startup record needs two conversions")
+    # read B after ring_rst, then read A and read B of each conversion
+    if len(record.words or []) < 1 + 2 * len(events):
+        raise MeasurementError(f"the startup record has {len(record.words or [])} arbiter words, "
+                               f"fewer than the {1 + 2 * len(events)} reads of its conversions")
+    bad_words = sum(1 for _, word in record.words if not single_wavefront(word))
+
     points = []
     for conv, end in zip(events, ends):
         codes = codes_between(record, conv.stop_ps, end)
         if len(codes) == 1 and not codes[0].overflow and not codes[0].error:
             points.append((conv.interval_ps, codes[0].value))
-    if len(events) < 2:
-        raise MeasurementError("the startup record needs two conversions")
     valid = 0
     slope_lsb = 0.0
     if len(points) == len(events):
         (x1, y1), (x2, y2) = points[0], points[-1]
         if y2 > y1:
             slope_lsb = (x2 - x1) / (y2 - y1)
-            valid = int(15.0 <= slope_lsb <= 120.0)
-    return {"valid": valid, "startup_lsb_ps": slope_lsb}
+            valid = int(15.0 <= slope_lsb <= 120.0 and bad_words == 0)
+    return {"valid": valid, "startup_lsb_ps": slope_lsb, "startup_bad_words": bad_words}
 
 
 def energy_figures(record):

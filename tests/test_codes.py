@@ -1,8 +1,13 @@
+from pathlib import Path
+
 import pytest
 
 from lipari_meas.codes import (MeasurementError, fit_error_lsb, line_fit, merge_records,
-                               lsb_ps, match_codes, monotonic, parse_log, window_error_pct)
+                               lsb_ps, match_codes, monotonic, parse_log, single_wavefront,
+                               window_error_pct)
 from lipari_meas import post
+
+CASES = Path(__file__).parent / "cases"
 
 
 def synthetic_log(lsb=25.0, offset=7, intervals=(2000, 6000, 10000, 14000, 18000),
@@ -174,13 +179,22 @@ def test_wake_without_reference_fails():
         post.wake_figures(parse_log(text))
 
 
-def startup_log(codes, flags=(0, 0)):
+# read B after ring_rst, then read A and read B of each conversion, all single-wavefront words
+LEGAL_WORDS = (0x0000, 0x1FFF, 0x1555, 0x7FFF, 0x5554)
+
+
+def startup_log(codes, flags=(0, 0), words=LEGAL_WORDS):
     lines = []
     for (interval, code), flag in zip(codes, flags):
         t = 500000.0 if interval == codes[0][0] else 650000.0
         lines.append(f"lipari_conv line {t:.0f} {t + interval:.0f}")
         lines.append(f"lipari_code {t + 90000:.0f} {code // 32} {code % 32} 0 {flag} 0")
+    lines += [f"lipari_word {330000 + 50000 * k} {word}" for k, word in enumerate(words)]
     return "\n".join(lines) + "\n"
+
+
+def read_case(name):
+    return parse_log((CASES / name).read_text())
 
 
 def test_startup_single_wavefront():
@@ -191,6 +205,60 @@ def test_startup_single_wavefront():
     assert post.startup_figures(parse_log(startup_log([(3000, 130), (9000, 850)])))["valid"] == 0
     # a flagged code is not valid
     assert post.startup_figures(parse_log(startup_log([(3000, 130), (9000, 370)], (0, 1))))["valid"] == 0
+
+
+def test_startup_at_the_slow_corner():
+    figures = post.startup_figures(read_case("startup_single.log"))
+    assert figures["valid"] == 1
+    assert figures["startup_lsb_ps"] == pytest.approx(4000 / 85)
+    assert figures["startup_bad_words"] == 0
+
+
+def test_startup_three_wavefronts_at_the_slow_corner():
+    # 46.8 / 3 ps a code lies inside the slope window, so only the words can fail it
+    figures = post.startup_figures(read_case("startup_three_wavefronts.log"))
+    assert figures["startup_lsb_ps"] == pytest.approx(4000 / 255)
+    assert 15.0 <= figures["startup_lsb_ps"] <= 120.0
+    assert figures["startup_bad_words"] == 5
+    assert figures["valid"] == 0
+
+
+def test_startup_one_bad_word_fails():
+    for index in range(len(LEGAL_WORDS)):
+        words = list(LEGAL_WORDS)
+        words[index] = 0x0F0F
+        figures = post.startup_figures(parse_log(startup_log([(3000, 130), (9000, 370)], words=words)))
+        assert (figures["valid"], figures["startup_bad_words"]) == (0, 1)
+
+
+def test_startup_without_words_fails():
+    text = "".join(line + "\n" for line in (CASES / "startup_single.log").read_text().splitlines()
+                   if not line.startswith("lipari_word"))
+    with pytest.raises(MeasurementError):
+        post.startup_figures(parse_log(text))
+    with pytest.raises(MeasurementError):
+        post.startup_figures(parse_log(startup_log([(3000, 130), (9000, 370)], words=LEGAL_WORDS[:4])))
+
+
+@pytest.mark.parametrize("word, legal", [
+    (0x0000, True), (0x0001, True), (0x00FF, True), (0x7FFF, True), (0xFFFF, True),
+    (0xFFFE, True), (0xFF00, True), (0x8000, True),
+    (0x5555, True), (0x0015, True), (0x5540, True), (0x4000, True),
+    (0x0F0F, False), (0x00FE, False), (0x7FFE, False), (0x71C7, False), (0x0550, False),
+    (0x4001, False), (0x1041, False),
+])
+def test_single_wavefront_words(word, legal):
+    assert single_wavefront(word) is legal
+
+
+@pytest.mark.parametrize("line", [
+    "lipari_word 331400 65536",     # seventeen bits
+    "lipari_word 331400 12.5",      # not a whole word
+    "lipari_word 331400",           # word missing
+])
+def test_garbled_word_fails(line):
+    with pytest.raises(MeasurementError):
+        parse_log(line + "\n")
 
 
 def test_lin_edge_conversion_off_the_line():
