@@ -5,9 +5,14 @@ xpad_stop stop_in vss vss vdd_dig vdd_dig stop sky130_fd_sc_hd__buf_2
 xpad_en en_in vss vss vdd_dig vdd_dig en sky130_fd_sc_hd__buf_2
 xpad_clk clk_in vss vss vdd_dig vdd_dig clk sky130_fd_sc_hd__buf_2
 
-* the channel
+* the channel, with a zero-volt meter in each block's supply
 xtdc spad stop en arm fe_arm hold read arb_rst ring_rst cnt_rst tm_gate abort busy eoc d0 d1 d2 d3
-+ d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 half vdd vss lipari_tdc
++ d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 half
++ vdd_qfe vdd_engen vdd_core vdd_cnt vss lipari_tdc
+vqfe vdd vdd_qfe 0
+vengen vdd vdd_engen 0
+vcore vdd vdd_core 0
+vcnt vdd vdd_cnt 0
 
 * one kit gate on each analog output and on en
 xsense_busy busy vss vss vdd_dig vdd_dig busy_sense sky130_fd_sc_hd__buf_1

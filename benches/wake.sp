@@ -25,13 +25,14 @@ vtm tm_in 0 0
 * later. The photon follows en by 2, 3.5 and 5 ns, and the stop follows the photon by 2 ns.
 * Cycle 4 is the reference, with en high long before its photon. In cycle 5 en drops 3 ns
 * after the photon with no stop, and cycle 6 converts normally after it.
-ven en_in 0 pwl(0 0
+ven en_src 0 pwl(0 0
 + 300n 0 {300n + edge} {vdd_dig} 410n {vdd_dig} {410n + edge} 0
 + 460.7n 0 {460.7n + edge} {vdd_dig} 570.7n {vdd_dig} {570.7n + edge} 0
 + 621.4n 0 {621.4n + edge} {vdd_dig} 731.4n {vdd_dig} {731.4n + edge} 0
 + 782.1n 0 {782.1n + edge} {vdd_dig}
 + 1033n {vdd_dig} {1033n + edge} 0
 + 1080n 0 {1080n + edge} {vdd_dig})
+ren en_src en_in 50
 
 vph photon 0 pwl(0 0
 + 302n 0 302.02n 1 302.2n 1 302.22n 0
@@ -51,20 +52,20 @@ rstop stop_src stop_in 50
 
 .control
 set num_threads=1
-save v(photon) v(stop_src) v(en_in) v(vdd_dig)
+save v(photon) v(stop_src) v(en_src) v(vdd_dig)
 tran 20p 1320n 0 1n uic
 
 let half = v(vdd_dig)[0] / 2
 let k = 1
 while k <= 5
-  meas tran ten when v(en_in)=$&half rise=$&k
+  meas tran ten when v(en_src)=$&half rise=$&k
   let en_ps = ten * 1e12
   echo "lipari_en $&en_ps"
   let k = k + 1
 end
 
 * en falling in cycle 5 ends that conversion in place of a stop
-meas tran tfall when v(en_in)=$&half fall=4
+meas tran tfall when v(en_src)=$&half fall=4
 let k = 1
 let s = 1
 while k <= 6

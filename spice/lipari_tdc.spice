@@ -1,12 +1,12 @@
 .subckt lipari_tdc spad stop en arm fe_arm hold read arb_rst ring_rst cnt_rst tm_gate abort
 + busy eoc d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 half vdd vss
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 half vdd_qfe vdd_engen vdd_core vdd_cnt vss
 
-xqfe spad en fe_arm det vdd vss lipari_qfe
-xengen det stop en arm hold read arb_rst tm_gate abort run keep strobe mask busy vdd vss lipari_engen
+xqfe spad en fe_arm det vdd_qfe vss lipari_qfe
+xengen det stop en arm hold read arb_rst tm_gate abort run keep strobe mask busy vdd_engen vss lipari_engen
 xcore run keep ring_rst strobe mask
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 eoc cp0 cp8 vdd vss lipari_core
-xcnt cp0 cp8 cnt_rst q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 half vdd vss lipari_cnt
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 eoc cp0 cp8 vdd_core vss lipari_core
+xcnt cp0 cp8 cnt_rst q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 half vdd_cnt vss lipari_cnt
 
 * wires between blocks, about 0.1 fF/um on met2
 cdet det vss 3f
