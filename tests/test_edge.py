@@ -15,27 +15,54 @@ def ideal_code(shift_ps, step_ps=37.0, start=51, phase_ps=12.5):
     return start + int((shift_ps + phase_ps) // step_ps)
 
 
-def test_search_brackets_the_step():
-    calls = []
+def run_search(code, **options):
+    rounds = []
 
-    def code_at(shift):
-        calls.append(shift)
-        return ideal_code(shift)
+    def codes_at(shifts, whole):
+        rounds.append((list(shifts), whole))
+        return [code(shift) for shift in shifts]
 
-    lo, hi = edge.search(code_at)
-    assert hi - lo <= edge.BRACKET_PS
-    assert ideal_code(lo) == 64 and ideal_code(hi) == 65
-    # the true step of the ideal channel lies inside the bracket, so its middle is within 2 ps
-    true_step = (65 - 51) * 37.0 - 12.5
-    assert lo < true_step <= hi
-    assert abs(0.5 * (lo + hi) - true_step) <= 2.0
-    assert len(calls) <= 8
+    shift, bracket = edge.search(codes_at, **options)
+    return shift, bracket, rounds
 
 
-@pytest.mark.parametrize("step", [20.0, 60.0])
+def true_step(step_ps=37.0, start=51, phase_ps=12.5):
+    boundary = edge.target_boundary(start)
+    return (boundary - start) * step_ps - phase_ps
+
+
+@pytest.mark.parametrize("phase", [0.5, 12.5, 20.0, 32.5])
+@pytest.mark.parametrize("start", [95, 51, 63])
+def test_search_lands_within_2_ps(start, phase):
+    code = lambda s: ideal_code(s, step_ps=33.0, start=start, phase_ps=phase)
+    shift, bracket, rounds = run_search(code)
+    step = true_step(33.0, start, phase)
+    assert bracket <= 2.0
+    assert abs(shift - step) <= 2.0
+    # the judged run is a whole one, and no round runs more than two channels
+    assert any(shift in shifts and whole for shifts, whole in rounds)
+    assert all(len(shifts) <= 2 for shifts, _ in rounds)
+    assert sum(len(shifts) for shifts, _ in rounds) <= edge.MAX_RUNS
+
+
+def test_search_near_the_boundary_takes_three_rounds():
+    # at tt the first stop gives a code just below 32 m + 1, so two short rounds suffice
+    for phase in (1.0, 9.0, 17.0, 25.0, 32.0):
+        _, _, rounds = run_search(lambda s: ideal_code(s, step_ps=32.9, start=95, phase_ps=phase))
+        assert len(rounds) <= 4
+        assert [whole for _, whole in rounds][-1] is True
+
+
+@pytest.mark.parametrize("step", [20.0, 50.0])
 def test_search_widens_a_wrong_guess(step):
-    lo, hi = edge.search(lambda s: ideal_code(s, step_ps=step))
-    assert ideal_code(lo, step_ps=step) < 65 <= ideal_code(hi, step_ps=step)
+    code = lambda s: ideal_code(s, step_ps=step)
+    shift, bracket, _ = run_search(code)
+    assert abs(shift - true_step(step)) <= 2.0
+
+
+def test_search_rejects_falling_codes():
+    with pytest.raises(MeasurementError):
+        run_search(lambda s: 97 if 40 < s < 55 else 95)
 
 
 def test_short_deck_cuts_run_and_loop():
