@@ -8,7 +8,6 @@ that step, and two whole runs at the thirds of that bracket follow. One of them 
 within 2 ps of the step, and its record is judged: every code within 2 LSB of the best-fit line.
 """
 
-import math
 import os
 import re
 import subprocess
@@ -19,13 +18,14 @@ from . import post
 from .codes import MeasurementError, match_codes, parse_log
 from .together import assemble
 
-# the row runs at tt only, where the LSB is 32.9 ps
-LSB_GUESS_PS = 33.0
-LSB_SPREAD = 0.01
+# the deck's first stop sits near the step at tt, so the first pair of runs brackets it there
+FIRST_SPAN_PS = 18.0
 FINAL_BRACKET_PS = 6.0
 EDGE_PS = 2.0
-SEARCH_END = "340n"
-MAX_RUNS = 20
+# only to place runs when the step lies outside the bracket; single codes vary widely about it
+LSB_GUESS_PS = 33.0
+SEARCH_END = "320n"
+MAX_RUNS = 16
 # a channel run holds about 1.5 GB
 PARALLEL_RUNS = 2
 
@@ -50,9 +50,9 @@ def first_code(text):
     return code.value
 
 
-def target_boundary(code):
-    """The first code of the form 32 m + 1 that lies two codes or more above code."""
-    return 32 * math.ceil((code + 1) / 32.0) + 1
+def nearest_boundary(code):
+    """The code of the form 32 m + 1 nearest to code."""
+    return 32 * round((code - 1) / 32.0) + 1
 
 
 def _bracket(points, boundary):
@@ -65,71 +65,40 @@ def _bracket(points, boundary):
     return lo, hi
 
 
-def _predict(points, start, boundary):
-    """Where the step to boundary can lie, from the farthest shift whose code is two or more
-    above the first. The step to start + 1 lies within one LSB of shift 0."""
-    far = max((shift for shift, code in points.items() if code - start >= 2), default=None)
-    if far is None:
-        return 0.0, float("inf")
-    count = points[far] - start
-    least, most = far / (count + 1), far / (count - 1)
-    return (boundary - start - 1) * least, (boundary - start) * most
-
-
-def search(codes_at, lsb_ps=LSB_GUESS_PS, final_ps=FINAL_BRACKET_PS, edge_ps=EDGE_PS,
-           max_rounds=MAX_RUNS // PARALLEL_RUNS):
+def search(codes_at, first_span_ps=FIRST_SPAN_PS, final_ps=FINAL_BRACKET_PS, edge_ps=EDGE_PS,
+           lsb_ps=LSB_GUESS_PS, max_rounds=MAX_RUNS // PARALLEL_RUNS):
     """Rounds of two runs each. codes_at(shifts, whole) gives the first code of a run at each
-    shift. Returns the shift of the whole run that lies within edge_ps of the code step to the
-    target boundary, and the width of the bracket that shows it."""
-    # the second shift splits the LSB so that either part, with the spread of the LSB over a
-    # step or two, stays under three times the final bracket
-    half = 0.51 * lsb_ps
-    start, at_half = codes_at([0.0, half], False)
-    boundary = target_boundary(start)
-    points = {0.0: start, half: at_half}
-
-    # the step to start + 1 lies between the two shifts or within an LSB above the first
-    steps = boundary - start - 1
-    low, high = (0.0, half) if at_half > start else (half, lsb_ps * (1 + LSB_SPREAD))
-    window = (low + steps * lsb_ps * (1 - LSB_SPREAD), high + steps * lsb_ps * (1 + LSB_SPREAD))
+    shift. Returns the shift of the whole run that lies within edge_ps of the code step to
+    the nearest 32 m + 1, and the width of the bracket that shows it."""
+    shifts = [-0.5 * first_span_ps, 0.5 * first_span_ps]
+    codes = codes_at(shifts, False)
+    boundary = nearest_boundary(0.5 * (codes[0] + codes[1]))
+    points = dict(zip(shifts, codes))
     wholes = set()
 
     for _ in range(max_rounds - 1):
         lo, hi = _bracket(points, boundary)
-        a, b = window
-        a_known, b_known = a == lo, b == hi
-        whole = a_known and b_known and b - a <= final_ps
-        if a_known == b_known:
-            shifts = [a + (b - a) / 3.0, a + 2.0 * (b - a) / 3.0]
-        elif a_known:
-            shifts = [0.5 * (a + b), b]
+        whole = False
+        if lo is not None and hi is not None:
+            whole = hi - lo <= final_ps + 1e-9
+            shifts = [lo + (hi - lo) / 3.0, lo + 2.0 * (hi - lo) / 3.0]
+        elif hi is None:
+            # every code below the boundary: go up by about the codes that are missing
+            gap = (boundary - points[lo]) * lsb_ps
+            shifts = [lo + 0.5 * gap, lo + 1.5 * gap]
         else:
-            shifts = [a, 0.5 * (a + b)]
+            gap = (points[hi] - boundary + 1) * lsb_ps
+            shifts = [hi - 1.5 * gap, hi - 0.5 * gap]
         for shift, code in zip(shifts, codes_at(shifts, whole)):
             points[shift] = code
             if whole:
                 wholes.add(shift)
 
         lo, hi = _bracket(points, boundary)
-        if hi is not None and hi - lo <= edge_ps + 1e-9:
+        if lo is not None and hi is not None and hi - lo <= edge_ps + 1e-9:
             done = [shift for shift in (lo, hi) if shift in wholes]
             if done:
                 return done[0], hi - lo
-
-        # keep what is left of the prediction; past either end of it, take the LSB from the
-        # farthest code seen, and widen the window if that still misses
-        reach = 2.0 * max(window[1] - window[0], half)
-        if (hi is None or window[0] < hi) and lo < window[1]:
-            window = (max(lo, window[0]), window[1] if hi is None else min(hi, window[1]))
-            continue
-        low, high = _predict(points, start, boundary)
-        top = hi if hi is not None else lo + reach
-        if max(lo, low) < min(top, high):
-            window = (max(lo, low), min(top, high) if hi is None or high < hi else hi)
-        elif hi is None:
-            window = (lo, lo + reach)
-        else:
-            window = (max(lo, hi - reach), hi)
     raise MeasurementError(f"no whole run came within {edge_ps} ps of the edge in {max_rounds} rounds")
 
 

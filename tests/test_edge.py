@@ -4,15 +4,37 @@ from lipari_meas import edge, post
 from lipari_meas.codes import MeasurementError, parse_log
 
 
-def test_target_boundary():
-    assert edge.target_boundary(51) == 65
-    assert edge.target_boundary(31) == 33
-    assert edge.target_boundary(32) == 65
-    assert edge.target_boundary(0) == 33
+def test_nearest_boundary():
+    assert edge.nearest_boundary(95) == 97
+    assert edge.nearest_boundary(96.5) == 97
+    assert edge.nearest_boundary(112) == 97
+    assert edge.nearest_boundary(114) == 129
+    assert edge.nearest_boundary(3) == 1
 
 
-def ideal_code(shift_ps, step_ps=37.0, start=51, phase_ps=12.5):
-    return start + int((shift_ps + phase_ps) // step_ps)
+def ideal_code(shift_ps, widths=(26.0, 40.0), start=96, phase_ps=5.0):
+    """A staircase whose codes alternate between two widths, as odd and even codes may. The
+    code at shift 0 is start, entered phase_ps before it."""
+    position = phase_ps + shift_ps
+    code = start
+    k = 0
+    while position >= widths[(start + k) % 2]:
+        position -= widths[(start + k) % 2]
+        code += 1
+        k += 1
+    while position < 0:
+        k -= 1
+        position += widths[(start + k) % 2]
+        code -= 1
+    return code
+
+
+def step_to(boundary, **options):
+    """The shift at which ideal_code first reaches boundary, to 0.01 ps."""
+    shift = -700.0
+    while ideal_code(shift, **options) < boundary:
+        shift += 0.01
+    return shift
 
 
 def run_search(code, **options):
@@ -26,49 +48,43 @@ def run_search(code, **options):
     return shift, bracket, rounds
 
 
-def true_step(step_ps=37.0, start=51, phase_ps=12.5):
-    boundary = edge.target_boundary(start)
-    return (boundary - start) * step_ps - phase_ps
-
-
-@pytest.mark.parametrize("phase", [0.5, 12.5, 20.0, 32.5])
-@pytest.mark.parametrize("start", [95, 51, 63])
+@pytest.mark.parametrize("phase", [0.5, 8.0, 16.0, 24.0, 30.0, 38.0])
+@pytest.mark.parametrize("start", [96, 97])
 def test_search_lands_within_2_ps(start, phase):
-    code = lambda s: ideal_code(s, step_ps=33.0, start=start, phase_ps=phase)
+    code = lambda s: ideal_code(s, start=start, phase_ps=phase)
     shift, bracket, rounds = run_search(code)
-    step = true_step(33.0, start, phase)
     assert bracket <= 2.0
-    assert abs(shift - step) <= 2.0
+    assert abs(shift - step_to(97, start=start, phase_ps=phase)) <= 2.0 + 0.01
     # the judged run is a whole one, and no round runs more than two channels
     assert any(shift in shifts and whole for shifts, whole in rounds)
     assert all(len(shifts) <= 2 for shifts, _ in rounds)
     assert sum(len(shifts) for shifts, _ in rounds) <= edge.MAX_RUNS
 
 
-def test_search_near_the_boundary_takes_three_rounds():
-    # at tt the first stop gives a code just below 32 m + 1, so two short rounds suffice
-    for phase in (1.0, 9.0, 17.0, 25.0, 32.0):
-        _, _, rounds = run_search(lambda s: ideal_code(s, step_ps=32.9, start=95, phase_ps=phase))
-        assert len(rounds) <= 4
-        assert [whole for _, whole in rounds][-1] is True
+def test_step_near_the_first_stop_takes_three_rounds():
+    for phase in (-8.0, -4.0, 0.0, 4.0, 8.0):
+        code = lambda s: 96 + (s + phase >= 0)
+        shift, _, rounds = run_search(code)
+        assert abs(shift + phase) <= 2.0
+        assert [whole for _, whole in rounds] == [False, False, True]
 
 
-@pytest.mark.parametrize("step", [20.0, 50.0])
-def test_search_widens_a_wrong_guess(step):
-    code = lambda s: ideal_code(s, step_ps=step)
-    shift, bracket, _ = run_search(code)
-    assert abs(shift - true_step(step)) <= 2.0
+@pytest.mark.parametrize("start", [90, 104, 111])
+def test_search_walks_to_a_far_step(start):
+    code = lambda s: ideal_code(s, start=start)
+    shift, _, _ = run_search(code)
+    assert abs(shift - step_to(97, start=start)) <= 2.0 + 0.01
 
 
 def test_search_rejects_falling_codes():
     with pytest.raises(MeasurementError):
-        run_search(lambda s: 97 if 40 < s < 55 else 95)
+        run_search(lambda s: 97 if -30 < s < 0 else 96)
 
 
 def test_short_deck_cuts_run_and_loop():
     text = "title\ntran 20p 1030n 0 1n uic\nwhile k <= 5\nend\n"
     short = edge.short_deck(text)
-    assert "tran 20p 340n 0 1n uic" in short and "while k <= 1" in short
+    assert "tran 20p 320n 0 1n uic" in short and "while k <= 1" in short
     with pytest.raises(MeasurementError):
         edge.short_deck("title\n.end\n")
 
