@@ -863,3 +863,121 @@ the 2.5 um latch (see Arbiters).
      - 69.7, 0, 0
      - 52.4, 0, 0
      - 48.7, 0, 0
+
+Channel bench checks
+--------------------
+
+Start-up passed with three wavefronts
+   The startup row took a conversion as valid when the slope of its two codes lay between 15 and
+   120 ps a code. A ring in a three-wavefront mode advances three codes for each LSB, which at
+   ss_cold gives 46.8 / 3 = 15.6 ps a code and passes. The startup deck now prints every arbiter
+   word read after reset, 1 ns after each rise of eoc, and the row is valid only if each word is
+   one that a single wavefront leaves. These are the 32 full-read words (ones filling from d0,
+   then clearing from d0) and the 16 masked-read words (the same pattern on the even bits, every
+   odd bit low). More wavefronts add runs of ones, so their words fail the check at any LSB. The
+   count of other words is printed as startup_bad_words. ctrl decodes by counting ones and does
+   not flag such a word.
+
+   At tt the five words after reset (read B after ring_rst, then read A and read B of each
+   conversion) are 0x0000, 0xC000, 0x4000, 0xFFE0 and 0x5540, all single-wavefront words, and the
+   codes 62 and 183 at 2.04 and 6.04 ns give 33.1 ps a code, so the row holds with valid = 1
+   (signoff sim, bench startup, tt, schematic, 8.4 minutes). The other corners were not run with
+   the word check.
+
+Arbiter bench missed the frozen core's low pairs
+   The arbiter bench swept the common mode from 0.2 to 0.8 vdd, but a frozen core leaves odd pairs
+   much nearer the rails, such as 0.29 V against 0.07 V at ss_cold and 0.35 V against 0.28 V at
+   ff_hot, where one preamp is hard on and the other off. The bench now also decides pairs centred
+   0.18 and 0.315 V above ground and as far below vdd, with 1 mV, 70 mV and 220 mV between the
+   inputs, in both signs. Every case counts towards arb_decide and arb_wrong.
+
+   Each figure below is the slowest decision of its group, from eoc against the strobe (signoff
+   sim, bench arb, each corner, schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 1 mV, 0.2 to 0.8 vdd (ns)
+        - pairs above ground (ns)
+        - pairs below vdd (ns)
+        - wrong decisions
+        - largest input kick (mV)
+      * - ss_cold
+        - 1.71
+        - 1.74
+        - 1.81
+        - 0
+        - 26.0
+      * - ss_hot
+        - 1.31
+        - 1.32
+        - 1.28
+        - 0
+        - 28.7
+      * - tt
+        - 0.86
+        - 0.87
+        - 0.85
+        - 0
+        - 33.9
+      * - ff_hot
+        - 0.62
+        - 0.62
+        - 0.61
+        - 0
+        - 42.3
+
+   Every case decides correctly and within 2 ns, and the slowest is 1 mV at 0.18 V below vdd at
+   ss_cold, so lipari_arb_cell was not changed. The held phases of the bench move by at most 26
+   to 42 mV in the first nanosecond, against the 100 mV seen on p14 in the core at ff_hot, so
+   the core's kick is not reproduced and the 70 and 220 mV pairs stand in for it.
+
+Offset search ended at its bound
+   The offset bisection covered +-80 mV, so an offset beyond it was printed as 79.7 mV, a figure
+   that reads like a measurement. The search now covers +-240 mV in nine steps (0.94 mV), and an
+   offset that ends within two steps of the bound is printed as 240 mV with a line that names it
+   the search bound.
+
+   Over ten mismatch samples at ss_cold the worst offset of each sample is 37.0 to 174.8 mV, and
+   seven samples exceed the row's 60 mV: five at 0.75 vdd (126 to 175 mV) and three at 0.25 vdd
+   (69 to 92 mV), one sample at both. At mid-rail the offsets are 3.3 to 34.2 mV. The 1 mV
+   decision over the same samples, with the new pairs, takes 1.27 to 1.81 ns (signoff sim, bench
+   arb, ss_cold, 10 samples, schematic, 70 minutes on two cores). The earlier search could not
+   report any offset above 80 mV. The figure is the difference at which d0, read 3.4 ns after
+   the strobe, flips, so it can also count decisions that come later than that. The offset row
+   stays pending.
+
+Energy meters in a copied channel
+   The energy bench carried its own copy of lipari_tdc to place a zero-volt meter in each block's
+   supply, so the measured channel could differ from the one in every other bench. lipari_tdc now
+   has one supply pin for each block (vdd_qfe, vdd_engen, vdd_core, vdd_cnt), and the bench
+   channel (lipari_chan) joins them to vdd through the four meters, so every channel bench carries
+   them and the energy bench reads their currents. The four pins are joined outside the channel,
+   as in the bench.
+
+   The startup and edge benches ran on the channel with the new pins and meters (see above). The
+   energy and wake benches were not run after the change, so the energy split in the README
+   comes from the copied channel.
+
+en driven without source resistance
+   The wake bench drove en straight from its source, while every other bench drives it through
+   50 ohm. It now does the same.
+
+Edge search ran for half an hour
+   The edge bench found the first stop by short runs one after another, eight of them and then
+   the whole run, which took 28 to 32 minutes at tt. The search now runs two short runs at once (a
+   channel run holds about 1.5 GB, so never more), each round at the thirds of the bracket, and
+   ends with two whole runs at the thirds of a bracket of 6 ps or less, one of which lies within
+   2 ps of the step. Neighbouring codes differ widely in width, so a code count cannot place the
+   step to a few picoseconds. The deck's first stop is therefore set where the step lies at tt,
+   and the first pair of runs, 18 ps apart, brackets it there. Away from tt the search walks
+   towards the step by the codes still missing and takes more rounds.
+
+   At tt the first pair (-9 and +9 ps) gave codes 96 and 97, the second (-3 and +3 ps) 96 and
+   96, and the whole runs at 5 and 7 ps both 97, so the run at 5 ps lies within 2 ps of the step.
+   Its five codes (97, then 62, 275, 138 and 214 at 2, 9, 4.5 and 7 ns) lie within 0.508 LSB of
+   their line, with an LSB of 32.9 ps. The bench took 19.5 minutes on a machine shared with other
+   runs, of which the two whole runs took about 11.5 and each short round 3.5 to 4 (signoff sim,
+   bench edge, tt, schematic). A first pair nearer the step, or shorter intervals after the edge
+   conversion, would save one round or a few minutes of the whole runs.

@@ -38,8 +38,8 @@ First review
      - Read B strobes only the even arbiters (mask) and eoc comes from the strobed set. The
        arbiters have complementary input pairs. ctrl times out a missing eoc, flags the code and
        reads again.
-     - startup at every corner (first read B after ring_rst); arb at both slow corners, common mode
-       0.2 to 0.8 vdd (rows arb_decide, arb_wrong).
+     - startup at every corner (first read B after ring_rst); arb at every corner, common mode
+       0.2 to 0.8 vdd and the frozen core's pairs near either rail (rows arb_decide, arb_wrong).
    * - R3
      - A recharge device left on while armed sinks about 0.3 mA at ff_hot, the anode settles near
        0.9 V, det never rises and the SPAD latches. A cathode fixed at its 27 C setting moves VEX by
@@ -103,10 +103,10 @@ Second review
        one row on the core alone. The core's layout key in signoff/lipari.toml makes every channel
        bench simulate its extracted netlist at every corner, and a missing layout fails there.
      - Still open, listed in signoff/pending. The core is drawn (layout/lipari_core.py) and passes
-       DRC and LVS in signoff/lipari_core.toml, but each phase node carries 31 to 34 fF of wire
-       against the schematic's 3 fF, so the extracted ring is 2.25 times slower than the
-       schematic at tt. The channel benches therefore still simulate the schematic core with its
-       estimated wire loads.
+       DRC and LVS in signoff/lipari_core.toml, but each phase node carries 15.2 to 20.4 fF of
+       wire against the schematic's 3 fF, so the extracted ring is 1.71 times slower than the
+       schematic at tt (tau 112.0 against 65.5 ps). The channel benches therefore still simulate
+       the schematic core with its estimated wire loads (finding D1).
    * - 2
      - The LSB row passes when the interpolation does not work. If every odd arbiter copied its even
        neighbour, only even codes would occur, the slope would still give 32 codes a period and
@@ -229,3 +229,122 @@ minor.
      - None. A constant offset moves every code alike, so neither the slope nor the distance
        from the best-fit line changes, and no row fails.
      - edge and lin at tt (rows edge_freeze, linearity); wake at every corner.
+
+Review of the third landing
+---------------------------
+
+The third landing was run whole in CI, read as netlists and benches, and probed by private runs
+of the drawn core (free-running ring, schematic against extracted, one conversion at ff_hot with
+the frozen ring saved, the load of one phase split by extraction). D3, D4, D6 and D8 are fixed,
+and D9 for the edge bench only. The other findings are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Status and covering run
+   * - D1
+     - The drawn core runs at tau = 112 ps at tt and 166 ps at ss_cold (LSB 83 against 60 ps),
+       because each phase carries 15.2 to 20.4 fF of wire against the schematic's 3 fF and the
+       extracted ring runs 1.71 times slower than the schematic at tt. Its run, keep, reset and
+       strobe lines carry 135 to 458 fF against the 6 to 24 fF that their drivers are sized for,
+       and it reads wrong codes at tt. The channel benches still simulate the schematic.
+     - serious
+     - A compact core within the wire budget, service-line drivers sized for their extracted
+       loads, the schematic's wire estimates taken from the extraction, and the core's layout key
+       in the channel configuration.
+     - Open, listed in signoff/pending (lipari_core:spec:core_order, core_analog). Covered by
+       lipari_core core_order at every corner, and lsb, wakeup, linearity and energy on the
+       extracted core.
+   * - D2
+     - With the drawn core a 20 ns conversion is estimated at 57 to 60 pJ: the extracted ring's
+       free run takes 35.5 against 32.3 pJ on the schematic, the service lines add 5 to 8 pJ and
+       the dec lines about 4 pJ.
+     - serious
+     - The same wire budget as D1, and the energy bench on the extracted core, split by block.
+     - Open. The energy row holds on the schematic only (46.7 pJ at tt in the whole CI run).
+       Covered by energy at tt on the extracted core.
+   * - D3
+     - The startup row accepted any slope from 15 to 120 ps a code, so a ring with three
+       wavefronts (46.8 / 3 = 15.6 ps a code at ss_cold) passed.
+     - serious
+     - The startup deck prints every arbiter word read after reset, and the row requires each
+       to be a single-wavefront word (32 full-read and 16 masked-read words). ctrl does not flag
+       an illegal word.
+     - Fixed. startup at every corner (row startup, startup_bad_words), and the tests of the
+       measurement code with a three-wavefront record at 15.7 ps a code, which fails. At tt all
+       five words are legal and the row holds (valid = 1, 33.1 ps a code, signoff sim, bench
+       startup, tt, schematic). The other corners were not run with the word check.
+   * - D4
+     - The arbiter bench swept the common mode from 0.2 to 0.8 vdd, but the frozen core leaves odd
+       pairs lower: a11 decides on 0.29 V against 0.07 V in mismatch sample 5 at ss_cold, and a13
+       on 0.35 V against 0.28 V at ff_hot, while the strobe moves an input by 100 mV within the
+       first nanosecond.
+     - serious
+     - The arbiter bench decides pairs centred 0.18 and 0.315 V from either rail, with 1 mV,
+       70 mV and 220 mV between the inputs, in both signs, and rows arb_decide and arb_wrong
+       cover them.
+     - Fixed on the nominal corners: every case decides correctly, in at most 1.81 ns at ss_cold,
+       1.32 at ss_hot, 0.87 at tt and 0.62 at ff_hot (signoff sim, bench arb, schematic), so the
+       cell is unchanged. With mismatch the decision takes 1.27 to 1.81 ns over ten samples at
+       ss_cold (row arb_decide_mc). The bench's input kick reaches 26 to 42 mV, not the core's
+       100 mV.
+   * - D5
+     - Between read A and hold the ring floats with its keepers off for 20 to 30 ns. At ff_hot a
+       p0 frozen just under the counter buffer's trip can drift across it and clock the ripple
+       counter while ctrl samples the count.
+     - moderate
+     - Gate the counter buffers with run inside the core, or shorten the float.
+     - Open. Covered by a core or channel case at ff_hot with p0 frozen just under the buffer's
+       trip.
+   * - D6
+     - The arbiter offset search stopped at +-80 mV, so the printed 79.7 mV was the search bound,
+       not a measurement.
+     - moderate
+     - The search covers +-240 mV in 0.94 mV steps, and an offset within two steps of the bound
+       is printed as the bound, with a line that says so.
+     - Fixed in the bench. The row arb_offset_mc is still missed and pending: 37.0 to 174.8 mV
+       over ten samples, seven above 60 mV, the largest at 0.75 vdd (signoff sim, bench arb,
+       ss_cold, 10 samples, schematic).
+   * - D7
+     - The rail-gated stage restarts late after a hold (first crossing 48.7 against 31.8 ps at tt,
+       finding G3), while the specification asks that the first delay after enable match the
+       steady state.
+     - minor
+     - The first delay printed beside the steady-state delay at every corner, brought within 10%
+       of it or the attempts recorded.
+     - Open. Covered by core or ringstage at every corner.
+   * - D8
+     - The wake bench drove en with no source resistance, the energy bench carried its own copy
+       of lipari_tdc, and this document gave the second floorplan's 31 to 34 fF and 2.25 times.
+     - minor
+     - 50 ohm on en in the wake bench. lipari_tdc has one supply pin for each block, joined to vdd
+       through zero-volt meters in the bench channel, so the energy bench reads each block without
+       a copy. The figures above are the phase strip's.
+     - Fixed in the decks. startup and edge ran on the channel with the per-block pins (tt). The
+       energy and wake benches were not run after the change. Covered by wake and energy.
+   * - D9
+     - A whole CI run took 4181 s, the extracted core simulates about three times slower than the
+       schematic, and edge at tt ran 28 to 32 minutes as one serial search.
+     - serious
+     - Fewer running-ring nanoseconds a bench, the edge search split over two runs at once, a
+       compact core with fewer devices and capacitors, and the whole run measured before landing.
+     - Open except for the edge bench, which took 19.5 minutes at tt in three rounds of two runs
+       and met its row with 0.508 LSB (signoff sim, bench edge, tt, schematic). steps (about 20
+       minutes a corner) and wake (up to 16 minutes) are unchanged. Covered by the CI wall time
+       and the longest bench in the README.
+   * - D10
+     - The run and keep lines are about 400 um of met2 (180 to 360 ohm, 300 fF), and extraction
+       is capacitance only, so their resistance is never simulated. The freeze reaches stage 7
+       25 to 50 ps after stage 0, and keep reaches the keepers about 0.6 ns after it falls, after
+       read A's strobe.
+     - serious
+     - A balanced distribution of the gating edges, lines wide enough by hand estimate, keep off
+       everywhere before the strobe, and the spread of the gating edges measured at every corner
+       and given to the model.
+     - Open. Covered by core at every corner (gating-edge spread and keep timing printed) and
+       dnl through the model.
