@@ -956,9 +956,9 @@ Energy meters in a copied channel
    them and the energy bench reads their currents. The four pins are joined outside the channel,
    as in the bench.
 
-   The startup and edge benches ran on the channel with the new pins and meters (see above). The
-   energy and wake benches were not run after the change, so the energy split in the README
-   comes from the copied channel.
+   The energy bench on the joined pins gives 46.7 pJ at tt, of which qfe 1.15, engen 1.39, core
+   39.9 and cnt 4.29 pJ, the same as with the copy (signoff sim, bench energy, tt, schematic,
+   12.6 minutes). The wake bench was not run after the change.
 
 en driven without source resistance
    The wake bench drove en straight from its source, while every other bench drives it through

@@ -325,8 +325,9 @@ and D9 for the edge bench only. The other findings are open.
      - 50 ohm on en in the wake bench. lipari_tdc has one supply pin for each block, joined to vdd
        through zero-volt meters in the bench channel, so the energy bench reads each block without
        a copy. The figures above are the phase strip's.
-     - Fixed in the decks. startup and edge ran on the channel with the per-block pins (tt). The
-       energy and wake benches were not run after the change. Covered by wake and energy.
+     - Fixed. energy at tt gives 46.7 pJ with the same split by block as the copy (signoff sim,
+       bench energy, tt, schematic). wake was not run after the change. Covered by wake and
+       energy.
    * - D9
      - A whole CI run took 4181 s, the extracted core simulates about three times slower than the
        schematic, and edge at tt ran 28 to 32 minutes as one serial search.
