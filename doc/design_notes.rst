@@ -342,6 +342,144 @@ Service lines of the drawn core
    lines are sized for the schematic's estimates. Neither the drivers nor the estimates are
    changed yet, so the drawn core's own row stays pending with the wire on its phases.
 
+Core service lines
+------------------
+
+The schematic core carries the compact drawn core's wire budget on each of its service lines, as
+a capacitor to vss beside the line's gate load, and the drivers are sized for the sum. The gate
+loads are those of the extracted third floorplan (lipari-stamp architecture, Measured on the drawn
+core). The budgets are the drawn core's, not an extraction, so these figures must be taken again
+once the compact core is extracted.
+
+.. list-table:: Service lines of the core (drivers as pmos / nmos width in um)
+   :header-rows: 1
+
+   * - Line
+     - Wire budget (fF)
+     - Gate load (fF)
+     - Driver
+   * - run_n
+     - 60
+     - 139
+     - 48 / 40
+   * - run_p
+     - 60
+     - 73
+     - 15 / 4.4
+   * - keep_n, keep_p
+     - 40 each
+     - 4 to 9
+     - 3.36 / 0.84, 1.68 / 3.36
+   * - rst_n, rst_p
+     - 40 each
+     - 4 to 9
+     - 4.2 / 2.1, 4.2 / 3.36
+   * - strobe_even_n
+     - 120
+     - 76
+     - 2.8 / 10 (stack of two)
+   * - strobe_odd_n
+     - 120
+     - 152
+     - 4 / 14 (stack of two)
+   * - dec0 to dec15
+     - 15 each
+     - eoc tree
+     - arbiter cell
+   * - cp0, cp8
+     - 20 each
+     - counter input
+     - counter buffer
+
+Each gating line has two edges to get right. At a freeze run_n rises through the 48 um pmos while
+run_p falls through the weak 4.4 um nmos, which waits for the longer run_n path, so the pull-ups and
+pull-downs of every stage are cut together. At a restart run_n falls through the 40 um nmos and
+run_p rises through the 15 um pmos, again together. keep_n rises through a 3.36 um pmos and keep_p
+falls through a 3.36 um nmos, so keep is off at every keeper well before the read A strobe. Both
+edges of the reset lines are fast as well. Their release must be over before run reaches the
+stages, and their rise must leave the minimum reset devices most of the 1 ns of ring_rst to
+overturn the phases held by the keepers. The strobe lines are pulled down through stacks of two,
+and read B is strobed 2 ns into the hold, which leaves them time to reset their cells through the
+pmos of the split.
+
+The core bench prints the freeze and restart timing from its free run, which takes 5 ps steps,
+beside the stepped conversions (signoff sim, bench core, schematic with the wire budgets):
+
+RESULTS
+
+The gating spread is the largest difference between the mid-rail crossings of run_n and run_p as
+seen at the stages, at the freeze. In the schematic each line is one node, and the drawn core's
+extraction is capacitance only, so it is one node there as well: the spread is the skew between
+the two lines, and the resistance of the lines is not simulated. The keep margin is the time from
+the later of keep_n and keep_p crossing mid-rail at the keepers to the earlier of the two strobe
+lines crossing mid-rail at the arbiters, and it is positive when keep is off first. The time at
+which each stage's outputs stop moving after the freeze is not printed. The stage caught in its
+transition keeps creeping on its inner-node charge until the strobe kicks it, so no settling
+point can be read apart from the strobe.
+
+Line resistance (hand estimate)
+   Metal2 has about 0.125 ohm per square. A line of length L and width W with its load spread
+   evenly along it and driven from one end reaches its far end later by about 0.38 R C, with
+   R = 0.125 L / W. At the density of the drawn strip (135 to 158 fF on about 400 um) the 60 fF of
+   run wire is about 160 um of track, and run_n carries about 200 fF in all. At W = 0.14 um this
+   gives R = 143 ohm and a far-end lag of about 11 ps, at 0.28 um 71 ohm and 5 ps, and at 1 um
+   20 ohm and 1.5 ps, against an LSB of 33 ps at tt. Driving the line from its middle quarters the
+   lag. run_n and run_p must be drawn alike (same width, length and feed point), so that their
+   lags match and the simulated skew holds at every stage. The keep lines (about 50 fF, 110 um)
+   lag by about 1 ps at 0.28 um, far inside the keep margin. strobe_odd_n (about 270 fF, 340 um)
+   lags by about 16 ps at 0.28 um. That lag delays the far arbiters' decisions but not their
+   outcome, and it adds to the keep margin, which is taken at the strobe driver.
+
+Counter buffers during the float
+   Between read A and the hold the ring floats with its keepers off for 20 to 30 ns, and the
+   frozen nodes drift. A p0 frozen just under the counter buffer's trip could then clock the ripple
+   counter while ctrl samples it. Each counter buffer is therefore a latch on its phase: its input
+   inverter is gated at the rails and a clocked feedback inverter from the Schmitt trigger's output
+   holds its input node while run and keep are both low. The latch closes through a NOR of run and
+   keep and a long-channel delay stage, HOLD_LAG after the gating lines cross, once the Schmitt
+   trigger has settled on the frozen phase, and it opens again when keep rises for the hold, so the
+   count follows the keepers' regeneration before cnt_rst. The input devices on the phase are
+   unchanged, so p0 and p8 carry the same gates as the dummy loads on the other phases. The core
+   bench freezes p0 on its rising edge at ff_hot in fourteen stops 3 ps apart across the buffer's
+   static trip (taken from a lone buffer on a slow ramp), floats the ring for 25 ns and checks
+   that cp0 and cp8 do not move after the latch has closed and that no edge at the latch is a runt.
+   FLOAT
+
+First stage delay after a restart
+   The first stage delay after run rises is the interval between the first two output-pair
+   crossings after a reset (stages 0 and 1), and it is compared with tau of the same free run.
+   With the run drivers first scaled for the budget, run_p rose 56 ps before run_n fell at a
+   restart (tt). Each stage's nmos gating device then turned on well before its pmos one, so
+   stage 0's falling output led its rising one, its output pair crossed early and stage 1's
+   crossed late, and the first two delays alternated about tau. Three sizings of the run
+   drivers were tried, and the third is the design.
+
+   .. list-table:: First stage delay against tau (signoff sim, bench core, schematic)
+      :header-rows: 1
+
+      * - Run drivers (um)
+        - Restart skew, run_p ahead (ps)
+        - tt: first, second, tau (ps)
+        - ss_cold: first, second, tau (ps)
+      * - Xrbp 16, Xrcn 12, Xrdp 22
+        - 56 (tt)
+        - 80.2, 58.0, 65.5 (22% long)
+        - not run
+      * - Xrbp 24, Xrcn 30, Xrdp 22
+        - 24 (tt), 32 (ss_cold)
+        - 71.5, 60.7, 65.5 (9.2% long)
+        - 104.7, 85.8, 93.7 (11.7% long)
+      * - Xrbp 24, Xrcn 40, Xrdp 15
+        - 1.5 (tt), 1.7 (ss_cold)
+        - 67.7, 65.1, 65.5 (3.4% long)
+        - 95.4, 94.1, 93.6 (1.9% long)
+
+   The first row was read from the stepped conversions, whose steps of up to 50 ps place pair
+   crossings up to 20 ps off, and the ff_hot figures of the same run were 66.2 and 47.6 against
+   52.4 ps. The other rows come from the free run in 5 ps steps, as the bench prints them now.
+   The restart itself (run at the stages to the first crossing) is not held to tau, because its
+   offset is the same for every conversion and drops out of end state minus start state.
+
 Front end (qfe)
 ---------------
 
