@@ -405,12 +405,59 @@ pmos of the split.
 The core bench prints the freeze and restart timing from its free run, which takes 5 ps steps,
 beside the stepped conversions (signoff sim, bench core, schematic with the wire budgets):
 
-RESULTS
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - tau, free run (ps)
+     - 65.5
+     - 93.6
+     - 92.4
+     - 52.4
+   * - first stage delay after a reset (ps)
+     - 67.7
+     - 95.4
+     - 94.3
+     - 54.7
+   * - second stage delay (ps)
+     - 65.1
+     - 94.1
+     - 92.7
+     - 51.8
+   * - first stage delay against tau (%, row core_first_delay)
+     - 3.4
+     - 1.9
+     - 2.1
+     - 4.4
+   * - run at the stages to the first crossing (ps)
+     - 64.8
+     - 100.6
+     - 90.7
+     - 48.7
+   * - gating spread at the freeze (ps)
+     - 3.3
+     - 7.8
+     - 4.6
+     - 5.5
+   * - keep margin before read A (ps, row core_keep_margin)
+     - 168
+     - 136
+     - 168
+     - 209
+   * - core_order, core_readb
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
 
 The gating spread is the largest difference between the mid-rail crossings of run_n and run_p as
-seen at the stages, at the freeze. In the schematic each line is one node, and the drawn core's
-extraction is capacitance only, so it is one node there as well: the spread is the skew between
-the two lines, and the resistance of the lines is not simulated. The keep margin is the time from
+seen at the stages at the freeze. Each line is one node in the schematic, and also in the drawn
+core's extraction, which is capacitance only. The printed spread is therefore the skew between
+the two lines, and the resistance of the lines is estimated by hand below. The keep margin is the time from
 the later of keep_n and keep_p crossing mid-rail at the keepers to the earlier of the two strobe
 lines crossing mid-rail at the arbiters, and it is positive when keep is off first. The time at
 which each stage's outputs stop moving after the freeze is not printed. The stage caught in its
@@ -436,14 +483,24 @@ Counter buffers during the float
    counter while ctrl samples it. Each counter buffer is therefore a latch on its phase: its input
    inverter is gated at the rails and a clocked feedback inverter from the Schmitt trigger's output
    holds its input node while run and keep are both low. The latch closes through a NOR of run and
-   keep and a long-channel delay stage, HOLD_LAG after the gating lines cross, once the Schmitt
-   trigger has settled on the frozen phase, and it opens again when keep rises for the hold, so the
-   count follows the keepers' regeneration before cnt_rst. The input devices on the phase are
-   unchanged, so p0 and p8 carry the same gates as the dummy loads on the other phases. The core
+   keep and a long-channel delay stage, about 0.19 ns after the gating lines cross at tt and
+   0.31 ns at ss_cold (a copy of the core bench with the latch's hold node saved). A phase frozen
+   well past the trip has been passed on by then, and one frozen near it is settled by the latch
+   one way or the other, with a full edge on the counter clock or none. The latch opens again when
+   keep rises for the hold, so the count follows the keepers' regeneration before cnt_rst. The
+   input devices on the phase are unchanged, so p0 and p8 carry the same gates as the dummy loads
+   on the other phases. The core
    bench freezes p0 on its rising edge at ff_hot in fourteen stops 3 ps apart across the buffer's
    static trip (taken from a lone buffer on a slow ramp), floats the ring for 25 ns and checks
    that cp0 and cp8 do not move after the latch has closed and that no edge at the latch is a runt.
-   FLOAT
+   At ff_hot the lone buffer trips at 0.832 V. The fourteen stops froze p0 at 0.70 to 1.24 V, three
+   of them within 140 mV under the trip (row core_float_cases), and p0 rose by 18 to 33 mV during
+   the 25 ns of each float. cp0 and cp8 did not move in any float (row core_float_clocks is 0).
+   Stops that froze p0 at up to 1.10 V left cp0 low, and those at 1.11 V and above gave one full
+   rising edge on cp0 within 1 ns of the freeze. The count therefore changes within a few
+   picoseconds of stop time around p0's pair crossing, where ctrl takes the count sampled on p8
+   (signoff sim, bench core, ff_hot, schematic). The same case with an ungated buffer was not run, so the bench does not show
+   by itself that the drift would have clocked the counter.
 
 First stage delay after a restart
    The first stage delay after run rises is the interval between the first two output-pair

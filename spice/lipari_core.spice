@@ -3,8 +3,8 @@
 
 .subckt lipari_cbuf in out run keep vdd vss
 * hold while the ring floats (run and keep both low)
-* hold rises 0.2 to 0.3 ns after the ring freezes, so a phase caught at mid-level has already
-* been resolved by the schmitt trigger and the latch only keeps that decision
+* hold rises 0.2 to 0.3 ns after the ring freezes, so a phase frozen well past the trip has
+* already been passed on, and one frozen near it is settled by the latch, with a full edge or none
 Xhp1 hm run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xhp2 hold_e keep hm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xhn1 hold_e run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
