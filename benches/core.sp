@@ -78,6 +78,21 @@ meas tran t_p0 when v(xcore.p0)=$&vh rise=2
 let p0_rel = t_p0 - 2.1e-9
 set p0_rel_v = $&p0_rel
 
+* counter buffer delay, p0 to cp0 on both edges
+let t_cp0 = 0
+let t_p0f = 0
+let t_cp0f = 0
+meas tran t_cp0 when v(cp0)=$&vh rise=2
+meas tran t_p0f when v(xcore.p0)=$&vh fall=1
+meas tran t_cp0f when v(cp0)=$&vh fall=1
+let cbuf_rise = t_cp0 - t_p0
+let cbuf_fall = t_cp0f - t_p0f
+let core_cbuf_delay_ps = ((cbuf_rise gt cbuf_fall) * cbuf_rise + (cbuf_rise le cbuf_fall) * cbuf_fall) * 1e12
+if (t_cp0 eq 0) | (t_cp0f eq 0) | (t_p0f eq 0)
+  let core_cbuf_delay_ps = 1e6
+end
+set cbuf_v = $&core_cbuf_delay_ps
+
 * restart after the reset: run at the stages, then the first three output-pair crossings
 * (the reset leaves the wavefront at stage 0, and every pair rises in turn)
 let t_on_n = 0
@@ -309,7 +324,6 @@ repeat 16
   let fprev = fa
   let order_errors = order_errors + (bad gt 0)
   echo "stop $&ts read A $&fa read B $&fb"
-
 end
 
 let core_tau_ps = tau * 1e12
@@ -320,7 +334,7 @@ set readb_v = $&readb_errors
 if $nominal_v > 0
   * float: the ring frozen on p0's rising edge and left with its keepers off for 25 ns before
   * the hold, the stop stepped by 3 ps across the time at which p0 reaches the counter buffer's
-  * trip; the lone buffer's input ramps slowly over the whole run to give that trip
+  * trip, which the lone buffer gives from its input ramp over the whole run
   let vd = $vd_v
   let p0_rel = $p0_rel_v
   let freeze_delay = $freeze_v
@@ -429,9 +443,10 @@ let core_second_delay_ps = $second_v
 let core_gate_spread_ps = $spread_v
 let core_keep_margin_ps = $margin_v
 let core_first_error_pct = abs(core_first_delay_ps - core_tau_ps) / core_tau_ps * 100
+let core_cbuf_delay_ps = $cbuf_v
 print core_tau_ps core_order_errors core_readb_errors core_stage_max_ps core_stage_min_ps
 print core_restart_ps core_first_delay_ps core_second_delay_ps core_first_error_pct
-print core_gate_spread_ps core_keep_margin_ps
+print core_gate_spread_ps core_keep_margin_ps core_cbuf_delay_ps
 if $nominal_v > 0
   let core_float_clocks = $clocks_v
   let core_float_cases = $cases_v

@@ -448,6 +448,16 @@ beside the stepped conversions (signoff sim, bench core, schematic with the wire
      - 136
      - 168
      - 209
+   * - counter buffer delay, p0 to cp0, slower edge (ps)
+     - TTBUF
+     - 764
+     - SSHOTBUF
+     - 368
+   * - a quarter period, 4 tau (ps)
+     - 262
+     - 375
+     - 370
+     - 210
    * - core_order, core_readb
      - 0, 0
      - 0, 0
@@ -501,6 +511,30 @@ Counter buffers during the float
    picoseconds of stop time around p0's pair crossing, where ctrl takes the count sampled on p8
    (signoff sim, bench core, ff_hot, schematic). The same case with an ungated buffer was not run, so the bench does not show
    by itself that the drift would have clocked the counter.
+
+Reset released after run
+   With 40 fF on each reset line and the reset drivers at their earlier sizes (1.68 / 0.84 um),
+   rst_p fell 106 to 122 ps after the gating lines had turned the ring on at ss_cold, because the
+   larger run drivers bring run to the stages sooner (copy of the core bench in 5 ps steps,
+   ss_cold). Stage 0 restarted against its reset device, the first stop read three codes below
+   the second, and three stops near the 14/15 boundary read 15, 14, 15 (core_order 2 at ss_cold
+   and at ss_hot). Widening only the release side (rst_n pull-up, rst_p pull-down) made the rise
+   of rst_p wait for rst_n to fall through the old 0.84 um nmos, and the ring was no longer reset
+   within the 1 ns of ring_rst (core_order 15 at ss_hot, stops read anywhere from 3 to 30). Both
+   edges are now fast, and the stops read 11 to 15 in order at both slow corners (signoff sim,
+   bench core, schematic).
+
+Counter buffer slowed by its clock wire
+   With the gated input and 20 fF on cp0, the buffer took 681 ps (rise) and 830 ps (fall) from p0
+   to cp0 at ss_cold, against 364 ps before both changes. The output inverter was widened to
+   2.52 / 1.26 um and the pmos before it to 0.84 um, which gives 547 and 764 ps at ss_cold and
+   260 and 368 ps at ff_hot, still about twice a quarter period. Most of the delay now lies in
+   the gated input inverter and the Schmitt trigger, which drive their nodes through minimum
+   devices so that p0 carries the same gates as the dummy loads. The latch keeps the count
+   consistent with the frozen phase, as the float case shows, because an edge that has passed the
+   Schmitt trigger when the latch closes still reaches cp0. Whether the count correction of ctrl
+   holds with this delay is shown only by the channel benches (steps, edge, conv), which were not
+   run with these changes.
 
 First stage delay after a restart
    The first stage delay after run rises is the interval between the first two output-pair
