@@ -449,7 +449,7 @@ beside the stepped conversions (signoff sim, bench core, schematic with the wire
      - 168
      - 209
    * - counter buffer delay, p0 to cp0, slower edge (ps)
-     - TTBUF
+     - 497
      - 764
      - SSHOTBUF
      - 368
@@ -499,18 +499,19 @@ Counter buffers during the float
    one way or the other, with a full edge on the counter clock or none. The latch opens again when
    keep rises for the hold, so the count follows the keepers' regeneration before cnt_rst. The
    input devices on the phase are unchanged, so p0 and p8 carry the same gates as the dummy loads
-   on the other phases. The core
-   bench freezes p0 on its rising edge at ff_hot in fourteen stops 3 ps apart across the buffer's
-   static trip (taken from a lone buffer on a slow ramp), floats the ring for 25 ns and checks
-   that cp0 and cp8 do not move after the latch has closed and that no edge at the latch is a runt.
-   At ff_hot the lone buffer trips at 0.832 V. The fourteen stops froze p0 at 0.70 to 1.24 V, three
-   of them within 140 mV under the trip (row core_float_cases), and p0 rose by 18 to 33 mV during
+   on the other phases.
+
+   The core bench freezes p0 on its rising edge at ff_hot in fourteen stops 3 ps apart across the
+   buffer's static trip (taken from a lone buffer on a slow ramp), floats the ring for 25 ns and
+   checks that cp0 and cp8 do not move after the latch has closed and that no edge at the latch is
+   a runt. At ff_hot the lone buffer trips at 0.833 V. The fourteen stops froze p0 at 0.72 to 1.33 V, three
+   of them within 140 mV under the trip (row core_float_cases), and p0 rose by 18 to 32 mV during
    the 25 ns of each float. cp0 and cp8 did not move in any float (row core_float_clocks is 0).
-   Stops that froze p0 at up to 1.10 V left cp0 low, and those at 1.11 V and above gave one full
+   Stops that froze p0 at up to 1.08 V left cp0 low, and those at 1.14 V and above gave one full
    rising edge on cp0 within 1 ns of the freeze. The count therefore changes within a few
    picoseconds of stop time around p0's pair crossing, where ctrl takes the count sampled on p8
-   (signoff sim, bench core, ff_hot, schematic). The same case with an ungated buffer was not run, so the bench does not show
-   by itself that the drift would have clocked the counter.
+   (signoff sim, bench core, ff_hot, schematic). The same case with an ungated buffer was not
+   run, so the bench does not show by itself that the drift would have clocked the counter.
 
 Reset released after run
    With 40 fF on each reset line and the reset drivers at their earlier sizes (1.68 / 0.84 um),
@@ -528,9 +529,10 @@ Counter buffer slowed by its clock wire
    With the gated input and 20 fF on cp0, the buffer took 681 ps (rise) and 830 ps (fall) from p0
    to cp0 at ss_cold, against 364 ps before both changes. The output inverter was widened to
    2.52 / 1.26 um and the pmos before it to 0.84 um, which gives 547 and 764 ps at ss_cold and
-   260 and 368 ps at ff_hot, still about twice a quarter period. Most of the delay now lies in
-   the gated input inverter and the Schmitt trigger, which drive their nodes through minimum
-   devices so that p0 carries the same gates as the dummy loads. The latch keeps the count
+   260 and 368 ps at ff_hot, still about twice a quarter period. The small gain from the output
+   stage puts most of the rest in the gated input inverter and the Schmitt trigger, which drive
+   their nodes through minimum devices so that p0 carries the same gates as the dummy loads (the
+   internal nodes were not timed one by one). The latch keeps the count
    consistent with the frozen phase, as the float case shows, because an edge that has passed the
    Schmitt trigger when the latch closes still reaches cp0. Whether the count correction of ctrl
    holds with this delay is shown only by the channel benches (steps, edge, conv), which were not
