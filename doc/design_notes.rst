@@ -403,7 +403,8 @@ and read B is strobed 2 ns into the hold, which leaves them time to reset their 
 pmos of the split.
 
 The core bench prints the freeze and restart timing from its free run, which takes 5 ps steps,
-beside the stepped conversions (signoff sim, bench core, schematic with the wire budgets):
+beside the stepped conversions (signoff sim signoff/lipari.toml core at each corner, nominal draw,
+schematic with the wire budgets). Mismatch samples were not run with these drivers.
 
 .. list-table::
    :header-rows: 1
@@ -451,7 +452,7 @@ beside the stepped conversions (signoff sim, bench core, schematic with the wire
    * - counter buffer delay, p0 to cp0, slower edge (ps)
      - 497
      - 764
-     - SSHOTBUF
+     - 737
      - 368
    * - a quarter period, 4 tau (ps)
      - 262
