@@ -342,6 +342,238 @@ Service lines of the drawn core
    lines are sized for the schematic's estimates. Neither the drivers nor the estimates are
    changed yet, so the drawn core's own row stays pending with the wire on its phases.
 
+Core service lines
+------------------
+
+The schematic core carries the compact drawn core's wire budget on each of its service lines, as
+a capacitor to vss beside the line's gate load, and the drivers are sized for the sum. The gate
+loads are those of the extracted third floorplan (lipari-stamp architecture, Measured on the drawn
+core). The budgets are the drawn core's, not an extraction, so these figures must be taken again
+once the compact core is extracted.
+
+.. list-table:: Service lines of the core (drivers as pmos / nmos width in um)
+   :header-rows: 1
+
+   * - Line
+     - Wire budget (fF)
+     - Gate load (fF)
+     - Driver
+   * - run_n
+     - 60
+     - 139
+     - 48 / 40
+   * - run_p
+     - 60
+     - 73
+     - 15 / 4.4
+   * - keep_n, keep_p
+     - 40 each
+     - 4 to 9
+     - 3.36 / 0.84, 1.68 / 3.36
+   * - rst_n, rst_p
+     - 40 each
+     - 4 to 9
+     - 4.2 / 2.1, 4.2 / 3.36
+   * - strobe_even_n
+     - 120
+     - 76
+     - 2.8 / 10 (stack of two)
+   * - strobe_odd_n
+     - 120
+     - 152
+     - 4 / 14 (stack of two)
+   * - dec0 to dec15
+     - 15 each
+     - eoc tree
+     - arbiter cell
+   * - cp0, cp8
+     - 20 each
+     - counter input
+     - counter buffer
+
+Each gating line has two edges to get right. At a freeze run_n rises through the 48 um pmos while
+run_p falls through the weak 4.4 um nmos, which waits for the longer run_n path, so the pull-ups and
+pull-downs of every stage are cut together. At a restart run_n falls through the 40 um nmos and
+run_p rises through the 15 um pmos, again together. keep_n rises through a 3.36 um pmos and keep_p
+falls through a 3.36 um nmos, so keep is off at every keeper well before the read A strobe. Both
+edges of the reset lines are fast as well. Their release must be over before run reaches the
+stages, and their rise must leave the minimum reset devices most of the 1 ns of ring_rst to
+overturn the phases held by the keepers. The strobe lines are pulled down through stacks of two,
+and read B is strobed 2 ns into the hold, which leaves them time to reset their cells through the
+pmos of the split.
+
+The core bench prints the freeze and restart timing from its free run, which takes 5 ps steps,
+beside the stepped conversions (signoff sim signoff/lipari.toml core at each corner, nominal draw,
+schematic with the wire budgets). Mismatch samples were not run with these drivers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - tau, free run (ps)
+     - 65.5
+     - 93.6
+     - 92.4
+     - 52.4
+   * - first stage delay after a reset (ps)
+     - 67.7
+     - 95.4
+     - 94.3
+     - 54.7
+   * - second stage delay (ps)
+     - 65.1
+     - 94.1
+     - 92.7
+     - 51.8
+   * - first stage delay against tau (%, row core_first_delay)
+     - 3.4
+     - 1.9
+     - 2.1
+     - 4.4
+   * - run at the stages to the first crossing (ps)
+     - 64.8
+     - 100.6
+     - 90.7
+     - 48.7
+   * - gating spread at the freeze (ps)
+     - 3.3
+     - 7.8
+     - 4.6
+     - 5.5
+   * - keep margin before read A (ps, row core_keep_margin)
+     - 168
+     - 136
+     - 168
+     - 209
+   * - counter buffer delay, p0 to cp0, slower edge (ps)
+     - 497
+     - 764
+     - 737
+     - 368
+   * - a quarter period, 4 tau (ps)
+     - 262
+     - 375
+     - 370
+     - 210
+   * - core_order, core_readb
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+
+The gating spread is the largest difference between the mid-rail crossings of run_n and run_p as
+seen at the stages at the freeze. Each line is one node in the schematic, and also in the drawn
+core's extraction, which is capacitance only. The printed spread is therefore the skew between
+the two lines, and the resistance of the lines is estimated by hand below. The keep margin is the time from
+the later of keep_n and keep_p crossing mid-rail at the keepers to the earlier of the two strobe
+lines crossing mid-rail at the arbiters, and it is positive when keep is off first. The time at
+which each stage's outputs stop moving after the freeze is not printed. The stage caught in its
+transition keeps creeping on its inner-node charge until the strobe kicks it, so no settling
+point can be read apart from the strobe.
+
+Line resistance (hand estimate)
+   Metal2 has about 0.125 ohm per square. A line of length L and width W with its load spread
+   evenly along it and driven from one end reaches its far end later by about 0.38 R C, with
+   R = 0.125 L / W. At the density of the drawn strip (135 to 158 fF on about 400 um) the 60 fF of
+   run wire is about 160 um of track, and run_n carries about 200 fF in all. At W = 0.14 um this
+   gives R = 143 ohm and a far-end lag of about 11 ps, at 0.28 um 71 ohm and 5 ps, and at 1 um
+   20 ohm and 1.5 ps, against an LSB of 33 ps at tt. Driving the line from its middle quarters the
+   lag. run_n and run_p must be drawn alike (same width, length and feed point), so that their
+   lags match and the simulated skew holds at every stage. The keep lines (about 50 fF, 110 um)
+   lag by about 1 ps at 0.28 um, far inside the keep margin. strobe_odd_n (about 270 fF, 340 um)
+   lags by about 16 ps at 0.28 um. That lag delays the far arbiters' decisions but not their
+   outcome, and it adds to the keep margin, which is taken at the strobe driver.
+
+Counter buffers during the float
+   Between read A and the hold the ring floats with its keepers off for 20 to 30 ns, and the
+   frozen nodes drift. A p0 frozen just under the counter buffer's trip could then clock the ripple
+   counter while ctrl samples it. Each counter buffer is therefore a latch on its phase: its input
+   inverter is gated at the rails and a clocked feedback inverter from the Schmitt trigger's output
+   holds its input node while run and keep are both low. The latch closes through a NOR of run and
+   keep and a long-channel delay stage, about 0.19 ns after the gating lines cross at tt and
+   0.31 ns at ss_cold (a copy of the core bench with the latch's hold node saved). A phase frozen
+   well past the trip has been passed on by then, and one frozen near it is settled by the latch
+   one way or the other, with a full edge on the counter clock or none. The latch opens again when
+   keep rises for the hold, so the count follows the keepers' regeneration before cnt_rst. The
+   input devices on the phase are unchanged, so p0 and p8 carry the same gates as the dummy loads
+   on the other phases.
+
+   The core bench freezes p0 on its rising edge at ff_hot in fourteen stops 3 ps apart across the
+   buffer's static trip (taken from a lone buffer on a slow ramp), floats the ring for 25 ns and
+   checks that cp0 and cp8 do not move after the latch has closed and that no edge at the latch is
+   a runt. At ff_hot the lone buffer trips at 0.833 V. The fourteen stops froze p0 at 0.72 to 1.33 V, three
+   of them within 140 mV under the trip (row core_float_cases), and p0 rose by 18 to 32 mV during
+   the 25 ns of each float. cp0 and cp8 did not move in any float (row core_float_clocks is 0).
+   Stops that froze p0 at up to 1.08 V left cp0 low, and those at 1.14 V and above gave one full
+   rising edge on cp0 within 1 ns of the freeze. The count therefore changes within a few
+   picoseconds of stop time around p0's pair crossing, where ctrl takes the count sampled on p8
+   (signoff sim, bench core, ff_hot, schematic). The same case with an ungated buffer was not
+   run, so the bench does not show by itself that the drift would have clocked the counter.
+
+Reset released after run
+   With 40 fF on each reset line and the reset drivers at their earlier sizes (1.68 / 0.84 um),
+   rst_p fell 106 to 122 ps after the gating lines had turned the ring on at ss_cold, because the
+   larger run drivers bring run to the stages sooner (copy of the core bench in 5 ps steps,
+   ss_cold). Stage 0 restarted against its reset device, the first stop read three codes below
+   the second, and three stops near the 14/15 boundary read 15, 14, 15 (core_order 2 at ss_cold
+   and at ss_hot). Widening only the release side (rst_n pull-up, rst_p pull-down) made the rise
+   of rst_p wait for rst_n to fall through the old 0.84 um nmos, and the ring was no longer reset
+   within the 1 ns of ring_rst (core_order 15 at ss_hot, stops read anywhere from 3 to 30). Both
+   edges are now fast, and the stops read 11 to 15 in order at both slow corners (signoff sim,
+   bench core, schematic).
+
+Counter buffer slowed by its clock wire
+   With the gated input and 20 fF on cp0, the buffer took 681 ps (rise) and 830 ps (fall) from p0
+   to cp0 at ss_cold, against 364 ps before both changes. The output inverter was widened to
+   2.52 / 1.26 um and the pmos before it to 0.84 um, which gives 547 and 764 ps at ss_cold and
+   260 and 368 ps at ff_hot, still about twice a quarter period. The small gain from the output
+   stage puts most of the rest in the gated input inverter and the Schmitt trigger, which drive
+   their nodes through minimum devices so that p0 carries the same gates as the dummy loads (the
+   internal nodes were not timed one by one). The latch keeps the count
+   consistent with the frozen phase, as the float case shows, because an edge that has passed the
+   Schmitt trigger when the latch closes still reaches cp0. Whether the count correction of ctrl
+   holds with this delay is shown only by the channel benches (steps, edge, conv), which were not
+   run with these changes.
+
+First stage delay after a restart
+   The first stage delay after run rises is the interval between the first two output-pair
+   crossings after a reset (stages 0 and 1), and it is compared with tau of the same free run.
+   With the run drivers first scaled for the budget, run_p rose 56 ps before run_n fell at a
+   restart (tt). Each stage's nmos gating device then turned on well before its pmos one, so
+   stage 0's falling output led its rising one, its output pair crossed early and stage 1's
+   crossed late, and the first two delays alternated about tau. Three sizings of the run
+   drivers were tried, and the third is the design.
+
+   .. list-table:: First stage delay against tau (signoff sim, bench core, schematic)
+      :header-rows: 1
+
+      * - Run drivers (um)
+        - Restart skew, run_p ahead (ps)
+        - tt: first, second, tau (ps)
+        - ss_cold: first, second, tau (ps)
+      * - Xrbp 16, Xrcn 12, Xrdp 22
+        - 56 (tt)
+        - 80.2, 58.0, 65.5 (22% long)
+        - not run
+      * - Xrbp 24, Xrcn 30, Xrdp 22
+        - 24 (tt), 32 (ss_cold)
+        - 71.5, 60.7, 65.5 (9.2% long)
+        - 104.7, 85.8, 93.7 (11.7% long)
+      * - Xrbp 24, Xrcn 40, Xrdp 15
+        - 1.5 (tt), 1.7 (ss_cold)
+        - 67.7, 65.1, 65.5 (3.4% long)
+        - 95.4, 94.1, 93.6 (1.9% long)
+
+   The first row was read from the stepped conversions, whose steps of up to 50 ps place pair
+   crossings up to 20 ps off, and the ff_hot figures of the same run were 66.2 and 47.6 against
+   52.4 ps. The other rows come from the free run in 5 ps steps, as the bench prints them now.
+   The restart itself (run at the stages to the first crossing) is not held to tau, because its
+   offset is the same for every conversion and drops out of end state minus start state.
+
 Front end (qfe)
 ---------------
 
