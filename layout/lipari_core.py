@@ -20,7 +20,8 @@ LAYERS = {
 
 # widest finger of each cell, in um
 FINGER_MAX = {"lipari_arb_back": 0.9, "lipari_arb_dummy_back": 0.9, "lipari_ring_drive": 4.0, "lipari_arb_tree": 3.0,
-              "lipari_cbuf_back": 1.68, "strip_stage": 4.2, "strip_front": 0.9, "strip_load": 1.0}
+              "lipari_cbuf_back": 1.68, "strip_stage": 8.3, "strip_front": 0.9, "strip_spare": 0.9,
+              "strip_load": 1.0}
 
 # device order along the nmos and pmos rows; "name:k/n" is finger k of n and "~" swaps its
 # source and drain, so the input pairs sit ABBA on shared tails between dummies; "a+b" is a
@@ -45,6 +46,7 @@ ORDER = {
     # strip units: the nmos and pmos lists pair up finger by finger, so that a phase gate is one
     # column in both rows and every phase drain meets its twin in line
     "strip_front": QUADS,
+    "strip_spare": ["Xn1:0/1~", "Xn2:0/1", "Xp1:0/1~", "Xp2:0/1"],
     "strip_stage": [
         "Xgna+Xmna", "Xgnb+Xmnb", "Xkna+Xhna", "Xrn", "Xtn", "Xhnb", "Xknb",
         "Xgpa+Xmpa", "Xgpb+Xmpb", "Xkpa+Xhpa", "Xtp", "Xrp", "Xhpb", "Xkpb",
@@ -55,7 +57,7 @@ ORDER = {
 # devices of each cell that sit in the phase strip; the rest of the cell is drawn beside it
 FRONT = {
     "lipari_arb_cell": ("strip_front", ["Xn1", "Xn2", "Xp1", "Xp2"]),
-    "lipari_arb_dummy": ("strip_front", ["Xn1", "Xn2", "Xp1", "Xp2"]),
+    "lipari_arb_dummy": ("strip_spare", ["Xn1", "Xn2", "Xp1", "Xp2"]),
     "lipari_cbuf": ("strip_load", ["Xin", "Xip"]),
     "lipari_cbuf_load": ("strip_load", ["Xin", "Xip"]),
     "lipari_ring_stage": ("strip_stage", None),
@@ -77,6 +79,8 @@ DIFF_SPACE = 0.27
 TAP_SPACE = 0.30
 TRACK_WIDTH = 0.28
 TRACK_PITCH = 0.42
+SERVICE_WIDTH = 0.56
+SERVICE_PITCH = 1.6
 BUS_WIDTH = 0.40
 BUS_PITCH = 0.80
 TAP_EVERY = 8
@@ -214,7 +218,7 @@ def gate_offset(length):
     return snap(max(PITCH, length / 2 + 0.14))
 
 
-def draw_finger(cell, x, finger, gate_y, single=(False, False)):
+def draw_finger(cell, x, finger, gate_y, single=(False, False), contact=True):
     """One transistor finger with its left diffusion edge at x and its gate contact at gate_y;
     returns its source and drain columns and the x of its gate."""
     w, l = finger["w"], finger["l"]
@@ -224,6 +228,8 @@ def draw_finger(cell, x, finger, gate_y, single=(False, False)):
     source = contact_column(cell, xs, 0, w, single[0])
     drain = contact_column(cell, xd, 0, w, single[1])
     cell.box("poly", xg - l / 2, min(-0.13, gate_y), xg + l / 2, max(w + 0.13, gate_y))
+    if not contact:
+        return (xs, *source), xg, (xd, *drain)
     cell.box("poly", xg - 0.165, gate_y - 0.135, xg + 0.165, gate_y + 0.135)
     cell.square("licon", xg, gate_y, 0.17)
     cell.square("npc", xg, gate_y, 0.37)
@@ -592,8 +598,10 @@ def plan_columns(rows):
     return plan, flips, x - DIFF_SPACE
 
 
-def draw_strip_row(frame, kind, row, plan, flips, end):
-    """One row of the strip; returns terminals (net, x, low, high) in frame y and the row height."""
+def draw_strip_row(frame, kind, row, plan, flips, end, crossing, lane):
+    """One row of the strip; returns terminals (net, x, low, high) in frame y and the row height.
+    crossing holds the columns whose nmos and pmos gates are one poly line across the lane,
+    contacted on the nmos side only."""
     terminals, extents, taps, straps = [], [], [], {}
     for entry in plan:
         if entry[0] == "tap":
@@ -606,10 +614,14 @@ def draw_strip_row(frame, kind, row, plan, flips, end):
             continue
         first, last = ("d", "s") if flips[i] else ("s", "d")
         single = (is_phase(finger[first]), is_phase(finger[last]))
-        if "strap" in finger:
+        if i in crossing and kind == "p":
+            left, xg, right = draw_finger(frame, x, finger, -0.13, single, contact=False)
+        elif "strap" in finger:
             gate_y = -GATE_CONTACT - GATE_LEVEL * (finger["strap"][1] - 1)
             left, xg, right = draw_finger(frame, x, finger, gate_y, single)
             straps.setdefault((finger["strap"], finger["g"]), []).append(xg)
+            if i in crossing:
+                frame.box("poly", xg - finger["l"] / 2, -lane, xg + finger["l"] / 2, gate_y)
         else:
             gate_y = finger["w"] + GATE_CONTACT
             left, xg, right = draw_finger(frame, x, finger, gate_y, single)
@@ -644,9 +656,12 @@ def build_strip(layout, name, rows, joins, turns, exits):
     the ends, exits the nets carried on to an x and up to met4."""
     cell = Cell(layout, name)
     plan, flips, end = plan_columns(rows)
+    crossing = {i for i, (n, p) in enumerate(zip(rows["n"], rows["p"]))
+                if n and p and n["g"] == p["g"] and is_phase(n["g"]) and "strap" in n}
 
     # lane: one track a phase, sharing a slot where the spans leave room
-    found = {side: draw_strip_row(Frame(cell, 0, 1, dry=True), side, rows[side], plan, flips[side], end)[0]
+    found = {side: draw_strip_row(Frame(cell, 0, 1, dry=True), side, rows[side], plan, flips[side], end,
+                                  crossing, 0)[0]
              for side in rows}
     lane_xs = {}
     for side in rows:
@@ -671,7 +686,8 @@ def build_strip(layout, name, rows, joins, turns, exits):
     frames = {"n": Frame(cell, 0, -1), "p": Frame(cell, lane, 1)}
     terminals, heights = [], {}
     for side in "np":
-        found, heights[side] = draw_strip_row(frames[side], side, rows[side], plan, flips[side], end)
+        found, heights[side] = draw_strip_row(frames[side], side, rows[side], plan, flips[side], end,
+                                              crossing, lane)
         for net, x, low, high in found:
             low, high = sorted((frames[side].y(low), frames[side].y(high)))
             terminals.append((net, "lane" if is_phase(net) else side, x, low, high))
@@ -715,10 +731,17 @@ def build_strip(layout, name, rows, joins, turns, exits):
         for net, xs in columns[side].items():
             xs = xs + [v for n, v in list(connectors.items()) + list(joined.items()) + list(exits.items()) if n == net]
             spans[net] = (min(xs) - 0.25, max(xs) + 0.25)
-        for net, slot in assign_tracks(spans).items():
-            y = heights[side] + 0.3 + TRACK_WIDTH / 2 + slot * TRACK_PITCH
+        # ring lines run outside the local tracks, wide and well apart, because they span
+        # both strips and their load and RC spread set the freeze timing
+        service = sorted(n for n in spans if n in exits and n not in ("vdd", "vss"))
+        slots = assign_tracks({n: s for n, s in spans.items() if n not in service})
+        outer = heights[side] + 0.3 + (max(slots.values()) + 1) * TRACK_PITCH + SERVICE_PITCH / 2
+        places = {net: (heights[side] + 0.3 + TRACK_WIDTH / 2 + slot * TRACK_PITCH, TRACK_WIDTH)
+                  for net, slot in slots.items()}
+        places.update({net: (outer + i * SERVICE_PITCH, SERVICE_WIDTH) for i, net in enumerate(service)})
+        for net, (y, width) in places.items():
             track_y[(side, net)] = frames[side].y(y)
-            low, high = sorted((frames[side].y(y - TRACK_WIDTH / 2), frames[side].y(y + TRACK_WIDTH / 2)))
+            low, high = sorted((frames[side].y(y - width / 2), frames[side].y(y + width / 2)))
             cell.box("met2", spans[net][0], low, spans[net][1], high)
 
     # stubs from every terminal to its track
@@ -904,7 +927,12 @@ def build_top(layout, top, built, cells, placements, ports):
                 net = nets[port]
                 if face == "east" and net not in found and (uses.get(net, 0) > 1 or net in ports):
                     found.append(net)
-        service[side] = sorted(found, key=lambda n: (n not in ports, ports.index(n) if n in ports else 0, n))
+        # lines with many taps lie nearest the cells, so that their many stubs cross no other line
+        taps = {net: sum(1 for s, _, (name, nets, _) in entries if s == side
+                         for port, (_, face) in built[name][3].items() if face == "east" and nets[port] == net)
+                for net in found}
+        service[side] = sorted(found, key=lambda n: (-min(taps[n], 3), n not in ports,
+                                                     ports.index(n) if n in ports else 0, n))
 
     widest = {side: max(built[p[0]][1] for s, _, p in entries if s == side) for side in edge}
     service_x = {}
@@ -940,15 +968,16 @@ def build_top(layout, top, built, cells, placements, ports):
     top_y = max(list(heights.values()) + list(exit_y.values())) + 1.0
     straps = [net for net in service["west"] if net in service["east"]]
     strap_y = {net: top_y + 0.5 + i * 0.8 for i, net in enumerate(straps)}
-    line_top = top_y + 0.5 + len(straps) * 0.8
     labelled = {net: next(side for side in service if net in service[side]) for net in ports}
 
     # service lines, and the service tracks of each cell out to their line
+    line_end = {}
     for (side, net), lx in service_x.items():
         ys = [item[1] for item in connections[net] if item[0] == side]
         high = strap_y[net] + 0.3 if net in strap_y else max(ys) + 0.5
         if labelled.get(net) == side:
-            high = max(high, line_top)
+            high = max(high, min(ys) + 0.5)
+            line_end[net] = high
         top.box("met3", lx - BUS_WIDTH / 2, min(ys) - 0.5, lx + BUS_WIDTH / 2, high)
         for side_c, y, outer in connections[net]:
             if side_c == side and outer is not None:
@@ -961,12 +990,12 @@ def build_top(layout, top, built, cells, placements, ports):
         for lx in xs:
             top.square("via3", lx, y, 0.20)
 
-    # port labels, in the schematic's order
+    # port labels at the upper end of each line, which keeps the output lines as short as their taps
     label_layer = layout.layer(*LAYERS["met3_label"])
     for net in ports:
-        lx = service_x[(labelled[net], net)]
-        top.box("met3_pin", lx - BUS_WIDTH / 2, line_top - 0.8, lx + BUS_WIDTH / 2, line_top)
-        top.cell.shapes(label_layer).insert(db.DText(net, db.DTrans(lx, line_top - 0.4)))
+        lx, high = service_x[(labelled[net], net)], line_end[net]
+        top.box("met3_pin", lx - BUS_WIDTH / 2, high - 0.8, lx + BUS_WIDTH / 2, high)
+        top.cell.shapes(label_layer).insert(db.DText(net, db.DTrans(lx, high - 0.4)))
 
 
 def build_core():
