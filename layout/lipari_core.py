@@ -590,6 +590,10 @@ def plan_columns(rows):
                 previous[side] = None
                 continue
             flipped = choices[side] if shared and side in choices else finger.get("flipped", False)
+            before = previous[side]
+            if not shared and before and "/Xs" in before["net"] and before["net"] in (finger["s"], finger["d"]):
+                # an unshared stack turns its inner node towards the finger before it
+                flipped = finger["d"] == before["net"]
             flips[side][i] = flipped
             previous[side] = {"net": finger["s" if flipped else "d"], "w": finger["w"]}
         plan.append(("finger", i, x))
@@ -603,6 +607,10 @@ def draw_strip_row(frame, kind, row, plan, flips, end, crossing, lane):
     crossing holds the columns whose nmos and pmos gates are one poly line across the lane,
     contacted on the nmos side only."""
     terminals, extents, taps, straps = [], [], [], {}
+
+    # neighbouring outer gates on one net share a li1 strap and one stub, which keeps the ring
+    # lines' stubs few
+    outer = None
     for entry in plan:
         if entry[0] == "tap":
             taps.append(entry[1])
@@ -625,8 +633,12 @@ def draw_strip_row(frame, kind, row, plan, flips, end, crossing, lane):
         else:
             gate_y = finger["w"] + GATE_CONTACT
             left, xg, right = draw_finger(frame, x, finger, gate_y, single)
-            frame.square("mcon", xg, gate_y, 0.17)
-            terminals.append((finger["g"], xg, gate_y - 0.145, gate_y + 0.145))
+            if outer and outer[:2] == (finger["g"], gate_y) and xg - outer[2] < 3.3:
+                frame.box("li", outer[2], gate_y - 0.085, xg, gate_y + 0.085)
+            else:
+                frame.square("mcon", xg, gate_y, 0.17)
+                terminals.append((finger["g"], xg, gate_y - 0.145, gate_y + 0.145))
+            outer = (finger["g"], gate_y, xg)
         terminals.append((finger[first], *left))
         terminals.append((finger[last], *right))
         extents.append((finger, x, x + device_width(finger)))
@@ -708,6 +720,28 @@ def build_strip(layout, name, rows, joins, turns, exits):
     for net, x in turns.items():
         cell.square("via2", x, lane_y[net], 0.20)
         cell.box("met3", x - 0.3, lane_y[net] - 0.3, x + 0.3, lane_y[net] + 0.3)
+
+    # inner nodes of a stage take a met1 bar across their own columns near the outer end of the
+    # shortest one, clear of the phase drains that meet met1 at the lane end; a track in the
+    # outer channel would add its wire to every cycle
+    local = {}
+    for net, side, x, low, high in terminals:
+        if side != "lane" and "/Xs" in net:
+            local.setdefault(net, []).append((side, x, low, high))
+    for net, found in local.items():
+        xs = sorted({x for _, x, _, _ in found})
+        sides = {side for side, _, _, _ in found}
+        low, high = max(f[2] for f in found), min(f[3] for f in found)
+        y = snap(high - 0.13 if sides == {"p"} else low + 0.13)
+        between = [term for term in terminals if term[0] != net and xs[0] < term[2] < xs[-1]
+                   and term[3] < y + 0.4 and term[4] > y - 0.4]
+        if len(sides) > 1 or xs[-1] - xs[0] > 6.0 or high - low < 0.3 or between:
+            continue
+        for x in xs:
+            extent = [f for f in found if f[1] == x]
+            cell.box("met1", x - 0.13, min(f[2] for f in extent), x + 0.13, max(f[3] for f in extent))
+        cell.box("met1", xs[0] - 0.13, y - 0.13, xs[-1] + 0.13, y + 0.13)
+        terminals = [term for term in terminals if term[0] != net]
 
     # outer channels; nets on both meet on a met3 connector, or on their met3 join
     columns = {side: {} for side in "np"}
