@@ -11,9 +11,9 @@ of the core netlist.
 
 Every phase node is wired inside a phase strip: two double rows of devices, each with a lane
 between its nmos and pmos rows that carries the phase tracks. The strips hold the eight ring
-stages, the input quads of the 16 arbiters and 8 spare arbiters, and the input pairs of the
-counter buffers and their loads. The rest of each arbiter and of each counter buffer is a back
-cell beside the strip, joined to its quads on met3.
+stages, the input quads of the 16 arbiters, the input pairs of the 8 spare arbiters, and the
+input pairs of the counter buffers and their loads. The rest of each arbiter and of each counter
+buffer is a back cell beside the strip, joined to its inputs on met3.
 
 Floorplan
 ---------
@@ -29,7 +29,7 @@ the units whose phases it touches.
    * - Unit
      - Phases
      - Arbiter for s1 (example)
-   * - quads of the spare arbiter on the stage's inp and outn
+   * - input pair of the spare arbiter on the stage's inp and outn
      - p(i-1), p(i+8)
      - b0
    * - quads of the odd arbiter on the stage's outp and inn
@@ -54,12 +54,12 @@ after it, to the input devices of the next stage. The four phases that pass betw
 (p3 and p11 at the top, p7 and p15 at the bottom) cross on met3 beyond the ends of the strips.
 
 The back cells of strip a are stacked west of it and those of strip b east of it, each beside
-its own quads where the stack allows. The back cells of strip a are 7.4 um longer than the strip,
-so that stack is centred on it and its end cells sit up to 3.7 um beyond its ends. Every other net
-leaves the strips at their top ends and reaches a met3 line of a service bus on met4. The service
-buses run outside the back cells, and nets that both buses carry are joined by met4 straps above
-the core. The ring drivers sit above the back cells on the east side, and the strobe drivers and
-the end-of-conversion tree on the west side.
+its own inputs where the stack allows. A stack is longer than its strip, so it is centred on the
+strip and its end cells sit beyond the ends of the strip. Every other net leaves the strips at
+their top ends and reaches a met3 line of a service bus on met4. The service buses run outside
+the back cells, and nets that both buses carry are joined by met4 straps above the core. The ring
+drivers sit above the back cells on the east side, and the strobe drivers and the
+end-of-conversion tree on the west side.
 
 Strip
 -----
@@ -73,15 +73,25 @@ devices paired as Xmna and Xmpa, Xkna and Xkpa, Xrn and Xtp, Xtn and Xrp, and so
 inputs sit at the end of the stage that faces the stage before it. Each row has a substrate or
 well tap every eight fingers.
 
-Phase gates are contacted in the lane. The phase fingers of one unit on one net are strapped in
-li1 and leave the strap on one met1 stub, and where the fingers of one net enclose those of
-another (the A fingers of a quad enclose the B fingers) the outer net is contacted 0.65 um
+A phase gate is one poly line from its nmos finger across the lane into its pmos twin, and it is
+contacted on the nmos side of the lane only. The phase fingers of one unit on one net are strapped
+in li1 there and leave the strap on one met1 stub, and where the fingers of one net enclose those
+of another (the A fingers of a quad enclose the B fingers) the outer net is contacted 0.65 um
 further into the lane. A phase source or drain is contacted along its diffusion in li1 and meets
 met1 at its lane end only, where one stub takes it to its track. The lane, 2.62 um wide, carries
 one met2 track a phase, from its first to its last stub, and tracks whose spans leave 0.3 um
 between them share a slot. The slot of p(k) is k mod 2 for the outp phases and k mod 2 + 2 for
-the outn phases, so a phase and its complement lie two tracks apart. Every other net runs on a
-met2 track in a channel outside its row, and a net on both channels meets on a met3 connector.
+the outn phases, so a phase and its complement lie two tracks apart.
+
+Every other net runs on a met2 track in a channel outside its row, and a net on both channels
+meets on a met3 connector. The ring's run, keep and reset lines lie outside the local tracks of
+their channel, 0.56 um wide at a 1.6 um pitch. Gates outside the lane that follow each other on
+one net, such as the four gating fingers of a stage, share a li1 strap and one stub. The gating
+and data fingers of a stack differ in width and do not share diffusion, so the inner node of a
+stack (upa, upb, dna, dnb) lies in four contacted columns. These are joined by a met1 bar across
+the stack near the outer end of the data fingers, clear of the output drain, and get no channel
+track. To face each other the gating finger after the data pair is turned. Where a tap falls
+inside a stack the bar would cross it, and that inner node keeps its channel track.
 
 .. list-table::
    :header-rows: 1
@@ -91,12 +101,12 @@ met2 track in a channel outside its row, and a net on both channels meets on a m
      - Length (um)
      - Lane slots and pitch
    * - a (s0 to s3)
-     - 136
-     - 161.3
+     - 120
+     - 143.1
      - 4, at 0.7 um
    * - b (s4 to s7)
-     - 136
-     - 160.2
+     - 120
+     - 142.6
      - 4, at 0.7 um
 
 .. list-table:: Columns of each unit
@@ -111,6 +121,9 @@ met2 track in a channel outside its row, and a net on both channels meets on a m
    * - arbiter input quads
      - 6
      - Xn1, Xn2 (nmos row) and Xp1, Xp2 (pmos row), A B B A between two dummies
+   * - spare input pair
+     - 2
+     - Xn1, Xn2 and Xp1, Xp2, one finger each on a shared tail
    * - counter-buffer input or load
      - 1
      - Xin, Xip
@@ -120,10 +133,10 @@ Back cells
 
 The back cells, the ring drivers and the tree share one cell style: an nmos row and a pmos row
 facing a lane, every other net on channel tracks outside the rows, and ports on the east edge. The
-lane of a back cell carries the nets that it shares with its quads, at 0.7 um, which is the pitch
-of the met3 joins. Each join runs straight across the strip edge onto the west end of its lane track. The
-preamp devices of the arbiter (cascodes, tails, precharge) come first in the back cell's rows,
-followed by the release stage, the latch and the outputs.
+lane of a back cell carries the nets that it shares with its inputs in the strip, at 0.7 um, which
+is the pitch of the met3 joins. Each join runs straight across the strip edge onto the west end of
+its lane track. The preamp devices of the arbiter (cascodes, tails, precharge) come first in the
+back cell's rows, followed by the release stage, the latch and the outputs.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +152,7 @@ followed by the release stage, the latch and the outputs.
      - xa, xb, tn, ya, yb, tp
      - 37.2 by 13.2
    * - lipari_arb_dummy_back
-     - spare arbiter less its input quads
+     - spare arbiter less its input pair
      - 8
      - xa, xb, tn, ya, yb, tp
      - 18.4 by 12.4
@@ -159,21 +172,31 @@ followed by the release stage, the latch and the outputs.
      -
      - 41.1 by 25.0
 
+Service buses
+-------------
+
+On each side the lines with three or more taps (the rails and the strobe lines) lie nearest the
+back cells, so that their many stubs cross no other line, and the lines with fewer taps (d0 to
+d15, the decided lines, cp0 and cp8) lie outside them. A line runs only between its own taps.
+
 Matching
 --------
 
-In every arbiter and spare arbiter the input pairs (Xn1 and Xn2, Xp1 and Xp2) are split into two
-fingers each and placed as A B B A on a shared tail diffusion, with a dummy finger tied to the rail
-at each end. The nmos quad and the pmos quad of one arbiter are one column set, and the A gates
-are strapped at the second contact level. Every quad of the strip is drawn alike, and every phase
-meets the same units: one stage output, one stage input, three quads and one buffer input or
-load.
+In every arbiter the input pairs (Xn1 and Xn2, Xp1 and Xp2) are split into two fingers each and
+placed as A B B A on a shared tail diffusion, with a dummy finger tied to the rail at each end.
+The nmos quad and the pmos quad of one arbiter are one column set, and the A gates are strapped
+at the second contact level. Every quad of the strip is drawn alike. A spare arbiter never
+decides, so its inputs are one 0.84 um finger each on a shared tail, with the gate area and the
+strobe kick of an arbiter's inputs. Every phase meets one stage output, one stage input, three
+arbiter inputs of equal gate area and one buffer input or load. Of the three inputs, p0 has two
+on spares and p8 none, and every other phase has one.
 
 Ports
 -----
 
-Every port is labelled on met3 at the top of its service-bus line, in the order of the schematic.
-The lane tracks carry labels p0 to p15.
+Every port is labelled on met3 at the upper end of its service-bus line. The output lines end at
+their back cell, so d0 to d15, cp0 and cp8 are labelled beside the cell that drives them, and the
+lane tracks carry labels p0 to p15.
 
 .. list-table::
    :header-rows: 1
@@ -192,9 +215,12 @@ The lane tracks carry labels p0 to p15.
 Results
 -------
 
-The checks come from ``signoff run signoff/lipari_core.toml`` on this revision. The wire
-capacitance of a net is the sum of the capacitors of ``signoff extract signoff/lipari_core.toml``
-(this revision's layout) that touch it, to ground and to every other net.
+The checks come from ``signoff run signoff/lipari_core.toml --only drc,lvs,faults`` on this
+revision. The wire capacitance of a net is the sum of the capacitors of ``signoff extract
+signoff/lipari_core.toml`` (this revision's layout) that touch it, to ground and to every other
+net. The effective wire counts each coupling between two phases with the factor
+1 - cos(pi d / 8), where d is the distance of the two phases around the ring, so a coupling to
+the complement counts twice and one to a neighbour hardly at all.
 
 .. list-table::
    :header-rows: 1
@@ -204,144 +230,156 @@ capacitance of a net is the sum of the capacitors of ``signoff extract signoff/l
    * - DRC, kit KLayout deck and Magic full rules
      - no violation
    * - LVS against the schematic without its wire estimates (build/lvs, written by make layout)
-     - 1172 devices and 26 ports match
+     - match
    * - Fault phase_via_left_out (tests/faults/core_phase_via.patch)
      - caught by LVS (611 nets against 607, the four turned phases each in two pieces)
    * - Area
-     - 35,918 um2 (169.1 um by 212.4 um)
+     - 40,566 um2 (196.9 um by 206.1 um)
    * - Wire capacitance (Magic, whole core)
-     - 5,171 fF
+     - 5,119 fF
+   * - Extracted devices and capacitors
+     - 1672 and 7855
 
 .. list-table:: Wire on each phase node, whole core
    :header-rows: 1
 
    * - Phase
-     - Wire (fF)
+     - Wire, plain and effective (fF)
      - Lane tracks (um)
      - Phase
-     - Wire (fF)
+     - Wire, plain and effective (fF)
      - Lane tracks (um)
    * - p0
-     - 15.9
-     - 54
+     - 12.4, 14.4
+     - 44
      - p8
-     - 16.8
-     - 56
+     - 14.8, 18.3
+     - 44
    * - p1
-     - 18.0
-     - 53
+     - 15.9, 19.0
+     - 50
      - p9
-     - 15.2
-     - 54
+     - 14.3, 16.2
+     - 48
    * - p2
-     - 17.0
-     - 52
+     - 14.7, 16.1
+     - 50
      - p10
-     - 15.5
-     - 53
+     - 14.7, 17.9
+     - 48
    * - p3
-     - 20.4
-     - 39 and 32
+     - 19.8, 24.7
+     - 37 and 25
      - p11
-     - 20.1
-     - 45 and 27
+     - 20.7, 24.4
+     - 42 and 22
    * - p4
-     - 17.0
-     - 55
+     - 14.1, 15.4
+     - 47
      - p12
-     - 16.3
-     - 54
+     - 13.8, 16.8
+     - 44
    * - p5
-     - 17.9
-     - 53
+     - 15.9, 19.0
+     - 50
      - p13
-     - 15.2
-     - 54
+     - 14.4, 16.3
+     - 48
    * - p6
-     - 16.9
-     - 52
+     - 14.6, 16.0
+     - 50
      - p14
-     - 15.5
-     - 53
+     - 14.7, 18.0
+     - 48
    * - p7
-     - 17.8
-     - 32 and 18
+     - 16.5, 20.5
+     - 14 and 32
      - p15
-     - 18.8
-     - 39 and 25
+     - 18.9, 23.8
+     - 20 and 36
 
-A phase that passes between the strips has a lane track in each strip and a met3 turn of 16.0 or
-18.8 um between them. Of each phase's wire, 6.4 to 9.9 fF couples to the other phases and 4.9 to
-8.8 fF goes to the rails. About 5.5 fF of a typical phase is its lane track, at 0.1 fF/um. That
-slope comes from a copy of the script with the diffusion spacing 1 um wider, which lengthened the
-lane tracks by 18 um and added 1.9 fF (make layout and signoff extract, with the phase gates
-contacted one finger at a time). The rest is in its twelve columns of stubs, straps, contacts and
-stage drains.
+A phase that passes between the strips has a lane track in each strip and a met3 turn between
+them, which costs it 4 to 6 fF more than the others, so the sixteen phases span 8.3 fF and not
+the 2 fF that equal loading asks for. Of the wire of p1, 7.6 fF couples to other phases, 6.5 fF
+goes to the rails and 1.9 fF to other nets.
+
+.. list-table:: Wire on the service lines (fF)
+   :header-rows: 1
+
+   * - Line
+     - Wire
+     - Budget
+   * - run_n, run_p
+     - 135, 103
+     - 60 each
+   * - keep_n, keep_p
+     - 128, 103
+     - 40 each
+   * - rst_n, rst_p
+     - 112, 91
+     - 40 each
+   * - strobe_even_n, strobe_odd_n
+     - 309, 431
+     - 120 each
+   * - dec0 to dec15
+     - 26 to 105
+     - 15 each
+   * - cp0, cp8
+     - 10, 10 (0.1 between them)
+     - 20 each, not coupled
+
+Only cp0 and cp8 are within their budgets. Each ring line runs about 300 um along the two strips
+and about 190 um of met4 from the strip ends to the east bus, and the strip part alone carries
+65 to 85 fF of it. The strobe lines pass through every back cell, and each decided line runs from
+its back cell to the tree at the top of the west side.
 
 .. list-table:: Wire on the nets that join the strip to a back cell
    :header-rows: 1
 
    * - Arbiter
-     - xa, xb, tn (fF)
-     - ya, yb, tp (fF)
-     - fna, fnb, fpa, fpb (fF)
+     - xa, tn (fF)
    * - a0
-     - 6.3, 6.5, 7.0
-     - 5.3, 3.7, 5.4
-     - 7.6, 7.3, 8.5, 8.8
+     - 8.3, 9.8
    * - a5
-     - 11.1, 11.2, 13.0
-     - 10.6, 8.0, 11.1
-     - 7.6, 7.3, 8.5, 8.7
+     - 15.6, 18.7
    * - b3
-     - 6.5, 7.2, 7.4
-     - 5.4, 4.7, 6.3
-     - 7.7, 7.4, 8.7, 7.2
+     - 9.2, 11.0
 
-The joins of a5 are longest because its back cell sits furthest from its quads along the stack.
-The preamp outputs fna to fpb stay inside the back cell, where they carry 7.2 to 8.8 fF, about
-half of it coupling to the neighbouring channel tracks (st, strobe_n and each other).
+The joins of a5 are longest because its back cell sits furthest from its quads along the stack,
+which is longer than the strip.
 
-The tau figures come from bench core of ``signoff run signoff/lipari_core.toml`` on this revision
-(extracted, row core_order) and from the whole CI run on the schematic with its 3 fF phase-wire
-estimates (signoff/lipari.toml). No mismatch sample was run on the extracted core.
+Tau and the charge of one ring period come from a private copy of the core bench that keeps
+only its 10 ns free run, simulated with ``signoff sim`` on this revision's extraction (design
+notes, Core layout). The stage has its gating devices at three times the data devices (16.56 and
+7.28 um). The LSB is tau / 2 and the energy is the charge times vdd for the periods in 20 ns.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Schematic tau (ps)
      - Extracted tau (ps)
-     - Ratio
-     - core_order errors, extracted
+     - LSB (ps)
+     - Charge a period (fC)
+     - Schematic tau, same stage (ps)
    * - tt
-     - 65.5
-     - 112.0
-     - 1.71
-     - 16 of 16 stops
-   * - ff_hot
-     - 52.4
-     - 87.4
-     - 1.67
-     - 16 of 16 stops
+     - 88.8
+     - 44.4
+     - 2587 (65.6 pJ for 20 ns)
+     - not run
    * - ss_cold
-     - 93.7
-     - not measured
-     -
-     - no value
+     - 129.2
+     - 64.6
+     - 2231
+     - 76.1
    * - ss_hot
-     - 92.5
-     - not measured
-     -
-     - no value
+     - 125.7
+     - 62.9
+     - 2224
+     - not run
 
-At ss_cold and ss_hot the second rising crossing of p0 - p8 falls at 5.78 ns and 5.61 ns of the
-bench's 7.6 ns free run and there is no third, so the bench has no tau and runs no conversion.
-If the slow corners slow down as tt does (1.71 times), tau there is about 160 ps and the LSB
-about 80 ps, above the 60 ps row; this is an estimate, not a run. At tt and ff_hot the read A
-codes do not step with the stop time, and read B fails 14 and 17 of the bench's 17 checks
-(core_readb_errors). The service lines alone account for this. The strobe lines
-carry 324 fF (strobe_even_n) and 458 fF (strobe_odd_n) and the ring's run, keep and reset lines
-135 to 158 fF, against 6, 12 and 15 fF in the schematic's estimates, and the same loads put on
-the schematic core make it read 15 of 16 stops wrong at tt (design notes, Service lines of the
-drawn core).
+The schematic column is bench core of signoff/lipari.toml (3 fF phase-wire estimates). The LSB
+misses the specification's 60 ps at both slow corners, and the ring alone spends twice the 31 pJ
+that the energy row leaves it. The core bench of signoff/lipari_core.toml (row core_order) reads
+16 of 16 stops and 17 of 17 read B checks wrong at ss_cold on this floorplan with the doubled
+gating devices before the inner-node bars were drawn, because of the service lines (design notes,
+Service lines of the drawn core). It was not run on this revision.

@@ -223,6 +223,144 @@ Arbiter energy stays above its budget
 Core layout
 -----------
 
+The drawn core has a budget of its own. For a tau of 114 ps at both slow corners (a 57 ps LSB)
+and about 31 pJ of ring energy in a 20 ns conversion at tt, a phase node may carry about 7.5 fF of
+effective wire, in which a coupling to a phase that moves the opposite way counts twice, and
+about 11 fF at the limits themselves (architecture, Measured on the drawn core). The service
+lines have wire budgets for which their drivers are sized: 60 fF on run_n and on run_p, 40 fF on
+each keep and reset line, 120 fF on each strobe line, 15 fF on each decided line and 20 fF on cp0
+and on cp8, with no coupling between the two.
+
+The present core carries 12.4 to 20.7 fF of plain wire on a phase (mean 15.6 fF) and 14.4 to
+24.7 fF of effective wire (mean 18.5 fF). Its extraction runs at 88.8 ps at tt, 129.2 ps at
+ss_cold and 125.7 ps at ss_hot, and draws 2587 fC from vdd in a ring period at tt, which is
+65.6 pJ in 20 ns (signoff sim of the free-run bench below). Neither the tau nor the energy budget
+is met, and the service lines carry two to seven times their budgets (core layout reference,
+Results).
+
+The figures of each variant below come from a private copy of the core bench that keeps only its
+free run (10 ns in 5 ps steps), run with ``signoff sim`` on the variant's extraction, one corner a
+run. Tau is one sixteenth of the period between the second and third rising crossings of p0 - p8,
+and the charge is the integral of the vdd current over that period. The energy is that charge
+times vdd for the number of periods in 20 ns at tt. The same bench gives 58.4 ps and 851 fC at tt
+for the schematic core without its wire estimates. Wire is summed from ``signoff extract`` as in
+the core layout reference, and the variants are cumulative down the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Phase wire, plain min/mean/max, effective mean (fF)
+     - Tau tt / ss_cold (ps)
+     - Charge a period at tt (fC)
+     - Energy for 20 ns at tt (pJ)
+     - Devices / capacitors
+   * - phase strip as landed
+     - 15.2 / 17.2 / 20.4, 20.6
+     - 112.0 / 165.9
+     - 2480
+     - 49.8
+     - 1736 / 8107
+   * - spare inputs one finger each, ring lines 0.56 um wide at 1.6 um
+     - 13.6 / 16.0 / 20.0, 19.5
+     - 109.2 / not run
+     - 2494
+     - 51.4
+     - 1672 / 8201
+   * - phase gates one poly line across the lane, outer gates strapped, output lines short
+     - 12.5 / 15.6 / 20.1, 18.4
+     - 106.9 / 158.2
+     - 2494
+     - 52.5
+     - 1672 / 7938
+   * - stage inner nodes on a met1 bar, gating devices 8.28 and 3.64 um
+     - 12.6 / 15.6 / 20.2, 18.4
+     - 107.1 / 158.4
+     - 2497
+     - 52.5
+     - 1672 / 7888
+   * - gating devices doubled to 16.56 and 7.28 um, without the met1 bar
+     - 12.3 / 15.6 / 20.6, 18.5
+     - 88.6 / 129.0
+     - 2590
+     - 65.7
+     - 1672 / 7936
+   * - gating devices doubled, with the met1 bar (the design)
+     - 12.4 / 15.6 / 20.7, 18.5
+     - 88.8 / 129.2
+     - 2587
+     - 65.6
+     - 1672 / 7855
+
+Runs: ``signoff sim build/private/core_free.toml free --corner tt -j 1 -D variant=NAME`` and the
+same at ss_cold, where the configuration is a copy of signoff/lipari_core.toml with the bench and
+the layout of each variant. Doubling the gating devices without the bar was also run at tt before
+the outer straps and the short output lines were added (90.5 ps, 2580 fC).
+
+The layout changes took about 1.6 fF of plain wire off each phase and 5% off tau, and left the
+charge of a period where it was. The product of the energy and the slow-corner LSB, which sets
+how far any speed knob can take the ring, is 4131 pJ ps for the landed strip, 4158 pJ ps for
+this layout with the landed stage and 4238 pJ ps with the doubled gating devices, against
+1767 pJ ps for the targets. Doubling the gating devices moves along that product: 17 to 18%
+faster at both corners for 4% more charge a period and 25% more energy in 20 ns. The spread of
+tau between tt and ss_cold is 1.46 to 1.48 in every variant. Removing the inner nodes' wire
+and extra junction area altogether, in a copy of the extracted netlist, gained 1.4% in tau and
+0.9% in charge (87.4 ps and 2568 fC at tt, gating doubled), so the stacks' separate diffusions
+cost little.
+
+The phases that pass between the strips carry 4 to 6 fF more than the others, so the sixteen
+phases span about 8 fF, not 2 fF. The strip stays one row of units, so every phase still spans
+one unit group of about 36 um plus the units of the next stage on its lane track (44 to 50 um),
+and the effective wire is two and a half times the budget. A two-dimensional cluster, which puts
+each phase's loads within about 20 um of its stage, is not drawn.
+
+The ring lines' resistance is not simulated, because the extraction is capacitance only. The
+hand estimate below takes 0.125 ohm/sq for met2 and 0.047 ohm/sq for met3 and met4, the wire of
+each strip's track from the extraction of a copy with the exits left out, and the gate load at
+about 1.05 fF/um of pmos width and 1.26 fF/um of nmos width. Each line is fed at the top end of
+each strip, so s3 and s4 see an edge first and s0 and s7 last, and the delay is the Elmore delay
+from the driver's line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Strip tracks, a and b (um, met2)
+     - Exits, a and b (um, 0.4 um met4)
+     - R of tracks and exits (ohm)
+     - C of a strip, wire and gates (fF)
+     - Delay to the nearest and farthest stage (ps)
+   * - run_n
+     - 155 and 164, 0.56 um wide
+     - 126 and 62
+     - 35 and 37, 15 and 7
+     - 42 + 139
+     - 2.2 (s4) and 6.0 (s0)
+   * - run_p
+     - 157 and 165, 0.56 um wide
+     - 95 and 93
+     - 35 and 37, 11 and 11
+     - 35 + 73
+     - 1.7 (s3, s4) and 3.2 (s0, s7)
+   * - keep_n, rst_n
+     - 131 to 164, 0.56 um wide
+     - 120 to 123 and 62
+     - 29 to 37, 14 and 7
+     - 40 + 5
+     - 0.6 and 1.4
+   * - keep_p, rst_p
+     - 132 to 165, 0.56 um wide
+     - 95 and 86 to 89
+     - 30 to 37, 11 and 10
+     - 35 + 4
+     - 0.5 and 1.2
+
+The gate loads are those of the doubled gating devices. The run lines reach every stage within
+about 4 ps of each other (run_n) and 1.5 ps (run_p), and run_n lags run_p by up to 3 ps at s0,
+which the lines add to the drivers' own skew. The keep and reset lines spread by about 1 ps. The
+keep edge itself is set by its driver, which is sized for 20 fF and sees about 140 fF of wire and
+gates on each keep line.
+
 Implant gap at the well edge
    The nsdm of the last nmos and the nsdm of the first ntap in the nwell stood 0.35 um apart,
    under the 0.38 um nsdm spacing. The nsdm runs on across the gap between the two runs.
@@ -288,19 +426,18 @@ Shields and met4 crossings of the column floorplan
    crossings came closer than 0.7 um. The phase strip has no bus and no met4 crossings.
 
 Phase nodes slowed by wire
-   Each phase node carries 15.2 to 20.4 fF of extracted wire (Results of the core layout
-   reference) against the 3 fF that the schematic estimates and the 10 fF that the LSB and
-   energy rows allow. In a single row a phase spans its stage, the three quads and the load after
-   it, and the first units of the next stage: about 53 um of lane track, which costs about 5.5 fF.
-   The other 10 to 15 fF lies in the twelve columns that the phase touches in both rows (stage
-   drains, strapped gates and their stubs across the lane) and in their coupling to the other
-   phases, which is about half of the total. The strip cannot be shortened much while the back
-   cells beside it, three of them 12.4 to 13.2 um long for every stage, are longer than its 40 um
-   of units per stage. The four phases that pass between the strips carry 17.8 to 20.4 fF, with
-   lane tracks in both strips and a 16 or 19 um turn. Reaching 10 fF needs fewer phase columns
-   and less coupling between them, and this is not drawn.
+   Each phase node carries 12.4 to 20.7 fF of extracted wire (Results of the core layout
+   reference) against the 3 fF that the schematic estimates and the 7.5 fF of effective wire
+   that the budget allows. In a single row a phase spans its stage, the quads and the load after
+   it, and the first units of the next stage: 44 to 50 um of lane track. The rest lies in the
+   columns that the phase touches in both rows and in their coupling to the other phases, which
+   is about half of the total. The strip cannot be shortened much while the back cells beside it,
+   three of them 12.4 to 13.2 um long for every stage, are longer than its 36 um of units per
+   stage. The four phases that pass between the strips carry 16.5 to 20.7 fF, with lane tracks
+   in both strips and a met3 turn. Reaching the budget needs a two-dimensional cluster, and this
+   is not drawn.
 
-   Three floorplans have been drawn, DRC and LVS clean, and none reaches the 10 fF.
+   Four floorplans have been drawn, DRC and LVS clean, and none reaches the budget.
 
    .. list-table::
       :header-rows: 1
@@ -318,29 +455,66 @@ Phase nodes slowed by wire
         - 30.7 to 33.7
         - 147.2 against 65.5 ps (2.25 times)
         - whole CI run of that layout, lipari_core core bench, and signoff extract
-      * - phase strip (this layout)
+      * - phase strip with quads for the spare inputs and phase gates contacted from both rows
         - 15.2 to 20.4
         - 112.0 against 65.5 ps (1.71 times)
         - signoff run signoff/lipari_core.toml and signoff extract
+      * - phase strip as drawn now, with the stage of 8.28 um gating devices
+        - 12.6 to 20.2
+        - 107.1 against 65.5 ps (1.63 times)
+        - signoff sim of the free-run bench (see the start of this section) and signoff extract
 
-   Against the schematic, tau at tt rises by 2.8 to 3.3 ps for each fF of wire above its 3 fF
-   (second and third rows). If ss_cold scales as tt does (93.7 against 65.5 ps on the schematic),
-   the 60 ps LSB row there leaves room for about 6 fF more, about 9 fF a phase in all. The stage's
-   devices would have to grow with any more wire than that, and the energy with them, which the
-   50 pJ row does not allow.
+Spare inputs drawn as quads
+   The spare arbiters' inputs were drawn as A B B A quads between dummies like a deciding
+   arbiter's, six columns each, and stretched every phase's lane track. A spare never decides, so
+   its inputs are now one 0.84 um finger each on a shared tail (two columns, same gate area),
+   which took the mean wire of a phase from 17.2 to 15.8 fF (make layout and signoff extract).
+
+Phase gates contacted from both rows
+   Each phase gate was contacted in the lane from its nmos row and from its pmos row, with a li1
+   strap and a stub on each side. A phase gate is now one poly line across the lane, contacted on
+   the nmos side only, which took the mean effective wire from 19.6 to 18.5 fF (make layout and
+   signoff extract).
+
+Stage inner nodes on channel tracks
+   The gating and data fingers of a stack differ in width, so they do not share diffusion, and
+   each inner node (upa, upb, dna, dnb) was contacted in four columns and taken to its own track
+   in the outer channel, for 3 to 7 fF of wire on each. The four columns are now joined by a met1
+   bar across the stack, clear of the output drain, and the gating finger after the data pair is
+   turned to face it, for 1.6 to 4.0 fF. Where a tap falls inside a stack the bar is not drawn
+   (four of the sixteen stacks).
+
+Ring lines side by side
+   The run, keep and reset lines of the ring lay on neighbouring tracks at a 0.42 um pitch among
+   the local tracks of the strip's channels, and keep_n coupled 39 fF to rst_n. They now lie
+   outside the local tracks, 0.56 um wide at a 1.6 um pitch, which took keep_n from 139 to 116 fF
+   and run_n from 153 to 142 fF (make layout and signoff extract). A wider pitch (2.4 um) gained
+   nothing more.
+
+Output lines to the top of the core
+   Every port was labelled at the top of the service bus, so each output line ran from its back
+   cell to the top of the core, and cp0 and cp8 carried 40 and 44 fF with 15 fF between them. Each
+   port is now labelled at the upper end of its own line, which leaves cp0 and cp8 at 10 fF each
+   with 0.1 fF between them.
 
 Service lines of the drawn core
-   The extracted core reads every stop wrong at tt and ff_hot, and its service lines explain it.
-   They carry far more wire than the schematic gives them: strobe_odd_n 458 fF and strobe_even_n
-   324 fF against 12 and 6 fF, the ring's run, keep and reset lines 135 to 158 fF against 15 fF,
-   and the arbiters' dec lines 31 to 99 fF against 4 fF (signoff extract of this layout). With
-   these loads added to the schematic core and its phases left at 3 fF, tau stays at 65.5 ps but
-   15 of 16 stops read wrong and 13 read B checks fail at tt. The ring's lines alone (145 fF each)
-   give 15 wrong stops, with read A codes scattered over the whole period, and the strobe and dec
-   lines alone (70 fF each on dec) give one wrong stop and three read B failures (signoff sim,
-   bench core, tt, private copies of the schematic with each set of loads). The drivers of these
-   lines are sized for the schematic's estimates. Neither the drivers nor the estimates are
-   changed yet, so the drawn core's own row stays pending with the wire on its phases.
+   The extracted core reads every stop wrong, and its service lines explain it. They carry far
+   more wire than the schematic gives them: strobe_odd_n 431 fF and strobe_even_n 309 fF against
+   12 and 6 fF, the ring's run, keep and reset lines 91 to 135 fF against 15 fF, and the
+   arbiters' dec lines 26 to 105 fF against 4 fF (signoff extract of this layout). With the loads
+   of the previous layout added to the schematic core and its phases left at 3 fF, tau stays at
+   65.5 ps but 15 of 16 stops read wrong and 13 read B checks fail at tt. The ring's lines alone
+   (145 fF each) give 15 wrong stops, with read A codes scattered over the whole period, and the
+   strobe and dec lines alone (70 fF each on dec) give one wrong stop and three read B failures
+   (signoff sim, bench core, tt, private copies of the schematic with each set of loads). This
+   floorplan with doubled gating devices, before the inner-node bars were drawn, reads 16 of 16
+   stops and 17 of 17 read B checks wrong at ss_cold (signoff sim, bench core, ss_cold,
+   extracted). Each ring line runs about
+   300 um along the strips and about 190 um of met4 from their ends to the driver's bus, each
+   strobe line passes through every back cell, and each decided line runs from its back cell to
+   the tree at the top of the west side, so the budgets of 40 to 120 fF are out of reach in this
+   floorplan. The drivers of these lines are sized for the schematic's estimates, so the drawn
+   core's own row stays pending with the wire on its phases.
 
 Front end (qfe)
 ---------------
