@@ -365,7 +365,7 @@ notes, Core layout). The stage has its gating devices at three times the data de
      - 88.8
      - 44.4
      - 2587 (65.6 pJ for 20 ns)
-     - not run
+     - 53.9
    * - ss_cold
      - 129.2
      - 64.6
@@ -377,9 +377,14 @@ notes, Core layout). The stage has its gating devices at three times the data de
      - 2224
      - not run
 
-The schematic column is bench core of signoff/lipari.toml (3 fF phase-wire estimates). The LSB
-misses the specification's 60 ps at both slow corners, and the ring alone spends twice the 31 pJ
-that the energy row leaves it. The core bench of signoff/lipari_core.toml (row core_order) reads
-16 of 16 stops and 17 of 17 read B checks wrong at ss_cold on this floorplan with the doubled
-gating devices before the inner-node bars were drawn, because of the service lines (design notes,
-Service lines of the drawn core). It was not run on this revision.
+The schematic column is bench core of signoff/lipari.toml with its 3 fF phase-wire estimates
+(signoff sim, no mismatch sample). The LSB misses the specification's 60 ps at both slow corners,
+and the ring alone spends twice the 31 pJ that the energy row leaves it.
+
+The core bench of signoff/lipari_core.toml (row core_order) reads 16 of 16 stops and 13 of 17
+read B checks wrong at tt on this revision (signoff sim on a copy of the configuration with this
+layout, extracted), because of the service lines (design notes, Service lines of the drawn core).
+Its sixteen stage delays lie between 84.1 and 96.0 ps at tt, because the phases do not carry
+equal wire. The same floorplan with the doubled gating devices, before the inner-node bars were
+drawn, read 16 of 16 stops and 17 of 17 read B checks wrong at ss_cold. No other corner and no
+mismatch sample was run on the extracted core.

@@ -506,10 +506,10 @@ Service lines of the drawn core
    65.5 ps but 15 of 16 stops read wrong and 13 read B checks fail at tt. The ring's lines alone
    (145 fF each) give 15 wrong stops, with read A codes scattered over the whole period, and the
    strobe and dec lines alone (70 fF each on dec) give one wrong stop and three read B failures
-   (signoff sim, bench core, tt, private copies of the schematic with each set of loads). This
-   floorplan with doubled gating devices, before the inner-node bars were drawn, reads 16 of 16
-   stops and 17 of 17 read B checks wrong at ss_cold (signoff sim, bench core, ss_cold,
-   extracted). Each ring line runs about
+   (signoff sim, bench core, tt, private copies of the schematic with each set of loads). The
+   present layout reads 16 of 16 stops and 13 of 17 read B checks wrong at tt, and the same
+   floorplan before the inner-node bars were drawn 16 of 16 and 17 of 17 at ss_cold (signoff
+   sim, bench core, extracted). Each ring line runs about
    300 um along the strips and about 190 um of met4 from their ends to the driver's bus, each
    strobe line passes through every back cell, and each decided line runs from its back cell to
    the tree at the top of the west side, so the budgets of 40 to 120 fF are out of reach in this
