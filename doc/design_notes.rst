@@ -303,7 +303,12 @@ how far any speed knob can take the ring, is 4131 pJ ps for the landed strip, 41
 this layout with the landed stage and 4238 pJ ps with the doubled gating devices, against
 1767 pJ ps for the targets. Doubling the gating devices moves along that product: 17 to 18%
 faster at both corners for 4% more charge a period and 25% more energy in 20 ns. The spread of
-tau between tt and ss_cold is 1.46 to 1.48 in every variant. Removing the inner nodes' wire
+tau between tt and ss_cold is 1.46 to 1.48 in every variant. On the schematic core the doubled
+gating devices give 53.9 ps at tt and 76.1 ps at ss_cold, and read B holds at ss_cold in the
+nominal run and in all ten fixed-seed mismatch samples. Two samples (3 and 7) each read one stop
+out of order, where the whole CI run of the landed stage had one (signoff sim signoff/lipari.toml
+core, tt and ss_cold, schematic). The freeze of the drawn core, whose inner nodes carry more
+capacitance than the schematic's, is not shown, because its reads fail for the service lines. Removing the inner nodes' wire
 and extra junction area altogether, in a copy of the extracted netlist, gained 1.4% in tau and
 0.9% in charge (87.4 ps and 2568 fC at tt, gating doubled), so the stacks' separate diffusions
 cost little.
