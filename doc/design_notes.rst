@@ -308,10 +308,11 @@ gating devices give 53.9 ps at tt and 76.1 ps at ss_cold, and read B holds at ss
 nominal run and in all ten fixed-seed mismatch samples. Two samples (3 and 7) each read one stop
 out of order, where the whole CI run of the landed stage had one (signoff sim signoff/lipari.toml
 core, tt and ss_cold, schematic). The freeze of the drawn core, whose inner nodes carry more
-capacitance than the schematic's, is not shown, because its reads fail for the service lines. Removing the inner nodes' wire
-and extra junction area altogether, in a copy of the extracted netlist, gained 1.4% in tau and
-0.9% in charge (87.4 ps and 2568 fC at tt, gating doubled), so the stacks' separate diffusions
-cost little.
+capacitance than the schematic's, is not shown, because its reads fail for the service lines.
+
+Removing the inner nodes' wire and extra junction area altogether, in a copy of the extracted
+netlist, gained 1.4% in tau and 0.9% in charge (87.4 ps and 2568 fC at tt, gating doubled), so
+the stacks' separate diffusions cost little.
 
 The phases that pass between the strips carry 4 to 6 fF more than the others, so the sixteen
 phases span about 8 fF, not 2 fF. The strip stays one row of units, so every phase still spans
