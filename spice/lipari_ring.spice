@@ -3,12 +3,12 @@
 * each stack is one diffusion strip (rail, gating gate, inner node, data gate, output, data gate,
 * inner node, gating gate, rail), so the inner node is an uncontacted 0.21 um gap
 Xmpa outp inn upa vdd sky130_fd_pr__pfet_01v8 w=5.52 l=0.15 nf=2 ad=0.8004 pd=6.1 as=0.5796 ps=5.94 $ small, its drain and gate are the ring node
-Xgpa upa run_n vdd vdd sky130_fd_pr__pfet_01v8 w=16.56 l=0.15 nf=2 ad=1.739 pd=16.98 as=4.802 ps=33.7 $ three times the data device, which pays for the drawn wire in speed at almost no switched charge; a wider one leaves the inner node enough charge to move the output after a freeze
-Xgna dna run vss vss sky130_fd_pr__nfet_01v8 w=7.28 l=0.15 nf=2 ad=0.7644 pd=7.7 as=2.111 ps=15.72
+Xgpa upa run_n vdd vdd sky130_fd_pr__pfet_01v8 w=8.28 l=0.15 nf=2 ad=0.8694 pd=8.7 as=2.401 ps=17.72 $ one and a half times the data device, wider leaves enough charge on the inner node to move the output after a freeze
+Xgna dna run vss vss sky130_fd_pr__nfet_01v8 w=3.64 l=0.15 nf=2 ad=0.3822 pd=4.06 as=1.056 ps=8.44
 Xmna outp inn dna vss sky130_fd_pr__nfet_01v8 w=2.43 l=0.15 nf=2 ad=0.3523 pd=3.01 as=0.2551 ps=2.85
 Xmpb outn inp upb vdd sky130_fd_pr__pfet_01v8 w=5.52 l=0.15 nf=2 ad=0.8004 pd=6.1 as=0.5796 ps=5.94
-Xgpb upb run_n vdd vdd sky130_fd_pr__pfet_01v8 w=16.56 l=0.15 nf=2 ad=1.739 pd=16.98 as=4.802 ps=33.7
-Xgnb dnb run vss vss sky130_fd_pr__nfet_01v8 w=7.28 l=0.15 nf=2 ad=0.7644 pd=7.7 as=2.111 ps=15.72
+Xgpb upb run_n vdd vdd sky130_fd_pr__pfet_01v8 w=8.28 l=0.15 nf=2 ad=0.8694 pd=8.7 as=2.401 ps=17.72
+Xgnb dnb run vss vss sky130_fd_pr__nfet_01v8 w=3.64 l=0.15 nf=2 ad=0.3822 pd=4.06 as=1.056 ps=8.44
 Xmnb outn inp dnb vss sky130_fd_pr__nfet_01v8 w=2.43 l=0.15 nf=2 ad=0.3523 pd=3.01 as=0.2551 ps=2.85
 
 * keepers, minimum devices except the pmos that is off in standby (0.2 um long for leakage)
