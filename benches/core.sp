@@ -48,21 +48,44 @@ Xc8 cp8 vss vss vdd vdd q8 sky130_fd_sc_hd__inv_2
 .csparam mismatch_draw = {MC_MM_SWITCH}
 
 * a lone counter buffer on a slow ramp, for its static trip
+* the extracted core comes without the buffer's subcircuit, so it is read in here; where the
+* schematic has it already, ngspice keeps the first copy
+.include $ROOT/spice/lipari_cbuf.spice
 Vtrip trip_src 0 pwl(0 0 1n 0)
 Rtrip trip_src trip_in 1k
 Xtrip trip_in trip_out vdd vdd vdd vss lipari_cbuf
 Xtl trip_out vss vss vdd vdd trip_q sky130_fd_sc_hd__inv_2
 
+* schematic or extracted core, from the configuration
+.csparam drawn_view = {core_drawn}
+
 .control
 set num_threads=1
+
+* service lines inside the core, named as the schematic or the extraction names them
+let drawn = drawn_view
+if drawn > 0.5
+  set run_n = xcore.xring_run_n
+  set run_p = xcore.xring_run_p
+  set keep_n = xcore.xring_keep_n
+  set keep_p = xcore.xring_keep_p
+  set strobe_even = xcore.xarb_strobe_even_n
+  set strobe_odd = xcore.xarb_strobe_odd_n
+else
+  set run_n = xcore.xring.run_n
+  set run_p = xcore.xring.run_p
+  set keep_n = xcore.xring.keep_n
+  set keep_p = xcore.xring.keep_p
+  set strobe_even = xcore.xarb.strobe_even_n
+  set strobe_odd = xcore.xarb.strobe_odd_n
+end
 save eoc d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 cp0 cp8 trip_in trip_out
-+ xcore.xring.run_n xcore.xring.run_p xcore.xring.keep_n xcore.xring.keep_p
-+ xcore.xarb.strobe_even_n xcore.xarb.strobe_odd_n xcore.p0 xcore.p1 xcore.p2 xcore.p3 xcore.p4 xcore.p5 xcore.p6 xcore.p7 xcore.p8 xcore.p9 xcore.p10 xcore.p11 xcore.p12 xcore.p13 xcore.p14 xcore.p15
++ $run_n $run_p $keep_n $keep_p $strobe_even $strobe_odd xcore.p0 xcore.p1 xcore.p2 xcore.p3 xcore.p4 xcore.p5 xcore.p6 xcore.p7 xcore.p8 xcore.p9 xcore.p10 xcore.p11 xcore.p12 xcore.p13 xcore.p14 xcore.p15
 let vd = @vdd[dc]
 set vd_v = $&vd
 * the float case runs on the nominal draw at the highest supply (ff_hot), where the frozen
 * nodes drift fastest
-let nominal = (mismatch_draw lt 0.5) * (vd gt 1.9)
+let nominal = (mismatch_draw lt 0.5) * (vd gt 1.9) * (drawn lt 0.5)
 set nominal_v = $&nominal
 
 * free-running period, and read B straight after reset (f = 0)
@@ -100,8 +123,8 @@ let t_on_p = 0
 let r0 = 0
 let r1 = 0
 let r2 = 0
-meas tran t_on_n when v(xcore.xring.run_n)=$&vh fall=1 td=2.1n
-meas tran t_on_p when v(xcore.xring.run_p)=$&vh rise=1 td=2.1n
+meas tran t_on_n when v($run_n)=$&vh fall=1 td=2.1n
+meas tran t_on_p when v($run_p)=$&vh rise=1 td=2.1n
 let pair0 = v(xcore.p0) - v(xcore.p8)
 let pair1 = v(xcore.p1) - v(xcore.p9)
 let pair2 = v(xcore.p2) - v(xcore.p10)
@@ -119,12 +142,12 @@ let t_kn = 0
 let t_kp = 0
 let t_se = 0
 let t_so = 0
-meas tran t_rn when v(xcore.xring.run_n)=$&vh rise=1 td=8n
-meas tran t_rp when v(xcore.xring.run_p)=$&vh fall=1 td=8n
-meas tran t_kn when v(xcore.xring.keep_n)=$&vh rise=1 td=8n
-meas tran t_kp when v(xcore.xring.keep_p)=$&vh fall=1 td=8n
-meas tran t_se when v(xcore.xarb.strobe_even_n)=$&vh fall=1 td=8.2n
-meas tran t_so when v(xcore.xarb.strobe_odd_n)=$&vh fall=1 td=8.2n
+meas tran t_rn when v($run_n)=$&vh rise=1 td=8n
+meas tran t_rp when v($run_p)=$&vh fall=1 td=8n
+meas tran t_kn when v($keep_n)=$&vh rise=1 td=8n
+meas tran t_kp when v($keep_p)=$&vh fall=1 td=8n
+meas tran t_se when v($strobe_even)=$&vh fall=1 td=8.2n
+meas tran t_so when v($strobe_odd)=$&vh fall=1 td=8.2n
 let missing = missing + (t_rn eq 0) + (t_rp eq 0) + (t_kn eq 0) + (t_kp eq 0) + (t_se eq 0) + (t_so eq 0)
 let keep_off = (t_kn gt t_kp) * t_kn + (t_kn le t_kp) * t_kp
 let strobe_on = (t_se lt t_so) * t_se + (t_se ge t_so) * t_so
@@ -399,7 +422,7 @@ if $nominal_v > 0
     let k = k + 1
 
     let t_frz = -1
-    meas tran t_frz when v(xcore.xring.run_p)=$&vh fall=1 td=$&ts
+    meas tran t_frz when v($run_p)=$&vh fall=1 td=$&ts
     let missing = missing + (t_frz lt ts)
     let t_w = t_frz + 1e-9
     meas tran p0_frozen find v(xcore.p0) at=$&t_w

@@ -349,9 +349,10 @@ The joins of a5 are longest because its back cell sits furthest from its quads a
 which is longer than the strip.
 
 Tau and the charge of one ring period come from a private copy of the core bench that keeps
-only its 10 ns free run, simulated with ``signoff sim`` on this revision's extraction (design
-notes, Core layout). The stage has its gating devices at three times the data devices (16.56 and
-7.28 um). The LSB is tau / 2 and the energy is the charge times vdd for the periods in 20 ns.
+only its 10 ns free run, simulated with ``signoff sim`` on this floorplan's extraction before the
+counter buffers were latched (design notes, Core layout). The stage has its gating devices at one
+and a half times the data devices (8.28 and 3.64 um). The LSB is tau / 2 and the energy is the
+charge times vdd for the periods in 20 ns.
 
 .. list-table::
    :header-rows: 1
@@ -362,24 +363,19 @@ notes, Core layout). The stage has its gating devices at three times the data de
      - Charge a period (fC)
      - Schematic tau, same stage (ps)
    * - tt
-     - 88.8
-     - 44.4
-     - 2587 (65.6 pJ for 20 ns)
-     - 53.9
+     - 107.1
+     - 53.6
+     - 2497 (52.5 pJ for 20 ns)
+     - 65.5
    * - ss_cold
-     - 129.2
-     - 64.6
-     - 2231
-     - 76.1
-   * - ss_hot
-     - 125.7
-     - 62.9
-     - 2224
-     - not run
+     - 158.4
+     - 79.2
+     - not recorded
+     - 93.7
 
 The schematic column is bench core of signoff/lipari.toml with its 3 fF phase-wire estimates
 (signoff sim, no mismatch sample). The LSB misses the specification's 60 ps at both slow corners,
-and the ring alone spends twice the 31 pJ that the energy row leaves it.
+and the ring alone spends 1.7 times the 31 pJ that the energy row leaves it.
 
 The core bench of signoff/lipari_core.toml (row core_order) reads 16 of 16 stops and 13 of 17
 read B checks wrong at tt on this revision (signoff sim on a copy of the configuration with this

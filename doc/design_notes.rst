@@ -231,12 +231,12 @@ lines have wire budgets for which their drivers are sized: 60 fF on run_n and on
 each keep and reset line, 120 fF on each strobe line, 15 fF on each decided line and 20 fF on cp0
 and on cp8, with no coupling between the two.
 
-The present core carries 12.4 to 20.7 fF of plain wire on a phase (mean 15.6 fF) and 14.4 to
-24.7 fF of effective wire (mean 18.5 fF). Its extraction runs at 88.8 ps at tt, 129.2 ps at
-ss_cold and 125.7 ps at ss_hot, and draws 2587 fC from vdd in a ring period at tt, which is
-65.6 pJ in 20 ns (signoff sim of the free-run bench below). Neither the tau nor the energy budget
-is met, and the service lines carry two to seven times their budgets (core layout reference,
-Results).
+The present core carries 12.6 to 20.2 fF of plain wire on a phase (mean 15.6 fF) and about
+18.4 fF of effective wire on average. Its extraction runs at 107.1 ps at tt and 158.4 ps at
+ss_cold, and draws 2497 fC from vdd in a ring period at tt, which is 52.5 pJ in 20 ns (signoff
+sim of the free-run bench below, before the counter buffers were latched). Neither the tau nor
+the energy budget is met, and the service lines carry two to seven times their budgets (core
+layout reference, Results).
 
 The figures of each variant below come from a private copy of the core bench that keeps only its
 free run (10 ns in 5 ps steps), run with ``signoff sim`` on the variant's extraction, one corner a
@@ -273,7 +273,7 @@ the core layout reference, and the variants are cumulative down the table.
      - 2494
      - 52.5
      - 1672 / 7938
-   * - stage inner nodes on a met1 bar, gating devices 8.28 and 3.64 um
+   * - stage inner nodes on a met1 bar, gating devices 8.28 and 3.64 um (the design)
      - 12.6 / 15.6 / 20.2, 18.4
      - 107.1 / 158.4
      - 2497
@@ -285,7 +285,7 @@ the core layout reference, and the variants are cumulative down the table.
      - 2590
      - 65.7
      - 1672 / 7936
-   * - gating devices doubled, with the met1 bar (the design)
+   * - gating devices doubled, with the met1 bar
      - 12.4 / 15.6 / 20.7, 18.5
      - 88.8 / 129.2
      - 2587
@@ -309,6 +309,11 @@ nominal run and in all ten fixed-seed mismatch samples. Two samples (3 and 7) ea
 out of order, where the whole CI run of the landed stage had one (signoff sim signoff/lipari.toml
 core, tt and ss_cold, schematic). The freeze of the drawn core, whose inner nodes carry more
 capacitance than the schematic's, is not shown, because its reads fail for the service lines.
+
+The doubled gating devices are not kept. They leave the product where it was, add about a quarter
+to the ring's energy in 20 ns (the schematic conversion at tt was 46.7 pJ against the
+specification's 50 pJ, so the energy row would be lost on the schematic as well), and miss
+core_order in two mismatch samples instead of one. The stage stays at one and a half times.
 
 Removing the inner nodes' wire and extra junction area altogether, in a copy of the extracted
 netlist, gained 1.4% in tau and 0.9% in charge (87.4 ps and 2568 fC at tt, gating doubled), so
@@ -361,7 +366,8 @@ from the driver's line.
      - 35 + 4
      - 0.5 and 1.2
 
-The gate loads are those of the doubled gating devices. The run lines reach every stage within
+The gate loads are those of the doubled gating devices, about twice those of the present stage,
+so the delays are upper bounds. The run lines reach every stage within
 about 4 ps of each other (run_n) and 1.5 ps (run_p), and run_n lags run_p by up to 3 ps at s0,
 which the lines add to the drivers' own skew. The keep and reset lines spread by about 1 ps. The
 keep edge itself is set by its driver, which is sized for 20 fF and sees about 140 fF of wire and
