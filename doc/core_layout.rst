@@ -11,8 +11,8 @@ of the core netlist.
 
 Every phase node is wired inside a phase strip: two double rows of devices, each with a lane
 between its nmos and pmos rows that carries the phase tracks. The strips hold the eight ring
-stages, the input quads of the 16 arbiters, the input pairs of the 8 spare arbiters, and the
-input pairs of the counter buffers and their loads. The rest of each arbiter and of each counter
+stages, the input quads of the 16 arbiters and of the 8 spare arbiters, and the input pairs of
+the counter buffers and their loads. The rest of each arbiter and of each counter
 buffer is a back cell beside the strip, joined to its inputs on met3.
 
 Floorplan
@@ -121,9 +121,9 @@ inside a stack the bar would cross it, and that inner node keeps its channel tra
    * - arbiter input quads
      - 6
      - Xn1, Xn2 (nmos row) and Xp1, Xp2 (pmos row), A B B A between two dummies
-   * - spare input pair
-     - 2
-     - Xn1, Xn2 and Xp1, Xp2, one finger each on a shared tail
+   * - spare input quads
+     - 6
+     - as an arbiter's input quads
    * - counter-buffer input or load
      - 1
      - Xin, Xip
@@ -185,9 +185,8 @@ Matching
 In every arbiter the input pairs (Xn1 and Xn2, Xp1 and Xp2) are split into two fingers each and
 placed as A B B A on a shared tail diffusion, with a dummy finger tied to the rail at each end.
 The nmos quad and the pmos quad of one arbiter are one column set, and the A gates are strapped
-at the second contact level. Every quad of the strip is drawn alike. A spare arbiter never
-decides, so its inputs are one 0.84 um finger each on a shared tail, with the gate area and the
-strobe kick of an arbiter's inputs. Every phase meets one stage output, one stage input, three
+at the second contact level. Every quad of the strip is drawn alike, the spare arbiters' too,
+because a spare's inputs must give its phases the strobe kick of an arbiter's. Every phase meets one stage output, one stage input, three
 arbiter inputs of equal gate area and one buffer input or load. Of the three inputs, p0 has two
 on spares and p8 none, and every other phase has one.
 

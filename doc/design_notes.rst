@@ -231,12 +231,13 @@ lines have wire budgets for which their drivers are sized: 60 fF on run_n and on
 each keep and reset line, 120 fF on each strobe line, 15 fF on each decided line and 20 fF on cp0
 and on cp8, with no coupling between the two.
 
-The present core carries 12.6 to 20.2 fF of plain wire on a phase (mean 15.6 fF) and about
-18.4 fF of effective wire on average. Its extraction runs at 107.1 ps at tt and 158.4 ps at
-ss_cold, and draws 2497 fC from vdd in a ring period at tt, which is 52.5 pJ in 20 ns (signoff
-sim of the free-run bench below, before the counter buffers were latched). Neither the tau nor
-the energy budget is met, and the service lines carry two to seven times their budgets (core
-layout reference, Results).
+The present core is the fourth row of the table below with the spare arbiters' inputs drawn as
+quads again (Spare inputs in one finger), which adds about 1.4 fF to the mean wire of a phase.
+That row carries 12.6 to 20.2 fF of plain wire on a phase (mean 15.6 fF) and about 18.4 fF of
+effective wire on average, runs at 107.1 ps at tt and 158.4 ps at ss_cold, and draws 2497 fC
+from vdd in a ring period at tt, which is 52.5 pJ in 20 ns (signoff sim of the free-run bench
+below). Neither the tau nor the energy budget is met, and the service lines carry two to seven
+times their budgets (core layout reference, Results).
 
 The figures of each variant below come from a private copy of the core bench that keeps only its
 free run (10 ns in 5 ps steps), run with ``signoff sim`` on the variant's extraction, one corner a
@@ -273,7 +274,7 @@ the core layout reference, and the variants are cumulative down the table.
      - 2494
      - 52.5
      - 1672 / 7938
-   * - stage inner nodes on a met1 bar, gating devices 8.28 and 3.64 um (the design)
+   * - stage inner nodes on a met1 bar, gating devices 8.28 and 3.64 um
      - 12.6 / 15.6 / 20.2, 18.4
      - 107.1 / 158.4
      - 2497
@@ -476,11 +477,15 @@ Phase nodes slowed by wire
         - 107.1 against 65.5 ps (1.63 times)
         - signoff sim of the free-run bench (see the start of this section) and signoff extract
 
-Spare inputs drawn as quads
-   The spare arbiters' inputs were drawn as A B B A quads between dummies like a deciding
-   arbiter's, six columns each, and stretched every phase's lane track. A spare never decides, so
-   its inputs are now one 0.84 um finger each on a shared tail (two columns, same gate area),
-   which took the mean wire of a phase from 17.2 to 15.8 fF (make layout and signoff extract).
+Spare inputs in one finger
+   The spare arbiters' inputs are drawn as A B B A quads between dummies like a deciding
+   arbiter's, six columns each, which stretches every phase's lane track. Drawn as one 0.84 um
+   finger each on a shared tail (two columns, same gate area), they took the mean wire of a phase
+   from 17.2 to 15.8 fF (make layout and signoff extract). The one-finger spare has less
+   overlap and junction at its inputs than the two fingers of an arbiter's, so it no longer gives
+   its phases an arbiter's strobe kick, and the arbiter bench then decided 1 mV at 0.35 vdd in
+   2.11 ns with one wrong decision at ss_cold (signoff sim, bench arb, ss_cold, schematic). The
+   spares are quads again.
 
 Phase gates contacted from both rows
    Each phase gate was contacted in the lane from its nmos row and from its pmos row, with a li1
@@ -531,11 +536,14 @@ Service lines of the drawn core
 Core service lines
 ------------------
 
-The schematic core carries the compact drawn core's wire budget on each of its service lines, as
-a capacitor to vss beside the line's gate load, and the drivers are sized for the sum. The gate
-loads are those of the extracted third floorplan (lipari-stamp architecture, Measured on the drawn
-core). The budgets are the drawn core's, not an extraction, so these figures must be taken again
-once the compact core is extracted.
+The schematic core carries the compact drawn core's wire budget on its ring lines (run, keep and
+reset), as a capacitor to vss beside the line's gate load, and their drivers are sized for the
+sum. The gate loads are those of the extracted third floorplan (lipari-stamp architecture,
+Measured on the drawn core). The budgets are the drawn core's, not an extraction, so these
+figures must be taken again once a core within the budget is extracted. The strobe and decided
+lines keep the light estimates of the first floorplan, because their budget does not fit the
+energy row (Strobe and decided lines at their budget, below). cp0 and cp8 carry the 10 fF that
+the extraction of the present strip gives them.
 
 .. list-table:: Service lines of the core (drivers as pmos / nmos width in um)
    :header-rows: 1
@@ -561,19 +569,19 @@ once the compact core is extracted.
      - 4 to 9
      - 4.2 / 2.1, 4.2 / 3.36
    * - strobe_even_n
-     - 120
+     - 6 (estimate, budget 120)
      - 76
-     - 2.8 / 10 (stack of two)
+     - 1.5 / 3 (stack of two)
    * - strobe_odd_n
-     - 120
+     - 12 (estimate, budget 120)
      - 152
-     - 4 / 14 (stack of two)
+     - 3 / 6 (stack of two)
    * - dec0 to dec15
-     - 15 each
+     - 4 each (estimate, budget 15)
      - eoc tree
      - arbiter cell
    * - cp0, cp8
-     - 20 each
+     - 10 each (extracted)
      - counter input
      - counter buffer
 
@@ -587,6 +595,16 @@ stages, and their rise must leave the minimum reset devices most of the 1 ns of 
 overturn the phases held by the keepers. The strobe lines are pulled down through stacks of two,
 and read B is strobed 2 ns into the hold, which leaves them time to reset their cells through the
 pmos of the split.
+
+Strobe and decided lines at their budget
+   With 120 fF on each strobe line, 15 fF on each decided line and 20 fF on cp0 and cp8, and the
+   strobe split and counter-buffer output widened for them, the 20 ns conversion took 54.3 pJ at
+   tt (core 47.4 pJ against 39.9 pJ) and the arbiter bench decided in 2.20 ns at ss_cold with one
+   wrong decision (signoff sim, benches energy and arb, tt and ss_cold, schematic). The energy row
+   and arb_decide were met before, so the strobe split, the decided lines and the buffer's output
+   stage are back at their light estimates and sizes. A core whose strobe and decided lines fit
+   the energy row needs them far shorter than the budget, which the present strip cannot give
+   (Core layout).
 
 The core bench prints the freeze and restart timing from its free run, which takes 5 ps steps,
 beside the stepped conversions (signoff sim signoff/lipari.toml core at each corner, nominal draw,

@@ -20,7 +20,7 @@ LAYERS = {
 
 # widest finger of each cell, in um
 FINGER_MAX = {"lipari_arb_back": 0.9, "lipari_arb_dummy_back": 0.9, "lipari_ring_drive": 4.0, "lipari_arb_tree": 3.0,
-              "lipari_cbuf_back": 1.68, "strip_stage": 8.3, "strip_front": 0.9, "strip_spare": 0.9,
+              "lipari_cbuf_back": 1.68, "strip_stage": 8.3, "strip_front": 0.9,
               "strip_load": 1.0}
 
 # device order along the nmos and pmos rows; "name:k/n" is finger k of n and "~" swaps its
@@ -46,7 +46,6 @@ ORDER = {
     # strip units: the nmos and pmos lists pair up finger by finger, so that a phase gate is one
     # column in both rows and every phase drain meets its twin in line
     "strip_front": QUADS,
-    "strip_spare": ["Xn1:0/1~", "Xn2:0/1", "Xp1:0/1~", "Xp2:0/1"],
     "strip_stage": [
         "Xgna+Xmna", "Xgnb+Xmnb", "Xkna+Xhna", "Xrn", "Xtn", "Xhnb", "Xknb",
         "Xgpa+Xmpa", "Xgpb+Xmpb", "Xkpa+Xhpa", "Xtp", "Xrp", "Xhpb", "Xkpb",
@@ -57,7 +56,7 @@ ORDER = {
 # devices of each cell that sit in the phase strip; the rest of the cell is drawn beside it
 FRONT = {
     "lipari_arb_cell": ("strip_front", ["Xn1", "Xn2", "Xp1", "Xp2"]),
-    "lipari_arb_dummy": ("strip_spare", ["Xn1", "Xn2", "Xp1", "Xp2"]),
+    "lipari_arb_dummy": ("strip_front", ["Xn1", "Xn2", "Xp1", "Xp2"]),
     "lipari_cbuf": ("strip_load", ["Xin", "Xip"]),
     "lipari_cbuf_load": ("strip_load", ["Xin", "Xip"]),
     "lipari_ring_stage": ("strip_stage", None),

@@ -63,8 +63,8 @@ Xstp st strobe_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.2 ad=0.3654 as=0.365
 Xstn st strobe_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * nmos preamp
-Xn1 xa inp tn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one finger, a spare needs no common centroid
-Xn2 xb inn tn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xn1 xa inp tn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+Xn2 xb inn tn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 Xnk1 fna st xa vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 Xnk2 fnb st xb vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 Xnt tn st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -73,8 +73,8 @@ Xnc1 fna st vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 Xnc2 fnb st vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pmos preamp
-Xp1 ya inp tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xp2 yb inn tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xp1 ya inp tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+Xp2 yb inn tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 Xpk1 fpa strobe_n ya vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.2 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 Xpk2 fpb strobe_n yb vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.2 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 Xpt tp strobe_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -96,17 +96,17 @@ Xlt vdd strobe_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 p
 * strobe split
 Xmkp mask_n mask vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmkn mask_n mask vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsep1 strobe_even_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-Xsep2 strobe_even_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ tied input keeps even and odd strobes in step
-Xsen1 strobe_even_n strobe se_m vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xsen2 se_m vdd vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xsop1 strobe_odd_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sixteen cells and the longer line
-Xsop2 strobe_odd_n mask_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xson1 strobe_odd_n strobe so_m vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xson2 so_m mask_n vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* wire budget of the drawn core
-Cse strobe_even_n vss 120f
-Cso strobe_odd_n vss 120f
+Xsep1 strobe_even_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xsep2 strobe_even_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ tied input keeps even and odd strobes in step
+Xsen1 strobe_even_n strobe se_m vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsen2 se_m vdd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsop1 strobe_odd_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sixteen cells, twice the even driver
+Xsop2 strobe_odd_n mask_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xson1 strobe_odd_n strobe so_m vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xson2 so_m mask_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* wires, 60 and 120 um
+Cse strobe_even_n vss 6f
+Cso strobe_odd_n vss 12f
 
 * even arbiters
 Xa0 p0 p8 strobe_even_n d0 dec0 vdd vss lipari_arb_cell
@@ -139,23 +139,23 @@ Xb5 p5 p14 strobe_odd_n vdd vss lipari_arb_dummy
 Xb6 p6 p15 strobe_odd_n vdd vss lipari_arb_dummy
 Xb7 p7 p0 strobe_odd_n vdd vss lipari_arb_dummy
 
-* decided lines to the tree, wire budget of the drawn core
-Cdec0 dec0 vss 15f
-Cdec1 dec1 vss 15f
-Cdec2 dec2 vss 15f
-Cdec3 dec3 vss 15f
-Cdec4 dec4 vss 15f
-Cdec5 dec5 vss 15f
-Cdec6 dec6 vss 15f
-Cdec7 dec7 vss 15f
-Cdec8 dec8 vss 15f
-Cdec9 dec9 vss 15f
-Cdec10 dec10 vss 15f
-Cdec11 dec11 vss 15f
-Cdec12 dec12 vss 15f
-Cdec13 dec13 vss 15f
-Cdec14 dec14 vss 15f
-Cdec15 dec15 vss 15f
+* decided lines to the tree, 40 um each
+Cdec0 dec0 vss 4f
+Cdec1 dec1 vss 4f
+Cdec2 dec2 vss 4f
+Cdec3 dec3 vss 4f
+Cdec4 dec4 vss 4f
+Cdec5 dec5 vss 4f
+Cdec6 dec6 vss 4f
+Cdec7 dec7 vss 4f
+Cdec8 dec8 vss 4f
+Cdec9 dec9 vss 4f
+Cdec10 dec10 vss 4f
+Cdec11 dec11 vss 4f
+Cdec12 dec12 vss 4f
+Cdec13 dec13 vss 4f
+Cdec14 dec14 vss 4f
+Cdec15 dec15 vss 4f
 
 * end of conversion: all decided in each group of four
 Xge0p0 even_lo dec0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

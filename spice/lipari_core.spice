@@ -27,9 +27,9 @@ Cw15 p15 vss 3f
 * counter buffers
 Xcb0 p0 cp0 run keep vdd vss lipari_cbuf
 Xcb8 p8 cp8 run keep vdd vss lipari_cbuf
-* counter clock lines, wire budget of the drawn core
-Ccp0 cp0 vss 20f
-Ccp8 cp8 vss 20f
+* counter clock lines, 10 fF each in the extraction of the drawn core
+Ccp0 cp0 vss 10f
+Ccp8 cp8 vss 10f
 * their load on the other phases
 Xcl1 p1 vdd vss lipari_cbuf_load
 Xcl2 p2 vdd vss lipari_cbuf_load

@@ -45,10 +45,10 @@ Crn run_n vss 60f
 Crp run_p vss 60f
 
 * keep and reset drivers
-Xkap keep_n keep vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.2 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ keep must be off at every keeper before the read A strobe
+Xkap keep_n keep vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.2 ad=1.949 as=1.949 pd=13.3 ps=13.3 $ keep must be off at every keeper before the read A strobe
 Xkan keep_n keep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xkbp keep_p keep_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xkbn keep_p keep_n vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+Xkbn keep_p keep_n vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=13.3 ps=13.3
 Xqap rst_n ring_rst vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ reset released before run reaches the stages
 Xqan rst_n ring_rst vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 Xqbp rst_p rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.2 ad=1.218 as=1.218 pd=8.98 ps=8.98
