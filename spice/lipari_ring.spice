@@ -41,8 +41,8 @@ Xrcn run_n run_b vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=
 Xrdp run_p run_a vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 Xrdn run_p run_a vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ weak pull-down waits for the longer run_n path
 * wire budget of the drawn core
-Crn run_n vss 60f
-Crp run_p vss 60f
+Crn run_n vss 40f
+Crp run_p vss 40f
 
 * keep and reset drivers
 Xkap keep_n keep vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.2 ad=1.949 as=1.949 pd=13.3 ps=13.3 $ keep must be off at every keeper before the read A strobe
@@ -54,8 +54,8 @@ Xqan rst_n ring_rst vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.6
 Xqbp rst_p rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.2 ad=1.218 as=1.218 pd=8.98 ps=8.98
 Xqbn rst_p rst_n vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * wire budget of the drawn core
-Ckeep_n keep_n vss 40f
-Ckeep_p keep_p vss 40f
+Ckeep_n keep_n vss 25f
+Ckeep_p keep_p vss 25f
 Crst_n rst_n vss 40f
 Crst_p rst_p vss 40f
 
