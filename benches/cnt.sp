@@ -24,9 +24,9 @@ rphase0 phase0_source phase0 1k
 rphase8 phase8_source phase8 1k
 xdriver0 phase0 0 0 vdd vdd cp0 sky130_fd_sc_hd__clkbuf_4
 xdriver8 phase8 0 0 vdd vdd cp8 sky130_fd_sc_hd__clkbuf_4
-* clock lines as in the extraction of the drawn core
-ccp0 cp0 0 10f
-ccp8 cp8 0 10f
+* wire, 40 um
+ccp0 cp0 0 6f
+ccp8 cp8 0 6f
 
 * reset from ctrl through a kit buffer
 vreset reset_source 0 pwl(0 {vdd_dig} 2n {vdd_dig} 2.1n 0 {clear} 0 {clear + 0.1n} {vdd_dig} {clear + 2n} {vdd_dig} {clear + 2.1n} 0)

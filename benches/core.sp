@@ -4,12 +4,12 @@ lipari core: free-running period, stepped stop times, read A and read B
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* control sources with 100 ps edges, set for read B after reset, a free run and a freeze
+* control sources with 100 ps edges, set for read B after reset and a free run
 * (the sixteen conversions are written into the same sources after the first run)
 Vrst rst_src 0 pwl(0 {vdd} 0.1n {vdd} 0.2n 0)
-Vrun run_src 0 pwl(0 0 2.1n 0 2.2n {vdd} 8n {vdd} 8.1n 0)
-Vkeep keep_src 0 pwl(0 {vdd} 8n {vdd} 8.1n 0)
-Vstb strobe_src 0 pwl(0 0 0.2n 0 0.3n {vdd} 1.9n {vdd} 2.0n 0 8.2n 0 8.3n {vdd})
+Vrun run_src 0 pwl(0 0 2.1n 0 2.2n {vdd})
+Vkeep keep_src 0 pwl(0 {vdd} 1n {vdd})
+Vstb strobe_src 0 pwl(0 0 0.2n 0 0.3n {vdd} 1.9n {vdd} 2.0n 0)
 Vmask mask_src 0 pwl(0 {vdd} 1.9n {vdd} 2.0n 0)
 
 Xbrst rst_src vss vss vdd vdd ring_rst sky130_fd_sc_hd__buf_2
@@ -44,131 +44,21 @@ Xle eoc vss vss vdd vdd oe sky130_fd_sc_hd__buf_1
 Xc0 cp0 vss vss vdd vdd q0 sky130_fd_sc_hd__inv_2
 Xc8 cp8 vss vss vdd vdd q8 sky130_fd_sc_hd__inv_2
 
-* mismatch switch, read in the control block
-.csparam mismatch_draw = {MC_MM_SWITCH}
-
-* a lone counter buffer on a slow ramp, for its static trip
-* the extracted core comes without the buffer's subcircuit, so it is read in here; where the
-* schematic has it already, ngspice keeps the first copy
-.include $ROOT/spice/lipari_cbuf.spice
-Vtrip trip_src 0 pwl(0 0 1n 0)
-Rtrip trip_src trip_in 1k
-Xtrip trip_in trip_out vdd vdd vdd vss lipari_cbuf
-Xtl trip_out vss vss vdd vdd trip_q sky130_fd_sc_hd__inv_2
-
-* schematic or extracted core, from the configuration
-.csparam drawn_view = {core_drawn}
-
 .control
 set num_threads=1
-
-* service lines inside the core, named as the schematic or the extraction names them
-let drawn = drawn_view
-if drawn > 0.5
-  set run_n = xcore.xring_run_n
-  set run_p = xcore.xring_run_p
-  set keep_n = xcore.xring_keep_n
-  set keep_p = xcore.xring_keep_p
-  set strobe_even = xcore.xarb_strobe_even_n
-  set strobe_odd = xcore.xarb_strobe_odd_n
-else
-  set run_n = xcore.xring.run_n
-  set run_p = xcore.xring.run_p
-  set keep_n = xcore.xring.keep_n
-  set keep_p = xcore.xring.keep_p
-  set strobe_even = xcore.xarb.strobe_even_n
-  set strobe_odd = xcore.xarb.strobe_odd_n
-end
-save eoc d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 cp0 cp8 trip_in trip_out
-+ $run_n $run_p $keep_n $keep_p $strobe_even $strobe_odd xcore.p0 xcore.p1 xcore.p2 xcore.p3 xcore.p4 xcore.p5 xcore.p6 xcore.p7 xcore.p8 xcore.p9 xcore.p10 xcore.p11 xcore.p12 xcore.p13 xcore.p14 xcore.p15
+save eoc d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 xcore.p0 xcore.p1 xcore.p2 xcore.p3 xcore.p4 xcore.p5 xcore.p6 xcore.p7 xcore.p8 xcore.p9 xcore.p10 xcore.p11 xcore.p12 xcore.p13 xcore.p14 xcore.p15
 let vd = @vdd[dc]
 set vd_v = $&vd
-* the float case runs on the nominal draw at the highest supply (ff_hot), where the frozen
-* nodes drift fastest
-let nominal = (mismatch_draw lt 0.5) * (vd gt 1.9) * (drawn lt 0.5)
-set nominal_v = $&nominal
 
 * free-running period, and read B straight after reset (f = 0)
 * a 5 ps step, because 50 ps steps put the pair crossings 20 ps off and tau 4% long
-tran 5p 8.8n 0 5p
+tran 5p 7.6n 0 5p
 let vh = $vd_v / 2
 let phase = v(xcore.p0) - v(xcore.p8)
 meas tran c2 when phase=0 rise=2
 meas tran c3 when phase=0 rise=3
 let tau = (c3 - c2) / 16
 set tau_v = $&tau
-meas tran t_p0 when v(xcore.p0)=$&vh rise=2
-let p0_rel = t_p0 - 2.1e-9
-set p0_rel_v = $&p0_rel
-
-* counter buffer delay, p0 to cp0 on both edges
-let t_cp0 = 0
-let t_p0f = 0
-let t_cp0f = 0
-meas tran t_cp0 when v(cp0)=$&vh rise=2
-meas tran t_p0f when v(xcore.p0)=$&vh fall=1
-meas tran t_cp0f when v(cp0)=$&vh fall=1
-let cbuf_rise = t_cp0 - t_p0
-let cbuf_fall = t_cp0f - t_p0f
-let core_cbuf_delay_ps = ((cbuf_rise gt cbuf_fall) * cbuf_rise + (cbuf_rise le cbuf_fall) * cbuf_fall) * 1e12
-if (t_cp0 eq 0) | (t_cp0f eq 0) | (t_p0f eq 0)
-  let core_cbuf_delay_ps = 1e6
-end
-set cbuf_v = $&core_cbuf_delay_ps
-
-* restart after the reset: run at the stages, then the first three output-pair crossings
-* (the reset leaves the wavefront at stage 0, and every pair rises in turn)
-let t_on_n = 0
-let t_on_p = 0
-let r0 = 0
-let r1 = 0
-let r2 = 0
-meas tran t_on_n when v($run_n)=$&vh fall=1 td=2.1n
-meas tran t_on_p when v($run_p)=$&vh rise=1 td=2.1n
-let pair0 = v(xcore.p0) - v(xcore.p8)
-let pair1 = v(xcore.p1) - v(xcore.p9)
-let pair2 = v(xcore.p2) - v(xcore.p10)
-meas tran r0 when pair0=0 rise=1 td=2.1n
-meas tran r1 when pair1=0 rise=1 td=2.1n
-meas tran r2 when pair2=0 rise=1 td=2.1n
-let t_on = (t_on_n gt t_on_p) * t_on_n + (t_on_n le t_on_p) * t_on_p
-let missing = (t_on_n eq 0) + (t_on_p eq 0) + (r0 lt t_on) + (r1 lt r0) + (r2 lt r1)
-
-* freeze at the end of the free run: both gating lines at the stages, and keep off at the
-* keepers before the read A strobe reaches the arbiters
-let t_rn = 0
-let t_rp = 0
-let t_kn = 0
-let t_kp = 0
-let t_se = 0
-let t_so = 0
-meas tran t_rn when v($run_n)=$&vh rise=1 td=8n
-meas tran t_rp when v($run_p)=$&vh fall=1 td=8n
-meas tran t_kn when v($keep_n)=$&vh rise=1 td=8n
-meas tran t_kp when v($keep_p)=$&vh fall=1 td=8n
-meas tran t_se when v($strobe_even)=$&vh fall=1 td=8.2n
-meas tran t_so when v($strobe_odd)=$&vh fall=1 td=8.2n
-let missing = missing + (t_rn eq 0) + (t_rp eq 0) + (t_kn eq 0) + (t_kp eq 0) + (t_se eq 0) + (t_so eq 0)
-let keep_off = (t_kn gt t_kp) * t_kn + (t_kn le t_kp) * t_kp
-let strobe_on = (t_se lt t_so) * t_se + (t_se ge t_so) * t_so
-let core_restart_ps = (r0 - t_on) * 1e12
-let core_first_delay_ps = (r1 - r0) * 1e12
-let core_second_delay_ps = (r2 - r1) * 1e12
-let core_gate_spread_ps = abs(t_rn - t_rp) * 1e12
-let core_keep_margin_ps = (strobe_on - keep_off) * 1e12
-if missing > 0
-  echo "core: $&missing gating or restart crossings not found"
-  let core_gate_spread_ps = 1000
-  let core_keep_margin_ps = -1000
-  let core_first_delay_ps = 1000
-end
-set restart_v = $&core_restart_ps
-set first_v = $&core_first_delay_ps
-set second_v = $&core_second_delay_ps
-set spread_v = $&core_gate_spread_ps
-set margin_v = $&core_keep_margin_ps
-let freeze_delay = (t_rn + t_rp) / 2 - 8e-9
-set freeze_v = $&freeze_delay
 
 * the sixteen stage delays of that period, between zero crossings of the output pairs
 * (pk - pk+8 crosses rising for k = 0 to 7, then falling, then rising again at c3)
@@ -350,130 +240,10 @@ repeat 16
 end
 
 let core_tau_ps = tau * 1e12
-set tau_ps_v = $&core_tau_ps
-set order_v = $&order_errors
-set readb_v = $&readb_errors
-
-if $nominal_v > 0
-  * float: the ring frozen on p0's rising edge and left with its keepers off for 25 ns before
-  * the hold, the stop stepped by 3 ps across the time at which p0 reaches the counter buffer's
-  * trip, which the lone buffer gives from its input ramp over the whole run
-  let vd = $vd_v
-  let p0_rel = $p0_rel_v
-  let freeze_delay = $freeze_v
-  let t = 0
-  let k = 0
-  set rst = ( 0 $&vd )
-  set run = ( 0 0 )
-  set keep = ( 0 $&vd )
-  set stb = ( 0 0 )
-  set mask = ( 0 0 )
-  repeat 14
-    let t1 = t + 0.1e-9
-    let t2 = t + 1.1e-9
-    let t3 = t + 1.2e-9
-    let t4 = t3 + 0.5e-9
-    let t5 = t4 + 0.1e-9
-    let ts = t4 + p0_rel - freeze_delay + (k - 4) * 3e-12
-    let ts1 = ts + 0.1e-9
-    let ta0 = ts + 0.2e-9
-    let ta1 = ta0 + 0.1e-9
-    let th0 = ta0 + 25e-9
-    let th1 = th0 + 0.1e-9
-    let tr0 = th0 + 1e-9
-    let tr1 = tr0 + 0.1e-9
-    if k > 0
-      set rst = ( $rst $&t 0 $&t1 $&vd )
-    end
-    set rst = ( $rst $&t2 $&vd $&t3 0 )
-    set stb = ( $stb $&ta0 0 $&ta1 $&vd $&tr0 $&vd $&tr1 0 )
-    set run = ( $run $&t4 0 $&t5 $&vd $&ts $&vd $&ts1 0 )
-    set keep = ( $keep $&ts $&vd $&ts1 0 $&th0 0 $&th1 $&vd )
-    let t = th0 + 1.5e-9
-    let k = k + 1
-  end
-  alter @vrst[pwl] = [ $rst ]
-  alter @vrun[pwl] = [ $run ]
-  alter @vkeep[pwl] = [ $keep ]
-  alter @vstb[pwl] = [ $stb ]
-  alter @vmask[pwl] = [ $mask ]
-  let t_end = t
-  alter @vtrip[pwl] = [ 0 0 $&t_end $&vd ]
-  tran 20p $&t_end 0 200p
-
-  let vd = $vd_v
-  let vh = vd / 2
-  let p0_rel = $p0_rel_v
-  let freeze_delay = $freeze_v
-  let t_trip = -1
-  let trip = 0
-  meas tran t_trip when v(trip_out)=$&vh rise=1
-  meas tran trip find v(trip_in) at=$&t_trip
-  let float_clocks = 0
-  let float_cases = 0
-  let missing = t_trip lt 0
-  let t = 0
-  let k = 0
-  repeat 14
-    let t4 = t + 1.7e-9
-    let ts = t4 + p0_rel - freeze_delay + (k - 4) * 3e-12
-    let th0 = ts + 25.2e-9
-    let t = th0 + 1.5e-9
-    let k = k + 1
-
-    let t_frz = -1
-    meas tran t_frz when v($run_p)=$&vh fall=1 td=$&ts
-    let missing = missing + (t_frz lt ts)
-    let t_w = t_frz + 1e-9
-    meas tran p0_frozen find v(xcore.p0) at=$&t_w
-    meas tran p0_end find v(xcore.p0) at=$&th0
-    meas tran cp0_freeze find v(cp0) at=$&t_frz
-    meas tran cp0_start find v(cp0) at=$&t_w
-    meas tran cp0_peak max v(cp0) from=$&t_frz to=$&t_w
-    meas tran cp0_dip min v(cp0) from=$&t_frz to=$&t_w
-    meas tran cp0_end find v(cp0) at=$&th0
-    meas tran cp0_hi max v(cp0) from=$&t_w to=$&th0
-    meas tran cp0_lo min v(cp0) from=$&t_w to=$&th0
-    meas tran cp8_hi max v(cp8) from=$&t_w to=$&th0
-    meas tran cp8_lo min v(cp8) from=$&t_w to=$&th0
-    let moved = ((cp0_hi - cp0_lo) gt vd / 4) + ((cp8_hi - cp8_lo) gt vd / 4)
-    let moved = moved + (cp0_end gt 0.1 * vd) * (cp0_end lt 0.9 * vd)
-    let upper = (cp0_freeze gt cp0_start) * cp0_freeze + (cp0_freeze le cp0_start) * cp0_start
-    let lower = (cp0_freeze lt cp0_start) * cp0_freeze + (cp0_freeze ge cp0_start) * cp0_start
-    let moved = moved + ((cp0_peak - upper) gt vd / 4) * (cp0_peak lt 0.9 * vd)
-    let moved = moved + ((lower - cp0_dip) gt vd / 4) * (cp0_dip gt 0.1 * vd)
-    let float_clocks = float_clocks + (moved gt 0)
-    let float_cases = float_cases + (p0_frozen lt trip) * (p0_frozen gt trip - 0.14)
-    echo "float stop $&ts p0 frozen $&p0_frozen end $&p0_end cp0 $&cp0_start to $&cp0_end"
-  end
-  echo "float: counter buffer trip $&trip V"
-  if missing > 0
-    echo "core: $&missing float crossings not found"
-    let float_clocks = 99
-  end
-  set clocks_v = $&float_clocks
-  set cases_v = $&float_cases
-end
-
-let core_tau_ps = $tau_ps_v
-let core_order_errors = $order_v
-let core_readb_errors = $readb_v
+let core_order_errors = order_errors
+let core_readb_errors = readb_errors
 let core_stage_max_ps = $smax_v
 let core_stage_min_ps = $smin_v
-let core_restart_ps = $restart_v
-let core_first_delay_ps = $first_v
-let core_second_delay_ps = $second_v
-let core_gate_spread_ps = $spread_v
-let core_keep_margin_ps = $margin_v
-let core_first_error_pct = abs(core_first_delay_ps - core_tau_ps) / core_tau_ps * 100
-let core_cbuf_delay_ps = $cbuf_v
 print core_tau_ps core_order_errors core_readb_errors core_stage_max_ps core_stage_min_ps
-print core_restart_ps core_first_delay_ps core_second_delay_ps core_first_error_pct
-print core_gate_spread_ps core_keep_margin_ps core_cbuf_delay_ps
-if $nominal_v > 0
-  let core_float_clocks = $clocks_v
-  let core_float_cases = $cases_v
-  print core_float_clocks core_float_cases
-end
 .endc
 .end

@@ -66,7 +66,7 @@ FRONT = {
 LANE = {
     "lipari_arb_back": ["xa", "xb", "tn", "ya", "yb", "tp"],
     "lipari_arb_dummy_back": ["xa", "xb", "tn", "ya", "yb", "tp"],
-    "lipari_cbuf_back": ["dn", "x1", "up"],
+    "lipari_cbuf_back": ["x1"],
 }
 
 # ports that face the strip, found from the placements
@@ -1032,7 +1032,7 @@ def build_top(layout, top, built, cells, placements, ports):
 
 
 def build_core():
-    subckts = read_subckts("lipari_ring.spice", "lipari_arb.spice", "lipari_cbuf.spice", "lipari_core.spice")
+    subckts = read_subckts("lipari_ring.spice", "lipari_arb.spice", "lipari_core.spice")
     cells, placements = flatten(subckts, "lipari_core")
     layout = db.Layout()
     layout.dbu = 0.001

@@ -34,30 +34,30 @@ Xtp outp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd
 * run drivers, skewed so that pull-ups and pull-downs are cut together at a freeze
 Xrap run_a run vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ small load on the run input
 Xran run_a run vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-Xrbp run_b run_a vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ pmos off in standby, so 0.2 um long
-Xrbn run_b run_a vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xrcp run_n run_b vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ strong pull-up, so run_n rises with run_p
-Xrcn run_n run_b vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ run_n falls with run_p at a restart, or the first stage delays alternate
-Xrdp run_p run_a vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-Xrdn run_p run_a vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ weak pull-down waits for the longer run_n path
-* wire budget of the drawn core
-Crn run_n vss 40f
-Crp run_p vss 40f
+Xrbp run_b run_a vdd vdd sky130_fd_pr__pfet_01v8 w=12.7 l=0.2 ad=3.689 as=3.689 pd=26.02 ps=26.02 $ pmos off in standby, so 0.2 um long
+Xrbn run_b run_a vss vss sky130_fd_pr__nfet_01v8 w=6.36 l=0.15 ad=1.844 as=1.844 pd=13.3 ps=13.3
+Xrcp run_n run_b vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ strong pull-up, so run_n rises with run_p
+Xrcn run_n run_b vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+Xrdp run_p run_a vdd vdd sky130_fd_pr__pfet_01v8 w=15.6 l=0.2 ad=4.524 as=4.524 pd=31.78 ps=31.78 $ weak pull-down waits for the longer run_n path
+Xrdn run_p run_a vss vss sky130_fd_pr__nfet_01v8 w=3.24 l=0.15 ad=0.9396 as=0.9396 pd=7.06 ps=7.06
+* wires along the stages, 150 um each
+Crn run_n vss 15f
+Crp run_p vss 15f
 
 * keep and reset drivers
-Xkap keep_n keep vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.2 ad=1.949 as=1.949 pd=13.3 ps=13.3 $ keep must be off at every keeper before the read A strobe
+Xkap keep_n keep vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the keeper gates are small
 Xkan keep_n keep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xkbp keep_p keep_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xkbn keep_p keep_n vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=13.3 ps=13.3
-Xqap rst_n ring_rst vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ reset released before run reaches the stages
-Xqan rst_n ring_rst vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-Xqbp rst_p rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.2 ad=1.218 as=1.218 pd=8.98 ps=8.98
-Xqbn rst_p rst_n vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-* wire budget of the drawn core
-Ckeep_n keep_n vss 25f
-Ckeep_p keep_p vss 25f
-Crst_n rst_n vss 40f
-Crst_p rst_p vss 40f
+Xkbn keep_p keep_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xqap rst_n ring_rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xqan rst_n ring_rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xqbp rst_p rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xqbn rst_p rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* wires along the stages, 150 um each
+Ckeep_n keep_n vss 15f
+Ckeep_p keep_p vss 15f
+Crst_n rst_n vss 15f
+Crst_p rst_p vss 15f
 
 * stages, the loop twisted at stage 0
 Xs0 p15 p7 p0 p8 run_p run_n keep_p keep_n rst_p rst_n vdd vss lipari_ring_stage

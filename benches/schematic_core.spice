@@ -1,2 +1,0 @@
-* the core bench finds the service lines under the schematic's names when this is 0
-.param core_drawn = 0
