@@ -214,10 +214,12 @@ lane tracks carry labels p0 to p15.
 Results
 -------
 
-The checks come from ``signoff run signoff/lipari_core.toml --only drc,lvs,faults`` on this
-revision. The wire capacitance of a net is the sum of the capacitors of ``signoff extract
-signoff/lipari_core.toml`` (this revision's layout) that touch it, to ground and to every other
-net. The effective wire counts each coupling between two phases with the factor
+The checks come from the whole CI run of this revision (signoff run signoff/lipari_core.toml).
+The wire capacitance of a net is the sum of the capacitors of ``signoff extract
+signoff/lipari_core.toml`` that touch it, to ground and to every other net, taken on this
+floorplan with the spare arbiters' inputs in one finger. The present core draws those inputs as
+quads, which adds about 1.4 fF to the mean wire of a phase (design notes, Spare inputs in one
+finger). The effective wire counts each coupling between two phases with the factor
 1 - cos(pi d / 8), where d is the distance of the two phases around the ring, so a coupling to
 the complement counts twice and one to a neighbour hardly at all.
 

@@ -227,9 +227,10 @@ The drawn core has a budget of its own. For a tau of 114 ps at both slow corners
 and about 31 pJ of ring energy in a 20 ns conversion at tt, a phase node may carry about 7.5 fF of
 effective wire, in which a coupling to a phase that moves the opposite way counts twice, and
 about 11 fF at the limits themselves (architecture, Measured on the drawn core). The service
-lines have wire budgets for which their drivers are sized: 60 fF on run_n and on run_p, 40 fF on
-each keep and reset line, 120 fF on each strobe line, 15 fF on each decided line and 20 fF on cp0
-and on cp8, with no coupling between the two.
+lines were given wire budgets of 60 fF on run_n and on run_p, 40 fF on each keep and reset line,
+120 fF on each strobe line, 15 fF on each decided line and 20 fF on cp0 and on cp8, with no
+coupling between the two. At these budgets the energy row is lost (Core service lines), so a
+core that closes must draw its strobe and decided lines far shorter.
 
 The present core is the fourth row of the table below with the spare arbiters' inputs drawn as
 quads again (Spare inputs in one finger), which adds about 1.4 fF to the mean wire of a phase.
@@ -536,54 +537,61 @@ Service lines of the drawn core
 Core service lines
 ------------------
 
-The schematic core carries the compact drawn core's wire budget on its ring lines (run, keep and
-reset), as a capacitor to vss beside the line's gate load, and their drivers are sized for the
-sum. The gate loads are those of the extracted third floorplan (lipari-stamp architecture,
-Measured on the drawn core). The budgets are the drawn core's, not an extraction, so these
-figures must be taken again once a core within the budget is extracted. The strobe and decided
-lines keep the light estimates of the first floorplan, because their budget does not fit the
-energy row (Strobe and decided lines at their budget, below). cp0 and cp8 carry the 10 fF that
-the extraction of the present strip gives them.
+The core's run, keep, reset, strobe and decided lines keep the drivers and the light wire
+estimates of the first floorplan (15, 15, 15, 6 and 12, and 4 fF), which the drawn strip exceeds
+two to seven times (Core layout). A sizing for the drawn core's wire budget was simulated on the
+schematic core and is not in the design, because at the budget the rows that the core meets
+today did not all hold. It is recorded here with its parts, which a core within the budget will
+need again.
 
-.. list-table:: Service lines of the core (drivers as pmos / nmos width in um)
+.. list-table:: Service-line sizing for the wire budget (drivers as pmos / nmos width in um)
    :header-rows: 1
 
    * - Line
      - Wire budget (fF)
      - Gate load (fF)
-     - Driver
+     - Driver tried
    * - run_n
-     - 60
+     - 60, then 40
      - 139
      - 48 / 40
    * - run_p
-     - 60
+     - 60, then 40
      - 73
      - 15 / 4.4
    * - keep_n, keep_p
-     - 40 each
+     - 40, then 25 each
      - 4 to 9
-     - 3.36 / 0.84, 1.68 / 3.36
+     - 3.36 / 0.84 and 1.68 / 3.36, then 6.72 / 0.84 and 1.68 / 6.72
    * - rst_n, rst_p
      - 40 each
      - 4 to 9
      - 4.2 / 2.1, 4.2 / 3.36
-   * - strobe_even_n
-     - 6 (estimate, budget 120)
-     - 76
-     - 1.5 / 3 (stack of two)
-   * - strobe_odd_n
-     - 12 (estimate, budget 120)
-     - 152
-     - 3 / 6 (stack of two)
+   * - strobe_even_n, strobe_odd_n
+     - 120 each
+     - 76, 152
+     - 2.8 / 10 and 4 / 14 (stacks of two)
    * - dec0 to dec15
-     - 4 each (estimate, budget 15)
+     - 15 each
      - eoc tree
      - arbiter cell
    * - cp0, cp8
-     - 10 each (extracted)
+     - 20 each (10 in the strip's extraction)
      - counter input
-     - counter buffer
+     - counter buffer, output 2.52 / 1.26
+
+With every line at its budget the core read every stop in order at all four corners, and the
+first stage delay after a restart came within 1.9 to 4.4% of tau (table below). The 20 ns
+conversion then took 54.3 pJ at tt (core 47.4 pJ against 39.9 pJ) and the arbiter bench decided
+1 mV at 0.35 vdd in 2.20 ns with one wrong decision at ss_cold (signoff sim, benches energy and
+arb, schematic), so the strobe and decided lines cannot carry their budget within the energy
+row. With the strobe split, the decided lines and the buffer's output back at their light
+sizes, cp0 and cp8 at their extracted 10 fF and the ring and keep lines at 40 and 25 fF, the
+conversion took 49.8 pJ, but the earlier strobe left keep late at ss_cold until the keep drivers
+were doubled, and then the core read one stop out of order at ff_hot and the float case no
+longer froze p0 near the counter buffer's trip (signoff sim, bench core, tt, ss_cold and ff_hot,
+schematic). The lines' budgets and drivers have to be set together with a drawn core whose
+service lines meet them, so the core stays at its landed sizing.
 
 Each gating line has two edges to get right. At a freeze run_n rises through the 48 um pmos while
 run_p falls through the weak 4.4 um nmos, which waits for the longer run_n path, so the pull-ups and
@@ -596,19 +604,9 @@ overturn the phases held by the keepers. The strobe lines are pulled down throug
 and read B is strobed 2 ns into the hold, which leaves them time to reset their cells through the
 pmos of the split.
 
-Strobe and decided lines at their budget
-   With 120 fF on each strobe line, 15 fF on each decided line and 20 fF on cp0 and cp8, and the
-   strobe split and counter-buffer output widened for them, the 20 ns conversion took 54.3 pJ at
-   tt (core 47.4 pJ against 39.9 pJ) and the arbiter bench decided in 2.20 ns at ss_cold with one
-   wrong decision (signoff sim, benches energy and arb, tt and ss_cold, schematic). The energy row
-   and arb_decide were met before, so the strobe split, the decided lines and the buffer's output
-   stage are back at their light estimates and sizes. A core whose strobe and decided lines fit
-   the energy row needs them far shorter than the budget, which the present strip cannot give
-   (Core layout).
-
-The core bench prints the freeze and restart timing from its free run, which takes 5 ps steps,
-beside the stepped conversions (signoff sim signoff/lipari.toml core at each corner, nominal draw,
-schematic with the wire budgets). Mismatch samples were not run with these drivers.
+The core bench of that sizing printed the freeze and restart timing from its free run in 5 ps
+steps, beside the stepped conversions (signoff sim signoff/lipari.toml core at each corner,
+nominal draw, schematic, every line at its budget). The bench as landed prints none of it.
 
 .. list-table::
    :header-rows: 1
@@ -633,7 +631,7 @@ schematic with the wire budgets). Mismatch samples were not run with these drive
      - 94.1
      - 92.7
      - 51.8
-   * - first stage delay against tau (%, row core_first_delay)
+   * - first stage delay against tau (%)
      - 3.4
      - 1.9
      - 2.1
@@ -648,7 +646,7 @@ schematic with the wire budgets). Mismatch samples were not run with these drive
      - 7.8
      - 4.6
      - 5.5
-   * - keep margin before read A (ps, row core_keep_margin)
+   * - keep margin before read A (ps)
      - 168
      - 136
      - 168
@@ -695,7 +693,7 @@ Line resistance (hand estimate)
 Counter buffers during the float
    Between read A and the hold the ring floats with its keepers off for 20 to 30 ns, and the
    frozen nodes drift. A p0 frozen just under the counter buffer's trip could then clock the ripple
-   counter while ctrl samples it. Each counter buffer is therefore a latch on its phase: its input
+   counter while ctrl samples it. The counter buffer tried for it is a latch on its phase: its input
    inverter is gated at the rails and a clocked feedback inverter from the Schmitt trigger's output
    holds its input node while run and keep are both low. The latch closes through a NOR of run and
    keep and a long-channel delay stage, about 0.19 ns after the gating lines cross at tt and
@@ -726,8 +724,8 @@ Reset released after run
    the second, and three stops near the 14/15 boundary read 15, 14, 15 (core_order 2 at ss_cold
    and at ss_hot). Widening only the release side (rst_n pull-up, rst_p pull-down) made the rise
    of rst_p wait for rst_n to fall through the old 0.84 um nmos, and the ring was no longer reset
-   within the 1 ns of ring_rst (core_order 15 at ss_hot, stops read anywhere from 3 to 30). Both
-   edges are now fast, and the stops read 11 to 15 in order at both slow corners (signoff sim,
+   within the 1 ns of ring_rst (core_order 15 at ss_hot, stops read anywhere from 3 to 30). With both
+   edges fast, the stops read 11 to 15 in order at both slow corners (signoff sim,
    bench core, schematic).
 
 Counter buffer slowed by its clock wire
@@ -750,7 +748,7 @@ First stage delay after a restart
    restart (tt). Each stage's nmos gating device then turned on well before its pmos one, so
    stage 0's falling output led its rising one, its output pair crossed early and stage 1's
    crossed late, and the first two delays alternated about tau. Three sizings of the run
-   drivers were tried, and the third is the design.
+   drivers were tried.
 
    .. list-table:: First stage delay against tau (signoff sim, bench core, schematic)
       :header-rows: 1
@@ -774,7 +772,7 @@ First stage delay after a restart
 
    The first row was read from the stepped conversions, whose steps of up to 50 ps place pair
    crossings up to 20 ps off, and the ff_hot figures of the same run were 66.2 and 47.6 against
-   52.4 ps. The other rows come from the free run in 5 ps steps, as the bench prints them now.
+   52.4 ps. The other rows come from the free run in 5 ps steps.
    The restart itself (run at the stages to the first crossing) is not held to tau, because its
    offset is the same for every conversion and drops out of end state minus start state.
 

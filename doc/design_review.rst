@@ -235,9 +235,9 @@ Review of the third landing
 
 The third landing was run whole in CI, read as netlists and benches, and probed by private runs
 of the drawn core (free-running ring, schematic against extracted, one conversion at ff_hot with
-the frozen ring saved, the load of one phase split by extraction). D3, D4, D5, D6, D7 and D8
-are fixed, D9 for the edge bench only and D10 on the schematic only. D1 and D2, which need a
-compact drawn core, are open.
+the frozen ring saved, the load of one phase split by extraction). D3, D4, D6 and D8 are fixed,
+and D9 for the edge bench only. D1, D2, D5, D7 and D10 are open, because their fixes depend on a
+drawn core whose service lines meet their budget.
 
 .. list-table::
    :header-rows: 1
@@ -261,9 +261,8 @@ compact drawn core, are open.
      - Open, listed in signoff/pending (lipari_core:spec:core_order, core_analog). The strip was
        redrawn with one-finger spare inputs, one poly line a phase gate across the lane and the
        inner nodes on met1 bars, which gives 12.6 to 20.2 fF a phase and tau 107.1 ps at tt and
-       158.4 ps at ss_cold on the extraction (design notes, Core layout). The drivers are sized
-       for the wire budget of the service lines (D10), which the strip exceeds two to seven
-       times. Covered by lipari_core core_order at every corner, and lsb, wakeup, linearity and
+       158.4 ps at ss_cold on the extraction (design notes, Core layout). Its service lines
+       exceed their wire budget two to seven times. Covered by lipari_core core_order at every corner, and lsb, wakeup, linearity and
        energy on the extracted core.
    * - D2
      - With the drawn core a 20 ns conversion is estimated at 57 to 60 pJ: the extracted ring's
@@ -303,13 +302,11 @@ compact drawn core, are open.
        p0 frozen just under the counter buffer's trip can drift across it and clock the ripple
        counter while ctrl samples the count.
      - moderate
-     - Each counter buffer latches its input once run and keep are both low, 0.2 to 0.3 ns after
-       the freeze, so a phase caught at its trip is settled to a full edge or none and later
-       drift is not seen.
-     - Fixed. The core bench freezes p0 in 3 ps steps across the buffer's trip at ff_hot and
-       holds the float for 25 ns: cp0 and cp8 do not move in any case, three of which leave p0
-       within 140 mV under the trip (rows core_float_clocks and core_float_cases, signoff sim,
-       bench core, ff_hot, schematic).
+     - Gate the counter buffers with run inside the core, or shorten the float.
+     - Open. A counter buffer that latches its input once run and keep are both low held cp0 and
+       cp8 through a 25 ns float at ff_hot in fourteen stops across its trip, three of them with
+       p0 within 140 mV under it, with the service lines at their budget (design notes, Core
+       service lines). With the lines as landed it is not in the design.
    * - D6
      - The arbiter offset search stopped at +-80 mV, so the printed 79.7 mV was the search bound,
        not a measurement.
@@ -326,10 +323,10 @@ compact drawn core, are open.
      - minor
      - The first delay printed beside the steady-state delay at every corner, brought within 10%
        of it or the attempts recorded.
-     - Fixed. run_n now falls with run_p at a restart (its pull-down was too weak, so the pmos
-       side restarted up to 56 ps late), and the first delay lies within 1.9 to 4.4% of the
-       steady delay at every corner (row core_first_delay, signoff sim, bench core, schematic).
-       Three driver sizings are recorded in the design notes.
+     - Open. With run drivers sized for the run lines' budget and run_n falling with run_p at a
+       restart, the first delay came within 1.9 to 4.4% of the steady delay at every corner, the
+       third of three recorded sizings (design notes, Core service lines). The sizing belongs to
+       the budgeted service lines and is not in the design.
    * - D8
      - The wake bench drove en with no source resistance, the energy bench carried its own copy
        of lipari_tdc, and this document gave the second floorplan's 31 to 34 fF and 2.25 times.
@@ -359,10 +356,8 @@ compact drawn core, are open.
      - A balanced distribution of the gating edges, lines wide enough by hand estimate, keep off
        everywhere before the strobe, and the spread of the gating edges measured at every corner
        and given to the model.
-     - Fixed on the schematic. The run, keep, reset and strobe drivers are sized for the drawn
-       core's wire budget (60, 40 and 120 fF), the core bench prints the skew of run_n and run_p
-       at the freeze (3.3 to 7.8 ps) and the keep-to-strobe margin (136 to 209 ps, row
-       core_keep_margin) at every corner, and the lines' resistance is a hand estimate in the
-       design notes. Each line is one node in the schematic and in the capacitance-only
-       extraction, so the spread along a line is that estimate only. Open on the drawn core,
-       whose lines exceed the budget (D1). dnl through the model is not built.
+     - Open. With the drivers sized for the service lines' budget the skew of run_n and run_p
+       at the freeze was 3.3 to 7.8 ps and keep was off 136 to 209 ps before the strobe at every
+       corner, and the lines' resistance has a hand estimate (design notes, Core service lines
+       and Core layout). That sizing is not in the design, because the strobe and decided lines
+       at their budget exceed the energy row. dnl through the model is not built.
