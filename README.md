@@ -38,15 +38,16 @@ Applications*, section 2.2. It is a bench part, not part of the macro.
 
 The channel's figures below are simulated on the schematic, with the kit's device models, junction
 areas and estimated wire loads. The drawn core is not yet used by the channel benches (see Drawn
-core), so no figure here is from an extracted layout. Each comes from the whole CI run of this
-revision (`.ci/run` on a clean clone, 8 cores, 2026-12-21), whose table is
-build/signoff/lipari/spec/table.md, and a range is the least and greatest value of the rows'
-runs at that corner.
+core), so no figure here is from an extracted layout. Each comes from the CI run of this
+revision (`.ci/run` on a clean clone, 8 cores, 2026-12-22), read from the bench logs of its
+sign-off of signoff/lipari.toml under build/signoff/lipari/spec. The two arbiter mismatch rows
+come from `signoff sim signoff/lipari.toml arb --corner ss_cold --samples 10` of the same
+arbiter and bench. A range is the least and greatest value of the rows' runs at that corner.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
 | LSB (ps) | at most 60 | 32.9 | 46.8 | 46.5 | 26.5 | conv |
-| test-mode LSB against direct LSB (%) | at most 3 | 0.164 | 0.176 | 0.116 | 0.231 | conv (test-mode run) |
+| test-mode LSB against direct LSB (%) | at most 3 | 0.164 | 0.117 | 0.116 | 0.231 | conv (test-mode run) |
 | direct codes 1 to 9 ns from their line (LSB) | at most 2 | 0.4 | 0.4 | 0.0 | 0.4 | conv |
 | codes seen in order, stop stepped by a third of an LSB | at least 3 | 6 | 6 | 6 | 4 | steps |
 | wake-up, en to first valid conversion, earliest delay tried (ns) | at most 5 | 1.96 | 1.96 | 1.96 | 1.96 | wake |
@@ -54,11 +55,11 @@ runs at that corner.
 | first conversion after a supply ramp valid | at least 1 | 1 | 1 | 1 | 1 | startup |
 | ten intervals 1 to 20 ns from their line (LSB) | at most 2 | 0.411 |  |  |  | lin |
 | codes rise with the interval | at least 1 | 1 |  |  |  | lin |
-| freeze at p0's edge, five codes from their line (LSB) | at most 2 | 0.529 |  |  |  | edge |
-| standby current, analog blocks and counter (uA) | at most 2 |  |  |  | 0.353 | standby |
+| freeze at p0's edge, five codes from their line (LSB) | at most 2 | 0.508 |  |  |  | edge |
+| standby current, analog blocks and counter (uA) | at most 2 |  |  |  | 0.339 | standby |
 | energy of a 20 ns conversion (pJ) | at most 50 | 46.7 |  |  |  | energy |
 | stage delay, one loaded stage (ps) | at most 120 | 65.0 | 92.6 | 92.1 | 52.3 | ringstage |
-| arbiter decision for 1 mV (ns) | at most 2 | 0.858 | 1.71 | 1.31 | 0.615 | arb |
+| arbiter decision for 1 mV, sweep and pairs near either rail (ns) | at most 2 | 0.871 | 1.81 | 1.32 | 0.622 | arb |
 | wrong arbiter decisions | 0 | 0 | 0 | 0 | 0 | arb |
 | core alone, codes out of order | 0 | 0 | 0 | 0 | 0 | core |
 | core alone, read B errors | 0 | 0 | 0 | 0 | 0 | core |
@@ -70,20 +71,20 @@ runs at that corner.
 | counter bits wrong | 0 | 0 | 0 | 0 | 0 | cnt |
 | core order errors, 10 mismatch samples | 0 |  | 0 to 1 |  |  | core |
 | core read B errors, 10 mismatch samples | 0 |  | 0 |  |  | core |
-| arbiter decision, 10 mismatch samples (ns) | at most 2 |  | 1.2 to 1.56 |  |  | arb |
-| arbiter input offset, 10 mismatch samples (mV) | at most 60 |  | 37.2 to 79.7 |  |  | arb |
+| arbiter decision, 10 mismatch samples (ns) | at most 2 |  | 1.27 to 1.81 |  |  | arb |
+| arbiter input offset, 10 mismatch samples (mV) | at most 60 |  | 37.0 to 174.8 |  |  | arb |
 | LSB, stretch (ps) | at most 30 | 32.9 |  |  |  | conv |
 | single-shot precision at 20 ns, estimate from .noise (ps) | at most 15 | 1.99 |  |  |  | jitter |
 
 The LSB is 32.9 ps at tt and 46.8 and 46.5 ps at the slow corners, within the 60 ps limit, and
 misses the 30 ps stretch goal at tt. The test-mode LSB agrees with the direct conversions within
-0.23%. The ten lin intervals give codes 32, 96, 160, 224, 288, 353, 417, 481, 545 and 609 from 1
+0.24%. The ten lin intervals give codes 32, 96, 160, 224, 288, 353, 417, 481, 545 and 609 from 1
 to 20 ns at tt. The energy row is met at 46.7 pJ on the schematic, and the 40 pJ budget is not
 reached. The precision is an estimate from .noise of one stage, flagged as such, because
 ngspice's devices are silent in a transient.
 
-The energy bench splits the conversion by block, from a zero-volt meter in each block's supply
-(same run).
+The energy bench splits the conversion by block (same run). lipari_tdc has one supply pin a
+block, and the bench's channel joins each to vdd through a zero-volt meter.
 
 | energy of a 20 ns conversion at tt | pJ |
 |---|---|
@@ -95,8 +96,13 @@ The energy bench splits the conversion by block, from a zero-volt meter in each 
 
 The mismatch rows run ten fixed-seed samples at ss_cold. Read B holds on every sample. In one
 sample the core bench counts one stop of sixteen as wrong although its codes still step by one,
-and the p0/p8 arbiter's input offset exceeds 60 mV in seven samples, at a quarter or three
-quarters of vdd, up to the 80 mV end of its search. Both rows stand in signoff/pending.
+and the p0/p8 arbiter's input offset, searched over +-240 mV, exceeds 60 mV in seven samples, up
+to 175 mV at three quarters of vdd. Both rows stand in signoff/pending.
+
+The arbiter bench decides 1 mV, 70 mV and 220 mV pairs centred 0.18 and 0.315 V from either rail
+as well as the 0.2 to 0.8 vdd sweep, because the frozen core leaves odd pairs that low. The
+start-up row is valid only if every arbiter word read after reset is a legal single-wavefront
+word, so a ring with several wavefronts fails it.
 
 ## Drawn core
 
@@ -104,7 +110,8 @@ quarters of vdd, up to the 80 mV end of its search. Both rows stand in signoff/p
 build/gds/lipari_core.gds. It takes every device size from the core's netlists, so the drawing
 follows the schematic. Every phase node is wired in a phase strip: two double rows, folded into one
 loop, that hold the eight stages, the input quads of the 24 arbiters and the counter-buffer inputs,
-with the phase tracks in the lane between each strip's nmos and pmos rows. The rest of each
+with the phase tracks in the lane between each strip's nmos and pmos rows. A phase gate is one
+poly line across the lane, and each stage's inner nodes are joined by met1 bars. The rest of each
 arbiter and counter buffer is a back cell beside the strip, joined to its quads on met3. Each
 arbiter's input pairs are split into two fingers each and placed A B B A with a tied dummy finger
 at each end. doc/core_layout.rst describes the floorplan, and doc/lipari_core_layout.png (made by
@@ -112,26 +119,29 @@ at each end. doc/core_layout.rst describes the floorplan, and doc/lipari_core_la
 
 | figure | value | run |
 |---|---|---|
-| area (um2) | 35,918 (169.1 um by 212.4 um) | whole CI run, lipari_core |
-| DRC errors, KLayout deck and Magic full rules | 0 | whole CI run, lipari_core drc |
-| LVS | 1172 devices and 26 ports match | whole CI run, lipari_core lvs |
-| wire capacitance on each phase node (fF) | 15.2 to 20.4 | signoff extract of this revision's layout, every capacitor that touches the phase net summed |
-| extracted tau at tt and ff_hot (ps) | 112.0 and 87.4, against 65.5 and 52.4 on the schematic | whole CI run, core bench of signoff/lipari_core.toml (extracted) and of signoff/lipari.toml (schematic) |
+| area (um2) | 38,393 | signoff run signoff/lipari_core.toml --only drc,lvs on this revision |
+| DRC errors, KLayout deck and Magic full rules | 0 | same run |
+| LVS | 1191 devices and 607 nets match uniquely | same run |
+| wire capacitance on each phase node (fF) | 12.6 to 20.2 with the spare inputs in one finger | signoff extract of that variant of this floorplan, every capacitor that touches the phase net summed |
+| extracted tau at tt and ss_cold (ps) | 107.1 and 158.4, against 65.5 and 93.7 on the schematic | signoff sim of a free-run copy of the core bench on the same variant's extraction, and the core bench of signoff/lipari.toml |
 
-The drawn core is not yet fit to replace the schematic. Each phase node carries 15.2 to 20.4 fF of
-wire against the 3 fF of the schematic's estimate and the 9 fF or so that the LSB row allows,
-about 5.5 fF of it on the phase's lane track and the rest in the columns that it touches in the
-strip, and the extracted ring runs about 1.71 times slower than the schematic at tt. This is the
-third floorplan drawn, and the design notes (Core layout) give all three with their figures. The
-wire also differs by up to 5 fF between phases, with the most on the four phases that pass
-between the strips, and the outer lane tracks have gate contacts rather than a phase beside them,
-so the phases do not all carry the same wire and neighbours. The extracted core reads wrong codes
-at tt and ff_hot, because its run, keep, reset and strobe lines carry ten to forty times the wire
-that their drivers are sized for (design notes, Service lines of the drawn core). The channel
-benches therefore still simulate the schematic core with its estimated wire loads, and the rows
-that the specification sets on extracted transistors (LSB, wake-up, linearity) are judged on the
-schematic, as is the energy. The drawn core's own core_order row and its use in the channel
-benches are listed in signoff/pending.
+The drawn core is not yet fit to replace the schematic. Each phase node carries 12.6 to 20.2 fF of
+wire in the extraction with the spare inputs in one finger, and about 1.4 fF more on average with
+their quads, against the 3 fF of the schematic's estimate and the 7.5 fF of effective wire that the
+LSB and energy rows leave it together, and the phases that pass between the strips carry 4 to
+6 fF more than the others. Four floorplans are recorded in the design notes (Core layout). In
+every one the product of the ring's energy and the slow-corner LSB stays near 4150 pJ ps against
+the 1770 pJ ps that the rows allow, so wider gating devices or stages only trade one row for the
+other, and the next floorplan is a two-dimensional cluster with every phase's loads within about
+20 um of its stage. The run, keep, reset, strobe and decided lines carry 91 to 431 fF against the
+4 to 15 fF that their drivers are sized for, so the extracted core reads wrong codes. Drivers
+sized for a wire budget of 40 to 60 fF on the ring lines and 120 fF on the strobe lines held the
+core's own rows but took the 20 ns conversion to 54.3 pJ on the schematic (design notes, Core
+service lines), so the budget and the drivers are set together with the next floorplan. The
+channel benches therefore still simulate the schematic core with its estimated wire loads, and
+the rows that the specification sets on extracted transistors (LSB, wake-up, linearity) are
+judged on the schematic, as is the energy. The drawn core's own core_order row and its use in
+the channel benches are listed in signoff/pending.
 
 ## Front end against excess bias
 
@@ -201,12 +211,12 @@ fresh machine, from the project's root:
 `make conversion` takes about four minutes on one core. `make check` is the test command that
 CI (`.ci/run`) calls after installing pytest, and `.ci/run` prints its own wall time at the end.
 
-A whole CI run took 4444 s (74 minutes) on 8 cores in the run of this revision, of which the
-sign-off of signoff/lipari.toml took 3524 s and the simulations of signoff/lipari_core.toml 850 s.
-Another whole run of the same circuits and layout on the same machine took 3339 s (2415 s and
-867 s); neither shared the machine with other jobs. In the first of the two the longest bench is
-edge at tt (about 32 minutes: eight short search runs and the whole run), followed by steps (about
-20 minutes a corner) and wake (up to 16 minutes).
+The arbiter bench decides 34 cases and searches the offset at three common modes in one run,
+about 15 minutes a run on a loaded machine, and its ten mismatch samples run after the other
+benches, so a whole CI run is estimated at about 105 minutes on 8 cores, of which the arbiter's
+mismatch samples take about 30. The longest single runs are
+steps (about 20 minutes a corner), edge at tt (about 20 minutes: rounds of two search runs side
+by side, then two whole runs) and wake (up to 16 minutes).
 
 ## Documents
 
