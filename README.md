@@ -212,8 +212,8 @@ fresh machine, from the project's root:
 CI (`.ci/run`) calls after installing pytest, and `.ci/run` prints its own wall time at the end.
 
 In the CI run of this revision (8 cores, no other jobs) the sign-off of signoff/lipari.toml
-took about 80 minutes, 4471 s of it in its benches, and the whole run about 95 minutes with
-signoff/lipari_core.toml. The arbiter bench decides 34 cases and searches the offset at three
+took about 80 minutes, 4471 s of it in its benches, and the whole run is estimated at about 95
+minutes with signoff/lipari_core.toml. The arbiter bench decides 34 cases and searches the offset at three
 common modes in one run, about 10 minutes a run, and its ten mismatch samples run after the other
 benches. The longest single runs are steps (about 20 minutes a corner), edge at tt (about 20
 minutes: rounds of two search runs side by side, then two whole runs) and wake (up to 16
