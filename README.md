@@ -50,7 +50,7 @@ arbiter and bench. A range is the least and greatest value of the rows' runs at 
 | test-mode LSB against direct LSB (%) | at most 3 | 0.164 | 0.117 | 0.116 | 0.231 | conv (test-mode run) |
 | direct codes 1 to 9 ns from their line (LSB) | at most 2 | 0.4 | 0.4 | 0.0 | 0.4 | conv |
 | codes seen in order, stop stepped by a third of an LSB | at least 3 | 6 | 6 | 6 | 4 | steps |
-| wake-up, en to first valid conversion, earliest delay tried (ns) | at most 5 | 1.96 | 1.96 | 1.96 | 1.96 | wake |
+| wake-up at VEX = 0.8 V, en source to the first valid conversion, earliest delay tried (ns) | at most 5 | 1.96 | 1.96 | 1.96 | 1.96 | wake |
 | en falling mid-conversion flagged, next code clean | at least 1 | 1 | 1 | 1 | 1 | wake |
 | first conversion after a supply ramp valid | at least 1 | 1 | 1 | 1 | 1 | startup |
 | ten intervals 1 to 20 ns from their line (LSB) | at most 2 | 0.411 |  |  |  | lin |
@@ -78,10 +78,19 @@ arbiter and bench. A range is the least and greatest value of the rows' runs at 
 
 The LSB is 32.9 ps at tt and 46.8 and 46.5 ps at the slow corners, within the 60 ps limit, and
 misses the 30 ps stretch goal at tt. The test-mode LSB agrees with the direct conversions within
-0.24%. The ten lin intervals give codes 32, 96, 160, 224, 288, 353, 417, 481, 545 and 609 from 1
-to 20 ns at tt. The energy row is met at 46.7 pJ on the schematic, and the 40 pJ budget is not
-reached. The precision is an estimate from .noise of one stage, flagged as such, because
-ngspice's devices are silent in a transient.
+0.24%. The ten lin intervals give codes 32, 96, 160, 224, 288, 353, 417, 481, 545 and 609 from 1 to
+20 ns at tt. The energy row is met at 46.7 pJ on the schematic, and the 40 pJ budget is not reached.
+The precision is an estimate from .noise of one stage, flagged as such, because ngspice's devices
+are silent in a transient.
+
+The wake bench biases the SPAD at VEX = 0.8 V and times each photon from the mid-point of the en
+source, ahead of its 50 ohm and the buf_2 pad buffer. A conversion is valid when its code is
+unflagged and lies within 2 LSB of the same interval converted with en long high, and the wake-up is
+the earliest of the tried delays (2, 3.5 and 5 ns) from which every later one is valid. At
+VEX = 1.2 V det comes about 0.3 ns sooner after the photon (design notes, det crossed late),
+which leaves the channel less time to wake. At ss_cold and VEX = 1.2 V, with en driven through a buf_1, a photon
+1.7 ns after the en pin converts low and unflagged, which is not a valid conversion (a channel run
+outside the project's benches).
 
 The energy bench splits the conversion by block (same run). lipari_tdc has one supply pin a
 block, and the bench's channel joins each to vdd through a zero-volt meter.
