@@ -52,7 +52,7 @@ conversion: rtl
 # intervals below the range, at every corner
 short: rtl
 	signoff sim signoff/lipari.toml short --corner tt,ss_cold,ss_hot,ff_hot -j 4
-	grep -h "lipari_result\|short_" build/signoff/lipari.sim.short/spec/short/*/post.log
+	grep -h "lipari_result\|short" build/signoff/lipari.sim.short/spec/short/*/command.log
 
 # codes against the SPAD's excess bias, at every corner
 vex: rtl

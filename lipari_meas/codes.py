@@ -26,9 +26,14 @@ class Conversion:
     kind: str
     photon_ps: float
     stop_ps: float
+    measured_ps: float = None
 
     @property
     def interval_ps(self):
+        """The interval printed by the bench where it gives one, because ngspice prints the
+        times of a long run to six digits, which is 10 ps at a microsecond."""
+        if self.measured_ps is not None:
+            return self.measured_ps
         return self.stop_ps - self.photon_ps
 
 
@@ -39,6 +44,7 @@ class Record:
     window_ps: float = None
     enables: list = None
     words: list = None
+    probes: list = None
 
 
 def _fields(line, count, lineno):
@@ -49,9 +55,9 @@ def _fields(line, count, lineno):
 
 
 def parse_log(text):
-    """Collects lipari_code, lipari_conv, lipari_en, lipari_word and lipari_window lines;
-    any such line that does not parse is an error, never skipped."""
-    record = Record(codes=[], conversions=[], enables=[], words=[])
+    """Collects lipari_code, lipari_conv, lipari_en, lipari_word, lipari_window and
+    lipari_probe lines; any such line that does not parse is an error, never skipped."""
+    record = Record(codes=[], conversions=[], enables=[], words=[], probes=[])
     for lineno, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if not line.startswith("lipari_"):
@@ -65,8 +71,16 @@ def parse_log(text):
                     raise MeasurementError(f"line {lineno}: code out of range: {line!r}")
                 record.codes.append(Code(float(t), *fields))
             elif head == "lipari_conv":
-                _, kind, photon, stop = _fields(line, 4, lineno)
-                record.conversions.append(Conversion(kind, float(photon), float(stop)))
+                fields = line.split()
+                if len(fields) == 5:
+                    _, kind, photon, stop, interval = fields
+                    conversion = Conversion(kind, float(photon), float(stop), float(interval))
+                    if abs(conversion.interval_ps - (conversion.stop_ps - conversion.photon_ps)) > 20:
+                        raise MeasurementError(f"line {lineno}: interval disagrees with its times: {line!r}")
+                else:
+                    _, kind, photon, stop = _fields(line, 4, lineno)
+                    conversion = Conversion(kind, float(photon), float(stop))
+                record.conversions.append(conversion)
             elif head == "lipari_en":
                 _, rise = _fields(line, 2, lineno)
                 record.enables.append(float(rise))
@@ -79,6 +93,11 @@ def parse_log(text):
             elif head == "lipari_window":
                 _, window = _fields(line, 2, lineno)
                 record.window_ps = float(window)
+            elif head == "lipari_probe":
+                _, interval, running = _fields(line, 3, lineno)
+                if running not in ("0", "1"):
+                    raise MeasurementError(f"line {lineno}: running is 0 or 1: {line!r}")
+                record.probes.append((float(interval), running == "1"))
             else:
                 raise MeasurementError(f"line {lineno}: unknown record {head!r}")
         except ValueError as exc:
@@ -94,8 +113,8 @@ def merge_records(records):
     for record in records:
         merged.codes += [Code(c.time_ps + offset, c.coarse, c.fine, c.overflow, c.error, c.tm)
                          for c in record.codes]
-        merged.conversions += [Conversion(c.kind, c.photon_ps + offset, c.stop_ps + offset)
-                               for c in record.conversions]
+        merged.conversions += [Conversion(c.kind, c.photon_ps + offset, c.stop_ps + offset,
+                                          c.measured_ps) for c in record.conversions]
         merged.enables += [t + offset for t in record.enables]
         merged.words += [(t + offset, word) for t, word in record.words]
         if record.window_ps is not None:

@@ -83,35 +83,63 @@ def edge_figures(record):
 
 
 def short_figures(record, tolerance_lsb=2):
-    """Intervals below the range against the line of two reference conversions. A short
+    """Intervals below the range against the line of the reference conversions. A short
     interval converts when its code is unflagged and on that line. A flagged code or none
-    is allowed, an unflagged code off the line is wrong."""
+    is allowed, an unflagged code off the line is wrong, and so is an unflagged code above
+    that of a longer interval. The stops stepped through the race must straddle the point
+    where the stop is first missed, or the race was not looked at."""
     events = sorted(record.conversions, key=lambda c: c.photon_ps)
     ends = [c.photon_ps for c in events[1:]] + [float("inf")]
     refs = [(conv, codes_between(record, conv.stop_ps, end)) for conv, end in zip(events, ends)
             if conv.kind == "ref"]
-    if len(refs) != 2 or any(len(codes) != 1 or codes[0].overflow or codes[0].error
-                             for _, codes in refs):
-        raise MeasurementError("the short record needs two clean reference conversions")
+    if len(refs) < 2 or any(len(codes) != 1 or codes[0].overflow or codes[0].error
+                            for _, codes in refs):
+        raise MeasurementError("the short record needs two or more clean reference conversions")
     a, b = line_fit([conv.interval_ps for conv, _ in refs], [codes[0].value for _, codes in refs])
+
     tried = []
+    clean_points = [(conv.interval_ps, codes[0].value) for conv, codes in refs]
     wrong = 0
+    far = None
+    race_converts = race_missed = 0
     for conv, end in zip(events, ends):
-        if conv.kind != "short":
+        if conv.kind not in ("short", "race"):
             continue
         codes = codes_between(record, conv.stop_ps, end)
         clean = [c for c in codes if not c.overflow and not c.error]
-        on_line = [c for c in clean if abs(c.value - (a + b * conv.interval_ps)) <= tolerance_lsb]
+        line = a + b * conv.interval_ps
+        on_line = [c for c in clean if abs(c.value - line) <= tolerance_lsb]
         wrong += len(clean) - len(on_line)
+        for code in clean:
+            distance = abs(code.value - line)
+            far = distance if far is None else max(far, distance)
+            clean_points.append((conv.interval_ps, code.value))
         tried.append((conv.interval_ps, len(codes) == 1 and len(on_line) == 1))
+        if conv.kind == "race":
+            race_converts += bool(clean)
+            race_missed += not clean
     if not tried:
         raise MeasurementError("no short conversion in the record")
-    shortest = min(ref.interval_ps for ref, _ in refs)
+    if far is None:
+        raise MeasurementError("no short conversion gave an unflagged code")
+    if any(kind == "race" for kind in (c.kind for c in events)) and not (race_converts and race_missed):
+        raise MeasurementError("the stepped stops do not straddle the point where the stop is "
+                               f"first missed ({race_converts} unflagged, {race_missed} flagged or none)")
+
+    shortest = min(conv.interval_ps for conv, _ in refs)
     for interval, converts in sorted(tried, reverse=True):
         if not converts:
             break
         shortest = interval
-    return {"short_min_ns": shortest / 1000.0, "short_wrong": wrong}
+
+    rises = 0
+    lowest = float("inf")
+    for _, value in sorted(clean_points, key=lambda point: -point[0]):
+        if value > lowest:
+            rises += 1
+        lowest = min(lowest, value)
+    return {"short_rises": rises, "short_far_lsb": far, "short_wrong": wrong,
+            "short_min_ns": shortest / 1000.0}
 
 
 # reported when no tried delay wakes the channel, so that the row fails

@@ -340,3 +340,22 @@ def test_steps_figures_and_missing_steps():
     assert post.steps_figures(parse_log(stepped_log([40, 40, 41, 42, 42, 43])))["step_codes"] == 4
     with pytest.raises(MeasurementError):
         post.steps_figures(parse_log(synthetic_log()))
+
+
+def test_conversion_with_printed_interval():
+    record = parse_log("lipari_conv race 1.16801E+06 1.16795E+06 -61.234\n"
+                       "lipari_conv line 10 2010\n")
+    assert record.conversions[0].interval_ps == pytest.approx(-61.234)
+    assert record.conversions[1].interval_ps == pytest.approx(2000.0)
+    merged = merge_records([record, record])
+    assert merged.conversions[2].interval_ps == pytest.approx(-61.234)
+
+
+@pytest.mark.parametrize("line", [
+    "lipari_conv race 1.16801E+06 1.16795E+06 61.234",
+    "lipari_conv race 1.16801E+06 1.16795E+06 x",
+    "lipari_conv race 1.16801E+06 1.16795E+06 -61 7",
+])
+def test_conversion_interval_garbled_or_off_fails(line):
+    with pytest.raises(MeasurementError):
+        parse_log(line + "\n")

@@ -123,8 +123,9 @@ def test_first_code_needs_the_edge_conversion():
 
 def short_log(shorts, lsb=40.0, offset=20):
     """References at 5 and 2 ns around short conversions given as (interval, code or None,
-    flag)."""
-    events = [("ref", 5000, None, 0)] + [("short", i, c, f) for i, c, f in shorts] + [("ref", 2000, None, 0)]
+    flag) or (interval, code or None, flag, kind)."""
+    events = ([("ref", 5000, None, 0)] + [(s[3] if len(s) > 3 else "short", *s[:3]) for s in shorts]
+              + [("ref", 2000, None, 0)])
     lines = []
     t = 200000.0
     for kind, interval, code, flag in events:
@@ -137,21 +138,59 @@ def short_log(shorts, lsb=40.0, offset=20):
     return "\n".join(lines) + "\n"
 
 
+def on(interval_ps):
+    return 20 + round(interval_ps / 40.0)
+
+
+OVERFLOW = 31 * 32 + 31
+
+
 def test_short_figures_known_answer():
-    on = lambda i: 20 + round(i / 40.0)
-    record = parse_log(short_log([(900, on(900), 0), (700, on(700), 0), (500, None, 0), (300, 31 * 32 + 31, 1)]))
+    record = parse_log(short_log([(900, on(900), 0), (700, on(700), 0), (500, None, 0), (300, OVERFLOW, 1)]))
     figures = post.short_figures(record)
     assert figures["short_min_ns"] == pytest.approx(0.7)
     assert figures["short_wrong"] == 0
+    assert figures["short_rises"] == 0
+    # codes 42, 38 against the line 42.5, 37.5
+    assert figures["short_far_lsb"] == pytest.approx(0.5)
 
 
 def test_short_wrong_unflagged_code_counts():
-    on = lambda i: 20 + round(i / 40.0)
     record = parse_log(short_log([(900, on(900), 0), (700, on(700) + 9, 0), (500, on(500), 0)]))
     figures = post.short_figures(record)
     assert figures["short_wrong"] == 1
+    assert figures["short_far_lsb"] == pytest.approx(9.5)
     # 0.5 ns converts, but 0.7 ns above it does not, so 0.9 ns is the shortest
     assert figures["short_min_ns"] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("codes, rises", [
+    # a code above that of a longer interval, within 2 LSB of the line or not
+    ([42, 43, 37], 1),
+    ([42, 38, 39], 1),
+    ([42, 44, 46], 2),
+    # equal codes and falling codes do not count
+    ([42, 42, 37], 0),
+    ([42, 38, 37], 0),
+])
+def test_short_rises_in_either_order(codes, rises):
+    shorts = [(interval, code, 0) for interval, code in zip((900, 700, 500), codes)]
+    assert post.short_figures(parse_log(short_log(shorts)))["short_rises"] == rises
+
+
+def test_short_rises_ignore_flagged_codes():
+    shorts = [(900, on(900), 0), (700, OVERFLOW, 1), (500, on(500), 0)]
+    assert post.short_figures(parse_log(short_log(shorts)))["short_rises"] == 0
+
+
+def test_short_race_steps_must_straddle():
+    # codes 20 and 21 against the line 20.6 and 20.55
+    straddle = [(24, 20, 0, "race"), (22, 21, 0, "race"), (20, OVERFLOW, 1, "race")]
+    figures = post.short_figures(parse_log(short_log(straddle)))
+    assert figures["short_rises"] == 1 and figures["short_far_lsb"] == pytest.approx(0.6)
+    for steps in (straddle[:2], [(20, OVERFLOW, 1, "race"), (18, None, 0, "race")]):
+        with pytest.raises(MeasurementError):
+            post.short_figures(parse_log(short_log(steps + [(500, on(500), 0)])))
 
 
 def test_short_hang_fails():
