@@ -10,7 +10,7 @@ lipari edge: a stop that freezes the ring at p0's rising edge, then four convers
 .include $ROOT/benches/rig.spice
 
 * shift moves the first stop, which the search sets so that the freeze meets p0's edge. At
-* tt the code steps from 96 to 97 between shifts -7.1 and +7.5 ps, so the search starts there.
+* tt the code steps from 96 to 97 between shifts +7 and +9 ps, so the search starts there.
 .param shift = 0
 .param period = 170.7n
 
@@ -30,7 +30,7 @@ vph photon 0 pwl(0 0
 + {200n + 3 * period} 0 {200.02n + 3 * period} 1 {200.2n + 3 * period} 1 {200.22n + 3 * period} 0
 + {200n + 4 * period} 0 {200.02n + 4 * period} 1 {200.2n + 4 * period} 1 {200.22n + 4 * period} 0)
 vstop stop_src 0 pwl(0 0
-+ {203.122n + shift} 0 {203.122n + shift + edge} {vdd_dig} {208n + shift} {vdd_dig} {208n + shift + edge} 0
++ {202.988n + shift} 0 {202.988n + shift + edge} {vdd_dig} {208n + shift} {vdd_dig} {208n + shift + edge} 0
 + {202n + period} 0 {202n + period + edge} {vdd_dig} {207n + period} {vdd_dig} {207n + period + edge} 0
 + {209n + 2 * period} 0 {209n + 2 * period + edge} {vdd_dig} {214n + 2 * period} {vdd_dig}
 + {214n + 2 * period + edge} 0

@@ -1046,39 +1046,48 @@ edges to run.
      - 0
      - 0
    * - det to run (ps)
-     - 293
-     - 426
-     - 404
-     - 227
+     - 313
+     - 460
+     - 434
+     - 242
    * - stop to freeze (ps)
-     - 481
-     - 706
-     - 689
-     - 374
+     - 635
+     - 927
+     - 907
+     - 492
    * - run and keep skew (ps)
-     - 0.10
-     - 0.77
-     - 0.62
-     - 0.24
+     - 0.30
+     - 1.09
+     - 0.98
+     - 0.01
    * - freeze to strobe (ps)
-     - 177
-     - 276
-     - 254
-     - 128
+     - 182
+     - 283
+     - 253
+     - 133
    * - test window error (ps)
-     - 109
-     - 152
-     - 171
-     - 83
+     - 134
+     - 189
+     - 205
+     - 101
 
-Mismatch widens the skew to a few picoseconds, about a tenth of the LSB at ss_cold. Five fixed-seed
-samples at ss_cold (signoff sim corners/lipari_mismatch.toml engen --samples 5, schematic, make
-mismatch) give no table error, a run and keep skew of 3.7 to 6.2 ps, stop to freeze of 703 to
-716 ps, freeze to strobe of 259 to 299 ps and a window error of 136 to 165 ps.
+Five fixed-seed samples at ss_cold (signoff sim corners/lipari_mismatch.toml engen --samples 5,
+schematic, make mismatch) give no table error, a run and keep skew of 1.2 to 5.7 ps, stop to
+freeze of 915 to 938 ps, freeze to strobe of 279 to 291 ps and a window error of 164 to 208 ps.
+
+A stop is caught only if it reaches engen after go. A mutual exclusion pair decides between
+go and the stop six inverters into its delay chain (stop_l6), and a metastability filter passes
+its grant only once the pair has split by a pmos threshold. The freeze is taken four inverters
+later (stop_late), so a stop granted just after go still leaves the ring a full run pulse and a
+code on the line. From stop_late the stop holds the ring through a third input of the run and
+keep predrivers until the pair has decided, so the freeze never waits for the decision. A stop granted after go sets the frozen latch with a clean level and raises the
+strobe. A stop that came first releases the ring, which runs to the abort, and the code is
+flagged. While the pair is undecided the ring stays held and no strobe is raised, so a late
+decision gives either a code on the line or a flagged one.
 
 Early stops were missed
    The stop edge pulse closed before go reached it, so stops up to about 150 ps after det were
-   lost. Four inverters now delay stop ahead of the edge detector.
+   lost. A chain of inverters now delays stop ahead of its decision against go.
 
 run and keep fell apart
    The two predrivers had different topologies (NAND and NOR) and skewed by 9 ps at ss_cold.
@@ -1090,8 +1099,25 @@ Leakage at ff_hot
    so engen idled at 1.7 uA. Every engen pfet is 0.2 long.
 
 Strobe delay spread
-   A long-channel delay chain gave 550 ps at tt. Two minimum inverters with NAND gating give 128
-   to 276 ps over the corners.
+   A long-channel delay chain gave 550 ps at tt. The strobe request now takes frozen_b directly,
+   which gives 133 to 283 ps from the freeze over the corners.
+
+A stop that met go froze late
+   engen caught the stop with a pulse of about 150 ps from the end of its delay chain, gated by
+   go, into a frozen latch with a weak feedback pull-up. When go rose late in the pulse the
+   latch was set by a truncated pulse, hung near mid-supply and released the freeze late or not
+   at all. With the stop stepped by 2 ps through the point where it is first missed, the
+   unflagged codes rose as the interval fell (row short_order 9, 9, 11 and 12 at tt, ss_cold,
+   ss_hot and ff_hot), up to 4.5, 50.8, 9.9 and 3.8 LSB from the references' line (signoff sim,
+   bench short, the previous engen, schematic). The stop is now decided against go by a mutual
+   exclusion pair with a metastability filter, and the stop edge holds the ring until the pair
+   has decided. A first version took the decision and the freeze from the same node. Its
+   accepted stops had run pulses too short to start the ring, so intervals of 60 to 100 ps at tt
+   read 0 or a flagged negative code, about 3 LSB under the line (signoff sim of a copy of the
+   short bench at 60 to 400 ps, tt and ss_cold). The decision now comes four inverters ahead of
+   the freeze, and six inverters before it keep the shortest interval that converts within
+   about 60 ps of the photon. Stop to freeze grew from 481 to 635 ps at tt, so every code is
+   about 4 LSB higher than before.
 
 Control logic (ctrl)
 --------------------
@@ -1244,11 +1270,11 @@ and ff_hot_rchigh equal those at ss_hot, ss_cold and ff_hot. The cnt bench count
      - 3.61, 1
    * - engen
      - table errors, stop to freeze (ps), run and keep skew (ps)
-     - 0, 689, 0.62
-     - 0, 706, 0.77
-     - 0, 507, 0.10
-     - 0, 374, 0.24
-     - 0, 342, 0.40
+     - 0, 907, 0.98
+     - 0, 927, 1.09
+     - 0, 661, 0.42
+     - 0, 492, 0.01
+     - 0, 451, 0.26
    * - cnt
      - wrong bits at 1.25 or 2.5 GHz
      - 0

@@ -361,3 +361,9 @@ drawn core whose service lines meet their budget.
        corner, and the lines' resistance has a hand estimate (design notes, Core service lines
        and Core layout). That sizing is not in the design, because the strobe and decided lines
        at their budget exceed the energy row. dnl through the model is not built.
+   * - D11
+     - A stop meeting go half-set the frozen latch, which hung: unflagged codes rose as the
+       interval fell.
+     - minor
+     - A mutual exclusion pair decides stop against go while the stop edge holds the ring.
+     - Fixed. Row short_order.

@@ -46,31 +46,62 @@ Xtgb_n2 tgb_x arm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 Xtgb_p1 tm_go_b tm_go vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtgb_p2 tm_go_b arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* stop delay, longer than det to go so that a stop just after det still freezes
+* stop delay, with the decision against go taken at stop_l6 and the freeze at stop_late four
+* inverters later, so that a stop granted just after go still leaves a full run pulse
 Xsl1_n stop_l1 stop vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 Xsl1_p stop_l1 stop vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.2 ad=0.377 as=0.377 pd=3.18 ps=3.18
 Xsl2_n stop_l2 stop_l1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 Xsl2_p stop_l2 stop_l1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.2 ad=0.377 as=0.377 pd=3.18 ps=3.18
 Xsl3_n stop_l3 stop_l2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 Xsl3_p stop_l3 stop_l2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.2 ad=0.377 as=0.377 pd=3.18 ps=3.18
-Xsl4_n stop_late stop_l3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsl4_p stop_late stop_l3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsl4_n stop_l4 stop_l3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xsl4_p stop_l4 stop_l3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.2 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xsl5_n stop_l5 stop_l4 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xsl5_p stop_l5 stop_l4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.2 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xsl6_n stop_l6 stop_l5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xsl6_p stop_l6 stop_l5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.2 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xsl7_n stop_l7 stop_l6 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xsl7_p stop_l7 stop_l6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.2 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xsl8_n stop_l8 stop_l7 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xsl8_p stop_l8 stop_l7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.2 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xsl9_n stop_l9 stop_l8 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xsl9_p stop_l9 stop_l8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.2 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xsl10_n stop_late stop_l9 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsl10_p stop_late stop_l9 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pulse end, long channels for a pulse of about 150 ps
-Xse1_n stop_e1 stop_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xse1_p stop_e1 stop_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xse2_n stop_e2 stop_e1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xse2_p stop_e2 stop_e1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xse3_n stop_end_b stop_e2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xse3_p stop_end_b stop_e2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* stop against go, mutual exclusion
+Xmg_n1 mx_go go mg_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmg_n2 mg_x mx_stop vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmg_p1 mx_go go vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmg_p2 mx_go mx_stop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xms_n1 mx_stop stop_l6 ms_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xms_n2 ms_x mx_go vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xms_p1 mx_stop stop_l6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xms_p2 mx_stop mx_go vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* stop edge pulse while go, three-high stack widened
-Xsp_n1 stop_set_b stop_late sp_x1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xsp_n2 sp_x1 stop_end_b sp_x2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xsp_n3 sp_x2 go vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* metastability filter, a grant rises only once the pair has split by a pmos threshold, so an
+* undecided pair holds the ring and raises no strobe
+Xwg_p win_go mx_go mx_stop vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xwg_n win_go mx_go vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xws_p win_stop mx_stop mx_go vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xws_n win_stop mx_stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xwsb_n win_stop_b win_stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xwsb_p win_stop_b win_stop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* freeze request, stop granted after go
+Xsp_n1 stop_set_b stop_late sp_x vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xsp_n2 sp_x win_go vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xsp_p1 stop_set_b stop_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xsp_p2 stop_set_b stop_end_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xsp_p3 stop_set_b go vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsp_p2 stop_set_b win_go vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ring held from the stop edge itself, so that the freeze does not wait for the grant, and
+* released only if the stop came first (stack widened for both predrivers)
+Xhr_n1 hold_run_b stop_late hr_x1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhr_n2 hr_x1 go hr_x2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhr_n3 hr_x2 win_stop_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhr_p1 hold_run_b stop_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xhr_p2 hold_run_b go vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xhr_p3 hold_run_b win_stop_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * level freeze requests, abort or en low while go, tm_gate low after a test start
 Xas_n1 async_set_b go_copy as_x1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -100,7 +131,7 @@ Xfz_p1 frozen stop_set_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.2 ad=0.3654 
 Xfz_p2 frozen async_set_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xfz_p3 frozen frozen_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* frozen_b fans out to run, keep, the latch and the strobe delay
+* frozen_b fans out to run, keep, the latch and the strobe request
 Xfzb_n1 frozen_b frozen fzb_x vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xfzb_n2 fzb_x clear_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xfzb_p1 frozen_b frozen vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -110,15 +141,20 @@ Xfzb_p2 frozen_b clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.
 Xhd_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xhd_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* run and keep take the same gates from frozen_b, the spare inputs tied high
-Xrb_n1 run_b go rb_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrb_n2 rb_x frozen_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* run and keep take the same gates, the spare input tied high, and the three-high stacks are
+* widened to hold det to run
+Xrb_n1 run_b go rb_x1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xrb_n2 rb_x1 hold_run_b rb_x2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xrb_n3 rb_x2 frozen_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xrb_p1 run_b frozen_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xrb_p2 run_b go vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xkb_n1 keep_b vdd kb_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xkb_n2 kb_x frozen_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrb_p3 run_b hold_run_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xkb_n1 keep_b vdd kb_x1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xkb_n2 kb_x1 hold_run_b kb_x2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xkb_n3 kb_x2 frozen_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xkb_p1 keep_b frozen_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xkb_p2 keep_b vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xkb_p3 keep_b hold_run_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * run and keep drivers, 16 gates of 1 um and wire each
 Xrun_n1 run run_b run_x vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -130,22 +166,16 @@ Xkeep_n2 keep_x hold_b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.4
 Xkeep_p1 keep keep_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xkeep_p2 keep hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* strobe delay after the freeze, minimum inverters
-Xdl1_n delay1 frozen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdl1_p delay1 frozen_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xdl2_n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdl2_p delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
 * read and arb_rst inverters, minimum logic
 Xrd_n read_b read vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrd_p read_b read vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xar_n arb_rst_b arb_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xar_p arb_rst_b arb_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* strobe request, frozen late or read, blocked by arb_rst
-Xsr_n1 request delay2 sr_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* strobe request, frozen or read, blocked by arb_rst
+Xsr_n1 request frozen_b sr_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsr_n2 sr_x read_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xsr_p1 request delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsr_p1 request frozen_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsr_p2 request read_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsg_n1 strobe_b request sg_x vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xsg_n2 sg_x arb_rst_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -22,7 +22,7 @@ LSB with an ordinary clock.
 | block | file | content |
 |---|---|---|
 | qfe | spice/lipari_qfe.spice | active quench and recharge front end with a threshold inverter |
-| engen | spice/lipari_engen.spice | run and keeper enables, arbiter strobe and mask, start and stop latches |
+| engen | spice/lipari_engen.spice | run and keeper enables, arbiter strobe and mask, start latch, stop decided against the start |
 | ring | spice/lipari_ring.spice | eight gated pseudo-differential stages, sixteen phases, twisted loop, reset |
 | arb | spice/lipari_arb.spice | sixteen arbiters with complementary input pairs, single-transition end of conversion |
 | core | spice/lipari_core.spice, layout/lipari_core.py | ring, arbiters, dummy loads and the counter's input buffers, drawn by a klayout.db script |
@@ -173,24 +173,29 @@ temperature and leaves the LSB unchanged.
 
 ## Intervals below the range
 
-`make short` converts 0.5, 0.2, 0.1, 0.05 and 0 ns, and a stop 0.5 ns before the photon, between
-two reference conversions at each locked corner. An interval converts when its code is unflagged
-and lies within 2 LSB of the references' line. A shorter interval must give a flagged code or
-none, never a wrong unflagged code, and the second reference shows that the channel did not hang.
+`make short` runs the short bench at each locked corner. A first run steps the stop down from
+100 ps after the photon by 20 ps a conversion and ends at the first stop that leaves the ring
+running. Two runs side by side then convert 0.5, 0.2, 0.1, 0.05 and 0 ns, a stop 0.5 ns before the
+photon, and stops stepped by 2 ps from 30 ps above the last interval caught to 28 ps below it, each
+run between a 5 ns and a 2 ns reference. An interval converts when its code is unflagged and lies
+within 2 LSB of the references' line. A shorter interval must give a flagged code or none, never a
+wrong unflagged code, and no unflagged code may lie above that of a longer interval (row
+short_order). The references after the missed stops show that the channel did not hang.
 
-| corner | code at 5 ns | codes at 0.5, 0.2, 0.1, 0.05, 0 ns | stop 0.5 ns before the photon | code at 2 ns after them | wrong unflagged codes |
-|---|---|---|---|---|---|
-| tt | 153 | 17, 8, 4, 3, 2 | overflow | 62 | 0 |
-| ss_cold | 109 | 13, 7, 4, 3, 3 | overflow | 45 | 0 |
-| ss_hot | 110 | 13, 7, 6, 3, 3 | overflow | 46 | 0 |
-| ff_hot | 191 | 20, 9, 6, 2, 2 | overflow | 77 | 0 |
+| corner | code at 5 ns | codes at 0.5, 0.2, 0.1, 0.05, 0 ns | stop 0.5 ns before the photon | shortest interval converted (ps), its code | code at 2 ns | codes above a longer interval's | largest distance from the line (LSB) | wrong unflagged codes |
+|---|---|---|---|---|---|---|---|---|
+| tt | 156 | 20, 10, 8, overflow, overflow | overflow | 60, 6 | 65 | 0 | 0.63 | 0 |
+| ss_cold | 112 | 16, 9, 7, 7, overflow | overflow | 28, 6 | 48 | 0 | 0.77 | 0 |
+| ss_hot | 113 | 17, 10, 8, 7, overflow | overflow | 10, 6 | 49 | 0 | 0.67 | 0 |
+| ff_hot | 193 | 23, 11, 7, overflow, overflow | overflow | 62, 6 | 80 | 0 | 1.45 | 0 |
 
-At every corner every interval tried converts within 2 LSB of the references' line, down to 0 ns
-(0.04 ns between the sources' mid-points), because the stop path through engen is longer than the
-start path, so the shortest interval that converts lies below the shortest one tried. The stop
-0.5 ns before the photon is missed and gives an overflow-flagged code at every corner, and the
-second reference converts normally, so the channel does not hang (make short,
-signoff sim of bench short, schematic).
+engen decides the stop against go with a mutual exclusion pair and holds the ring from the stop
+edge until the pair has decided (design notes, A stop that met go froze late). A stop that meets go
+is therefore either caught with a code on the line or missed and flagged as an overflow. At every
+corner the stepped stops give codes that fall by one or two steps to 6 at the last interval
+caught, and every stop 2 ps earlier is missed. The shortest interval that converts lies between
+10 and 62 ps, and the stop 0.5 ns before the photon gives an overflow-flagged code at every corner
+(signoff sim of bench short at each corner, schematic).
 
 ## Sign-off
 
