@@ -162,12 +162,12 @@ LSB of that corner (make vex, signoff sim of bench conversion, schematic).
 
 | corner | LSB (ps) | codes at 2 ns, VEX 0.8, 1.2, 1.5 V | codes at 5 ns | offset at 0.8 V | offset at 1.5 V |
 |---|---|---|---|---|---|
-| tt | 33.0 | 57, 62, 63 | 148, 153, 155 | -5 LSB (-165 ps) | +1 and +2 LSB (about +49 ps) |
-| ss_cold | 46.9 | 39, 45, 46 | 102, 109, 110 | -6 and -7 LSB (about -305 ps) | +1 LSB (+47 ps) |
-| ss_hot | 46.9 | 41, 46, 47 | 105, 110, 111 | -5 LSB (-234 ps) | +1 LSB (+47 ps) |
-| ff_hot | 26.5 | 73, 78, 79 | 186, 191, 192 | -5 LSB (-133 ps) | +1 LSB (+27 ps) |
+| tt | 33.0 | 60, 66, 68 | 151, 157, 159 | -6 LSB (-198 ps) | +2 LSB (+66 ps) |
+| ss_cold | 46.9 | 42, 49, 50 | 106, 113, 114 | -7 LSB (-328 ps) | +1 LSB (+47 ps) |
+| ss_hot | 46.9 | 45, 50, 51 | 110, 114, 116 | -5 and -4 LSB (about -211 ps) | +1 and +2 LSB (about +70 ps) |
+| ff_hot | 26.3 | 76, 81, 82 | 190, 195, 196 | -5 LSB (-132 ps) | +1 LSB (+26 ps) |
 
-At VEX = 0.8 V the anode takes longer to reach the trip, so a conversion reads 5 to 7 LSB low,
+At VEX = 0.8 V the anode takes longer to reach the trip, so a conversion reads 4 to 7 LSB low,
 and at 1.5 V it reads one or two LSB high. The offset is a constant of the channel at one VEX and
 temperature and leaves the LSB unchanged.
 
