@@ -24,7 +24,7 @@ $(COSIM): $(RTL) benches/lipari_ctrl_cosim.sv
 layout:
 	$(PYTHON_EXE) layout/lipari_core.py
 	mkdir -p build/lvs
-	for cell in lipari_core lipari_ring lipari_arb; do \
+	for cell in lipari_core lipari_ring lipari_arb lipari_cbuf; do \
 	  grep -v '^C' spice/$$cell.spice > build/lvs/$$cell.spice; \
 	done
 

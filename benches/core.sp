@@ -5,7 +5,8 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * control sources with 100 ps edges, set for read B after reset and a free run
-* (the sixteen conversions are written into the same sources after the first run)
+* (the sixteen conversions, the freeze and the float case are written into the same sources
+* after the first run)
 Vrst rst_src 0 pwl(0 {vdd} 0.1n {vdd} 0.2n 0)
 Vrun run_src 0 pwl(0 0 2.1n 0 2.2n {vdd})
 Vkeep keep_src 0 pwl(0 {vdd} 1n {vdd})
@@ -44,11 +45,41 @@ Xle eoc vss vss vdd vdd oe sky130_fd_sc_hd__buf_1
 Xc0 cp0 vss vss vdd vdd q0 sky130_fd_sc_hd__inv_2
 Xc8 cp8 vss vss vdd vdd q8 sky130_fd_sc_hd__inv_2
 
+* mismatch switch, read in the control block
+.csparam mismatch_draw = {MC_MM_SWITCH}
+
+* a lone counter buffer on a slow ramp, for its static trip
+* the extracted core comes without the buffer's subcircuit, so it is read in here; where the
+* schematic has it already, ngspice keeps the first copy
+.include $ROOT/spice/lipari_cbuf.spice
+Vtrip trip_src 0 pwl(0 0 1n 0)
+Rtrip trip_src trip_in 1k
+Xtrip trip_in trip_out vdd vss lipari_cbuf
+Xtl trip_out vss vss vdd vdd trip_q sky130_fd_sc_hd__inv_2
+
+* schematic or extracted core, from the configuration
+.csparam drawn_view = {core_drawn}
+
 .control
 set num_threads=1
-save eoc d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 xcore.p0 xcore.p1 xcore.p2 xcore.p3 xcore.p4 xcore.p5 xcore.p6 xcore.p7 xcore.p8 xcore.p9 xcore.p10 xcore.p11 xcore.p12 xcore.p13 xcore.p14 xcore.p15
+
+* gating lines inside the core, named as the schematic or the extraction names them
+let drawn = drawn_view
+if drawn > 0.5
+  set run_n = xcore.xring_run_n
+  set run_p = xcore.xring_run_p
+else
+  set run_n = xcore.xring.run_n
+  set run_p = xcore.xring.run_p
+end
+save eoc d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 cp0 cp8 trip_in trip_out
++ $run_n $run_p xcore.p0 xcore.p1 xcore.p2 xcore.p3 xcore.p4 xcore.p5 xcore.p6 xcore.p7 xcore.p8 xcore.p9 xcore.p10 xcore.p11 xcore.p12 xcore.p13 xcore.p14 xcore.p15
 let vd = @vdd[dc]
 set vd_v = $&vd
+* the float case runs on the nominal draw of the schematic at the highest supply (ff_hot),
+* where the frozen nodes drift fastest
+let nominal = (mismatch_draw lt 0.5) * (vd gt 1.9) * (drawn lt 0.5)
+set nominal_v = $&nominal
 
 * free-running period, and read B straight after reset (f = 0)
 * a 5 ps step, because 50 ps steps put the pair crossings 20 ps off and tau 4% long
@@ -240,10 +271,154 @@ repeat 16
 end
 
 let core_tau_ps = tau * 1e12
-let core_order_errors = order_errors
-let core_readb_errors = readb_errors
+set tau_ps_v = $&core_tau_ps
+set order_v = $&order_errors
+set readb_v = $&readb_errors
+
+if $nominal_v > 0
+  * the same free run frozen at 8 ns: p0's second rising crossing after run, and the freeze
+  * as the gating lines give it at the stages
+  let vd = $vd_v
+  alter @vrst[pwl] = [ 0 $&vd 0.1e-9 $&vd 0.2e-9 0 ]
+  alter @vrun[pwl] = [ 0 0 2.1e-9 0 2.2e-9 $&vd 8e-9 $&vd 8.1e-9 0 ]
+  alter @vkeep[pwl] = [ 0 $&vd 8e-9 $&vd 8.1e-9 0 ]
+  alter @vstb[pwl] = [ 0 0 0.2e-9 0 0.3e-9 $&vd 1.9e-9 $&vd 2e-9 0 ]
+  alter @vmask[pwl] = [ 0 $&vd 1.9e-9 $&vd 2e-9 0 ]
+  tran 5p 8.4n 0 5p
+  let vh = vd / 2
+  let t_p0 = 0
+  let t_rn = 0
+  let t_rp = 0
+  meas tran t_p0 when v(xcore.p0)=$&vh rise=2
+  meas tran t_rn when v($run_n)=$&vh rise=1 td=8n
+  meas tran t_rp when v($run_p)=$&vh fall=1 td=8n
+  let p0_rel = t_p0 - 2.1e-9
+  set p0_rel_v = $&p0_rel
+  let freeze_delay = (t_rn + t_rp) / 2 - 8e-9
+  set freeze_v = $&freeze_delay
+  let freeze_found = (t_p0 gt 2.1e-9) * (t_rn gt 8e-9) * (t_rp gt 8e-9)
+  set freeze_found_v = $&freeze_found
+
+  * float: the ring frozen on p0's rising edge and left with its keepers off for 25 ns before
+  * the hold, as ctrl leaves it between read A and the hold, the stop stepped by 3 ps across
+  * the time at which p0 reaches the counter buffer's trip, which the lone buffer gives from
+  * its input ramp over the whole run. Stage 0 is then in mid-edge, so p8 falls through the
+  * trip of its own buffer at the same time.
+  let vd = $vd_v
+  let p0_rel = $p0_rel_v
+  let freeze_delay = $freeze_v
+  let t = 0
+  let k = 0
+  set rst = ( 0 $&vd )
+  set run = ( 0 0 )
+  set keep = ( 0 $&vd )
+  set stb = ( 0 0 )
+  set mask = ( 0 0 )
+  repeat 14
+    let t1 = t + 0.1e-9
+    let t2 = t + 1.1e-9
+    let t3 = t + 1.2e-9
+    let t4 = t3 + 0.5e-9
+    let t5 = t4 + 0.1e-9
+    let ts = t4 + p0_rel - freeze_delay + (k - 4) * 3e-12
+    let ts1 = ts + 0.1e-9
+    let ta0 = ts + 0.2e-9
+    let ta1 = ta0 + 0.1e-9
+    let th0 = ta0 + 25e-9
+    let th1 = th0 + 0.1e-9
+    let tr0 = th0 + 1e-9
+    let tr1 = tr0 + 0.1e-9
+    if k > 0
+      set rst = ( $rst $&t 0 $&t1 $&vd )
+    end
+    set rst = ( $rst $&t2 $&vd $&t3 0 )
+    set stb = ( $stb $&ta0 0 $&ta1 $&vd $&tr0 $&vd $&tr1 0 )
+    set run = ( $run $&t4 0 $&t5 $&vd $&ts $&vd $&ts1 0 )
+    set keep = ( $keep $&ts $&vd $&ts1 0 $&th0 0 $&th1 $&vd )
+    let t = th0 + 1.5e-9
+    let k = k + 1
+  end
+  alter @vrst[pwl] = [ $rst ]
+  alter @vrun[pwl] = [ $run ]
+  alter @vkeep[pwl] = [ $keep ]
+  alter @vstb[pwl] = [ $stb ]
+  alter @vmask[pwl] = [ $mask ]
+  let t_end = t
+  alter @vtrip[pwl] = [ 0 0 $&t_end $&vd ]
+  tran 20p $&t_end 0 200p
+
+  * a float moves a counter clock when, 1 ns after the freeze and until the hold, cp0 or cp8
+  * swings by a quarter of the supply or ends between the rails, or when either gives a runt
+  * in that first nanosecond (a swing of a quarter supply past its states at the freeze and
+  * 1 ns later that does not reach the rail)
+  let vd = $vd_v
+  let vh = vd / 2
+  let p0_rel = $p0_rel_v
+  let freeze_delay = $freeze_v
+  let t_trip = -1
+  let trip = 0
+  meas tran t_trip when v(trip_out)=$&vh rise=1
+  meas tran trip find v(trip_in) at=$&t_trip
+  let float_clocks = 0
+  let float_cases = 0
+  let missing = (t_trip lt 0) + ($freeze_found_v lt 1)
+  let t = 0
+  let k = 0
+  repeat 14
+    let t4 = t + 1.7e-9
+    let ts = t4 + p0_rel - freeze_delay + (k - 4) * 3e-12
+    let th0 = ts + 25.2e-9
+    let t = th0 + 1.5e-9
+    let k = k + 1
+
+    let t_frz = -1
+    meas tran t_frz when v($run_p)=$&vh fall=1 td=$&ts
+    let missing = missing + (t_frz lt ts)
+    let t_w = t_frz + 1e-9
+    meas tran p0_frozen find v(xcore.p0) at=$&t_w
+    meas tran p8_frozen find v(xcore.p8) at=$&t_w
+    meas tran p0_end find v(xcore.p0) at=$&th0
+    meas tran p8_end find v(xcore.p8) at=$&th0
+    let moved = 0
+    foreach line cp0 cp8
+      meas tran c_freeze find v($line) at=$&t_frz
+      meas tran c_start find v($line) at=$&t_w
+      meas tran c_peak max v($line) from=$&t_frz to=$&t_w
+      meas tran c_dip min v($line) from=$&t_frz to=$&t_w
+      meas tran c_end find v($line) at=$&th0
+      meas tran c_hi max v($line) from=$&t_w to=$&th0
+      meas tran c_lo min v($line) from=$&t_w to=$&th0
+      let moved = moved + ((c_hi - c_lo) gt vd / 4)
+      let moved = moved + (c_end gt 0.1 * vd) * (c_end lt 0.9 * vd)
+      let upper = (c_freeze gt c_start) * c_freeze + (c_freeze le c_start) * c_start
+      let lower = (c_freeze lt c_start) * c_freeze + (c_freeze ge c_start) * c_start
+      let moved = moved + ((c_peak - upper) gt vd / 4) * (c_peak lt 0.9 * vd)
+      let moved = moved + ((lower - c_dip) gt vd / 4) * (c_dip gt 0.1 * vd)
+      echo "float stop $&ts $line $&c_start to $&c_end, range $&c_lo to $&c_hi"
+    end
+    let float_clocks = float_clocks + (moved gt 0)
+    let float_cases = float_cases + (p0_frozen lt trip) * (p0_frozen gt trip - 0.14)
+    echo "float stop $&ts p0 frozen $&p0_frozen end $&p0_end p8 frozen $&p8_frozen end $&p8_end moved $&moved"
+  end
+  echo "float: counter buffer trip $&trip V"
+  if missing > 0
+    echo "core: $&missing float crossings not found"
+    let float_clocks = 99
+  end
+  set clocks_v = $&float_clocks
+  set cases_v = $&float_cases
+end
+
+let core_tau_ps = $tau_ps_v
+let core_order_errors = $order_v
+let core_readb_errors = $readb_v
 let core_stage_max_ps = $smax_v
 let core_stage_min_ps = $smin_v
 print core_tau_ps core_order_errors core_readb_errors core_stage_max_ps core_stage_min_ps
+if $nominal_v > 0
+  let core_float_clocks = $clocks_v
+  let core_float_cases = $cases_v
+  print core_float_clocks core_float_cases
+end
 .endc
 .end

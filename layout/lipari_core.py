@@ -1032,7 +1032,7 @@ def build_top(layout, top, built, cells, placements, ports):
 
 
 def build_core():
-    subckts = read_subckts("lipari_ring.spice", "lipari_arb.spice", "lipari_core.spice")
+    subckts = read_subckts("lipari_ring.spice", "lipari_arb.spice", "lipari_cbuf.spice", "lipari_core.spice")
     cells, placements = flatten(subckts, "lipari_core")
     layout = db.Layout()
     layout.dbu = 0.001

@@ -128,6 +128,12 @@ def merge_records(records):
     return merged
 
 
+def after_step(code):
+    """True for a code at or just past 32 m + 1, false for one just under it. The fine part
+    alone decides, so that a count one period out does not move the point."""
+    return (code - 1) % 32 < 16
+
+
 def codes_between(record, start_ps, end_ps):
     """Direct codes reported after start_ps and no later than end_ps."""
     return [c for c in record.codes if not c.tm and start_ps < c.time_ps <= end_ps]

@@ -7,7 +7,7 @@ The log defaults to $SIGNOFF_DIR/run.log.
 import os
 import sys
 
-from .codes import (MeasurementError, codes_between, fit_error_lsb, line_fit, lsb_ps,
+from .codes import (MeasurementError, after_step, codes_between, fit_error_lsb, line_fit, lsb_ps,
                     match_codes, monotonic, parse_log, single_wavefront, wake_up_ns,
                     window_error_pct)
 
@@ -142,6 +142,47 @@ def short_figures(record, tolerance_lsb=2):
             "short_min_ns": shortest / 1000.0}
 
 
+def float_figures(record, tolerance_lsb=2):
+    """First conversions after reset frozen about stage 0's edge, each followed by ctrl's
+    float, against the line of the reference conversions. Each stepped stop must give one
+    code; an unflagged code more than tolerance_lsb from the line is wrong. The stops must
+    fall on both sides of the step to 32 m + 1, or the edge was not looked at."""
+    events = sorted(record.conversions, key=lambda c: c.photon_ps)
+    ends = [c.photon_ps for c in events[1:]] + [float("inf")]
+    refs = [(conv, codes_between(record, conv.stop_ps, end)) for conv, end in zip(events, ends)
+            if conv.kind == "ref"]
+    if len({round(conv.interval_ps) for conv, _ in refs}) < 2 or any(
+            len(codes) != 1 or codes[0].overflow or codes[0].error for _, codes in refs):
+        raise MeasurementError("the float record needs clean reference conversions at two or more intervals")
+    a, b = line_fit([conv.interval_ps for conv, _ in refs], [codes[0].value for _, codes in refs])
+
+    wrong = flagged = 0
+    far = 0.0
+    sides = set()
+    steps = 0
+    for conv, end in zip(events, ends):
+        if conv.kind != "step":
+            continue
+        steps += 1
+        codes = codes_between(record, conv.stop_ps, end)
+        if len(codes) != 1:
+            raise MeasurementError(f"the stop at {conv.stop_ps:.0f} ps gave {len(codes)} codes, not one")
+        code = codes[0]
+        if code.overflow or code.error:
+            flagged += 1
+            continue
+        distance = abs(code.value - (a + b * conv.interval_ps))
+        far = max(far, distance)
+        wrong += distance > tolerance_lsb
+        sides.add(after_step(code.value))
+    if not steps:
+        raise MeasurementError("no stepped conversion in the float record")
+    if sides != {False, True}:
+        raise MeasurementError("the stepped stops do not fall on both sides of the step to 32 m + 1")
+    return {"float_wrong": wrong, "float_far_lsb": far, "float_flagged": flagged,
+            "float_lsb_ps": 1.0 / b}
+
+
 # reported when no tried delay wakes the channel, so that the row fails
 NO_WAKE_NS = 99.0
 
@@ -204,7 +245,7 @@ def energy_figures(record):
 
 
 BENCHES = {"conv": conv_figures, "conversion": lin_figures, "edge": edge_figures,
-           "energy": energy_figures, "lin": lin_figures, "short": short_figures,
+           "energy": energy_figures, "float": float_figures, "lin": lin_figures, "short": short_figures,
            "startup": startup_figures, "steps": steps_figures, "wake": wake_figures}
 
 

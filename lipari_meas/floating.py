@@ -1,0 +1,146 @@
+"""Command bench: first conversions after reset frozen with stage 0 in mid-edge, each followed
+by ctrl's float before the count is taken.
+
+usage: python3 -m lipari_meas.floating DECK
+The deck holds up to ten conversions, each the first after a reset, their stops stepped from a
+shift, and two reference conversions. A probe run of six stops 10 ps apart finds where the code
+steps from 32 m to 32 m + 1, where the freeze catches p0 and p8 in mid-edge. The stop drive
+moves that point, so it is found at each corner. Two runs side by side then step the stop by
+1 ps over the 20 ps about it, and their record is judged against the references' line.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import post
+from .codes import MeasurementError, after_step, codes_between, merge_records, parse_log
+from .together import assemble, run_side_by_side
+
+PROBE_STEP_PS = 10.0
+PROBE_STOPS = 6
+MAX_PROBES = 3
+FINE_STEP_PS = 1.0
+FINE_STOPS = 10
+# the references of the two stepped runs, so that the line has four intervals
+REFS = (("2n", "9n"), ("3.5n", "7n"))
+
+
+def stepped_codes(record):
+    """(shift, code) of each stepped conversion that gave one unflagged code, in the order of
+    the stops."""
+    events = sorted(record.conversions, key=lambda c: c.photon_ps)
+    ends = [c.photon_ps for c in events[1:]] + [float("inf")]
+    found = []
+    for conv, end in zip(events, ends):
+        if conv.kind != "step":
+            continue
+        codes = [c for c in codes_between(record, conv.stop_ps, end) if not c.overflow and not c.error]
+        if len(codes) == 1:
+            found.append((conv.interval_ps, codes[0].value))
+    return found
+
+
+def reference_lsb(record):
+    """The LSB from the two reference conversions of one run."""
+    events = sorted(record.conversions, key=lambda c: c.photon_ps)
+    ends = [c.photon_ps for c in events[1:]] + [float("inf")]
+    points = []
+    for conv, end in zip(events, ends):
+        if conv.kind == "ref":
+            codes = codes_between(record, conv.stop_ps, end)
+            if len(codes) != 1 or codes[0].overflow or codes[0].error:
+                raise MeasurementError("a reference conversion gave no single clean code")
+            points.append((conv.interval_ps, codes[0].value))
+    if len(points) != 2 or points[0][1] == points[1][1]:
+        raise MeasurementError(f"the references do not give an LSB: {points}")
+    (x1, y1), (x2, y2) = points
+    return (x2 - x1) / (y2 - y1)
+
+
+def locate(points, lsb_ps):
+    """From (interval, code) points of one probe, the interval of the step to 32 m + 1, and
+    whether the points hold it (codes on both sides). Where they don't, the estimate comes
+    from the fine part of the nearest code and the LSB."""
+    if len(points) < 2:
+        raise MeasurementError(f"the probe gave {len(points)} clean stepped codes")
+    points = sorted(points)
+    before = [x for x, code in points if not after_step(code)]
+    after = [x for x, code in points if after_step(code)]
+    if before and after:
+        return 0.5 * (max(before) + min(after)), True
+    if after:
+        x, code = points[0]
+        return x - ((code - 1) % 32 + 0.5) * lsb_ps, False
+    x, code = points[-1]
+    return x + (32 - (code - 1) % 32 - 0.5) * lsb_ps, False
+
+
+class Runner:
+    def __init__(self, deck, root, header, netlist, folder):
+        self.deck, self.root, self.header, self.netlist = deck, root, header, netlist
+        self.folder = Path(folder)
+
+    def probe(self, index, shift_ps):
+        where = self.folder / f"probe{index}"
+        where.mkdir(parents=True, exist_ok=True)
+        values = {"count": str(PROBE_STOPS), "shift": f"{shift_ps:.3f}p",
+                  "step": f"{PROBE_STEP_PS:g}p", "ref1": REFS[0][0], "ref2": REFS[0][1]}
+        (where / "run.sp").write_text(assemble(self.deck, self.root, self.header, self.netlist, values))
+        with open(where / "run.log", "w") as log:
+            code = subprocess.call(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        text = (where / "run.log").read_text(errors="replace")
+        if code != 0 or re.search(r"(?m)^\s*Error\b", text):
+            raise MeasurementError(f"simulation failed: {where / 'run.log'}")
+        return parse_log(text)
+
+    def search(self):
+        """Shift of the deck's stops (from its guess) at which the code steps to 32 m + 1."""
+        shift = -0.5 * PROBE_STEP_PS * (PROBE_STOPS - 1)
+        for index in range(1, MAX_PROBES + 1):
+            record = self.probe(index, shift)
+            points = stepped_codes(record)
+            for x, code in points:
+                print(f"float probe {index}: interval {x:.1f} ps, code {code}", flush=True)
+            # the deck's first stop, as measured, against the shift that placed it
+            first = min(c.interval_ps for c in record.conversions if c.kind == "step")
+            point, held = locate(points, reference_lsb(record))
+            if held:
+                return shift + point - first
+            shift = shift + point - first - 0.5 * PROBE_STEP_PS * (PROBE_STOPS - 1)
+        raise MeasurementError(f"{MAX_PROBES} probes did not hold the step to 32 m + 1")
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    try:
+        env = {key: os.environ[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
+    except KeyError as exc:
+        print(f"lipari_meas: float: {exc.args[0]} is not set", file=sys.stderr)
+        return 2
+    root = Path.cwd()
+    runner = Runner(argv[1], root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"])
+    try:
+        center = runner.search()
+        print(f"float probe: step to 32 m + 1 at shift {center:.2f} ps", flush=True)
+        starts = (center - 0.5 * FINE_STEP_PS * (2 * FINE_STOPS - 1), center + 0.5 * FINE_STEP_PS)
+        specs = [f"{argv[1]}:count={FINE_STOPS},shift={start:.3f}p,step={FINE_STEP_PS:g}p,"
+                 f"ref1={refs[0]},ref2={refs[1]}"
+                 for start, refs in zip(starts, REFS)]
+        texts = run_side_by_side(specs, root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                 env["SIGNOFF_DIR"])
+        record = merge_records([parse_log(text) for text in texts])
+    except (OSError, MeasurementError) as exc:
+        print(f"lipari_meas: float: {exc}", file=sys.stderr)
+        return 1
+    print(f"float_center_ps = {center:.6g}")
+    return post.report("float", record)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

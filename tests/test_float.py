@@ -1,0 +1,104 @@
+import pytest
+
+from lipari_meas import floating, post
+from lipari_meas.codes import MeasurementError, after_step, parse_log
+
+SLOT_PS = 380000.0
+
+
+def float_log(conversions):
+    """conversions: (kind, interval_ps, code or None, flagged). One slot each, the photon
+    200 ns into it and the code 100 ns after the stop."""
+    lines = []
+    for index, (kind, interval, code, flagged) in enumerate(conversions):
+        photon = index * SLOT_PS + 200010.0
+        stop = photon + interval
+        lines.append(f"lipari_conv {kind} {photon} {stop} {interval}")
+        if code is not None:
+            lines.append(f"lipari_code {stop + 100000.0:.0f} {code // 32} {code % 32} {int(flagged)} 0 0")
+    return "\n".join(lines) + "\n"
+
+
+# references on the line code = -0.857 + interval / 26.02 ps (ff_hot-like)
+REFS = [("ref", 2000.0, 76, False), ("ref", 9000.0, 345, False)]
+
+
+def test_after_step_uses_the_fine_part():
+    assert after_step(193) and after_step(194) and after_step(225)
+    assert not after_step(192) and not after_step(191) and not after_step(224)
+    assert not after_step(0) and after_step(1)
+
+
+def test_clean_edge_has_no_wrong_code():
+    steps = [("step", 5030.0, 192, False), ("step", 5040.0, 193, False), ("step", 5050.0, 193, False)]
+    figures = post.float_figures(parse_log(float_log(steps + REFS)))
+    assert figures["float_wrong"] == 0
+    assert figures["float_flagged"] == 0
+    assert figures["float_far_lsb"] < 1.0
+    assert figures["float_lsb_ps"] == pytest.approx(7000.0 / 269.0)
+
+
+def test_a_period_high_is_wrong_and_far():
+    steps = [("step", 5030.0, 192, False), ("step", 5040.0, 225, False), ("step", 5050.0, 193, False)]
+    figures = post.float_figures(parse_log(float_log(steps + REFS)))
+    assert figures["float_wrong"] == 1
+    assert figures["float_far_lsb"] == pytest.approx(225 - (76 + 269 * 3040 / 7000), abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(225, 161), (161, 225)])
+def test_far_is_the_worst_in_either_order(order):
+    steps = [("step", 5030.0, 192, False), ("step", 5040.0, order[0], False),
+             ("step", 5045.0, order[1], False), ("step", 5050.0, 193, False)]
+    figures = post.float_figures(parse_log(float_log(steps + REFS)))
+    assert figures["float_wrong"] == 2
+    line = 76 + 269 * 3040 / 7000
+    assert figures["float_far_lsb"] == pytest.approx(225 - line, abs=0.2)
+
+
+def test_a_flagged_code_is_counted_apart():
+    steps = [("step", 5030.0, 192, False), ("step", 5040.0, 1023 * 32 + 31, True),
+             ("step", 5050.0, 193, False)]
+    figures = post.float_figures(parse_log(float_log(steps + REFS)))
+    assert figures["float_flagged"] == 1
+    assert figures["float_wrong"] == 0
+
+
+@pytest.mark.parametrize("conversions", [
+    # every stop on one side of the step
+    [("step", 5030.0, 192, False), ("step", 5035.0, 191, False)] + REFS,
+    # one reference only
+    [("step", 5030.0, 192, False), ("step", 5050.0, 193, False), REFS[0]],
+    # a stop without a code
+    [("step", 5030.0, 192, False), ("step", 5040.0, None, False), ("step", 5050.0, 193, False)] + REFS,
+    # no stepped stop
+    REFS,
+])
+def test_a_record_that_cannot_be_judged_fails(conversions):
+    with pytest.raises(MeasurementError):
+        post.float_figures(parse_log(float_log(conversions)))
+
+
+def test_locate_inside_and_outside_the_probe():
+    inside = [(5040.0, 193), (5020.0, 192), (5030.0, 192), (5050.0, 194)]
+    assert floating.locate(inside, 26.0) == (pytest.approx(5035.0), True)
+    # every code past the step: it lies earlier by the fine part and half an LSB
+    point, held = floating.locate([(5050.0, 196), (5040.0, 195)], 26.0)
+    assert not held and point == pytest.approx(5040.0 - 2.5 * 26.0)
+    # every code under it: later, by the codes still to go
+    point, held = floating.locate([(5000.0, 189), (5010.0, 190)], 26.0)
+    assert not held and point == pytest.approx(5010.0 + 2.5 * 26.0)
+    with pytest.raises(MeasurementError):
+        floating.locate([(5000.0, 189)], 26.0)
+
+
+def test_reference_lsb_known_answer_and_failures():
+    assert floating.reference_lsb(parse_log(float_log(REFS))) == pytest.approx(7000.0 / 269.0)
+    with pytest.raises(MeasurementError):
+        floating.reference_lsb(parse_log(float_log([REFS[0]])))
+    with pytest.raises(MeasurementError):
+        floating.reference_lsb(parse_log(float_log([REFS[0], ("ref", 9000.0, 345, True)])))
+
+
+def test_garbled_code_line_fails():
+    with pytest.raises(MeasurementError):
+        parse_log(float_log(REFS) + "lipari_code 1 2 3\n")
