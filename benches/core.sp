@@ -54,7 +54,7 @@ Xc8 cp8 vss vss vdd vdd q8 sky130_fd_sc_hd__inv_2
 .include $ROOT/spice/lipari_cbuf.spice
 Vtrip trip_src 0 pwl(0 0 1n 0)
 Rtrip trip_src trip_in 1k
-Xtrip trip_in trip_out vdd vss lipari_cbuf
+Xtrip trip_in trip_out vss vdd vss lipari_cbuf
 Xtl trip_out vss vss vdd vdd trip_q sky130_fd_sc_hd__inv_2
 
 * schematic or extracted core, from the configuration

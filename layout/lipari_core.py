@@ -66,7 +66,7 @@ FRONT = {
 LANE = {
     "lipari_arb_back": ["xa", "xb", "tn", "ya", "yb", "tp"],
     "lipari_arb_dummy_back": ["xa", "xb", "tn", "ya", "yb", "tp"],
-    "lipari_cbuf_back": ["x1"],
+    "lipari_cbuf_back": ["n1"],
 }
 
 # ports that face the strip, found from the placements

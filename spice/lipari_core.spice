@@ -25,8 +25,8 @@ Cw14 p14 vss 3f
 Cw15 p15 vss 3f
 
 * counter buffers
-Xcb0 p0 cp0 vdd vss lipari_cbuf
-Xcb8 p8 cp8 vdd vss lipari_cbuf
+Xcb0 p0 cp0 strobe vdd vss lipari_cbuf
+Xcb8 p8 cp8 strobe vdd vss lipari_cbuf
 * their load on the other phases
 Xcl1 p1 vdd vss lipari_cbuf_load
 Xcl2 p2 vdd vss lipari_cbuf_load

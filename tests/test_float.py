@@ -102,3 +102,29 @@ def test_reference_lsb_known_answer_and_failures():
 def test_garbled_code_line_fails():
     with pytest.raises(MeasurementError):
         parse_log(float_log(REFS) + "lipari_code 1 2 3\n")
+
+
+class FakeRunner(floating.Runner):
+    """A channel whose code is floor((interval - offset) / lsb) + 1, its deck's first stop at
+    base + shift."""
+
+    def __init__(self, base_ps, offset_ps, lsb_ps):
+        self.base, self.offset, self.lsb, self.shifts = base_ps, offset_ps, lsb_ps, []
+
+    def code(self, interval):
+        return int((interval - self.offset) // self.lsb) + 1
+
+    def probe(self, index, shift_ps):
+        self.shifts.append(shift_ps)
+        steps = [self.base + shift_ps + k * floating.PROBE_STEP_PS for k in range(floating.PROBE_STOPS)]
+        conversions = [("step", x, self.code(x), False) for x in steps]
+        conversions += [("ref", x, self.code(x), False) for x in (2000.0, 9000.0)]
+        return parse_log(float_log(conversions))
+
+
+@pytest.mark.parametrize("base", [4140.0, 4200.0, 4260.0, 4300.0])
+def test_search_finds_the_step_from_either_side(base):
+    # the step to 97 = 3 * 32 + 1 lies at offset + 96 lsb = 4212.8 ps
+    runner = FakeRunner(base, 4212.8 - 96 * 46.4, 46.4)
+    shift = runner.search()
+    assert base + shift == pytest.approx(4212.8, abs=0.5 * floating.PROBE_STEP_PS)
