@@ -157,9 +157,9 @@ back cell's rows, followed by the release stage, the latch and the outputs.
      - xa, xb, tn, ya, yb, tp
      - 18.4 by 12.4
    * - lipari_cbuf_back
-     - counter buffer less its input pair
+     - counter buffer less its input pair: transmission gate, latch from strobe, Schmitt trigger and output
      - 2
-     - x1
+     - n1
      - 7.8 by 6.8
    * - lipari_ring_drive
      - run, keep and reset drivers of the ring

@@ -692,29 +692,35 @@ Line resistance (hand estimate)
 
 Counter buffers during the float
    Between read A and the hold the ring floats with its keepers off for 20 to 30 ns, and the
-   frozen nodes drift. A p0 frozen just under the counter buffer's trip could then clock the ripple
-   counter while ctrl samples it. The counter buffer tried for it is a latch on its phase: its input
-   inverter is gated at the rails and a clocked feedback inverter from the Schmitt trigger's output
-   holds its input node while run and keep are both low. The latch closes through a NOR of run and
-   keep and a long-channel delay stage, about 0.19 ns after the gating lines cross at tt and
-   0.31 ns at ss_cold (a copy of the core bench with the latch's hold node saved). A phase frozen
-   well past the trip has been passed on by then, and one frozen near it is settled by the latch
-   one way or the other, with a full edge on the counter clock or none. The latch opens again when
-   keep rises for the hold, so the count follows the keepers' regeneration before cnt_rst. The
-   input devices on the phase are unchanged, so p0 and p8 carry the same gates as the dummy loads
-   on the other phases.
+   frozen nodes drift. Each counter buffer is therefore a latch on its phase while the arbiters
+   are strobed. engen raises strobe only while the ring is frozen, from read A through the
+   float to the hold, and again for read B, so strobe marks the float without a gate of its
+   own. Two minimum inverters take hold and its complement from strobe. The input inverter on
+   the phase has the same gates as the dummy loads on the other phases, and its output n1
+   reaches the Schmitt trigger's input x1 through a transmission gate that opens while hold is
+   low. While hold is high a clocked inverter from the Schmitt trigger's output holds x1, so a
+   phase frozen near the trip is settled one way or the other, with a full edge on the counter
+   clock or none, and its later drift moves only n1. The latch opens when arb_rst drops strobe
+   at the hold, so the count follows the keepers' regeneration before cnt_rst. strobe drives
+   the sixteen arbiters' strobe splits, so the four gates that the two buffers put on it do
+   not move its timing, and run and keep carry no gate of the buffers.
 
-   The core bench freezes p0 on its rising edge at ff_hot in fourteen stops 3 ps apart across the
-   buffer's static trip (taken from a lone buffer on a slow ramp), floats the ring for 25 ns and
-   checks that cp0 and cp8 do not move after the latch has closed and that no edge at the latch is
-   a runt. At ff_hot the lone buffer trips at 0.833 V. The fourteen stops froze p0 at 0.72 to 1.33 V, three
-   of them within 140 mV under the trip (row core_float_cases), and p0 rose by 18 to 32 mV during
-   the 25 ns of each float. cp0 and cp8 did not move in any float (row core_float_clocks is 0).
-   Stops that froze p0 at up to 1.08 V left cp0 low, and those at 1.14 V and above gave one full
-   rising edge on cp0 within 1 ns of the freeze. The count therefore changes within a few
-   picoseconds of stop time around p0's pair crossing, where ctrl takes the count sampled on p8
-   (signoff sim, bench core, ff_hot, schematic). The same case with an ungated buffer was not
-   run, so the bench does not show by itself that the drift would have clocked the counter.
+   The core bench freezes stage 0 on p0's rising edge at ff_hot in fourteen stops 3 ps apart
+   across the buffer's static trip (taken from a lone buffer on a slow ramp, 0.840 V),
+   floats the ring for 25 ns and counts a float stop as moving a counter clock when cp0 or cp8
+   gives a runt after the freeze, or swings by a quarter supply or ends between the rails from
+   1 ns after it. Stage 0 is then in mid-edge, so p8 falls through its own buffer's trip at the
+   same time. With the buffers latched the float stops froze p0 at 0.51 to 1.04 V, three of
+   them within 140 mV under the trip (row core_float_cases), and no float moved cp0 or cp8
+   (row core_float_clocks is 0), while the sixteen stepped stops read 13, 14, 15 and 16 in order
+   (whole CI run of this circuit, bench core, ff_hot, schematic).
+
+   The channel's float bench repeats this in the whole channel at ff_hot and ss_hot. A probe of
+   six stops 10 ps apart, each the first conversion after a reset, finds where the code steps
+   from 32 m to 32 m + 1, the freeze with stage 0 in mid-edge, because the stop drive moves it.
+   Two runs then step the stop by 1 ps over the 20 ps about that point, each conversion followed
+   by ctrl's own float before the count is taken, and the row float_count counts the unflagged
+   codes more than 2 LSB from the line of four reference conversions.
 
 Reset released after run
    With 40 fF on each reset line and the reset drivers at their earlier sizes (1.68 / 0.84 um),
@@ -1441,3 +1447,30 @@ Edge search ran for half an hour
    runs, of which the two whole runs took about 11.5 and each short round 3.5 to 4 (signoff sim,
    bench edge, tt, schematic). A first pair nearer the step, or shorter intervals after the edge
    conversion, would save one round or a few minutes of the whole runs.
+
+
+A frozen phase clocked the counter during the float
+   The counter buffer was a plain inverter and Schmitt trigger on its phase. In the float
+   case at ff_hot (core bench, buffer unlatched) two of the fourteen stops moved a counter
+   clock: with p0 frozen at 0.82 V cp0 rose during the float, and with p8 frozen at 0.80 V and
+   falling, p8 drifted to 0.84 V with the keepers off, the input inverter's output moved back
+   through the Schmitt trigger's thresholds and cp8 rose during the float, which toggles half.
+   ctrl takes q and half at the clock edge that raises hold, so near p0's edge it corrected
+   the count with a half that had moved, and the conversion read one ring period high (225
+   against 193 at ff_hot, in a channel run outside the project's benches, with the stop 5.000 ns
+   after the first photon after a reset). The
+   float bench of first conversions after reset, stepped by 1 ps through 4970.5 to 4989 ps at
+   ff_hot with the unlatched buffer, read 192 and 193 on the line at every stop (float_far_lsb
+   0.65): the drifting freeze lies between its steps, so only the core's float case shows the
+   fault (signoff sim, benches core and float, ff_hot, schematic).
+
+   The first latch tried took hold from NOR(run, keep) through a long-channel delay stage and
+   gated the input inverter at the rails. It held cp0 and cp8 through every float, but the core
+   then read 12, 14, then 15, 16, 15 at ff_hot (core_order 2). With the input inverter's output
+   passed through a transmission gate the codes were the same, and with that latch held open but
+   its gates still on run and keep they were the same again, while with the latch held open and
+   off run and keep the core read in order. The two gates that each buffer put on the core's run
+   and keep pins moved the freeze and the keepers' release enough to move the arbiters'
+   decisions. The latch is now taken from strobe, which is a strong line and high only while the
+   ring is frozen (signoff sim, bench core, ff_hot, schematic, each variant).
+

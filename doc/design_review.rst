@@ -236,8 +236,8 @@ Review of the third landing
 The third landing was run whole in CI, read as netlists and benches, and probed by private runs
 of the drawn core (free-running ring, schematic against extracted, one conversion at ff_hot with
 the frozen ring saved, the load of one phase split by extraction). D3, D4, D6 and D8 are fixed,
-and D9 for the edge bench only. D1, D2, D5, D7 and D10 are open, because their fixes depend on a
-drawn core whose service lines meet their budget.
+and D9 for the edge bench only. D5 is fixed by latched counter buffers. D1, D2, D7 and D10 are
+open, because their fixes depend on a drawn core whose service lines meet their budget.
 
 .. list-table::
    :header-rows: 1
@@ -302,11 +302,10 @@ drawn core whose service lines meet their budget.
        p0 frozen just under the counter buffer's trip can drift across it and clock the ripple
        counter while ctrl samples the count.
      - moderate
-     - Gate the counter buffers with run inside the core, or shorten the float.
-     - Open. A counter buffer that latches its input once run and keep are both low held cp0 and
-       cp8 through a 25 ns float at ff_hot in fourteen stops across its trip, three of them with
-       p0 within 140 mV under it, with the service lines at their budget (design notes, Core
-       service lines). With the lines as landed it is not in the design.
+     - Latch the counter buffers while the ring floats.
+     - Fixed. Each counter buffer latches x1 while strobe is high, through a transmission gate
+       from its input inverter, and puts no gate on run or keep. Rows core_float_clocks (ff_hot)
+       and float_count (ff_hot, ss_hot).
    * - D6
      - The arbiter offset search stopped at +-80 mV, so the printed 79.7 mV was the search bound,
        not a measurement.

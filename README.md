@@ -25,7 +25,7 @@ LSB with an ordinary clock.
 | engen | spice/lipari_engen.spice | run and keeper enables, arbiter strobe and mask, start latch, stop decided against the start |
 | ring | spice/lipari_ring.spice | eight gated pseudo-differential stages, sixteen phases, twisted loop, reset |
 | arb | spice/lipari_arb.spice | sixteen arbiters with complementary input pairs, single-transition end of conversion |
-| core | spice/lipari_core.spice, layout/lipari_core.py | ring, arbiters, dummy loads and the counter's input buffers, drawn by a klayout.db script |
+| core | spice/lipari_core.spice, spice/lipari_cbuf.spice, layout/lipari_core.py | ring, arbiters, dummy loads and the counter's input buffers (latched while the arbiters are strobed), drawn by a klayout.db script |
 | cnt | spice/lipari_cnt.spice | 10-bit ripple loop counter and the half-period bit |
 | tdc | spice/lipari_tdc.spice | the analog channel: qfe, engen, core and cnt with their wire loads |
 | ctrl | rtl/lipari_ctrl.sv | conversion control, code arithmetic and test-mode sequencer (SystemVerilog) |
@@ -38,48 +38,52 @@ Applications*, section 2.2. It is a bench part, not part of the macro.
 
 The channel's figures below are simulated on the schematic, with the kit's device models, junction
 areas and estimated wire loads. The drawn core is not yet used by the channel benches (see Drawn
-core), so no figure here is from an extracted layout. Each comes from the CI run of this
-revision (`.ci/run` on a clean clone, 8 cores, 2026-12-22), read from the bench logs of its
+core), so no figure here is from an extracted layout. Each comes from the CI run of revision
+a7139f2, whose circuits and benches this revision keeps (`.ci/run` on a clean clone, 8 cores,
+2026-12-23), read from the bench logs of its
 sign-off of signoff/lipari.toml under build/signoff/lipari/spec. The two arbiter mismatch rows
 come from `signoff sim signoff/lipari.toml arb --corner ss_cold --samples 10` of the same
 arbiter and bench. A range is the least and greatest value of the rows' runs at that corner.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| LSB (ps) | at most 60 | 32.9 | 46.8 | 46.5 | 26.5 | conv |
-| test-mode LSB against direct LSB (%) | at most 3 | 0.164 | 0.117 | 0.116 | 0.231 | conv (test-mode run) |
-| direct codes 1 to 9 ns from their line (LSB) | at most 2 | 0.4 | 0.4 | 0.0 | 0.4 | conv |
-| codes seen in order, stop stepped by a third of an LSB | at least 3 | 6 | 6 | 6 | 4 | steps |
+| LSB (ps) | at most 60 | 32.9 | 46.7 | 46.6 | 26.5 | conv |
+| test-mode LSB against direct LSB (%) | at most 3 | 0.206 | 0.352 | 0.406 | 0.396 | conv (test-mode run) |
+| direct codes 1 to 9 ns from their line (LSB) | at most 2 | 0.4 | 0.4 | 0.7 | 0.3 | conv |
+| codes seen in order, stop stepped by a third of an LSB | at least 3 | 6 | 6 | 6 | 6 | steps |
 | wake-up at VEX = 0.8 V, en source to the first valid conversion, earliest delay tried (ns) | at most 5 | 1.96 | 1.96 | 1.96 | 1.96 | wake |
 | en falling mid-conversion flagged, next code clean | at least 1 | 1 | 1 | 1 | 1 | wake |
 | first conversion after a supply ramp valid | at least 1 | 1 | 1 | 1 | 1 | startup |
-| ten intervals 1 to 20 ns from their line (LSB) | at most 2 | 0.411 |  |  |  | lin |
+| ten intervals 1 to 20 ns from their line (LSB) | at most 2 | 0.486 |  |  |  | lin |
 | codes rise with the interval | at least 1 | 1 |  |  |  | lin |
-| freeze at p0's edge, five codes from their line (LSB) | at most 2 | 0.508 |  |  |  | edge |
-| standby current, analog blocks and counter (uA) | at most 2 |  |  |  | 0.339 | standby |
-| energy of a 20 ns conversion (pJ) | at most 50 | 46.7 |  |  |  | energy |
+| freeze at p0's edge, five codes from their line (LSB) | at most 2 | 0.430 |  |  |  | edge |
+| standby current, analog blocks and counter (uA) | at most 2 |  |  |  | 0.340 | standby |
+| energy of a 20 ns conversion (pJ) | at most 50 | 48.1 |  |  |  | energy |
 | stage delay, one loaded stage (ps) | at most 120 | 65.0 | 92.6 | 92.1 | 52.3 | ringstage |
 | arbiter decision for 1 mV, sweep and pairs near either rail (ns) | at most 2 | 0.871 | 1.81 | 1.32 | 0.622 | arb |
 | wrong arbiter decisions | 0 | 0 | 0 | 0 | 0 | arb |
 | core alone, codes out of order | 0 | 0 | 0 | 0 | 0 | core |
 | core alone, read B errors | 0 | 0 | 0 | 0 | 0 | core |
+| core alone, stage 0 frozen across p0's trip, floats that move a counter clock | 0 |  |  |  | 0 | core |
+| core alone, float stops with p0 within 140 mV under the trip | at least 1 |  |  |  | 3 | core |
+| first conversions after reset stepped by 1 ps about stage 0's edge, unflagged codes more than 2 LSB from the line | 0 |  |  | FS | FF | float |
 | threshold trip (V) | at least 0.3 | 0.444 | 0.542 | 0.42 | 0.349 | qfe |
 | trip margin under VEX - 0.2 V (V) | at least 0 | 0.156 | 0.058 | 0.18 | 0.251 | qfe |
 | weak hold current (uA) | at most 10 | 2.27 | 2.08 | 1.38 | 2.29 | qfe |
 | second photon after the hold-off detected | at least 1 | 1 | 1 | 1 | 1 | qfe |
 | enable generation table errors | 0 | 0 | 0 | 0 | 0 | engen |
 | counter bits wrong | 0 | 0 | 0 | 0 | 0 | cnt |
-| core order errors, 10 mismatch samples | 0 |  | 0 to 1 |  |  | core |
+| core order errors, 10 mismatch samples | 0 |  | 0 |  |  | core |
 | core read B errors, 10 mismatch samples | 0 |  | 0 |  |  | core |
 | arbiter decision, 10 mismatch samples (ns) | at most 2 |  | 1.27 to 1.81 |  |  | arb |
 | arbiter input offset, 10 mismatch samples (mV) | at most 60 |  | 37.0 to 174.8 |  |  | arb |
 | LSB, stretch (ps) | at most 30 | 32.9 |  |  |  | conv |
 | single-shot precision at 20 ns, estimate from .noise (ps) | at most 15 | 1.99 |  |  |  | jitter |
 
-The LSB is 32.9 ps at tt and 46.8 and 46.5 ps at the slow corners, within the 60 ps limit, and
+The LSB is 32.9 ps at tt and 46.7 and 46.6 ps at the slow corners, within the 60 ps limit, and
 misses the 30 ps stretch goal at tt. The test-mode LSB agrees with the direct conversions within
-0.24%. The ten lin intervals give codes 32, 96, 160, 224, 288, 353, 417, 481, 545 and 609 from 1 to
-20 ns at tt. The energy row is met at 46.7 pJ on the schematic, and the 40 pJ budget is not reached.
+0.41%. The ten lin intervals give codes 36, 100, 164, 228, 292, 356, 421, 485, 549 and 613 from 1 to
+20 ns at tt. The energy row is met at 48.1 pJ on the schematic, and the 40 pJ budget is not reached.
 The precision is an estimate from .noise of one stage, flagged as such, because ngspice's devices
 are silent in a transient.
 
@@ -98,15 +102,15 @@ block, and the bench's channel joins each to vdd through a zero-volt meter.
 | energy of a 20 ns conversion at tt | pJ |
 |---|---|
 | qfe | 1.15 |
-| engen | 1.39 |
-| core (ring, arbiters, counter buffers and dummies) | 39.9 |
-| counter | 4.29 |
-| total | 46.7 |
+| engen | 1.61 |
+| core (ring, arbiters, counter buffers and dummies) | 41.1 |
+| counter | 4.28 |
+| total | 48.1 |
 
-The mismatch rows run ten fixed-seed samples at ss_cold. Read B holds on every sample. In one
-sample the core bench counts one stop of sixteen as wrong although its codes still step by one,
-and the p0/p8 arbiter's input offset, searched over +-240 mV, exceeds 60 mV in seven samples, up
-to 175 mV at three quarters of vdd. Both rows stand in signoff/pending.
+The mismatch rows run ten fixed-seed samples at ss_cold. The core reads every stop in order and
+read B holds on every sample. The p0/p8 arbiter's input offset, searched over +-240 mV, exceeds
+60 mV in seven samples, up to 175 mV at three quarters of vdd, and that row stands in
+signoff/pending.
 
 The arbiter bench decides 1 mV, 70 mV and 220 mV pairs centred 0.18 and 0.315 V from either rail
 as well as the 0.2 to 0.8 vdd sweep, because the frozen core leaves odd pairs that low. The
@@ -128,7 +132,7 @@ at each end. doc/core_layout.rst describes the floorplan, and doc/lipari_core_la
 
 | figure | value | run |
 |---|---|---|
-| area (um2) | 38,393 | signoff run signoff/lipari_core.toml --only drc,lvs on this revision |
+| area (um2) | 39,426 | signoff run signoff/lipari_core.toml --only drc,lvs on this revision |
 | DRC errors, KLayout deck and Magic full rules | 0 | same run |
 | LVS | 1191 devices and 607 nets match uniquely | same run |
 | wire capacitance on each phase node (fF) | 12.6 to 20.2 with the spare inputs in one finger | signoff extract of that variant of this floorplan, every capacitor that touches the phase net summed |
@@ -196,6 +200,18 @@ corner the stepped stops give codes that fall by one or two steps to 6 at the la
 caught, and every stop 2 ps earlier is missed. The shortest interval that converts lies between
 10 and 62 ps, and the stop 0.5 ns before the photon gives an overflow-flagged code at every corner
 (signoff sim of bench short at each corner, schematic).
+
+## Counter during the float
+
+Between read A and the hold the frozen ring floats for 20 to 30 ns with its keepers off, and a
+phase frozen near its counter buffer's trip drifts. Each counter buffer is a latch on its phase
+while strobe is high, which engen keeps so only while the ring is frozen, so no counter clock
+comes from a frozen phase (design notes, Counter buffers during the float). The core bench freezes
+stage 0 at ff_hot in fourteen stops 3 ps apart across p0's trip and floats each for 25 ns
+(rows core_float_clocks and core_float_cases). The float bench converts, at ff_hot and ss_hot, twenty
+first conversions after reset with the stop stepped by 1 ps about the point where the code
+steps to 32 m + 1, found by a probe because the stop drive moves it, each followed by ctrl's own
+float, against four reference conversions (row float_count). FLOATTEXT
 
 ## Sign-off
 
