@@ -16,7 +16,7 @@ from pathlib import Path
 
 from . import post
 from .codes import MeasurementError, match_codes, parse_log
-from .together import assemble
+from .together import assemble, failed
 
 # the deck's first stop sits near the step at tt, so the first pair of runs brackets it there
 FIRST_SPAN_PS = 18.0
@@ -129,7 +129,7 @@ class Runner:
             code = process.wait()
             log.close()
             text = (where / "run.log").read_text(errors="replace")
-            if code != 0 or re.search(r"(?m)^\s*Error\b", text):
+            if failed(code, text):
                 raise MeasurementError(f"simulation failed: {where / 'run.log'}")
             value = first_code(text)
             print(f"edge search: shift {shift:.2f} ps, code {value}{' (whole run)' if whole else ''}",

@@ -10,14 +10,12 @@ moves that point, so it is found at each corner. Two runs side by side then step
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 from . import post
-from .codes import MeasurementError, after_step, codes_between, merge_records, parse_log
-from .together import assemble, run_side_by_side
+from .codes import MeasurementError, after_step, codes_between, parse_log
+from .together import ENV_KEYS, assemble, merged_record, run_one
 
 PROBE_STEP_PS = 10.0
 PROBE_STOPS = 6
@@ -84,18 +82,10 @@ class Runner:
         self.folder = Path(folder)
 
     def probe(self, index, shift_ps):
-        where = self.folder / f"probe{index}"
-        where.mkdir(parents=True, exist_ok=True)
         values = {"count": str(PROBE_STOPS), "shift": f"{shift_ps:.3f}p",
                   "step": f"{PROBE_STEP_PS:g}p", "ref1": REFS[0][0], "ref2": REFS[0][1]}
-        (where / "run.sp").write_text(assemble(self.deck, self.root, self.header, self.netlist, values))
-        with open(where / "run.log", "w") as log:
-            code = subprocess.call(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        text = (where / "run.log").read_text(errors="replace")
-        if code != 0 or re.search(r"(?m)^\s*Error\b", text):
-            raise MeasurementError(f"simulation failed: {where / 'run.log'}")
-        return parse_log(text)
+        text = assemble(self.deck, self.root, self.header, self.netlist, values)
+        return parse_log(run_one(self.folder / f"probe{index}", text))
 
     def search(self):
         """Shift of the deck's stops (from its guess) at which the code steps to 32 m + 1."""
@@ -119,7 +109,7 @@ def main(argv):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     try:
-        env = {key: os.environ[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
+        env = {key: os.environ[key] for key in ENV_KEYS}
     except KeyError as exc:
         print(f"lipari_meas: float: {exc.args[0]} is not set", file=sys.stderr)
         return 2
@@ -132,9 +122,7 @@ def main(argv):
         specs = [f"{argv[1]}:count={FINE_STOPS},shift={start:.3f}p,step={FINE_STEP_PS:g}p,"
                  f"ref1={refs[0]},ref2={refs[1]}"
                  for start, refs in zip(starts, REFS)]
-        texts = run_side_by_side(specs, root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                                 env["SIGNOFF_DIR"])
-        record = merge_records([parse_log(text) for text in texts])
+        record = merged_record(specs, root, env)
     except (OSError, MeasurementError) as exc:
         print(f"lipari_meas: float: {exc}", file=sys.stderr)
         return 1

@@ -9,14 +9,12 @@ are judged together.
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 from . import post
-from .codes import MeasurementError, merge_records, parse_log
-from .together import assemble, run_side_by_side
+from .codes import MeasurementError, parse_log
+from .together import ENV_KEYS, assemble, merged_record, run_one
 
 
 def last_caught(text):
@@ -38,17 +36,8 @@ def last_caught(text):
 
 
 def run_probe(deck, root, header, netlist, folder):
-    where = Path(folder) / "probe"
-    where.mkdir(parents=True, exist_ok=True)
-    (where / "run.sp").write_text(assemble(deck, root, header, netlist,
-                                           {"probe": "1", "part": "0", "race": "0"}))
-    with open(where / "run.log", "w") as log:
-        code = subprocess.call(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
-                               stderr=subprocess.STDOUT)
-    text = (where / "run.log").read_text(errors="replace")
-    if code != 0 or re.search(r"(?m)^\s*Error\b", text):
-        raise MeasurementError(f"simulation failed: {where / 'run.log'}")
-    return last_caught(text)
+    text = assemble(deck, root, header, netlist, {"probe": "1", "part": "0", "race": "0"})
+    return last_caught(run_one(Path(folder) / "probe", text))
 
 
 def main(argv):
@@ -56,7 +45,7 @@ def main(argv):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     try:
-        env = {key: os.environ[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
+        env = {key: os.environ[key] for key in ENV_KEYS}
     except KeyError as exc:
         print(f"lipari_meas: short: {exc.args[0]} is not set", file=sys.stderr)
         return 2
@@ -66,9 +55,7 @@ def main(argv):
                          env["SIGNOFF_DIR"])
         print(f"short probe: last stop caught at {race:.2f} ps", flush=True)
         specs = [f"{argv[1]}:probe=0,part={part},race={race:.3f}p" for part in (0, 1)]
-        texts = run_side_by_side(specs, root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                                 env["SIGNOFF_DIR"])
-        record = merge_records([parse_log(text) for text in texts])
+        record = merged_record(specs, root, env)
     except (OSError, MeasurementError) as exc:
         print(f"lipari_meas: short: {exc}", file=sys.stderr)
         return 1

@@ -60,6 +60,35 @@ def assemble(deck, root, header, netlist, values=None):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n"
 
 
+ENV_KEYS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+
+
+def failed(code, text):
+    """True when ngspice exited non-zero or printed an error line."""
+    return code != 0 or re.search(r"(?m)^\s*Error\b", text) is not None
+
+
+def run_one(where, text):
+    """Writes the deck text into the folder where, runs it there and returns its log."""
+    where = Path(where)
+    where.mkdir(parents=True, exist_ok=True)
+    (where / "run.sp").write_text(text)
+    with open(where / "run.log", "w") as log:
+        code = subprocess.call(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
+                               stderr=subprocess.STDOUT)
+    log_text = (where / "run.log").read_text(errors="replace")
+    if failed(code, log_text):
+        raise MeasurementError(f"simulation failed: {where / 'run.log'}")
+    return log_text
+
+
+def merged_record(specs, root, env):
+    """The decks run side by side under signoff's environment env, as one record."""
+    texts = run_side_by_side(specs, root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                             env["SIGNOFF_DIR"])
+    return merge_records([parse_log(text) for text in texts])
+
+
 def run_side_by_side(decks, root, header, netlist, folder):
     runs = []
     for spec in decks:
@@ -71,16 +100,16 @@ def run_side_by_side(decks, root, header, netlist, folder):
         runs.append((deck, where, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=where,
                                                          stdout=log, stderr=subprocess.STDOUT)))
     texts = []
-    failed = []
+    failures = []
     for deck, where, log, process in runs:
         code = process.wait()
         log.close()
         text = (where / "run.log").read_text(errors="replace")
-        if code != 0 or re.search(r"(?m)^\s*Error\b", text):
-            failed.append(f"{deck} (exit {code}, log {where / 'run.log'})")
+        if failed(code, text):
+            failures.append(f"{deck} (exit {code}, log {where / 'run.log'})")
         texts.append(text)
-    if failed:
-        raise MeasurementError("simulation failed: " + ", ".join(failed))
+    if failures:
+        raise MeasurementError("simulation failed: " + ", ".join(failures))
     return texts
 
 
@@ -89,15 +118,13 @@ def main(argv):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     try:
-        env = {key: os.environ[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
+        env = {key: os.environ[key] for key in ENV_KEYS}
     except KeyError as exc:
         print(f"lipari_meas: {argv[1]}: {exc.args[0]} is not set", file=sys.stderr)
         return 2
     root = Path.cwd()
     try:
-        texts = run_side_by_side(argv[2:], root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                                 env["SIGNOFF_DIR"])
-        record = merge_records([parse_log(text) for text in texts])
+        record = merged_record(argv[2:], root, env)
     except (OSError, MeasurementError) as exc:
         print(f"lipari_meas: {argv[1]}: {exc}", file=sys.stderr)
         return 1

@@ -47,3 +47,18 @@ def test_assemble_needs_title(tmp_path):
 def test_missing_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert together.main(["together", "conv", str(DECK)]) == 2
+
+
+def test_failed_reads_exit_code_and_error_lines():
+    from lipari_meas.together import failed
+    assert not failed(0, "Doing analysis\nlipari_code 1 2 3 0 0 0\n")
+    assert failed(1, "Doing analysis\n")
+    assert failed(0, "Doing analysis\n  Error: no such vector\n")
+
+
+def test_run_one_fails_on_a_broken_deck(tmp_path):
+    from lipari_meas.together import run_one
+    with pytest.raises(MeasurementError):
+        run_one(tmp_path / "bad", "broken deck\nR1 a 0 undefinedvalue\n.control\nrun\nquit\n.endc\n.end\n")
+    text = run_one(tmp_path / "good", "good deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho lipari_ok\nquit\n.endc\n.end\n")
+    assert "lipari_ok" in text

@@ -134,7 +134,7 @@ at each end. doc/core_layout.rst describes the floorplan, and doc/lipari_core_la
 |---|---|---|
 | area (um2) | 39,426 | signoff run signoff/lipari_core.toml --only drc,lvs on this revision |
 | DRC errors, KLayout deck and Magic full rules | 0 | same run |
-| LVS | 1191 devices and 607 nets match uniquely | same run |
+| LVS | 1192 devices and 26 ports match | same run |
 | wire capacitance on each phase node (fF) | 12.6 to 20.2 with the spare inputs in one finger | signoff extract of that variant of this floorplan, every capacitor that touches the phase net summed |
 | extracted tau at tt and ss_cold (ps) | 107.1 and 158.4, against 65.5 and 93.7 on the schematic | signoff sim of a free-run copy of the core bench on the same variant's extraction, and the core bench of signoff/lipari.toml |
 
@@ -244,13 +244,12 @@ fresh machine, from the project's root:
 `make conversion` takes about four minutes on one core. `make check` is the test command that
 CI (`.ci/run`) calls after installing pytest, and `.ci/run` prints its own wall time at the end.
 
-In the CI run of this revision (8 cores, no other jobs) the sign-off of signoff/lipari.toml
-took about 80 minutes, 4471 s of it in its benches, and the whole run is estimated at about 95
-minutes with signoff/lipari_core.toml. The arbiter bench decides 34 cases and searches the offset at three
-common modes in one run, about 10 minutes a run, and its ten mismatch samples run after the other
-benches. The longest single runs are steps (about 20 minutes a corner), edge at tt (about 20
-minutes: rounds of two search runs side by side, then two whole runs) and wake (up to 16
-minutes).
+In the CI run of revision a7139f2 (8 cores, no other jobs) the sign-off of signoff/lipari.toml
+took about 125 minutes, 7429 s of it in its benches, which run side by side. The longest single
+chains are short (about 100 minutes a corner: a probe run, then two runs side by side) and float
+(about 75 minutes a corner: a probe run, then two runs side by side); steps and edge at tt take
+about 15 minutes each. signoff/lipari_core.toml (DRC, LVS, extraction and the core bench on the
+extraction) runs after it.
 
 ## Documents
 
