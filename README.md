@@ -244,11 +244,12 @@ fresh machine, from the project's root:
 `make conversion` takes about four minutes on one core. `make check` is the test command that
 CI (`.ci/run`) calls after installing pytest, and `.ci/run` prints its own wall time at the end.
 
-In the CI run of revision a7139f2 (8 cores, no other jobs) the sign-off of signoff/lipari.toml
-took about 125 minutes, 7429 s of it in its benches, which run side by side. The longest single
-chains are short (about 100 minutes a corner: a probe run, then two runs side by side) and float
-(about 75 minutes a corner: a probe run, then two runs side by side); steps and edge at tt take
-about 15 minutes each. signoff/lipari_core.toml (DRC, LVS, extraction and the core bench on the
+In the CI run of revision e9c91bb (a clean clone, 8 cores, no other jobs) the whole run took
+8700 s, about 145 minutes, and the sign-off of signoff/lipari.toml spent 8337 s in its benches,
+which run side by side. In the run of a7139f2 with the same benches, the longest single chains
+were short (about 100 minutes a corner: a probe run, then two runs side by side) and float (about
+75 minutes a corner: a probe run, then two runs side by side); steps and edge at tt took about
+15 minutes each. signoff/lipari_core.toml (DRC, LVS, extraction and the core bench on the
 extraction) runs after it.
 
 ## Documents
