@@ -34,11 +34,16 @@ layout-png: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
+# signoff's pool of cores: a command bench holds one core of it but may run two channel decks
+# of about 1.5 GB each at once, so the pool is also held to one place for each 3.3 GB of memory
+JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemTotal/ { jobs = int($$2 / 3.3e6); \
+	  print (jobs < 1 ? 1 : (jobs < cores ? jobs : cores)) }' /proc/meminfo)
+
 signoff: rtl layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  echo "signoff run $$config -j $(JOBS)"; \
+	  signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
 check: test signoff

@@ -14,15 +14,19 @@ lipari short: intervals below the range and a stop that meets the start, between
 
 * With probe = 1 the stops after the first reference step down from 100 ps by 20 ps, and the
 * run ends at the first one that is missed. race is the last interval caught in that run. The
-* two parts then step the stop by 2 ps from race + 30 ps to race - 28 ps, between two
-* references, and share out the coarse intervals 0.5 to 0 ns and a stop 0.5 ns before the photon.
+* two parts then start with two references (5 and 2 ns), share out the coarse intervals 0.5 to
+* 0 ns and a stop 0.5 ns before the photon, and step the stop by 2 ps down from race + 10 ps
+* (each part 4 ps, part 1 2 ps below part 0), so from at least 10 ps above the point where the
+* stop is first missed. A part ends with the cycle of its second stepped stop that is missed:
+* each stop further down comes earlier still before the start, and a missed stop costs the
+* running ring up to ctrl's abort.
 .param probe = 0
 .param part = 0
 .param race = 0
 .param coarse1 = {part > 0.5 ? 0.2n : 0.5n}
 .param coarse2 = {part > 0.5 ? 0.05n : 0.1n}
 .param coarse3 = {part > 0.5 ? 0 : -0.5n}
-.param race_top = {race + 30p - 2p * part}
+.param race_top = {race + 10p - 2p * part}
 vmode mode 0 {probe}
 
 xbias cathode 0 lipari_spad_bias vex=1.2
@@ -39,25 +43,25 @@ vph_line_end photon photon_1 pulse(0 -1 {200n + 20 * period} 20p 20p 200p {perio
 
 .param at = {200n + 10p - edge / 2}
 .param s0 = {at + 5n}
-.param s1 = {at + 1 * period + (probe > 0.5 ? 100p : coarse1)}
-.param s2 = {at + 2 * period + (probe > 0.5 ? 80p : coarse2)}
-.param s3 = {at + 3 * period + (probe > 0.5 ? 60p : coarse3)}
-.param s4 = {at + 4 * period + (probe > 0.5 ? 40p : race_top - 0p)}
-.param s5 = {at + 5 * period + (probe > 0.5 ? 20p : race_top - 4p)}
-.param s6 = {at + 6 * period + (probe > 0.5 ? 0p : race_top - 8p)}
-.param s7 = {at + 7 * period + (probe > 0.5 ? -20p : race_top - 12p)}
-.param s8 = {at + 8 * period + (probe > 0.5 ? -40p : race_top - 16p)}
-.param s9 = {at + 9 * period + (probe > 0.5 ? -60p : race_top - 20p)}
-.param s10 = {at + 10 * period + (probe > 0.5 ? -80p : race_top - 24p)}
-.param s11 = {at + 11 * period + (probe > 0.5 ? -100p : race_top - 28p)}
-.param s12 = {at + 12 * period + (probe > 0.5 ? -120p : race_top - 32p)}
-.param s13 = {at + 13 * period + (probe > 0.5 ? -140p : race_top - 36p)}
-.param s14 = {at + 14 * period + (probe > 0.5 ? -160p : race_top - 40p)}
-.param s15 = {at + 15 * period + (probe > 0.5 ? -180p : race_top - 44p)}
-.param s16 = {at + 16 * period + (probe > 0.5 ? -200p : race_top - 48p)}
-.param s17 = {at + 17 * period + (probe > 0.5 ? -220p : race_top - 52p)}
-.param s18 = {at + 18 * period + (probe > 0.5 ? -240p : race_top - 56p)}
-.param s19 = {at + 19 * period + (probe > 0.5 ? -260p : 2n)}
+.param s1 = {at + 1 * period + (probe > 0.5 ? 100p : 2n)}
+.param s2 = {at + 2 * period + (probe > 0.5 ? 80p : coarse1)}
+.param s3 = {at + 3 * period + (probe > 0.5 ? 60p : coarse2)}
+.param s4 = {at + 4 * period + (probe > 0.5 ? 40p : coarse3)}
+.param s5 = {at + 5 * period + (probe > 0.5 ? 20p : race_top - 0p)}
+.param s6 = {at + 6 * period + (probe > 0.5 ? 0p : race_top - 4p)}
+.param s7 = {at + 7 * period + (probe > 0.5 ? -20p : race_top - 8p)}
+.param s8 = {at + 8 * period + (probe > 0.5 ? -40p : race_top - 12p)}
+.param s9 = {at + 9 * period + (probe > 0.5 ? -60p : race_top - 16p)}
+.param s10 = {at + 10 * period + (probe > 0.5 ? -80p : race_top - 20p)}
+.param s11 = {at + 11 * period + (probe > 0.5 ? -100p : race_top - 24p)}
+.param s12 = {at + 12 * period + (probe > 0.5 ? -120p : race_top - 28p)}
+.param s13 = {at + 13 * period + (probe > 0.5 ? -140p : race_top - 32p)}
+.param s14 = {at + 14 * period + (probe > 0.5 ? -160p : race_top - 36p)}
+.param s15 = {at + 15 * period + (probe > 0.5 ? -180p : race_top - 40p)}
+.param s16 = {at + 16 * period + (probe > 0.5 ? -200p : race_top - 44p)}
+.param s17 = {at + 17 * period + (probe > 0.5 ? -220p : race_top - 48p)}
+.param s18 = {at + 18 * period + (probe > 0.5 ? -240p : race_top - 52p)}
+.param s19 = {at + 19 * period + (probe > 0.5 ? -260p : race_top - 56p)}
 vstop stop_src 0 pwl(0 0
 + {s0} 0 {s0 + edge} {vdd_dig} {s0 + 5n} {vdd_dig} {s0 + 5n + edge} 0
 + {s1} 0 {s1 + edge} {vdd_dig} {s1 + 5n} {vdd_dig} {s1 + 5n + edge} 0
@@ -132,19 +136,45 @@ if v(mode)[0] > 0.5
   quit
 end
 
+* parts: each stepped stop is looked at 3 ns after its photon; after the second that has left
+* the ring running, the run goes on to the end of that cycle (the abort and its flagged
+* code) and stops there
+let last = 20
+let missed = 0
+let k = 6
+while k <= 20
+  let tcheck = 200n + (k - 1) * 240n + 3n
+  delete all
+  stop when time > $&tcheck
+  resume
+  let now = length(time) - 1
+  let running = v(xchan.xtdc.run)[now] gt half
+  if running
+    let missed = missed + 1
+  end
+  if missed >= 2
+    let last = k
+    let k = 20
+  end
+  let k = k + 1
+end
 delete all
+if last < 20
+  let tend = 200n + last * 240n - 5n
+  stop when time > $&tend
+end
 resume
 let k = 1
-while k <= 20
+while k <= last
   meas tran tphoton when v(photon)=0.5 rise=$&k
   meas tran tstop when v(stop_src)=$&half rise=$&k
   let photon_ps = tphoton * 1e12
   let stop_ps = tstop * 1e12
   let interval_ps = (tstop - tphoton) * 1e12
-  if k = 1 | k = 20
+  if k <= 2
     echo "lipari_conv ref $&photon_ps $&stop_ps $&interval_ps"
   else
-    if k >= 5
+    if k >= 6
       echo "lipari_conv race $&photon_ps $&stop_ps $&interval_ps"
     else
       echo "lipari_conv short $&photon_ps $&stop_ps $&interval_ps"

@@ -4,8 +4,8 @@ where it is first missed.
 usage: python3 -m lipari_meas.short DECK
 A first run of the deck (probe = 1) steps the stop down by 20 ps a conversion and ends at the
 first stop that leaves the ring running. The last interval caught places the race. The deck's
-two parts then run side by side with their stops stepped by 2 ps about it, and their records
-are judged together.
+two parts then run side by side with their stops stepped by 2 ps down through it, each ending
+after its second stepped stop that is missed, and their records are judged together.
 """
 
 import os
