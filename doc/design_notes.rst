@@ -1166,8 +1166,25 @@ Channel runs ran out of memory
    A channel run holds about 1.5 GB. With the stepped conversions as a third run inside conv,
    the four conv jobs and four wake jobs of a sign-off run held sixteen channel runs at once,
    and with more runs beside them the kernel's out-of-memory killer ended the stepped runs. The
-   stepped conversions are a bench of their own, so no bench holds more than two channel runs
-   and a whole sign-off run stays under about 20 GB.
+   stepped conversions are a bench of their own, so no bench holds more than two channel runs.
+   signoff's pool counts a command bench as one place, so make check gives the pool one place
+   for each 3.3 GB of memory (seven on a machine of 24 GB). In the CI run of revision 9736de9
+   the machine held at most 20.0 GB, with thirteen channel runs at once.
+
+Missed stops dominated the short bench
+   A missed stop leaves the ring running until ctrl's abort, and its 240 ns cycle took about
+   220 s against about 65 s for a caught one (time between codes in the log; signoff sim, bench
+   short, tt, schematic, beside seven other ngspice runs on eight cores). Each part of the short
+   bench stepped its stops from 30 ps above the last interval that the probe caught to 28 ps
+   below it, so up to eight of its twenty cycles were missed stops, each further before the
+   start than the one before. Each part now converts its two references and its coarse
+   intervals first, steps from 10 ps above the last interval caught, and ends with the
+   cycle of its second missed stepped stop, so it still steps by 2 ps through the point where the
+   stop is first missed. In the CI run of revision 9736de9 the parts ended after 10 to 15
+   conversions, the short bench took 51 to 64 minutes a corner in the whole sign-off run, and
+   its figures at tt, ss_cold, ss_hot and ff_hot (0.63, 0.77, 0.67 and 0.81 LSB from the line,
+   no rises, shortest interval converted 60, 28, 10 and 62 ps) match those of the wider sweep
+   in the CI run of revision e9c91bb.
 
 Second test-mode window
    With tm held high, ctrl re-armed into a second window straight after the first code, and the

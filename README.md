@@ -179,27 +179,29 @@ temperature and leaves the LSB unchanged.
 
 `make short` runs the short bench at each locked corner. A first run steps the stop down from
 100 ps after the photon by 20 ps a conversion and ends at the first stop that leaves the ring
-running. Two runs side by side then convert 0.5, 0.2, 0.1, 0.05 and 0 ns, a stop 0.5 ns before the
-photon, and stops stepped by 2 ps from 30 ps above the last interval caught to 28 ps below it, each
-run between a 5 ns and a 2 ns reference. An interval converts when its code is unflagged and lies
-within 2 LSB of the references' line. A shorter interval must give a flagged code or none, never a
-wrong unflagged code, and no unflagged code may lie above that of a longer interval (row
-short_order). The references after the missed stops show that the channel did not hang.
+running. Two runs side by side then convert a 5 ns and a 2 ns reference, 0.5, 0.2, 0.1, 0.05 and
+0 ns, a stop 0.5 ns before the photon, and stops stepped by 2 ps down from 10 ps above the last
+interval caught. Each run ends with the cycle of its second stepped stop that is missed: every
+stop further down comes earlier still before the start, and each missed stop runs the ring until
+ctrl's abort. An interval converts when its code is unflagged and lies within 2 LSB of the
+references' line. A shorter interval must give a flagged code or none, never a wrong unflagged
+code, and no unflagged code may lie above that of a longer interval (row short_order). The
+stepped stops after the missed coarse stops show that the channel re-arms after a miss.
 
 | corner | code at 5 ns | codes at 0.5, 0.2, 0.1, 0.05, 0 ns | stop 0.5 ns before the photon | shortest interval converted (ps), its code | code at 2 ns | codes above a longer interval's | largest distance from the line (LSB) | wrong unflagged codes |
 |---|---|---|---|---|---|---|---|---|
-| tt | 156 | 20, 10, 8, overflow, overflow | overflow | 60, 6 | 65 | 0 | 0.63 | 0 |
-| ss_cold | 112 | 16, 9, 7, 7, overflow | overflow | 28, 6 | 48 | 0 | 0.77 | 0 |
+| tt | 156 | 19, 10, 8, overflow, overflow | overflow | 60, 6 | 65 | 0 | 0.63 | 0 |
+| ss_cold | 112 | 16, 10, 8, 7, overflow | overflow | 28, 6 | 48 | 0 | 0.77 | 0 |
 | ss_hot | 113 | 17, 10, 8, 7, overflow | overflow | 10, 6 | 49 | 0 | 0.67 | 0 |
-| ff_hot | 193 | 23, 11, 7, overflow, overflow | overflow | 62, 6 | 80 | 0 | 1.45 | 0 |
+| ff_hot | 194 | 23, 11, 8, overflow, overflow | overflow | 62, 6 | 80 | 0 | 0.81 | 0 |
 
 engen decides the stop against go with a mutual exclusion pair and holds the ring from the stop
 edge until the pair has decided (design notes, A stop that met go froze late). A stop that meets go
 is therefore either caught with a code on the line or missed and flagged as an overflow. At every
-corner the stepped stops give codes that fall by one or two steps to 6 at the last interval
-caught, and every stop 2 ps earlier is missed. The shortest interval that converts lies between
-10 and 62 ps, and the stop 0.5 ns before the photon gives an overflow-flagged code at every corner
-(signoff sim of bench short at each corner, schematic).
+corner the stepped stops give codes that fall by one step to 6 at the last interval caught, and
+the stops 2 ps earlier and below are missed. The shortest interval that converts lies between 10
+and 62 ps, and the stop 0.5 ns before the photon gives an overflow-flagged code at every corner
+(CI run of revision 9736de9, bench short at each corner, schematic).
 
 ## Counter during the float
 
@@ -244,13 +246,15 @@ fresh machine, from the project's root:
 `make conversion` takes about four minutes on one core. `make check` is the test command that
 CI (`.ci/run`) calls after installing pytest, and `.ci/run` prints its own wall time at the end.
 
-In the CI run of revision e9c91bb (a clean clone, 8 cores, no other jobs) the whole run took
-8700 s, about 145 minutes, and the sign-off of signoff/lipari.toml spent 8337 s in its benches,
-which run side by side. In the run of a7139f2 with the same benches, the longest single chains
-were short (about 100 minutes a corner: a probe run, then two runs side by side) and float (about
-75 minutes a corner: a probe run, then two runs side by side); steps and edge at tt took about
-15 minutes each. signoff/lipari_core.toml (DRC, LVS, extraction and the core bench on the
-extraction) runs after it.
+In the CI run of revision 9736de9 (a clean clone, 8 cores, no other jobs) the whole run took
+6268 s, about 105 minutes, and the sign-off of signoff/lipari.toml spent 5819 s in its benches,
+which run side by side in a pool of seven places (one for each 3.3 GB of memory, as a command
+bench may hold two channel runs of about 1.5 GB). signoff starts the runs in the order of the
+rows, and the project's rows begin with the longest benches: short took 51 to 64 minutes a
+corner (a probe run, then two runs side by side) and float 60 to 62 minutes a corner (the same),
+all six started within the first 15 minutes; steps took 15 to 22 minutes a corner and edge at tt
+15 minutes. signoff/lipari_core.toml (DRC, LVS, extraction and the core bench on the extraction)
+runs after it, in 411 s of benches.
 
 ## Documents
 
