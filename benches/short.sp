@@ -1,4 +1,4 @@
-lipari short: intervals below the range and a stop that meets the start, between two references
+lipari short: intervals below the range and a stop that meets the start, after two references
 
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/channel.spice

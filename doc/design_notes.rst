@@ -1169,7 +1169,8 @@ Channel runs ran out of memory
    stepped conversions are a bench of their own, so no bench holds more than two channel runs.
    signoff's pool counts a command bench as one place, so make check gives the pool one place
    for each 3.3 GB of memory (seven on a machine of 24 GB). In the CI run of revision 9736de9
-   the machine held at most 20.0 GB, with thirteen channel runs at once.
+   the machine held at most 20.0 GB, with thirteen channel runs at once (free, read every
+   30 s).
 
 Missed stops dominated the short bench
    A missed stop leaves the ring running until ctrl's abort, and its 240 ns cycle took about

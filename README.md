@@ -243,13 +243,15 @@ fresh machine, from the project's root:
     make crossed         # each block's bench at five crossed corners (corners/lipari_crossed.toml)
     make mismatch        # engen and qfe under mismatch (corners/lipari_mismatch.toml)
 
-`make conversion` takes about four minutes on one core. `make check` is the test command that
+`make conversion` took 197 s at tt on one core (signoff sim of bench conversion, schematic,
+beside nine other ngspice runs on eight cores). `make check` is the test command that
 CI (`.ci/run`) calls after installing pytest, and `.ci/run` prints its own wall time at the end.
 
 In the CI run of revision 9736de9 (a clean clone, 8 cores, no other jobs) the whole run took
 6268 s, about 105 minutes, and the sign-off of signoff/lipari.toml spent 5819 s in its benches,
 which run side by side in a pool of seven places (one for each 3.3 GB of memory, as a command
-bench may hold two channel runs of about 1.5 GB). signoff starts the runs in the order of the
+bench may hold two channel runs of 1.54 GB each, as ps read them during signoff sim runs of
+short and float). signoff starts the runs in the order of the
 rows, and the project's rows begin with the longest benches: short took 51 to 64 minutes a
 corner (a probe run, then two runs side by side) and float 60 to 62 minutes a corner (the same),
 all six started within the first 15 minutes; steps took 15 to 22 minutes a corner and edge at tt
