@@ -37,6 +37,9 @@ Xh13 p13 hi vss held_phase
 Xh14 p14 hi vss held_phase
 Xh15 p15 hi vss held_phase
 
+* mismatch switch, read in the control block
+.csparam mismatch_draw = {MC_MM_SWITCH}
+
 * strobe and mask through kit buffers
 Vstb stb 0 pulse(0 {vdd} 0.5n 100p 100p 10n 20n)
 Vmsk msk 0 {masked*vdd}
@@ -165,6 +168,11 @@ print arb_decide_ns arb_wrong
 * input offset of the p0/p8 arbiter at the common modes where even and odd pairs cross: the
 * difference at which d0 flips, by bisection over +-240 mV to 0.94 mV. An offset that ends
 * within two steps of the bound is printed as the bound, so that it can only fail the row.
+* The search runs only on a mismatch draw, since the matched pair has no offset to find.
+if mismatch_draw < 0.5
+  echo "no mismatch draw: input offset not searched"
+  quit
+end
 alterparam masked = 0
 alterparam spread = 0
 alterparam polarity = 1

@@ -1,4 +1,4 @@
-lipari short: intervals below the range and a stop that meets the start, after two references
+lipari short: intervals below the range and a stop that meets the start, against two references
 
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/channel.spice
@@ -12,21 +12,27 @@ lipari short: intervals below the range and a stop that meets the start, after t
 * a missed stop leaves the ring running until the abort, so cycles are 240 ns long
 .param period = 240n
 
-* With probe = 1 the stops after the first reference step down from 100 ps by 20 ps, and the
-* run ends at the first one that is missed. race is the last interval caught in that run. The
-* two parts then start with two references (5 and 2 ns), share out the coarse intervals 0.5 to
-* 0 ns and a stop 0.5 ns before the photon, and step the stop by 2 ps down from race + 10 ps
-* (each part 4 ps, part 1 2 ps below part 0), so from at least 10 ps above the point where the
-* stop is first missed. A part ends with the cycle of its second stepped stop that is missed:
-* each stop further down comes earlier still before the start, and a missed stop costs the
-* running ring up to ctrl's abort.
+* With probe = 1 the stops step down from 100 ps by 20 ps, and the run ends at the first one
+* that is missed. race is the last interval caught in that run. The two parts then share out
+* the references (5 and 2 ns, part 0), the coarse intervals 0.5 to 0 ns and a stop 0.5 ns
+* before the photon, and step the stop by 2 ps down from race + 10 ps (each part 4 ps, part 1
+* 2 ps below part 0), so from at least 10 ps above the point where the stop is first missed.
+* A part ends 10 ns after the photon of its second stepped stop that is missed: each stop
+* further down comes earlier still before the start, and a missed stop costs the running ring
+* up to ctrl's abort, which the coarse stops and the first missed stepped stop already take
+* through to their flagged codes.
 .param probe = 0
 .param part = 0
 .param race = 0
-.param coarse1 = {part > 0.5 ? 0.2n : 0.5n}
-.param coarse2 = {part > 0.5 ? 0.05n : 0.1n}
-.param coarse3 = {part > 0.5 ? 0 : -0.5n}
+.param fixed = {part > 0.5 ? 3 : 5}
+.param fixed0 = {part > 0.5 ? 0.2n : 5n}
+.param fixed1 = {part > 0.5 ? 0.05n : 2n}
+.param fixed2 = {part > 0.5 ? 0 : 0.5n}
+.param fixed3 = 0.1n
+.param fixed4 = -0.5n
 .param race_top = {race + 10p - 2p * part}
+.csparam first_race = {fixed + 1}
+.csparam refs = {part > 0.5 ? 0 : 2}
 vmode mode 0 {probe}
 
 xbias cathode 0 lipari_spad_bias vex=1.2
@@ -42,26 +48,26 @@ vph_line photon_1 0 pulse(0 1 200n 20p 20p 200p {period})
 vph_line_end photon photon_1 pulse(0 -1 {200n + 20 * period} 20p 20p 200p {period})
 
 .param at = {200n + 10p - edge / 2}
-.param s0 = {at + 5n}
-.param s1 = {at + 1 * period + (probe > 0.5 ? 100p : 2n)}
-.param s2 = {at + 2 * period + (probe > 0.5 ? 80p : coarse1)}
-.param s3 = {at + 3 * period + (probe > 0.5 ? 60p : coarse2)}
-.param s4 = {at + 4 * period + (probe > 0.5 ? 40p : coarse3)}
-.param s5 = {at + 5 * period + (probe > 0.5 ? 20p : race_top - 0p)}
-.param s6 = {at + 6 * period + (probe > 0.5 ? 0p : race_top - 4p)}
-.param s7 = {at + 7 * period + (probe > 0.5 ? -20p : race_top - 8p)}
-.param s8 = {at + 8 * period + (probe > 0.5 ? -40p : race_top - 12p)}
-.param s9 = {at + 9 * period + (probe > 0.5 ? -60p : race_top - 16p)}
-.param s10 = {at + 10 * period + (probe > 0.5 ? -80p : race_top - 20p)}
-.param s11 = {at + 11 * period + (probe > 0.5 ? -100p : race_top - 24p)}
-.param s12 = {at + 12 * period + (probe > 0.5 ? -120p : race_top - 28p)}
-.param s13 = {at + 13 * period + (probe > 0.5 ? -140p : race_top - 32p)}
-.param s14 = {at + 14 * period + (probe > 0.5 ? -160p : race_top - 36p)}
-.param s15 = {at + 15 * period + (probe > 0.5 ? -180p : race_top - 40p)}
-.param s16 = {at + 16 * period + (probe > 0.5 ? -200p : race_top - 44p)}
-.param s17 = {at + 17 * period + (probe > 0.5 ? -220p : race_top - 48p)}
-.param s18 = {at + 18 * period + (probe > 0.5 ? -240p : race_top - 52p)}
-.param s19 = {at + 19 * period + (probe > 0.5 ? -260p : race_top - 56p)}
+.param s0 = {at + (probe > 0.5 ? 100p : (0 < fixed ? fixed0 : race_top - 4p * (0 - fixed)))}
+.param s1 = {at + 1 * period + (probe > 0.5 ? 80p : (1 < fixed ? fixed1 : race_top - 4p * (1 - fixed)))}
+.param s2 = {at + 2 * period + (probe > 0.5 ? 60p : (2 < fixed ? fixed2 : race_top - 4p * (2 - fixed)))}
+.param s3 = {at + 3 * period + (probe > 0.5 ? 40p : (3 < fixed ? fixed3 : race_top - 4p * (3 - fixed)))}
+.param s4 = {at + 4 * period + (probe > 0.5 ? 20p : (4 < fixed ? fixed4 : race_top - 4p * (4 - fixed)))}
+.param s5 = {at + 5 * period + (probe > 0.5 ? 0p : race_top - 4p * (5 - fixed))}
+.param s6 = {at + 6 * period + (probe > 0.5 ? -20p : race_top - 4p * (6 - fixed))}
+.param s7 = {at + 7 * period + (probe > 0.5 ? -40p : race_top - 4p * (7 - fixed))}
+.param s8 = {at + 8 * period + (probe > 0.5 ? -60p : race_top - 4p * (8 - fixed))}
+.param s9 = {at + 9 * period + (probe > 0.5 ? -80p : race_top - 4p * (9 - fixed))}
+.param s10 = {at + 10 * period + (probe > 0.5 ? -100p : race_top - 4p * (10 - fixed))}
+.param s11 = {at + 11 * period + (probe > 0.5 ? -120p : race_top - 4p * (11 - fixed))}
+.param s12 = {at + 12 * period + (probe > 0.5 ? -140p : race_top - 4p * (12 - fixed))}
+.param s13 = {at + 13 * period + (probe > 0.5 ? -160p : race_top - 4p * (13 - fixed))}
+.param s14 = {at + 14 * period + (probe > 0.5 ? -180p : race_top - 4p * (14 - fixed))}
+.param s15 = {at + 15 * period + (probe > 0.5 ? -200p : race_top - 4p * (15 - fixed))}
+.param s16 = {at + 16 * period + (probe > 0.5 ? -220p : race_top - 4p * (16 - fixed))}
+.param s17 = {at + 17 * period + (probe > 0.5 ? -240p : race_top - 4p * (17 - fixed))}
+.param s18 = {at + 18 * period + (probe > 0.5 ? -260p : race_top - 4p * (18 - fixed))}
+.param s19 = {at + 19 * period + (probe > 0.5 ? -280p : race_top - 4p * (19 - fixed))}
 vstop stop_src 0 pwl(0 0
 + {s0} 0 {s0 + edge} {vdd_dig} {s0 + 5n} {vdd_dig} {s0 + 5n + edge} 0
 + {s1} 0 {s1 + edge} {vdd_dig} {s1 + 5n} {vdd_dig} {s1 + 5n + edge} 0
@@ -86,8 +92,9 @@ vstop stop_src 0 pwl(0 0
 rstop stop_src stop_in 50
 
 * the race is a matter of a few picoseconds: ticks every 50 ps from 0.2 ns before each photon
-* after the first to 1.8 ns after it keep the time step short there, and leave it long between
-vtick1 tick1 0 pulse(0 1 {200n + 1 * period - 200p} 20p 20p 10p 50p 40)
+* to 1.8 ns after it keep the time step short there, and leave it long between
+vtick0 tick0 0 pulse(0 1 {200n - 200p} 20p 20p 10p 50p 40)
+vtick1 tick1 tick0 pulse(0 1 {200n + 1 * period - 200p} 20p 20p 10p 50p 40)
 vtick2 tick2 tick1 pulse(0 1 {200n + 2 * period - 200p} 20p 20p 10p 50p 40)
 vtick3 tick3 tick2 pulse(0 1 {200n + 3 * period - 200p} 20p 20p 10p 50p 40)
 vtick4 tick4 tick3 pulse(0 1 {200n + 4 * period - 200p} 20p 20p 10p 50p 40)
@@ -116,7 +123,7 @@ let half = v(vdd_dig)[0] / 2
 
 if v(mode)[0] > 0.5
 * probe: is the ring still running 3 ns after each photon
-  let k = 2
+  let k = 1
   while k <= 20
     let tcheck = 200n + (k - 1) * 240n + 3n
     delete all
@@ -136,12 +143,12 @@ if v(mode)[0] > 0.5
   quit
 end
 
-* parts: each stepped stop is looked at 3 ns after its photon; after the second that has left
-* the ring running, the run goes on to the end of that cycle (the abort and its flagged
-* code) and stops there
+* parts: each stepped stop is looked at 3 ns after its photon. After the second that has left
+* the ring running, the run goes on to 10 ns after that photon and ends there if the ring still
+* runs; a ring that stopped late takes the run on to that cycle's code.
 let last = 20
 let missed = 0
-let k = 6
+let k = first_race
 while k <= 20
   let tcheck = 200n + (k - 1) * 240n + 3n
   delete all
@@ -160,10 +167,21 @@ while k <= 20
 end
 delete all
 if last < 20
-  let tend = 200n + last * 240n - 5n
-  stop when time > $&tend
+  let tcheck = 200n + (last - 1) * 240n + 10n
+  stop when time > $&tcheck
+  resume
+  let now = length(time) - 1
+  let late = v(xchan.xtdc.run)[now] lt half
+  if late
+    echo "short: the ring stopped between 3 and 10 ns after photon $&last"
+    delete all
+    let tend = 200n + last * 240n - 5n
+    stop when time > $&tend
+    resume
+  end
+else
+  resume
 end
-resume
 let k = 1
 while k <= last
   meas tran tphoton when v(photon)=0.5 rise=$&k
@@ -171,10 +189,10 @@ while k <= last
   let photon_ps = tphoton * 1e12
   let stop_ps = tstop * 1e12
   let interval_ps = (tstop - tphoton) * 1e12
-  if k <= 2
+  if k <= refs
     echo "lipari_conv ref $&photon_ps $&stop_ps $&interval_ps"
   else
-    if k >= 6
+    if k >= first_race
       echo "lipari_conv race $&photon_ps $&stop_ps $&interval_ps"
     else
       echo "lipari_conv short $&photon_ps $&stop_ps $&interval_ps"

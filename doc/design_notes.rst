@@ -715,12 +715,14 @@ Counter buffers during the float
    (row core_float_clocks is 0), while the sixteen stepped stops read 13, 14, 15 and 16 in order
    (whole CI run of this circuit, bench core, ff_hot, schematic).
 
-   The channel's float bench repeats this in the whole channel at ff_hot and ss_hot. A probe of
-   six stops 10 ps apart, each the first conversion after a reset, finds where the code steps
-   from 32 m to 32 m + 1, the freeze with stage 0 in mid-edge, because the stop drive moves it.
-   Two runs then step the stop by 1 ps over the 20 ps about that point, each conversion followed
-   by ctrl's own float before the count is taken, and the row float_count counts the unflagged
-   codes more than 2 LSB from the line of four reference conversions.
+   The channel's float bench repeats this in the whole channel at ff_hot and ss_hot. Two runs
+   step the stop by 1 ps over the 20 ps about the point where the code steps from 32 m to
+   32 m + 1, the freeze with stage 0 in mid-edge, each conversion the first after a reset and
+   followed by ctrl's own float before the count is taken. The stop drive moves that point, so
+   the runs start from a guess at each supply and run again about the point they find when it
+   lies more than 5 ps from their middle. Where they do not hold it, a probe of six stops 10 ps
+   apart finds it first. The row float_count counts the unflagged codes more than 2 LSB from
+   the line of four reference conversions.
 
 Reset released after run
    With 40 fF on each reset line and the reset drivers at their earlier sizes (1.68 / 0.84 um),
@@ -1186,6 +1188,23 @@ Missed stops dominated the short bench
    its figures at tt, ss_cold, ss_hot and ff_hot (0.63, 0.77, 0.67 and 0.81 LSB from the line,
    no rises, shortest interval converted 60, 28, 10 and 62 ps) match those of the wider sweep
    in the CI run of revision e9c91bb.
+
+CI over the landing limit
+   The whole CI run of revision 9736de9 took 6268 s here and did not finish within the
+   landing's 7200 s on the landing machine. The channel runs leave no cheaper setting that keeps
+   their accuracy. One XSPICE device sets trtol to 1, and an xtrtol of 2 or 3 read the running
+   ring's period 0.1 to 0.7 % and 0.1 to 1.4 % longer than trtol = 1 over the four corners
+   (five periods 8 ns after the photon, one run a corner), and a looser setting must stay within
+   0.3 % of a 1 ps-step reference. A clock edge with no breakpoints (a tanh of a sine) took fewer time points but more
+   time, and Gear integration more of both. So the benches now do less. Only a mismatch draw
+   runs the arbiter's offset search (27 of its 62 transients), since the matched pair has no
+   offset. The short bench's probe starts at its first stepped stop, its parts convert the two
+   references in part 0 only, and each part ends 10 ns after the photon of its second missed
+   stepped stop instead of running that cycle through ctrl's abort, which saves about 55 ns of
+   running ring a part. The coarse stops and the first missed stepped stop of each part still
+   run to their flagged codes, and the check at 10 ns shows that the second one was not caught
+   late. The float bench starts its stepped runs about the point that they found at each supply
+   and probes only when they do not hold it, which saves eight 350 ns slots a corner.
 
 Second test-mode window
    With tm held high, ctrl re-armed into a second window straight after the first code, and the

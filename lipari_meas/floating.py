@@ -3,10 +3,12 @@ by ctrl's float before the count is taken.
 
 usage: python3 -m lipari_meas.floating DECK
 The deck holds up to ten conversions, each the first after a reset, their stops stepped from a
-shift, and two reference conversions. A probe run of six stops 10 ps apart finds where the code
-steps from 32 m to 32 m + 1, where the freeze catches p0 and p8 in mid-edge. The stop drive
-moves that point, so it is found at each corner. Two runs side by side then step the stop by
-1 ps over the 20 ps about it, and their record is judged against the references' line.
+shift, and two reference conversions. Two runs side by side step the stop by 1 ps over the
+20 ps about the deck's guess of the point where the code steps from 32 m to 32 m + 1, where
+the freeze catches p0 and p8 in mid-edge. The stop drive moves that point, so where the runs
+find it more than 5 ps from the middle of their stops, they run again about it, and where
+they do not hold it, a probe of six stops 10 ps apart looks for it first. The record of the
+last two runs is judged against the references' line.
 """
 
 import os
@@ -14,7 +16,7 @@ import sys
 from pathlib import Path
 
 from . import post
-from .codes import MeasurementError, after_step, codes_between, parse_log
+from .codes import MeasurementError, after_step, codes_between, lsb_ps, parse_log
 from .together import ENV_KEYS, assemble, merged_record, run_one
 
 PROBE_STEP_PS = 10.0
@@ -22,6 +24,9 @@ PROBE_STOPS = 6
 MAX_PROBES = 3
 FINE_STEP_PS = 1.0
 FINE_STOPS = 10
+# the stepped stops must hold the step this close to their middle
+CENTER_TOLERANCE_PS = 5.0
+MAX_FINE = 3
 # the references of the two stepped runs, so that the line has four intervals
 REFS = (("2n", "9n"), ("3.5n", "7n"))
 
@@ -41,8 +46,8 @@ def stepped_codes(record):
     return found
 
 
-def reference_lsb(record):
-    """The LSB from the two reference conversions of one run."""
+def reference_points(record):
+    """(interval, code) of each reference conversion, which must give one clean code."""
     events = sorted(record.conversions, key=lambda c: c.photon_ps)
     ends = [c.photon_ps for c in events[1:]] + [float("inf")]
     points = []
@@ -52,6 +57,12 @@ def reference_lsb(record):
             if len(codes) != 1 or codes[0].overflow or codes[0].error:
                 raise MeasurementError("a reference conversion gave no single clean code")
             points.append((conv.interval_ps, codes[0].value))
+    return points
+
+
+def reference_lsb(record):
+    """The LSB from the two reference conversions of one run."""
+    points = reference_points(record)
     if len(points) != 2 or points[0][1] == points[1][1]:
         raise MeasurementError(f"the references do not give an LSB: {points}")
     (x1, y1), (x2, y2) = points
@@ -76,10 +87,48 @@ def locate(points, lsb_ps):
     return x + (32 - (code - 1) % 32 - 0.5) * lsb_ps, False
 
 
+def fine_point(record, first_shift_ps):
+    """The deck shift at which the stepped runs' codes step to 32 m + 1, and whether their
+    stops hold it; first_shift_ps is the shift of their first stop."""
+    refs = reference_points(record)
+    if len(refs) < 2:
+        raise MeasurementError(f"the stepped runs hold {len(refs)} reference conversions")
+    lsb = lsb_ps([x for x, _ in refs], [code for _, code in refs])
+    first = min(c.interval_ps for c in record.conversions if c.kind == "step")
+    point, held = locate(stepped_codes(record), lsb)
+    return first_shift_ps + point - first, held
+
+
 class Runner:
-    def __init__(self, deck, root, header, netlist, folder):
-        self.deck, self.root, self.header, self.netlist = deck, root, header, netlist
-        self.folder = Path(folder)
+    def __init__(self, deck, root, env):
+        self.deck, self.root, self.env = deck, root, env
+        self.header, self.netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+        self.folder = Path(env["SIGNOFF_DIR"])
+
+    @staticmethod
+    def starts(center_ps):
+        """Shifts of the first stops of the two stepped runs about center_ps."""
+        return (center_ps - 0.5 * FINE_STEP_PS * (2 * FINE_STOPS - 1), center_ps + 0.5 * FINE_STEP_PS)
+
+    def fine(self, center_ps):
+        specs = [f"{self.deck}:count={FINE_STOPS},shift={start:.3f}p,step={FINE_STEP_PS:g}p,"
+                 f"ref1={refs[0]},ref2={refs[1]}"
+                 for start, refs in zip(self.starts(center_ps), REFS)]
+        return merged_record(specs, self.root, self.env)
+
+    def centered(self):
+        """The record of two stepped runs whose stops hold the step near their middle, and
+        the shift of that middle."""
+        center = 0.0
+        for attempt in range(1, MAX_FINE + 1):
+            record = self.fine(center)
+            point, held = fine_point(record, self.starts(center)[0])
+            print(f"float stepped runs {attempt} about shift {center:.2f} ps: step at "
+                  f"{point:.2f} ps{'' if held else ', not held'}", flush=True)
+            if held and abs(point - center) <= CENTER_TOLERANCE_PS:
+                return record, center
+            center = point if held else self.search()
+        raise MeasurementError(f"{MAX_FINE} stepped runs did not hold the step near their middle")
 
     def probe(self, index, shift_ps):
         values = {"count": str(PROBE_STOPS), "shift": f"{shift_ps:.3f}p",
@@ -114,15 +163,9 @@ def main(argv):
         print(f"lipari_meas: float: {exc.args[0]} is not set", file=sys.stderr)
         return 2
     root = Path.cwd()
-    runner = Runner(argv[1], root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"])
+    runner = Runner(argv[1], root, env)
     try:
-        center = runner.search()
-        print(f"float probe: step to 32 m + 1 at shift {center:.2f} ps", flush=True)
-        starts = (center - 0.5 * FINE_STEP_PS * (2 * FINE_STOPS - 1), center + 0.5 * FINE_STEP_PS)
-        specs = [f"{argv[1]}:count={FINE_STOPS},shift={start:.3f}p,step={FINE_STEP_PS:g}p,"
-                 f"ref1={refs[0]},ref2={refs[1]}"
-                 for start, refs in zip(starts, REFS)]
-        record = merged_record(specs, root, env)
+        record, center = runner.centered()
     except (OSError, MeasurementError) as exc:
         print(f"lipari_meas: float: {exc}", file=sys.stderr)
         return 1

@@ -5,7 +5,8 @@ usage: python3 -m lipari_meas.short DECK
 A first run of the deck (probe = 1) steps the stop down by 20 ps a conversion and ends at the
 first stop that leaves the ring running. The last interval caught places the race. The deck's
 two parts then run side by side with their stops stepped by 2 ps down through it, each ending
-after its second stepped stop that is missed, and their records are judged together.
+10 ns after the photon of its second stepped stop that is missed, and their records are judged
+together.
 """
 
 import os

@@ -110,6 +110,7 @@ class FakeRunner(floating.Runner):
 
     def __init__(self, base_ps, offset_ps, lsb_ps):
         self.base, self.offset, self.lsb, self.shifts = base_ps, offset_ps, lsb_ps, []
+        self.centers = []
 
     def code(self, interval):
         return int((interval - self.offset) // self.lsb) + 1
@@ -121,6 +122,14 @@ class FakeRunner(floating.Runner):
         conversions += [("ref", x, self.code(x), False) for x in (2000.0, 9000.0)]
         return parse_log(float_log(conversions))
 
+    def fine(self, center_ps):
+        self.centers.append(center_ps)
+        steps = [self.base + start + k * floating.FINE_STEP_PS
+                 for start in self.starts(center_ps) for k in range(floating.FINE_STOPS)]
+        conversions = [("step", x, self.code(x), False) for x in steps]
+        conversions += [("ref", x, self.code(x), False) for x in (2000.0, 3500.0, 7000.0, 9000.0)]
+        return parse_log(float_log(conversions))
+
 
 @pytest.mark.parametrize("base", [4140.0, 4200.0, 4260.0, 4300.0])
 def test_search_finds_the_step_from_either_side(base):
@@ -128,3 +137,36 @@ def test_search_finds_the_step_from_either_side(base):
     runner = FakeRunner(base, 4212.8 - 96 * 46.4, 46.4)
     shift = runner.search()
     assert base + shift == pytest.approx(4212.8, abs=0.5 * floating.PROBE_STEP_PS)
+
+
+def test_fine_point_known_answer_and_failures():
+    # stops 1 ps apart from shift -9.5 ps, the first measured at 4200.5 ps, the step to 97
+    # between 4212.5 and 4213.5 ps, so at shift 3.0 ps
+    steps = [("step", 4200.5 + k, 96 if k < 13 else 97, False) for k in range(20)]
+    refs = [("ref", 2000.0, 44, False), ("ref", 9000.0, 195, False)]
+    point, held = floating.fine_point(parse_log(float_log(steps + refs)), -9.5)
+    assert held and point == pytest.approx(3.0)
+    point, held = floating.fine_point(parse_log(float_log(steps[:10] + refs)), -9.5)
+    assert not held and point > 0.0
+    with pytest.raises(MeasurementError):
+        floating.fine_point(parse_log(float_log(steps + refs[:1])), -9.5)
+    with pytest.raises(MeasurementError):
+        floating.fine_point(parse_log(float_log(steps + [refs[0], ("ref", 9000.0, 195, True)])), -9.5)
+
+
+@pytest.mark.parametrize("offset_ps, runs, probed", [
+    # the step 2 ps above the guess: one pair of runs
+    (2.0, [0.0], False),
+    # 8 ps below it: held, off the middle, so once more about it
+    (-8.0, [0.0, -8.0], False),
+    # 30 ps above it: not held, so the probe looks for it first
+    (30.0, [0.0, 30.0], True),
+])
+def test_centered_runs_hold_the_step_near_their_middle(offset_ps, runs, probed):
+    base = 4210.0
+    runner = FakeRunner(base, base + offset_ps - 96 * 46.4, 46.4)
+    record, center = runner.centered()
+    assert runner.centers == pytest.approx(runs, abs=0.5 * floating.PROBE_STEP_PS)
+    assert bool(runner.shifts) == probed
+    assert abs(center - offset_ps) <= floating.CENTER_TOLERANCE_PS
+    assert post.float_figures(record)["float_wrong"] == 0

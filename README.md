@@ -181,9 +181,10 @@ temperature and leaves the LSB unchanged.
 100 ps after the photon by 20 ps a conversion and ends at the first stop that leaves the ring
 running. Two runs side by side then convert a 5 ns and a 2 ns reference, 0.5, 0.2, 0.1, 0.05 and
 0 ns, a stop 0.5 ns before the photon, and stops stepped by 2 ps down from 10 ps above the last
-interval caught. Each run ends with the cycle of its second stepped stop that is missed: every
-stop further down comes earlier still before the start, and each missed stop runs the ring until
-ctrl's abort. An interval converts when its code is unflagged and lies within 2 LSB of the
+interval caught. Each run ends 10 ns after the photon of its second stepped stop that is missed,
+with the ring still running: every stop further down comes earlier still before the start, and
+each missed stop runs the ring until ctrl's abort, which the coarse stops and the first missed
+stepped stop of each run take through to their flagged codes. An interval converts when its code is unflagged and lies within 2 LSB of the
 references' line. A shorter interval must give a flagged code or none, never a wrong unflagged
 code, and no unflagged code may lie above that of a longer interval (row short_order). The
 stepped stops after the missed coarse stops show that the channel re-arms after a miss.
@@ -212,7 +213,8 @@ comes from a frozen phase (design notes, Counter buffers during the float). The 
 stage 0 at ff_hot in fourteen stops 3 ps apart across p0's trip and floats each for 25 ns
 (rows core_float_clocks and core_float_cases). The float bench converts, at ff_hot and ss_hot, twenty
 first conversions after reset with the stop stepped by 1 ps about the point where the code
-steps to 32 m + 1, found by a probe because the stop drive moves it, each followed by ctrl's own
+steps to 32 m + 1, placed by the runs themselves because the stop drive moves it (a probe of six
+stops 10 ps apart where they miss it), each followed by ctrl's own
 float, against four reference conversions (row float_count). In the CI run of
 revision a7139f2 the stepped codes read 192 and 193 at ff_hot and 96 and 97 at ss_hot, every one
 unflagged and within 0.59 and 0.54 LSB of the line, and no float stop of the core bench moved a
