@@ -1190,21 +1190,27 @@ Missed stops dominated the short bench
    in the CI run of revision e9c91bb.
 
 CI over the landing limit
-   The whole CI run of revision 9736de9 took 6268 s here and did not finish within the
-   landing's 7200 s on the landing machine. The channel runs leave no cheaper setting that keeps
-   their accuracy. One XSPICE device sets trtol to 1, and an xtrtol of 2 or 3 read the running
-   ring's period 0.1 to 0.7 % and 0.1 to 1.4 % longer than trtol = 1 over the four corners
+   The whole CI run of revision 9736de9 took 6268 s on an 8-core machine and did not finish within
+   7200 s on the landing machine. No solver setting that was tried made the channel runs cheaper
+   at the same accuracy. One XSPICE device sets trtol to 1, and an xtrtol of 2 or 3 read the
+   running ring's period 0.1 to 0.7 % and 0.1 to 1.4 % longer than trtol = 1 over the four corners
    (five periods 8 ns after the photon, one run a corner), and a looser setting must stay within
-   0.3 % of a 1 ps-step reference. A clock edge with no breakpoints (a tanh of a sine) took fewer time points but more
-   time, and Gear integration more of both. So the benches now do less. Only a mismatch draw
-   runs the arbiter's offset search (27 of its 62 transients), since the matched pair has no
-   offset. The short bench's probe starts at its first stepped stop, its parts convert the two
-   references in part 0 only, and each part ends 10 ns after the photon of its second missed
-   stepped stop instead of running that cycle through ctrl's abort, which saves about 55 ns of
-   running ring a part. The coarse stops and the first missed stepped stop of each part still
+   0.3 % of a 1 ps-step reference. A clock edge with no breakpoints (a tanh of a sine) took fewer
+   time points but more time, and Gear integration more of both. So the benches now do less. Only
+   a mismatch draw runs the arbiter's offset search (27 of its 62 transients), since the matched
+   pair has no offset. The short bench's probe starts at its first stepped stop, its parts convert
+   the two references in part 0 only, and each part ends 10 ns after the photon of its second
+   missed stepped stop instead of running that cycle through ctrl's abort, which saves about 55 ns
+   of running ring a part. The coarse stops and the first missed stepped stop of each part still
    run to their flagged codes, and the check at 10 ns shows that the second one was not caught
    late. The float bench starts its stepped runs about the point that they found at each supply
-   and probes only when they do not hold it, which saves eight 350 ns slots a corner.
+   and probes only when they do not hold it, which saves eight 350 ns slots a corner. In the CI
+   run of revision c80361c every short, float and arbiter row figure equals that of revision
+   9736de9 except the short bench's distance from the line at ss_hot (0.94 against 0.67 LSB, now
+   from part 0's references alone), the float runs held the step within 3 ps of their middle at
+   the first try, and signoff/lipari.toml spent 5699 s in its benches against 5819 s. The direct
+   conversions, which nothing changed, ran 26 to 30 % longer in that run, and the whole run took
+   6265 s, so the margin to the landing limit stays small.
 
 Second test-mode window
    With tm held high, ctrl re-armed into a second window straight after the first code, and the

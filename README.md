@@ -39,11 +39,9 @@ Applications*, section 2.2. It is a bench part, not part of the macro.
 The channel's figures below are simulated on the schematic, with the kit's device models, junction
 areas and estimated wire loads. The drawn core is not yet used by the channel benches (see Drawn
 core), so no figure here is from an extracted layout. Each comes from the CI run of revision
-a7139f2, whose circuits and benches this revision keeps (`.ci/run` on a clean clone, 8 cores,
-2026-12-23), read from the bench logs of its
-sign-off of signoff/lipari.toml under build/signoff/lipari/spec. The two arbiter mismatch rows
-come from `signoff sim signoff/lipari.toml arb --corner ss_cold --samples 10` of the same
-arbiter and bench. A range is the least and greatest value of the rows' runs at that corner.
+c80361c (`.ci/run` on a clean clone, 8 cores, 2026-12-24), read from the bench logs of its
+sign-off of signoff/lipari.toml under build/signoff/lipari/spec. A range is the least and
+greatest value of the rows' runs at that corner.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
@@ -57,7 +55,7 @@ arbiter and bench. A range is the least and greatest value of the rows' runs at 
 | ten intervals 1 to 20 ns from their line (LSB) | at most 2 | 0.486 |  |  |  | lin |
 | codes rise with the interval | at least 1 | 1 |  |  |  | lin |
 | freeze at p0's edge, five codes from their line (LSB) | at most 2 | 0.430 |  |  |  | edge |
-| standby current, analog blocks and counter (uA) | at most 2 |  |  |  | 0.340 | standby |
+| standby current, analog blocks and counter (uA) | at most 2 |  |  |  | 0.354 | standby |
 | energy of a 20 ns conversion (pJ) | at most 50 | 48.1 |  |  |  | energy |
 | stage delay, one loaded stage (ps) | at most 120 | 65.0 | 92.6 | 92.1 | 52.3 | ringstage |
 | arbiter decision for 1 mV, sweep and pairs near either rail (ns) | at most 2 | 0.871 | 1.81 | 1.32 | 0.622 | arb |
@@ -66,7 +64,7 @@ arbiter and bench. A range is the least and greatest value of the rows' runs at 
 | core alone, read B errors | 0 | 0 | 0 | 0 | 0 | core |
 | core alone, stage 0 frozen across p0's trip, floats that move a counter clock | 0 |  |  |  | 0 | core |
 | core alone, float stops with p0 within 140 mV under the trip | at least 1 |  |  |  | 3 | core |
-| first conversions after reset stepped by 1 ps about stage 0's edge, unflagged codes more than 2 LSB from the line | 0 |  |  | FS | FF | float |
+| first conversions after reset stepped by 1 ps about stage 0's edge, unflagged codes more than 2 LSB from the line | 0 |  |  | 0 | 0 | float |
 | threshold trip (V) | at least 0.3 | 0.444 | 0.542 | 0.42 | 0.349 | qfe |
 | trip margin under VEX - 0.2 V (V) | at least 0 | 0.156 | 0.058 | 0.18 | 0.251 | qfe |
 | weak hold current (uA) | at most 10 | 2.27 | 2.08 | 1.38 | 2.29 | qfe |
@@ -193,7 +191,7 @@ stepped stops after the missed coarse stops show that the channel re-arms after 
 |---|---|---|---|---|---|---|---|---|
 | tt | 156 | 19, 10, 8, overflow, overflow | overflow | 60, 6 | 65 | 0 | 0.63 | 0 |
 | ss_cold | 112 | 16, 10, 8, 7, overflow | overflow | 28, 6 | 48 | 0 | 0.77 | 0 |
-| ss_hot | 113 | 17, 10, 8, 7, overflow | overflow | 10, 6 | 49 | 0 | 0.67 | 0 |
+| ss_hot | 114 | 17, 10, 8, 7, overflow | overflow | 10, 6 | 49 | 0 | 0.94 | 0 |
 | ff_hot | 194 | 23, 11, 8, overflow, overflow | overflow | 62, 6 | 80 | 0 | 0.81 | 0 |
 
 engen decides the stop against go with a mutual exclusion pair and holds the ring from the stop
@@ -202,7 +200,7 @@ is therefore either caught with a code on the line or missed and flagged as an o
 corner the stepped stops give codes that fall by one step to 6 at the last interval caught, and
 the stops 2 ps earlier and below are missed. The shortest interval that converts lies between 10
 and 62 ps, and the stop 0.5 ns before the photon gives an overflow-flagged code at every corner
-(CI run of revision 9736de9, bench short at each corner, schematic).
+(CI run of revision c80361c, bench short at each corner, schematic).
 
 ## Counter during the float
 
@@ -216,7 +214,8 @@ first conversions after reset with the stop stepped by 1 ps about the point wher
 steps to 32 m + 1, placed by the runs themselves because the stop drive moves it (a probe of six
 stops 10 ps apart where they miss it), each followed by ctrl's own
 float, against four reference conversions (row float_count). In the CI run of
-revision a7139f2 the stepped codes read 192 and 193 at ff_hot and 96 and 97 at ss_hot, every one
+revision c80361c the stepped runs held the step within 3 ps of their middle at the first try at
+both corners, the stepped codes read 192 and 193 at ff_hot and 96 and 97 at ss_hot, every one
 unflagged and within 0.59 and 0.54 LSB of the line, and no float stop of the core bench moved a
 counter clock.
 
@@ -249,16 +248,19 @@ fresh machine, from the project's root:
 beside nine other ngspice runs on eight cores). `make check` is the test command that
 CI (`.ci/run`) calls after installing pytest, and `.ci/run` prints its own wall time at the end.
 
-In the CI run of revision 9736de9 (a clean clone, 8 cores, no other jobs) the whole run took
-6268 s, about 105 minutes, and the sign-off of signoff/lipari.toml spent 5819 s in its benches,
+In the CI run of revision c80361c (a clean clone, 8 cores, no other jobs) the whole run took
+6265 s, about 104 minutes, and the sign-off of signoff/lipari.toml spent 5699 s in its benches,
 which run side by side in a pool of seven places (one for each 3.3 GB of memory, as a command
 bench may hold two channel runs of 1.54 GB each, as ps read them during signoff sim runs of
-short and float). signoff starts the runs in the order of the
-rows, and the project's rows begin with the longest benches: short took 51 to 64 minutes a
-corner (a probe run, then two runs side by side) and float 60 to 62 minutes a corner (the same),
-all six started within the first 15 minutes; steps took 15 to 22 minutes a corner and edge at tt
-15 minutes. signoff/lipari_core.toml (DRC, LVS, extraction and the core bench on the extraction)
-runs after it, in 411 s of benches.
+short and float). signoff starts the runs in the order of the rows, and the project's rows
+begin with the longest benches: short took 47 to 57 minutes a corner (a probe run, then two
+runs side by side) and float 43 to 44 minutes a corner (two runs side by side), all six started
+within the first 19 minutes, steps took 15 to 25 minutes a corner and edge at tt 15 minutes.
+signoff/lipari_core.toml (DRC, LVS, extraction and the core bench on the extraction) runs after
+it, in 520 s of benches. The same channel runs took 26 to 30 % longer from one whole run to
+another on this machine (the direct conversions took 617 to 702 s a corner in this run against
+486 to 542 s in that of revision 9736de9, and lin 541 s against 415 s), so the wall time of one
+run can differ by a fifth in the next.
 
 ## Documents
 
