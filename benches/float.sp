@@ -23,7 +23,7 @@ lipari float: first conversions after reset, the stop stepped about the freeze o
 .param ref2 = 9n
 .csparam slots = {count + 2}
 .csparam tran_end = {(count + 2) * slot}
-* the guess at each supply, where the stepped runs have found the point (the bench moves it)
+* the guess at each supply; the bench moves it when the stepped runs find the point elsewhere
 .param base = {vdd > 1.9 ? 4.980n : (vdd > 1.7 ? 2.996n : 4.210n)}
 
 * supplies and the 100 MHz clock as in the other channel benches

@@ -1194,10 +1194,11 @@ CI over the landing limit
    7200 s on the landing machine. No solver setting that was tried made the channel runs cheaper
    at the same accuracy. One XSPICE device sets trtol to 1, and an xtrtol of 2 or 3 read the
    running ring's period 0.1 to 0.7 % and 0.1 to 1.4 % longer than trtol = 1 over the four corners
-   (five periods 8 ns after the photon, one run a corner), and a looser setting must stay within
-   0.3 % of a 1 ps-step reference. A clock edge with no breakpoints (a tanh of a sine) took fewer
-   time points but more time, and Gear integration more of both. So the benches now do less. Only
-   a mismatch draw runs the arbiter's offset search (27 of its 62 transients), since the matched
+   (five periods 8 ns after the photon, one ngspice run of the steps deck a corner under signoff's
+   header), and a looser setting must stay within 0.3 % of a 1 ps-step reference. On the first 260
+   ns of the steps deck at tt, a clock edge with no breakpoints (a tanh of a sine) took fewer time
+   points but more time, and Gear integration more of both. So the benches now do less. Only a
+   mismatch draw runs the arbiter's offset search (27 of its 62 transients), since the matched
    pair has no offset. The short bench's probe starts at its first stepped stop, its parts convert
    the two references in part 0 only, and each part ends 10 ns after the photon of its second
    missed stepped stop instead of running that cycle through ctrl's abort, which saves about 55 ns

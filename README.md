@@ -130,7 +130,7 @@ at each end. doc/core_layout.rst describes the floorplan, and doc/lipari_core_la
 
 | figure | value | run |
 |---|---|---|
-| area (um2) | 39,426 | signoff run signoff/lipari_core.toml --only drc,lvs on this revision |
+| area (um2) | 39,426 | signoff/lipari_core.toml in the CI run of revision c80361c |
 | DRC errors, KLayout deck and Magic full rules | 0 | same run |
 | LVS | 1192 devices and 26 ports match | same run |
 | wire capacitance on each phase node (fF) | 12.6 to 20.2 with the spare inputs in one finger | signoff extract of that variant of this floorplan, every capacitor that touches the phase net summed |
