@@ -184,6 +184,12 @@ Matching
 
 In every arbiter the input pairs (Xn1 and Xn2, Xp1 and Xp2) are split into two fingers each and
 placed as A B B A on a shared tail diffusion, with a dummy finger tied to the rail at each end.
+The nmos quad and its dummies are low-vt, and their lvtn reaches 0.18 um beyond their diffusion.
+Where a dummy shares its outer diffusion with a standard-vt finger, the lvtn edge stops halfway
+between the two gates, 0.325 um from each, so that it still encloses the dummy's gate by more than
+0.18 um and keeps the same distance from the standard gate (kit rules lvtn.4b and lvtn.3a).
+lvtn.3a is not in the KLayout deck that the sign-off runs, so ``make layout`` checks it on the
+whole core and stops on any gate nearer than 0.18 um.
 The nmos quad and the pmos quad of one arbiter are one column set, and the A gates are strapped
 at the second contact level. Every quad of the strip is drawn alike, the spare arbiters' too,
 because a spare's inputs must give its phases the strobe kick of an arbiter's. Every phase meets one stage output, one stage input, three
@@ -214,7 +220,8 @@ lane tracks carry labels p0 to p15.
 Results
 -------
 
-The checks come from the whole CI run of this revision (signoff run signoff/lipari_core.toml).
+The checks come from ``signoff run signoff/lipari_core.toml --only drc,lvs,faults``, ``make
+layout`` and ``signoff extract signoff/lipari_core.toml`` on this revision.
 The wire capacitance of a net is the sum of the capacitors of ``signoff extract
 signoff/lipari_core.toml`` that touch it, to ground and to every other net, taken on this
 floorplan with the spare arbiters' inputs in one finger. The present core draws those inputs as
@@ -233,13 +240,18 @@ the complement counts twice and one to a neighbour hardly at all.
    * - LVS against the schematic without its wire estimates (build/lvs, written by make layout)
      - match
    * - Fault phase_via_left_out (tests/faults/core_phase_via.patch)
-     - caught by LVS (611 nets against 607, the four turned phases each in two pieces)
+     - caught by LVS (621 nets against 617, the four turned phases each in two pieces)
+   * - lvtn.3a, lvtn 0.18 um from a standard-vt gate (checked by make layout)
+     - no gate nearer
+   * - Fault lvtn_on_standard_gate (tests/faults/core_lvtn_edge.patch, lvtn 0.18 um beyond the
+       diffusion on every side)
+     - caught by make layout (lvtn.3a at 15 places)
    * - Area
-     - 40,566 um2 (196.9 um by 206.1 um)
+     - 39,426 um2 (182.4 um by 216.1 um)
    * - Wire capacitance (Magic, whole core)
-     - 5,119 fF
+     - 4,818 fF
    * - Extracted devices and capacitors
-     - 1672 and 7855
+     - 1756 and 7721
 
 .. list-table:: Wire on each phase node, whole core
    :header-rows: 1

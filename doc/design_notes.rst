@@ -383,6 +383,14 @@ Contacts off the 5 nm grid
    Contact columns centred on a computed midpoint fell between grid points, and rounding left
    0.165 um between licons. Every contact centre is snapped to the 5 nm grid before it is drawn.
 
+Low-vt implant on a standard gate
+   The lvtn of each arbiter's nmos quad reached 0.18 um beyond the diffusion of its end dummies.
+   Where a dummy shares its outer diffusion with a standard-vt finger, that edge met the finger's
+   gate, at 15 places (kit rule lvtn.3a, 0.18 um). The KLayout deck and the Magic rules of the
+   sign-off do not check lvtn.3a, so DRC passed. The lvtn edge now stops halfway between the two
+   gates, 0.325 um from each, and make layout checks lvtn.3a on the whole core and stops on any
+   miss. The extraction is the same as before, byte for byte (signoff extract of both layouts).
+
 Lane stubs of the two rows
    In a back cell, the driver cell and the tree, the nmos and pmos rows both drop stubs into the
    lane. With 1.15 um fingers an outp drain stub of one row landed 0.16 um from an outn gate stub

@@ -372,15 +372,34 @@ def draw_well_and_lvt(frame, kind, end, height, extents):
     if kind == "p":
         frame.box("nwell", 0.5 - 0.18, -0.30, end + 0.18, height + 0.30)
 
-    # low-vt groups, with the dummies beside them
-    group = None
-    for finger, low, high in extents + [({}, 0, 0)]:
+    # low-vt groups, with the dummies beside them: lvtn 0.18 um beyond their diffusion, pulled
+    # back to halfway between gates where a standard-vt finger shares that diffusion, so that it
+    # encloses each low-vt gate and keeps off each standard-vt gate by 0.18 um or more
+    def gate(finger, low):
+        centre = low + 0.145 + gate_offset(finger["l"])
+        return centre - finger["l"] / 2, centre + finger["l"] / 2
+
+    runs, run = [], None
+    for i, (finger, _, _) in enumerate(extents):
         if finger.get("lvt"):
-            group = [group[0] if group else low, high]
+            run = [run[0] if run else i, i]
             continue
-        if group:
-            frame.box("lvtn", group[0] - 0.18, -0.18, group[1] + 0.18, height + 0.18)
-        group = None
+        if run:
+            runs.append(run)
+        run = None
+    if run:
+        runs.append(run)
+    for first, last in runs:
+        left, right = extents[first][1] - 0.18, extents[last][2] + 0.18
+        if first > 0:
+            outside, inside = gate(*extents[first - 1][:2])[1], gate(*extents[first][:2])[0]
+            if left - outside < 0.18:
+                left = snap((outside + inside) / 2)
+        if last + 1 < len(extents):
+            inside, outside = gate(*extents[last][:2])[1], gate(*extents[last + 1][:2])[0]
+            if outside - right < 0.18:
+                right = snap((inside + outside) / 2)
+        frame.box("lvtn", left, -0.18, right, height + 0.18)
 
 
 def assign_tracks(spans):
@@ -1059,11 +1078,29 @@ def build_core():
     return layout, top, built, cells, placements, subckts
 
 
+def lvtn_gate_space(layout, cell, space=0.18):
+    """Places where lvtn comes nearer than space to a gate (poly on diffusion) outside it, the
+    kit's rule lvtn.3a (SKY130 periphery rules), which the sign-off DRC deck leaves out; returns
+    the centres of the offending edge pairs in um."""
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+
+    gates = region("diff") & region("poly")
+    if gates.is_empty():
+        raise ValueError(f"{cell.name} has no gate to check")
+    pairs = region("lvtn").separation_check(gates, round(space / layout.dbu))
+    return [(round(p.bbox().center().x * layout.dbu, 3), round(p.bbox().center().y * layout.dbu, 3))
+            for p in pairs.each()]
+
+
 def main():
     layout, top, built, cells, placements, subckts = build_core()
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     if len(sys.argv) < 2:
         build_top(layout, top, built, cells, placements, subckts["lipari_core"]["ports"])
+        near = lvtn_gate_space(layout, top.cell)
+        if near:
+            sys.exit(f"lvtn.3a: lvtn within 0.18 um of a standard-vt gate at {len(near)} places: {near[:4]}")
         layout.write(str(OUTPUT))
         return
 
