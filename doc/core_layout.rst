@@ -221,7 +221,8 @@ Results
 -------
 
 The checks come from ``signoff run signoff/lipari_core.toml --only drc,lvs,faults``, ``make
-layout`` and ``signoff extract signoff/lipari_core.toml`` on this revision.
+layout`` and ``signoff extract signoff/lipari_core.toml`` on revision ea5d4ab, and the whole CI run
+of that revision gives the same DRC, LVS and fault results.
 The wire capacitance of a net is the sum of the capacitors of ``signoff extract
 signoff/lipari_core.toml`` that touch it, to ground and to every other net, taken on this
 floorplan with the spare arbiters' inputs in one finger. The present core draws those inputs as

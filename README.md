@@ -132,8 +132,8 @@ at each end. doc/core_layout.rst describes the floorplan, and doc/lipari_core_la
 |---|---|---|
 | area (um2) | 39,426 | signoff/lipari_core.toml in the CI run of revision c80361c |
 | DRC errors, KLayout deck and Magic full rules | 0 | same run |
-| lvtn.3a (lvtn at least 0.18 um from a standard-vt gate), a kit rule that the sign-off KLayout deck leaves out | no gate nearer | make layout, which checks it on the whole core and stops on any miss |
 | LVS | 1192 devices and 26 ports match | same run |
+| lvtn.3a (lvtn at least 0.18 um from a standard-vt gate), a kit rule that the sign-off KLayout deck leaves out | no gate nearer | make layout in the CI run of revision ea5d4ab, which checks it on the whole core and stops on any miss |
 | wire capacitance on each phase node (fF) | 12.6 to 20.2 with the spare inputs in one finger | signoff extract of that variant of this floorplan, every capacitor that touches the phase net summed |
 | extracted tau at tt and ss_cold (ps) | 107.1 and 158.4, against 65.5 and 93.7 on the schematic | signoff sim of a free-run copy of the core bench on the same variant's extraction, and the core bench of signoff/lipari.toml |
 
