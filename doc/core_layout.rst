@@ -186,8 +186,9 @@ In every arbiter the input pairs (Xn1 and Xn2, Xp1 and Xp2) are split into two f
 placed as A B B A on a shared tail diffusion, with a dummy finger tied to the rail at each end.
 The nmos quad and its dummies are low-vt, and their lvtn reaches 0.18 um beyond their diffusion.
 Where a dummy shares its outer diffusion with a standard-vt finger, the lvtn edge stops halfway
-between the two gates, 0.325 um from each, so that it still encloses the dummy's gate by more than
-0.18 um and keeps the same distance from the standard gate (kit rules lvtn.4b and lvtn.3a).
+between the two gates, 0.325 um from each (klayout.db separation check on the layout of ea5d4ab),
+so that it still encloses the dummy's gate by more than 0.18 um and keeps the same distance from
+the standard gate (kit rules lvtn.4b and lvtn.3a).
 lvtn.3a is not in the KLayout deck that the sign-off runs, so ``make layout`` checks it on the
 whole core and stops on any gate nearer than 0.18 um.
 The nmos quad and the pmos quad of one arbiter are one column set, and the A gates are strapped
@@ -222,7 +223,7 @@ Results
 
 The checks come from ``signoff run signoff/lipari_core.toml --only drc,lvs,faults``, ``make
 layout`` and ``signoff extract signoff/lipari_core.toml`` on revision ea5d4ab, and the whole CI run
-of that revision gives the same DRC, LVS and fault results.
+of that revision gives the same DRC, LVS and fault results and 4,818 fF of wiring.
 The wire capacitance of a net is the sum of the capacitors of ``signoff extract
 signoff/lipari_core.toml`` that touch it, to ground and to every other net, taken on this
 floorplan with the spare arbiters' inputs in one finger. The present core draws those inputs as

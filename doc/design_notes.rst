@@ -386,10 +386,12 @@ Contacts off the 5 nm grid
 Low-vt implant on a standard gate
    The lvtn of each arbiter's nmos quad reached 0.18 um beyond the diffusion of its end dummies.
    Where a dummy shares its outer diffusion with a standard-vt finger, that edge met the finger's
-   gate, at 15 places (kit rule lvtn.3a, 0.18 um). The KLayout deck and the Magic rules of the
-   sign-off do not check lvtn.3a, so DRC passed. The lvtn edge now stops halfway between the two
-   gates, 0.325 um from each, and make layout checks lvtn.3a on the whole core and stops on any
-   miss. The extraction is the same as before, byte for byte (signoff extract of both layouts).
+   gate, at 15 places (kit rule lvtn.3a, 0.18 um; the kit's sky130A.lydrc with its front-end rules
+   on, run on that layout). The KLayout deck and the Magic rules of the sign-off do not check
+   lvtn.3a, so DRC passed. The lvtn edge now stops halfway between the two gates, 0.325 um from
+   each at all 15 places (klayout.db separation check on the layout of ea5d4ab), and make layout
+   checks lvtn.3a on the whole core and stops on any miss. The extraction of the present layout
+   equals that of the earlier one byte for byte (signoff extract of both layouts).
 
 Lane stubs of the two rows
    In a back cell, the driver cell and the tree, the nmos and pmos rows both drop stubs into the
