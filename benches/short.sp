@@ -13,14 +13,15 @@ lipari short: intervals below the range and a stop that meets the start, against
 .param period = 240n
 
 * With probe = 1 the stops step down from 100 ps by 20 ps, and the run ends at the first one
-* that is missed. race is the last interval caught in that run. The two parts then share out
-* the references (5 and 2 ns, part 0), the coarse intervals 0.5 to 0 ns and a stop 0.5 ns
-* before the photon, and step the stop by 2 ps down from race + 10 ps (each part 4 ps, part 1
-* 2 ps below part 0), so from at least 10 ps above the point where the stop is first missed.
-* A part ends 10 ns after the photon of its second stepped stop that is missed: each stop
-* further down comes earlier still before the start, and a missed stop costs the running ring
-* up to ctrl's abort, which the coarse stops and the first missed stepped stop already take
-* through to their flagged codes.
+* that is missed. race is the last interval caught in that run or, at a locked corner, the last
+* stepped stop caught there before (lipari_meas/short.py). The two parts share out the
+* references (5 and 2 ns, part 0), the coarse intervals 0.5 to 0 ns and a stop 0.5 ns before
+* the photon, and step the stop by 2 ps down from race + 10 ps (each part 4 ps, part 1 2 ps
+* below part 0), so from at least 10 ps above the point where the stop is first missed.
+* A part ends 10 ns after the photon of its first stepped stop that is missed if the ring still
+* runs there: each stop further down comes earlier still before the start, and a missed stop
+* costs the running ring up to ctrl's abort, which the coarse stops already take through to
+* their flagged codes.
 .param probe = 0
 .param part = 0
 .param race = 0
@@ -143,11 +144,11 @@ if v(mode)[0] > 0.5
   quit
 end
 
-* parts: each stepped stop is looked at 3 ns after its photon. After the second that has left
-* the ring running, the run goes on to 10 ns after that photon and ends there if the ring still
-* runs; a ring that stopped late takes the run on to that cycle's code.
+* parts: each stepped stop is looked at 3 ns after its photon, and one that has left the ring
+* running again at 10 ns. The run ends there if the ring still runs, and a ring that stopped
+* late takes the run on to the next stepped stop.
 let last = 20
-let missed = 0
+let ended = 0
 let k = first_race
 while k <= 20
   let tcheck = 200n + (k - 1) * 240n + 3n
@@ -157,29 +158,24 @@ while k <= 20
   let now = length(time) - 1
   let running = v(xchan.xtdc.run)[now] gt half
   if running
-    let missed = missed + 1
-  end
-  if missed >= 2
-    let last = k
-    let k = 20
+    let tcheck = tcheck + 7n
+    delete all
+    stop when time > $&tcheck
+    resume
+    let now = length(time) - 1
+    let running = v(xchan.xtdc.run)[now] gt half
+    if running
+      let last = k
+      let ended = 1
+      let k = 20
+    else
+      echo "short: the ring stopped between 3 and 10 ns after photon $&k"
+    end
   end
   let k = k + 1
 end
 delete all
-if last < 20
-  let tcheck = 200n + (last - 1) * 240n + 10n
-  stop when time > $&tcheck
-  resume
-  let now = length(time) - 1
-  let late = v(xchan.xtdc.run)[now] lt half
-  if late
-    echo "short: the ring stopped between 3 and 10 ns after photon $&last"
-    delete all
-    let tend = 200n + last * 240n - 5n
-    stop when time > $&tend
-    resume
-  end
-else
+if ended < 0.5
   resume
 end
 let k = 1

@@ -1191,13 +1191,18 @@ Missed stops dominated the short bench
    bench stepped its stops from 30 ps above the last interval that the probe caught to 28 ps
    below it, so up to eight of its twenty cycles were missed stops, each further before the
    start than the one before. Each part now converts its two references and its coarse
-   intervals first, steps from 10 ps above the last interval caught, and ends with the
-   cycle of its second missed stepped stop, so it still steps by 2 ps through the point where the
-   stop is first missed. In the CI run of revision 9736de9 the parts ended after 10 to 15
-   conversions, the short bench took 51 to 64 minutes a corner in the whole sign-off run, and
-   its figures at tt, ss_cold, ss_hot and ff_hot (0.63, 0.77, 0.67 and 0.81 LSB from the line,
-   no rises, shortest interval converted 60, 28, 10 and 62 ps) match those of the wider sweep
-   in the CI run of revision e9c91bb.
+   intervals first, steps from 10 ps above the last interval caught, and ends 10 ns after the
+   photon of its first missed stepped stop when the ring still runs there, so it still steps by
+   2 ps through the point where the stop is first missed. A ring still running 10 ns after the
+   photon, with the stop's pulse over, can only end at ctrl's abort with a flagged code, and the
+   coarse stops below the race take that path through to their codes. At a locked corner the
+   parts start from the shortest interval converted there in the CI run of revision ea5d4ab
+   (60, 28, 10 and 62 ps at tt, ss_cold, ss_hot and ff_hot) with no probe run; where their
+   stepped stops do not give both a caught and a missed stop, the probe runs and the parts run
+   again from what it finds. signoff sim of bench short at tt and ss_hot gave the figures of the
+   CI run of revision ea5d4ab (0.63 and 0.94 LSB from the line, no rises, no wrong code,
+   shortest interval converted 60 and 10 ps) with four stepped stops a part, the last of them
+   missed.
 
 CI over the landing limit
    The whole CI run of revision 9736de9 took 6268 s on an 8-core machine and did not finish within

@@ -82,6 +82,22 @@ def edge_figures(record):
     return {"edge_fit_err_lsb": fit_error_lsb(intervals, codes), "edge_lsb_ps": lsb_ps(intervals, codes)}
 
 
+def race_outcomes(record):
+    """How many stepped stops (kind race) gave an unflagged code, and how many gave a
+    flagged code or none."""
+    events = sorted(record.conversions, key=lambda c: c.photon_ps)
+    ends = [c.photon_ps for c in events[1:]] + [float("inf")]
+    converts = missed = 0
+    for conv, end in zip(events, ends):
+        if conv.kind != "race":
+            continue
+        codes = codes_between(record, conv.stop_ps, end)
+        clean = any(not c.overflow and not c.error for c in codes)
+        converts += clean
+        missed += not clean
+    return converts, missed
+
+
 def short_figures(record, tolerance_lsb=2):
     """Intervals below the range against the line of the reference conversions. A short
     interval converts when its code is unflagged and on that line. A flagged code or none
@@ -101,7 +117,6 @@ def short_figures(record, tolerance_lsb=2):
     clean_points = [(conv.interval_ps, codes[0].value) for conv, codes in refs]
     wrong = 0
     far = None
-    race_converts = race_missed = 0
     for conv, end in zip(events, ends):
         if conv.kind not in ("short", "race"):
             continue
@@ -115,14 +130,12 @@ def short_figures(record, tolerance_lsb=2):
             far = distance if far is None else max(far, distance)
             clean_points.append((conv.interval_ps, code.value))
         tried.append((conv.interval_ps, len(codes) == 1 and len(on_line) == 1))
-        if conv.kind == "race":
-            race_converts += bool(clean)
-            race_missed += not clean
     if not tried:
         raise MeasurementError("no short conversion in the record")
     if far is None:
         raise MeasurementError("no short conversion gave an unflagged code")
-    if any(kind == "race" for kind in (c.kind for c in events)) and not (race_converts and race_missed):
+    race_converts, race_missed = race_outcomes(record)
+    if (race_converts or race_missed) and not (race_converts and race_missed):
         raise MeasurementError("the stepped stops do not straddle the point where the stop is "
                                f"first missed ({race_converts} unflagged, {race_missed} flagged or none)")
 

@@ -176,15 +176,18 @@ temperature and leaves the LSB unchanged.
 
 ## Intervals below the range
 
-`make short` runs the short bench at each locked corner. A first run steps the stop down from
-100 ps after the photon by 20 ps a conversion and ends at the first stop that leaves the ring
-running. Two runs side by side then convert a 5 ns and a 2 ns reference, 0.5, 0.2, 0.1, 0.05 and
-0 ns, a stop 0.5 ns before the photon, and stops stepped by 2 ps down from 10 ps above the last
-interval caught. Each run ends 10 ns after the photon of its second stepped stop that is missed,
-with the ring still running: every stop further down comes earlier still before the start, and
-each missed stop runs the ring until ctrl's abort, which the coarse stops and the first missed
-stepped stop of each run take through to their flagged codes. An interval converts when its code is unflagged and lies within 2 LSB of the
-references' line. A shorter interval must give a flagged code or none, never a wrong unflagged
+`make short` runs the short bench at each locked corner. Two runs side by side convert a 5 ns
+and a 2 ns reference, 0.5, 0.2, 0.1, 0.05 and 0 ns, a stop 0.5 ns before the photon, and stops
+stepped by 2 ps down from 10 ps above the race, the last interval caught. At a locked corner the
+race is the shortest interval converted there in the CI run of revision ea5d4ab (60, 28, 10 and
+62 ps at tt, ss_cold, ss_hot and ff_hot). At another corner, or when the stepped stops of the two
+runs do not give both a caught and a missed stop, a first run places the race: it steps the stop
+down from 100 ps after the photon by 20 ps a conversion and ends at the first stop that leaves
+the ring running, and the two runs follow from its last interval caught. Each run ends 10 ns
+after the photon of its first stepped stop that is missed, with the ring still running: every
+stop further down comes earlier still before the start, and a missed stop runs the ring until
+ctrl's abort, which the coarse stops take through to their flagged codes. An interval converts
+when its code is unflagged and lies within 2 LSB of the references' line. A shorter interval must give a flagged code or none, never a wrong unflagged
 code, and no unflagged code may lie above that of a longer interval (row short_order). The
 stepped stops after the missed coarse stops show that the channel re-arms after a miss.
 
