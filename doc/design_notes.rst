@@ -1215,18 +1215,39 @@ CI over the landing limit
    points but more time, and Gear integration more of both. So the benches now do less. Only a
    mismatch draw runs the arbiter's offset search (27 of its 62 transients), since the matched
    pair has no offset. The short bench's probe starts at its first stepped stop, its parts convert
-   the two references in part 0 only, and each part ends 10 ns after the photon of its second
-   missed stepped stop instead of running that cycle through ctrl's abort, which saves about 55 ns
-   of running ring a part. The coarse stops and the first missed stepped stop of each part still
-   run to their flagged codes, and the check at 10 ns shows that the second one was not caught
-   late. The float bench starts its stepped runs about the point that they found at each supply
-   and probes only when they do not hold it, which saves eight 350 ns slots a corner. In the CI
+   the two references in part 0 only, and each part stopped running a missed stepped stop through
+   ctrl's abort, which saves about 55 ns of running ring a part; the check 10 ns after the photon
+   shows that the stop was not caught late (the present end of a part is in Missed stops
+   dominated the short bench). The float bench starts its stepped runs about the point that they
+   found at each supply and probes only when they do not hold it, which saves eight 350 ns slots
+   a corner. In the CI
    run of revision c80361c every short, float and arbiter row figure equals that of revision
    9736de9 except the short bench's distance from the line at ss_hot (0.94 against 0.67 LSB, now
    from part 0's references alone), the float runs held the step within 3 ps of their middle at
    the first try, and signoff/lipari.toml spent 5699 s in its benches against 5819 s. The direct
    conversions, which nothing changed, ran 26 to 30 % longer in that run, and the whole run took
    6265 s, so the margin to the landing limit stays small.
+
+   The CI run of revision ea5d4ab, whose benches were those of revision c80361c, took 8984 s here
+   and did not finish within 7200 s on the landing machine. Where a channel run's time goes was
+   read with ngspice's rusage on copies of the CI decks at tt and ff_hot, two or three runs at
+   once on eight cores. Expanding the kit's device subcircuits took 140 s of a 191 s run of the
+   steps deck's first 190 ns, and 36 s for the arbiter bench; it grows faster than the device
+   count (1.3 s for 250 lone nfet_01v8 under the same header, 34.5 s for 1000), and a reset
+   between transients does not repeat it. A float slot of 350 ns took about 110 s: 39 s from the
+   reset to 5 ns before the photon, 31 s over the next 20 ns of conversion and freeze, 9 s for
+   the float and read A, 24 s for the rest of the read and 5 s for the reset. A short cycle with
+   a caught stop took about 83 s, and one whose stop was missed 290 s, 177 s of them in 65 ns of
+   ring running towards ctrl's abort. So the short bench's parts now start from each locked
+   corner's known race with no probe run and end 10 ns after their first missed stepped stop
+   (Missed stops dominated the short bench), and the mismatch rows follow the long channel
+   benches, so that the short block benches end the run. In the CI run of revision a6e6b9c the
+   short bench took 45 to 51 minutes a corner against 75 to 92 in that of revision ea5d4ab,
+   signoff/lipari.toml spent 6863 s in its benches against 8241 s, and the whole run took
+   7551 s, still over the limit: the direct conversions, which nothing changed, took 968 to
+   1068 s a corner in that run against 617 to 702 s in the run of revision c80361c. The float
+   bench's 175 ns between reset and photon and the 240 ns short cycles are the next places to
+   cut; neither has been changed or run shorter.
 
 Second test-mode window
    With tm held high, ctrl re-armed into a second window straight after the first code, and the

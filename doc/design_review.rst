@@ -342,11 +342,12 @@ open, because their fixes depend on a drawn core whose service lines meet their 
      - serious
      - Fewer running-ring nanoseconds a bench, the edge search split over two runs at once, a
        compact core with fewer devices and capacitors, and the whole run measured before landing.
-     - Open against the 30-minute aim and close to the landing's 120 minutes. The short parts
-       end 10 ns after their second missed stop, the float runs probe only when they miss the
-       point, the arbiter's offset search runs only under mismatch, the longest benches lead the
-       project's rows and the pool is held to memory. The whole CI run of revision c80361c took
-       6265 s. Covered by the CI wall time in the README.
+     - Open against the 30-minute aim and over the landing's 120 minutes. The short parts
+       start from each locked corner's known race and end 10 ns after their first missed stop,
+       the float runs probe only when they miss the point, the arbiter's offset search runs only
+       under mismatch, the longest benches lead the project's rows, the mismatch samples follow
+       them and the pool is held to memory. The whole CI run of revision a6e6b9c took 7551 s.
+       Covered by the CI wall time in the README.
    * - D10
      - The run and keep lines are about 400 um of met2 (180 to 360 ohm, 300 fF), and extraction
        is capacitance only, so their resistance is never simulated. The freeze reaches stage 7

@@ -194,9 +194,9 @@ stepped stops after the missed coarse stops show that the channel re-arms after 
 | corner | code at 5 ns | codes at 0.5, 0.2, 0.1, 0.05, 0 ns | stop 0.5 ns before the photon | shortest interval converted (ps), its code | code at 2 ns | codes above a longer interval's | largest distance from the line (LSB) | wrong unflagged codes |
 |---|---|---|---|---|---|---|---|---|
 | tt | 156 | 19, 10, 8, overflow, overflow | overflow | 60, 6 | 65 | 0 | 0.63 | 0 |
-| ss_cold | 112 | 16, 10, 8, 7, overflow | overflow | 28, 6 | 48 | 0 | 0.77 | 0 |
+| ss_cold | 112 | 16, 10, 8, 7, overflow | overflow | 28, 6 | 48 | 0 | 0.60 | 0 |
 | ss_hot | 114 | 17, 10, 8, 7, overflow | overflow | 10, 6 | 49 | 0 | 0.94 | 0 |
-| ff_hot | 194 | 23, 11, 8, overflow, overflow | overflow | 62, 6 | 80 | 0 | 0.81 | 0 |
+| ff_hot | 194 | 23, 11, 8, overflow, overflow | overflow | 62, 6 | 80 | 0 | 0.74 | 0 |
 
 engen decides the stop against go with a mutual exclusion pair and holds the ring from the stop
 edge until the pair has decided (design notes, A stop that met go froze late). A stop that meets go
@@ -204,7 +204,7 @@ is therefore either caught with a code on the line or missed and flagged as an o
 corner the stepped stops give codes that fall by one step to 6 at the last interval caught, and
 the stops 2 ps earlier and below are missed. The shortest interval that converts lies between 10
 and 62 ps, and the stop 0.5 ns before the photon gives an overflow-flagged code at every corner
-(CI run of revision c80361c, bench short at each corner, schematic).
+(CI run of revision a6e6b9c, bench short at each corner, schematic).
 
 ## Counter during the float
 
@@ -252,19 +252,20 @@ fresh machine, from the project's root:
 beside nine other ngspice runs on eight cores). `make check` is the test command that
 CI (`.ci/run`) calls after installing pytest, and `.ci/run` prints its own wall time at the end.
 
-In the CI run of revision c80361c (a clean clone, 8 cores, no other jobs) the whole run took
-6265 s, about 104 minutes, and the sign-off of signoff/lipari.toml spent 5699 s in its benches,
+In the CI run of revision a6e6b9c (a clean clone, 8 cores, no other jobs) the whole run took
+7551 s, about 126 minutes, and the sign-off of signoff/lipari.toml spent 6863 s in its benches,
 which run side by side in a pool of seven places (one for each 3.3 GB of memory, as a command
 bench may hold two channel runs of 1.54 GB each, as ps read them during signoff sim runs of
 short and float). signoff starts the runs in the order of the rows, and the project's rows
-begin with the longest benches: short took 47 to 57 minutes a corner (a probe run, then two
-runs side by side) and float 43 to 44 minutes a corner (two runs side by side), all six started
-within the first 19 minutes, steps took 15 to 25 minutes a corner and edge at tt 15 minutes.
-signoff/lipari_core.toml (DRC, LVS, extraction and the core bench on the extraction) runs after
-it, in 520 s of benches. The same channel runs took 26 to 30 % longer from one whole run to
-another on this machine (the direct conversions took 617 to 702 s a corner in this run against
-486 to 542 s in that of revision 9736de9, and lin 541 s against 415 s), so the wall time of one
-run can differ by a fifth in the next.
+begin with the longest benches: short took 45 to 51 minutes a corner (two runs side by side,
+with no probe run at the locked corners) and float 53 to 59 minutes a corner (two runs side by
+side), all six started within the first 36 minutes, steps took 20 to 37 minutes a corner and
+edge at tt 21 minutes. signoff/lipari_core.toml (DRC, LVS, extraction and the core bench on the
+extraction) runs after it, in 637 s of benches. The same channel runs take longer from one
+whole run to another on this machine: the direct conversions, which nothing changed, took 968
+to 1068 s a corner in this run, 617 to 702 s in that of revision c80361c (whole run 6265 s) and
+486 to 542 s in that of revision 9736de9, so the wall time of one run can differ by half in the
+next, and this run is over the 7200 s that a landing allows.
 
 ## Documents
 
