@@ -1230,7 +1230,7 @@ CI over the landing limit
 
    The CI run of revision ea5d4ab, whose benches were those of revision c80361c, took 8984 s here
    and did not finish within 7200 s on the landing machine. Where a channel run's time goes was
-   read with ngspice's rusage on copies of the CI decks at tt and ff_hot, two or three runs at
+   read with ngspice's rusage on copies of the CI decks at tt and ff_hot, one to four runs at
    once on eight cores. Expanding the kit's device subcircuits took 140 s of a 191 s run of the
    steps deck's first 190 ns, and 36 s for the arbiter bench; it grows faster than the device
    count (1.3 s for 250 lone nfet_01v8 under the same header, 34.5 s for 1000), and a reset
@@ -1246,8 +1246,11 @@ CI over the landing limit
    signoff/lipari.toml spent 6863 s in its benches against 8241 s, and the whole run took
    7551 s, still over the limit: the direct conversions, which nothing changed, took 968 to
    1068 s a corner in that run against 617 to 702 s in the run of revision c80361c. The float
-   bench's 175 ns between reset and photon and the 240 ns short cycles are the next places to
-   cut; neither has been changed or run shorter.
+   bench's 175 ns between reset and photon cannot simply shrink: with the photon 55 or 95 ns
+   after reset's release (slots of 230 and 270 ns, three slots each, ngspice on copies of the CI
+   deck at ff_hot) no slot gave a code, where the deck as it stands gave one in its first slot.
+   The 240 ns short cycle, which only a missed stop fills, is the next place to cut; it has not
+   been changed.
 
 Second test-mode window
    With tm held high, ctrl re-armed into a second window straight after the first code, and the
