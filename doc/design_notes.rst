@@ -1185,22 +1185,22 @@ Channel runs ran out of memory
    30 s).
 
 Missed stops dominated the short bench
-   A missed stop leaves the ring running until ctrl's abort, and its 240 ns cycle took about
-   220 s against about 65 s for a caught one (time between codes in the log; signoff sim, bench
-   short, tt, schematic, beside seven other ngspice runs on eight cores). Each part of the short
-   bench stepped its stops from 30 ps above the last interval that the probe caught to 28 ps
-   below it, so up to eight of its twenty cycles were missed stops, each further before the
-   start than the one before. Each part now converts its two references and its coarse
-   intervals first, steps from 10 ps above the last interval caught, and ends 10 ns after the
-   photon of its first missed stepped stop when the ring still runs there, so it still steps by
-   2 ps through the point where the stop is first missed. A ring still running 10 ns after the
-   photon, with the stop's pulse over, can only end at ctrl's abort with a flagged code, and the
-   coarse stops below the race take that path through to their codes. At a locked corner the
-   parts start from the shortest interval converted there in the CI run of revision ea5d4ab
-   (60, 28, 10 and 62 ps at tt, ss_cold, ss_hot and ff_hot) with no probe run; where their
-   stepped stops do not give both a caught and a missed stop, the probe runs and the parts run
-   again from what it finds. signoff sim of bench short at tt and ss_hot gave the figures of the
-   CI run of revision ea5d4ab (0.63 and 0.94 LSB from the line, no rises, no wrong code,
+   A missed stop leaves the ring running until ctrl's abort, and its 240 ns cycle took about 220 s
+   against about 65 s for a caught one (time between codes in the log; signoff sim, bench short,
+   tt, schematic, beside seven other ngspice runs on eight cores). Each part of the short bench
+   stepped its stops from 30 ps above the last interval that the probe caught to 28 ps below it, so
+   up to eight of its twenty cycles were missed stops, each further before the start than the one
+   before. Each part now converts its two references and its coarse intervals first, steps from 10
+   ps above the last interval caught, and ends 10 ns after the photon of its first missed stepped
+   stop when the ring still runs there, so it still steps by 2 ps through the point where the stop
+   is first missed. A ring still running 10 ns after the photon, with the stop's pulse over, can
+   only end at ctrl's abort with a flagged code (ctrl leaves its running state only on eoc or on
+   that abort), and the coarse stops below the race take that path through to their codes. At a
+   locked corner the parts start from the shortest interval converted there in the CI run of
+   revision ea5d4ab (60, 28, 10 and 62 ps at tt, ss_cold, ss_hot and ff_hot) with no probe run;
+   where their stepped stops do not give both a caught and a missed stop, the probe runs and the
+   parts run again from what it finds. signoff sim of bench short at tt and ss_hot gave the figures
+   of the CI run of revision ea5d4ab (0.63 and 0.94 LSB from the line, no rises, no wrong code,
    shortest interval converted 60 and 10 ps) with four stepped stops a part, the last of them
    missed.
 
@@ -1228,29 +1228,28 @@ CI over the landing limit
    conversions, which nothing changed, ran 26 to 30 % longer in that run, and the whole run took
    6265 s, so the margin to the landing limit stays small.
 
-   The CI run of revision ea5d4ab, whose benches were those of revision c80361c, took 8984 s here
-   and did not finish within 7200 s on the landing machine. Where a channel run's time goes was
-   read with ngspice's rusage on copies of the CI decks at tt and ff_hot, one to four runs at
-   once on eight cores. Expanding the kit's device subcircuits took 140 s of a 191 s run of the
-   steps deck's first 190 ns, and 36 s for the arbiter bench; it grows faster than the device
-   count (1.3 s for 250 lone nfet_01v8 under the same header, 34.5 s for 1000), and a reset
-   between transients does not repeat it. A float slot of 350 ns took about 110 s: 39 s from the
-   reset to 5 ns before the photon, 31 s over the next 20 ns of conversion and freeze, 9 s for
-   the float and read A, 24 s for the rest of the read and 5 s for the reset. A short cycle with
-   a caught stop took about 83 s, and one whose stop was missed 290 s, 177 s of them in 65 ns of
-   ring running towards ctrl's abort. So the short bench's parts now start from each locked
-   corner's known race with no probe run and end 10 ns after their first missed stepped stop
-   (Missed stops dominated the short bench), and the mismatch rows follow the long channel
-   benches, so that the short block benches end the run. In the CI run of revision a6e6b9c the
-   short bench took 45 to 51 minutes a corner against 75 to 92 in that of revision ea5d4ab,
-   signoff/lipari.toml spent 6863 s in its benches against 8241 s, and the whole run took
-   7551 s, still over the limit: the direct conversions, which nothing changed, took 968 to
-   1068 s a corner in that run against 617 to 702 s in the run of revision c80361c. The float
-   bench's 175 ns between reset and photon cannot simply shrink: with the photon 55 or 95 ns
-   after reset's release (slots of 230 and 270 ns, three slots each, ngspice on copies of the CI
-   deck at ff_hot) no slot gave a code, where the deck as it stands gave one in its first slot.
-   The 240 ns short cycle, which only a missed stop fills, is the next place to cut; it has not
-   been changed.
+   The CI run of revision ea5d4ab, whose benches were those of revision c80361c, took 8984 s on
+   this machine and did not finish within 7200 s on the landing machine. Where a channel run's time
+   goes was read with ngspice's rusage on copies of the CI decks at tt and ff_hot, one to four runs
+   at once on eight cores. Expanding the kit's device subcircuits took 140 s of a 191 s run of the
+   steps deck's first 190 ns, and 36 s for the arbiter bench; it grows faster than the device count
+   (1.3 s for 250 lone nfet_01v8 under the same header, 34.5 s for 1000), and a reset between
+   transients does not repeat it. A float slot of 350 ns took about 110 s: 39 s from the reset to 5
+   ns before the photon, 31 s over the next 20 ns of conversion and freeze, 9 s for the float and
+   read A, 24 s for the rest of the read and 5 s for the reset. A short cycle with a caught stop
+   took about 83 s, and one whose stop was missed 290 s, 177 s of them in 65 ns of ring running
+   towards ctrl's abort. So the short bench's parts now start from each locked corner's known race
+   with no probe run and end 10 ns after their first missed stepped stop (Missed stops dominated
+   the short bench), and the mismatch rows follow the long channel benches, so that the short block
+   benches end the run. In the CI run of revision a6e6b9c the short bench took 45 to 51 minutes a
+   corner against 75 to 92 in that of revision ea5d4ab, signoff/lipari.toml spent 6863 s in its
+   benches against 8241 s, and the whole run took 7551 s, still over the limit: the direct
+   conversions, which nothing changed, took 968 to 1068 s a corner in that run against 617 to 702 s
+   in the run of revision c80361c. The float bench's 175 ns between reset and photon cannot simply
+   shrink: with the photon 55 or 95 ns after reset's release (slots of 230 and 270 ns, three slots
+   each, ngspice on copies of the CI deck at ff_hot) no slot gave a code, where the deck as it
+   stands gave one in its first slot. The 240 ns short cycle, which only a missed stop fills, is
+   the next place to cut; it has not been changed.
 
 Second test-mode window
    With tm held high, ctrl re-armed into a second window straight after the first code, and the

@@ -187,9 +187,10 @@ the ring running, and the two runs follow from its last interval caught. Each ru
 after the photon of its first stepped stop that is missed, with the ring still running: every
 stop further down comes earlier still before the start, and a missed stop runs the ring until
 ctrl's abort, which the coarse stops take through to their flagged codes. An interval converts
-when its code is unflagged and lies within 2 LSB of the references' line. A shorter interval must give a flagged code or none, never a wrong unflagged
-code, and no unflagged code may lie above that of a longer interval (row short_order). The
-stepped stops after the missed coarse stops show that the channel re-arms after a miss.
+when its code is unflagged and lies within 2 LSB of the references' line. A shorter interval
+must give a flagged code or none, never a wrong unflagged code, and no unflagged code may lie
+above that of a longer interval (row short_order). The stepped stops after the missed coarse
+stops show that the channel re-arms after a miss.
 
 | corner | code at 5 ns | codes at 0.5, 0.2, 0.1, 0.05, 0 ns | stop 0.5 ns before the photon | shortest interval converted (ps), its code | code at 2 ns | codes above a longer interval's | largest distance from the line (LSB) | wrong unflagged codes |
 |---|---|---|---|---|---|---|---|---|
@@ -201,8 +202,8 @@ stepped stops after the missed coarse stops show that the channel re-arms after 
 engen decides the stop against go with a mutual exclusion pair and holds the ring from the stop
 edge until the pair has decided (design notes, A stop that met go froze late). A stop that meets go
 is therefore either caught with a code on the line or missed and flagged as an overflow. At every
-corner the stepped stops give codes that fall by one step to 6 at the last interval caught, and
-the stops 2 ps earlier and below are missed. The shortest interval that converts lies between 10
+corner the stepped stops that are caught give 7 or 6, and 6 at the last interval caught, and the
+stop 2 ps earlier is missed, where its run ends. The shortest interval that converts lies between 10
 and 62 ps, and the stop 0.5 ns before the photon gives an overflow-flagged code at every corner
 (CI run of revision a6e6b9c, bench short at each corner, schematic).
 
