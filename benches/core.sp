@@ -41,9 +41,14 @@ Xl14 d14 vss vss vdd vdd o14 sky130_fd_sc_hd__buf_1
 Xl15 d15 vss vss vdd vdd o15 sky130_fd_sc_hd__buf_1
 Xle eoc vss vss vdd vdd oe sky130_fd_sc_hd__buf_1
 
-* counter first stages, stood in by kit inverters
-Xc0 cp0 vss vss vdd vdd q0 sky130_fd_sc_hd__inv_2
-Xc8 cp8 vss vss vdd vdd q8 sky130_fd_sc_hd__inv_2
+* the transistor counter on the two counter clocks, with the clock wires of the channel;
+* its reset is held except in the counting run
+.include $ROOT/spice/lipari_cnt.spice
+Vcrst crst_src 0 pwl(0 {vdd} 1n {vdd})
+Xbcrst crst_src vss vss vdd vdd cnt_rst sky130_fd_sc_hd__buf_2
+Xcnt cp0 cp8 cnt_rst q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 half vdd vss lipari_cnt
+Ccp0 cp0 vss 3f
+Ccp8 cp8 vss 3f
 
 * mismatch switch, read in the control block
 .csparam mismatch_draw = {MC_MM_SWITCH}
@@ -65,6 +70,7 @@ set num_threads=1
 
 * gating lines inside the core, named as the schematic or the extraction names them
 let drawn = drawn_view
+set drawn_v = $&drawn
 if drawn > 0.5
   set run_n = xcore.xring_run_n
   set run_p = xcore.xring_run_p
@@ -73,6 +79,7 @@ else
   set run_p = xcore.xring.run_p
 end
 save eoc d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 cp0 cp8 trip_in trip_out
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 half
 + $run_n $run_p xcore.p0 xcore.p1 xcore.p2 xcore.p3 xcore.p4 xcore.p5 xcore.p6 xcore.p7 xcore.p8 xcore.p9 xcore.p10 xcore.p11 xcore.p12 xcore.p13 xcore.p14 xcore.p15
 let vd = @vdd[dc]
 set vd_v = $&vd
@@ -82,8 +89,13 @@ let nominal = (mismatch_draw lt 0.5) * (vd gt 1.9) * (drawn lt 0.5)
 set nominal_v = $&nominal
 
 * free-running period, and read B straight after reset (f = 0)
-* a 5 ps step, because 50 ps steps put the pair crossings 20 ps off and tau 4% long
-tran 5p 7.6n 0 5p
+* a 5 ps step, because 50 ps steps put the pair crossings 20 ps off and tau 4% long; the drawn
+* ring runs to 11 ns, because at the slow corners its third crossing comes after 7.6 ns
+if $drawn_v > 0.5
+  tran 5p 11n 0 5p
+else
+  tran 5p 7.6n 0 5p
+end
 let vh = $vd_v / 2
 let phase = v(xcore.p0) - v(xcore.p8)
 meas tran c2 when phase=0 rise=2
@@ -409,6 +421,122 @@ if $nominal_v > 0
   set cases_v = $&float_cases
 end
 
+if $drawn_v > 0.5
+  * counting runs on the drawn core. The first repeats the reset and start of the free run
+  * above and leaves the ring running to 19.2 ns, six periods or more at every corner, to find
+  * p0's rising crossings. The second is the same run with the counter released before run and
+  * the ring frozen a quarter period after the last rising crossing of p0 but one, with the
+  * keepers on, so that every phase comes to a rail. strobe stays low, as engen holds it while
+  * the ring runs, so the latches follow. 5 ns after the freeze the counter must hold the number
+  * of p0 rising edges and the half bit the parity of the p8 rising edges, and cp0 and cp8 must
+  * cross half supply upward once for each rising edge of their phase. The figure is the sum of
+  * the differences, and 99 where the phases do not end at a rail or p0 rises fewer than six
+  * times.
+  let vd = $vd_v
+  alter @vrst[pwl] = [ 0 $&vd 0.1e-9 $&vd 0.2e-9 0 ]
+  alter @vrun[pwl] = [ 0 0 2.1e-9 0 2.2e-9 $&vd ]
+  alter @vkeep[pwl] = [ 0 $&vd 1e-9 $&vd ]
+  alter @vstb[pwl] = [ 0 0 0.2e-9 0 0.3e-9 $&vd 1.9e-9 $&vd 2e-9 0 ]
+  alter @vmask[pwl] = [ 0 $&vd 1.9e-9 $&vd 2e-9 0 ]
+  alter @vcrst[pwl] = [ 0 $&vd 1.5e-9 $&vd 1.6e-9 0 ]
+  tran 20p 19.2n 0 20p
+  let vd = $vd_v
+  let vh = vd / 2
+  let t_last = 0
+  let t_prev = 0
+  let t_x = 2.1e-9
+  let more = 1
+  repeat 40
+    if more > 0
+      let t_next = t_x
+      meas tran t_next when v(xcore.p0)=$&vh rise=1 td=$&t_x
+      let more = t_next gt t_x
+      if more > 0
+        let t_prev = t_last
+        let t_last = t_next
+        let t_x = t_next + 1e-12
+      end
+    end
+  end
+  let t_frz = t_prev + (t_last - t_prev) / 4
+  let periods = (t_prev - 2.2e-9) / (t_last - t_prev)
+  set periods_v = $&periods
+  let t_frz1 = t_frz + 0.1e-9
+  let t_read = t_frz + 5e-9
+  let t_stop = t_read + 0.2e-9
+  set t_read_v = $&t_read
+  set t_frz_v = $&t_frz
+  alter @vrun[pwl] = [ 0 0 2.1e-9 0 2.2e-9 $&vd $&t_frz $&vd $&t_frz1 0 ]
+  tran 20p $&t_stop 0 20p
+
+  let vd = $vd_v
+  let vh = vd / 2
+  let t_frz = $t_frz_v
+  let t_read = $t_read_v
+  set edge_list = ( )
+  foreach line xcore.p0 xcore.p8 cp0 cp8
+    let edges = 0
+    let t_x = 1.6e-9
+    let more = 1
+    repeat 40
+      if more > 0
+        let t_next = t_x
+        meas tran t_next when v($line)=$&vh rise=1 td=$&t_x
+        let more = t_next gt t_x
+        if more > 0
+          let edges = edges + 1
+          let t_x = t_next + 1e-12
+        end
+      end
+    end
+    set edge_list = ( $edge_list $&edges )
+  end
+  let n_p0 = $edge_list[1]
+  let n_p8 = $edge_list[2]
+  let n_cp0 = $edge_list[3]
+  let n_cp8 = $edge_list[4]
+  let unread = 0
+  let count = 0
+  let weight = 1
+  foreach k 0 1 2 3 4 5 6 7 8 9
+    let b = -100
+    meas tran b find v(q$k) at=$&t_read
+    let unread = unread + (b lt -50)
+    let count = count + weight * (b gt vh)
+    let weight = 2 * weight
+  end
+  let b = -100
+  meas tran b find v(half) at=$&t_read
+  let unread = unread + (b lt -50)
+  let half_bit = b gt vh
+  let p0_end = -100
+  let p8_end = -100
+  meas tran p0_end find v(xcore.p0) at=$&t_read
+  meas tran p8_end find v(xcore.p8) at=$&t_read
+  let rail0 = (p0_end gt 0.9 * vd) + (p0_end lt 0.1 * vd)
+  let rail8 = (p8_end gt 0.9 * vd) + (p8_end lt 0.1 * vd)
+  let settled = rail0 * rail8
+  let d_cp0 = -1
+  let d_cp8 = -1
+  meas tran d_cp0 trig v(xcore.p0) val=$&vh rise=3 targ v(cp0) val=$&vh rise=3
+  meas tran d_cp8 trig v(xcore.p8) val=$&vh rise=3 targ v(cp8) val=$&vh rise=3
+  if (d_cp0 > 0) & (d_cp8 > 0)
+    let d_cp0_ps = d_cp0 * 1e12
+    let d_cp8_ps = d_cp8 * 1e12
+    echo "count: cp0 rises $&d_cp0_ps ps after p0, cp8 $&d_cp8_ps ps after p8 (third rising edges)"
+  else
+    echo "count: cp0 or cp8 gives no third rising edge"
+  end
+  let missed = 99
+  let missed = abs(n_p0 - count) + abs(n_p0 - n_cp0) + abs(n_p8 - n_cp8) + (half_bit ne (n_p8 - 2 * floor(n_p8 / 2)))
+  echo "count: $periods_v periods before the freeze, p0 edges $&n_p0 counted $&count cp0 $&n_cp0, p8 edges $&n_p8 cp8 $&n_cp8 half $&half_bit"
+  if (n_p0 < 6) | (unread > 0) | (settled < 1)
+    echo "core: counting run with $&n_p0 p0 edges, $&unread counter bits unread, phases settled $&settled"
+    let missed = 99
+  end
+  set missed_v = $&missed
+end
+
 let core_tau_ps = $tau_ps_v
 let core_order_errors = $order_v
 let core_readb_errors = $readb_v
@@ -419,6 +547,10 @@ if $nominal_v > 0
   let core_float_clocks = $clocks_v
   let core_float_cases = $cases_v
   print core_float_clocks core_float_cases
+end
+if $drawn_v > 0.5
+  let core_count_missed = $missed_v
+  print core_count_missed
 end
 .endc
 .end

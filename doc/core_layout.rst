@@ -157,10 +157,10 @@ back cell's rows, followed by the release stage, the latch and the outputs.
      - xa, xb, tn, ya, yb, tp
      - 18.4 by 12.4
    * - lipari_cbuf_back
-     - counter buffer less its input pair: transmission gate, latch from strobe, Schmitt trigger and output
+     - counter buffer less its input pair: first inverter, transmission gate, latch from strobe and output
      - 2
      - n1
-     - 7.8 by 6.8
+     - 15.3 by 8.5
    * - lipari_ring_drive
      - run, keep and reset drivers of the ring
      - 1
@@ -221,9 +221,9 @@ lane tracks carry labels p0 to p15.
 Results
 -------
 
-The checks come from ``signoff run signoff/lipari_core.toml --only drc,lvs,faults``, ``make
-layout`` and ``signoff extract signoff/lipari_core.toml`` on revision ea5d4ab, and the whole CI run
-of that revision gives the same DRC, LVS and fault results and 4,818 fF of wiring.
+The checks come from ``signoff run signoff/lipari_core.toml`` (lock, DRC, LVS, PEX, the core
+bench at the four corners and both faults), ``make layout`` and ``signoff extract
+signoff/lipari_core.toml`` on this circuit.
 The wire capacitance of a net is the sum of the capacitors of ``signoff extract
 signoff/lipari_core.toml`` that touch it, to ground and to every other net, taken on this
 floorplan with the spare arbiters' inputs in one finger. The present core draws those inputs as
@@ -249,11 +249,11 @@ the complement counts twice and one to a neighbour hardly at all.
        diffusion on every side)
      - caught by make layout (lvtn.3a at 15 places)
    * - Area
-     - 39,426 um2 (182.4 um by 216.1 um)
+     - 39,810 um2 (182.8 um by 217.7 um)
    * - Wire capacitance (Magic, whole core)
-     - 4,818 fF
+     - 4,834 fF
    * - Extracted devices and capacitors
-     - 1756 and 7721
+     - 1748 and 7697
 
 .. list-table:: Wire on each phase node, whole core
    :header-rows: 1

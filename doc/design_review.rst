@@ -303,9 +303,9 @@ open, because their fixes depend on a drawn core whose service lines meet their 
        counter while ctrl samples the count.
      - moderate
      - Latch the counter buffers while the ring floats.
-     - Fixed. Each counter buffer latches x1 while strobe is high, through a transmission gate
-       from its input inverter, and puts no gate on run or keep. Rows core_float_clocks (ff_hot)
-       and float_count (ff_hot, ss_hot).
+     - Fixed. Each counter buffer latches the output of its first inverter while strobe is high,
+       through a transmission gate, and puts no gate on run or keep. Rows core_float_clocks
+       (ff_hot) and float_count (ff_hot, ss_hot).
    * - D6
      - The arbiter offset search stopped at +-80 mV, so the printed 79.7 mV was the search bound,
        not a measurement.
@@ -368,3 +368,9 @@ open, because their fixes depend on a drawn core whose service lines meet their 
      - minor
      - A mutual exclusion pair decides stop against go while the stop edge holds the ring.
      - Fixed. Row short_order.
+   * - D12
+     - Behind their lane wires the drawn core's latched counter buffers passed almost no ring
+       edge.
+     - serious
+     - Latch behind a first inverter with a high trip, back stages about twice minimum.
+     - Fixed. Row core_count.

@@ -82,6 +82,11 @@ The LSB is 32.9 ps at tt and 46.7 and 46.6 ps at the slow corners, within the 60
 misses the 30 ps stretch goal at tt. The test-mode LSB agrees with the direct conversions within
 0.41%. The ten lin intervals give codes 36, 100, 164, 228, 292, 356, 421, 485, 549 and 613 from 1 to
 20 ns at tt. The energy row is met at 48.1 pJ on the schematic, and the 40 pJ budget is not reached.
+With the counter buffers as they are now (design notes, Counter buffers behind their lane wire)
+the 20 ns conversion takes 47.9 pJ at tt, 40.9 pJ of it in the core (signoff sim, bench energy,
+schematic), four float stops lie within 140 mV under the trip, the core's rows hold at every
+corner (signoff sim, bench core, nominal draw) and float_count is 0 at ff_hot and ss_hot
+(signoff sim, bench float); the other rows were not run again with them.
 The precision is an estimate from .noise of one stage, flagged as such, because ngspice's devices
 are silent in a transient.
 
@@ -130,10 +135,12 @@ at each end. doc/core_layout.rst describes the floorplan, and doc/lipari_core_la
 
 | figure | value | run |
 |---|---|---|
-| area (um2) | 39,426 | signoff/lipari_core.toml in the CI run of revision c80361c |
+| area (um2) | 39,810 | signoff run signoff/lipari_core.toml of this circuit (lock, DRC, LVS, PEX, bench core at the four corners, faults) |
 | DRC errors, KLayout deck and Magic full rules | 0 | same run |
-| LVS | 1192 devices and 26 ports match | same run |
-| lvtn.3a (lvtn at least 0.18 um from a standard-vt gate), a kit rule that the sign-off KLayout deck leaves out | no gate nearer | make layout in the CI run of revision ea5d4ab, which checks it on the whole core and stops on any miss |
+| LVS | 1203 devices and 26 ports match | same run |
+| counter against the ring's p0 edges over six periods or more, edges missed (row core_count) | 0 at tt, ss_cold, ss_hot and ff_hot | same run at tt and ff_hot, signoff sim of bench core on signoff/lipari_core.toml at ss_cold and ss_hot |
+| counter buffer delay on the drawn core, p0 to cp0 and p8 to cp8 (ps) | 468 and 494 at tt, 758 and 786 at ss_cold, 709 and 752 at ss_hot, 333 and 354 at ff_hot | the same runs, counting runs of bench core |
+| lvtn.3a (lvtn at least 0.18 um from a standard-vt gate), a kit rule that the sign-off KLayout deck leaves out | no gate nearer | make layout of this circuit, which checks it on the whole core and stops on any miss |
 | wire capacitance on each phase node (fF) | 12.6 to 20.2 with the spare inputs in one finger | signoff extract of that variant of this floorplan, every capacitor that touches the phase net summed |
 | extracted tau at tt and ss_cold (ps) | 107.1 and 158.4, against 65.5 and 93.7 on the schematic | signoff sim of a free-run copy of the core bench on the same variant's extraction, and the core bench of signoff/lipari.toml |
 
@@ -146,7 +153,14 @@ every one the product of the ring's energy and the slow-corner LSB stays near 41
 the 1770 pJ ps that the rows allow, so wider gating devices or stages only trade one row for the
 other, and the next floorplan is a two-dimensional cluster with every phase's loads within about
 20 um of its stage. The run, keep, reset, strobe and decided lines carry 91 to 431 fF against the
-4 to 15 fF that their drivers are sized for, so the extracted core reads wrong codes. Drivers
+4 to 15 fF that their drivers are sized for. Alone in the core bench, with run, keep, strobe and
+mask from kit buf_2 cells, the extracted core reads the stepped stops out of order at every
+locked corner (16 order and 17 read B errors, row core_order). Its counter buffers pass every ring edge at every locked corner (row core_count), and
+in the channel, driven by engen, it converts at tt and ss_cold: with the core's layout key in a
+copy of signoff/lipari.toml, the ten lin intervals at tt lie within 0.50 LSB of their line at
+55.4 ps a code and rise in order, and at ss_cold the direct conversions give an LSB of 81.6 ps,
+over the 60 ps limit, 0.3 LSB from their line, with the test-mode LSB within the printed 0 % of
+it (signoff sim of bench lin at tt and bench conv at ss_cold on that copy, this circuit). Drivers
 sized for a wire budget of 40 to 60 fF on the ring lines and 120 fF on the strobe lines held the
 core's own rows but took the 20 ns conversion to 54.3 pJ on the schematic (design notes, Core
 service lines), so the budget and the drivers are set together with the next floorplan. The
@@ -218,11 +232,11 @@ stage 0 at ff_hot in fourteen stops 3 ps apart across p0's trip and floats each 
 first conversions after reset with the stop stepped by 1 ps about the point where the code
 steps to 32 m + 1, placed by the runs themselves because the stop drive moves it (a probe of six
 stops 10 ps apart where they miss it), each followed by ctrl's own
-float, against four reference conversions (row float_count). In the CI run of
-revision c80361c the stepped runs held the step within 3 ps of their middle at the first try at
-both corners, the stepped codes read 192 and 193 at ff_hot and 96 and 97 at ss_hot, every one
-unflagged and within 0.59 and 0.54 LSB of the line, and no float stop of the core bench moved a
-counter clock.
+float, against four reference conversions (row float_count). With the buffers as drawn now
+(signoff sim of bench float at ff_hot and ss_hot and of bench core at ff_hot, schematic) the
+stepped runs held the step within 5 ps of their middle at the first try at both corners, the
+stepped codes read 192 and 193 at ff_hot and 96 and 97 at ss_hot, every one unflagged and within
+0.57 and 0.62 LSB of the line, and no float stop of the core bench moved a counter clock.
 
 ## Sign-off
 
