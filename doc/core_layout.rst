@@ -221,9 +221,9 @@ lane tracks carry labels p0 to p15.
 Results
 -------
 
-The checks come from ``signoff run signoff/lipari_core.toml`` (lock, DRC, LVS, PEX, the core
-bench at the four corners and both faults), ``make layout`` and ``signoff extract
-signoff/lipari_core.toml`` on this circuit.
+The checks come from signoff/lipari_core.toml in the CI run of revision 022a524 (lock, DRC, LVS,
+PEX, the core bench at the four corners and both faults), and from ``make layout`` and ``signoff
+extract signoff/lipari_core.toml`` on the same revision.
 The wire capacitance of a net is the sum of the capacitors of ``signoff extract
 signoff/lipari_core.toml`` that touch it, to ground and to every other net, taken on this
 floorplan with the spare arbiters' inputs in one finger. The present core draws those inputs as
@@ -242,7 +242,7 @@ the complement counts twice and one to a neighbour hardly at all.
    * - LVS against the schematic without its wire estimates (build/lvs, written by make layout)
      - match
    * - Fault phase_via_left_out (tests/faults/core_phase_via.patch)
-     - caught by LVS (621 nets against 617, the four turned phases each in two pieces)
+     - caught by LVS (617 nets against 613, the four turned phases each in two pieces)
    * - lvtn.3a, lvtn 0.18 um from a standard-vt gate (checked by make layout)
      - no gate nearer
    * - Fault lvtn_on_standard_gate (tests/faults/core_lvtn_edge.patch, lvtn 0.18 um beyond the

@@ -723,27 +723,27 @@ Counter buffers during the float
    1 ns after it. Stage 0 is then in mid-edge, so p8 falls through its own buffer's trip at the
    same time. The float stops froze p0 at 0.55 to 1.04 V, four of them within 140 mV under the
    trip (row core_float_cases), and no float moved cp0 or cp8 (row core_float_clocks is 0),
-   while the sixteen stepped stops read 13, 14, 15 and 16 in order (signoff sim
-   signoff/lipari.toml core at ff_hot, nominal draw, schematic, the buffer as drawn now).
+   while the sixteen stepped stops read 13, 14, 15 and 16 in order (CI run of revision 022a524,
+   bench core, ff_hot, schematic).
 
-   On the drawn core the core bench runs its first free run to 11 ns, because the extracted
-   ring's third crossing comes after 7.6 ns at the slow corners, and it also counts (row
-   core_count, signoff/lipari_core.toml, every locked corner). A first run from the free run's reset leaves the ring running to 19.2 ns and
-   finds p0's rising crossings. A second run, with the counter released before run and strobe
-   low, freezes the ring with its keepers on a quarter period after the last crossing but one,
-   so that p0 and p8 come to rails. 5 ns later the counter must hold the number of p0 rising
-   edges and the half bit the parity of p8's, and cp0 and cp8 must cross half supply upward
-   once for each rising edge of their phase. A run whose phases do not end at a rail, or that
-   holds fewer than six p0 edges, gives 99.
+   On the drawn core the core bench runs its first free run to 11 ns, because the extracted ring's
+   third crossing comes after 7.6 ns at the slow corners, and it also counts (row core_count,
+   signoff/lipari_core.toml, every locked corner). A first run from the free run's reset leaves the
+   ring running to 19.2 ns and finds p0's rising crossings. A second run, with the counter released
+   before run and strobe low, freezes the ring with its keepers on a quarter period after the last
+   crossing but one, so that p0 and p8 come to rails. 5 ns later the counter must hold the number
+   of p0 rising edges and the half bit the parity of p8's, and cp0 and cp8 must cross half supply
+   upward once for each rising edge of their phase. A run whose phases do not end at a rail, or
+   that holds fewer than six p0 edges, gives 99.
 
-   The channel's float bench repeats this in the whole channel at ff_hot and ss_hot. Two runs
-   step the stop by 1 ps over the 20 ps about the point where the code steps from 32 m to
-   32 m + 1, the freeze with stage 0 in mid-edge, each conversion the first after a reset and
-   followed by ctrl's own float before the count is taken. The stop drive moves that point, so
-   the runs start from a guess at each supply and run again about the point they find when it
-   lies more than 5 ps from their middle. Where they do not hold it, a probe of six stops 10 ps
-   apart finds it first. The row float_count counts the unflagged codes more than 2 LSB from
-   the line of four reference conversions.
+   The channel's float bench repeats this in the whole channel at ff_hot and ss_hot. Two runs step
+   the stop by 1 ps over the 20 ps about the point where the code steps from 32 m to 32 m + 1, the
+   freeze with stage 0 in mid-edge, each conversion the first after a reset and followed by ctrl's
+   own float before the count is taken. The stop drive moves that point, so the runs start from a
+   guess at each supply and run again about the point they find when it lies more than 5 ps from
+   their middle. Where they do not hold it, a probe of six stops 10 ps apart finds it first. The
+   row float_count counts the unflagged codes more than 2 LSB from the line of four reference
+   conversions.
 
 Reset released after run
    With 40 fF on each reset line and the reset drivers at their earlier sizes (1.68 / 0.84 um),
@@ -771,43 +771,41 @@ Counter buffer slowed by its clock wire
    run with these changes.
 
 Counter buffers behind their lane wire
-   In the drawn core each counter buffer's input inverter stands in the phase strip, and its
-   output n1 reaches the back cell on a lane track: 8.2 fF (cb0) and 11.9 fF (cb8) of wire in
-   the extraction, while the nodes inside the back cell carry 3 to 9 fF of its own wiring. The
-   buffer as first latched put the latch on the input side of its Schmitt trigger: the minimum
-   input inverter drove n1 and, through the transmission gate, the trigger's input x1 with
-   7.8 fF. At tt n1 rose to 1.52 and 1.43 V and x1 to 1.36 and 1.22 V (cb0, cb8), at best just
-   over the trigger's static rising trip of 1.19 V and only at the top of each half period, so
-   the trigger's output never fell below 1.72 V (waveforms of the counting run on the extraction;
-   trip from a DC sweep of the trigger at tt). In the counting runs the counter read 1 after 9, 6, 6 and 12 p0 edges at tt,
-   ss_cold, ss_hot and ff_hot, while cp8 gave no rising edge at all (core_count 26, 16, 16 and
-   34). The schematic carries no wire on n1 or x1, so there the buffer counted every edge.
-   Moving the latch behind the Schmitt trigger, with n1 into the trigger straight, counted at
-   ff_hot only: at tt the latch's inverter x4 rose to 1.05 V at most and cp0 never fell below
-   1.22 V, because each minimum stage behind n1 drives 6 to 8 fF. With the stages behind n1
-   about twice the minimum every edge was counted at tt, but cp0 rose 0.89 ns after p0, of
-   which 0.40 ns went in the trigger's stacked pmos, against a quarter period of 0.44 ns. ctrl
-   takes q and half at read A's eoc while the latch still holds, and its half-bit correction
-   covers only the quarter period either side of p0's edge, so an edge must reach the latch
-   within a quarter period and the freeze-to-hold time (engen's freeze to strobe, 133 to 283 ps,
-   and the two hold gates).
-   Fix: the Schmitt trigger is replaced by an inverter with a 1.68 um pmos, whose trip lies
-   above the middle (0.92 V at tt), so the fast fall of n1 on the counted edge turns it at once;
-   the transmission gate, the latch's inverter and the output are about twice the minimum on
-   the counted edge's side. A first stage caught in mid-edge at the freeze is settled by the
-   latch. Drawn, n1 carries 8.5 and 12.7 fF, x2 5.4, x3 7.4, x4 6.8 and cp0 and cp8 7.4 fF
-   (sums of the extracted capacitors on each net). The drawn core now counts every edge at
-   every locked corner (core_count 0), and cp0 rises 468, 758, 709 and 333 ps after p0 and cp8
-   494, 786, 752 and 354 ps after p8 at tt, ss_cold, ss_hot and ff_hot, against quarter periods
-   of the drawn ring of 441, 652, 630 and 345 ps (signoff sim of the counting runs on the
-   extraction, each variant). On the schematic the
-   core rows hold at every corner and the float case at ff_hot moves no counter clock (signoff
-   sim signoff/lipari.toml core, nominal draw), and the 20 ns conversion takes 47.9 pJ at tt
-   (signoff sim, bench energy, schematic). With the drawn core in the channel (a copy of
-   signoff/lipari.toml with the core's layout key) the ten lin intervals at tt lie within
-   0.50 LSB of their line at 55.4 ps a code, and the direct conversions at ss_cold give 81.6 ps
-   a code, 0.3 LSB from their line, with the test mode within the printed 0 % of it (signoff
-   sim, benches lin at tt and conv at ss_cold on that copy).
+   In the drawn core each counter buffer's input inverter stands in the phase strip, and its output
+   n1 reaches the back cell on a lane track: 8.2 fF (cb0) and 11.9 fF (cb8) of wire in the
+   extraction, while the nodes inside the back cell carry 3 to 9 fF of its own wiring. The buffer
+   as first latched put the latch on the input side of its Schmitt trigger: the minimum input
+   inverter drove n1 and, through the transmission gate, the trigger's input x1 with 7.8 fF. At tt
+   n1 rose to 1.52 and 1.43 V and x1 to 1.36 and 1.22 V (cb0, cb8), at best just over the trigger's
+   static rising trip of 1.19 V and only at the top of each half period, so the trigger's output
+   never fell below 1.72 V (waveforms of the counting run on the extraction; trip from a DC sweep
+   of the trigger at tt). In the counting runs the counter read 1 after 9, 6, 6 and 12 p0 edges at
+   tt, ss_cold, ss_hot and ff_hot, while cp8 gave no rising edge at all (core_count 26, 16, 16 and
+   34). The schematic carries no wire on n1 or x1, so there the buffer counted every edge. Moving
+   the latch behind the Schmitt trigger, with n1 into the trigger straight, counted at ff_hot only:
+   at tt the latch's inverter x4 rose to 1.05 V at most and cp0 never fell below 1.22 V, because
+   each minimum stage behind n1 drives 6 to 8 fF. With the stages behind n1 about twice the minimum
+   every edge was counted at tt, but cp0 rose 0.89 ns after p0, of which 0.40 ns went in the
+   trigger's stacked pmos, against a quarter period of 0.44 ns. ctrl takes q and half at read A's
+   eoc while the latch still holds, and its half-bit correction covers only the quarter period
+   either side of p0's edge, so an edge must reach the latch within a quarter period and the
+   freeze-to-hold time (engen's freeze to strobe, 133 to 283 ps, and the two hold gates).
+   Fix: the Schmitt trigger is replaced by an inverter with a 1.68 um pmos, whose trip lies above
+   the middle (0.92 V at tt), so the fast fall of n1 on the counted edge turns it at once; the
+   transmission gate, the latch's inverter and the output are about twice the minimum on the
+   counted edge's side. A first stage caught in mid-edge at the freeze is settled by the latch.
+   Drawn, n1 carries 8.5 and 12.7 fF, x2 5.4, x3 7.4, x4 6.8 and cp0 and cp8 7.4 fF (sums of the
+   extracted capacitors on each net). The drawn core now counts every edge at every locked corner
+   (core_count 0), and cp0 rises 468, 758, 709 and 333 ps after p0 and cp8 494, 786, 752 and 354 ps
+   after p8 at tt, ss_cold, ss_hot and ff_hot, against quarter periods of the drawn ring of 441,
+   652, 630 and 345 ps (signoff sim of the counting runs on the extraction, each variant). On the
+   schematic the core rows hold at every corner, the float case at ff_hot moves no counter clock,
+   float_count is 0 at ff_hot and ss_hot and the 20 ns conversion takes 47.9 pJ at tt (CI run of
+   revision 022a524). With the drawn core in the channel (a copy of signoff/lipari.toml with the
+   core's layout key) the ten lin intervals at tt lie within 0.50 LSB of their line at 55.4 ps a
+   code, and the direct conversions at ss_cold give 81.6 ps a code, 0.3 LSB from their line, with
+   the test mode within the printed 0 % of it (signoff sim, benches lin at tt and conv at ss_cold
+   on that copy).
 
 First stage delay after a restart
    The first stage delay after run rises is the interval between the first two output-pair

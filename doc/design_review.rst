@@ -346,7 +346,7 @@ open, because their fixes depend on a drawn core whose service lines meet their 
        start from each locked corner's known race and end 10 ns after their first missed stop,
        the float runs probe only when they miss the point, the arbiter's offset search runs only
        under mismatch, the longest benches lead the project's rows, the mismatch samples follow
-       them and the pool is held to memory. The whole CI run of revision a6e6b9c took 7551 s.
+       them and the pool is held to memory. The whole CI run of revision 022a524 took 6952 s.
        Covered by the CI wall time in the README.
    * - D10
      - The run and keep lines are about 400 um of met2 (180 to 360 ohm, 300 fF), and extraction

@@ -39,31 +39,31 @@ Applications*, section 2.2. It is a bench part, not part of the macro.
 The channel's figures below are simulated on the schematic, with the kit's device models, junction
 areas and estimated wire loads. The drawn core is not yet used by the channel benches (see Drawn
 core), so no figure here is from an extracted layout. Each comes from the CI run of revision
-c80361c (`.ci/run` on a clean clone, 8 cores, 2026-12-24), read from the bench logs of its
+022a524 (`.ci/run` on a clean clone, 8 cores, 2026-12-26), read from the bench logs of its
 sign-off of signoff/lipari.toml under build/signoff/lipari/spec. A range is the least and
 greatest value of the rows' runs at that corner.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| LSB (ps) | at most 60 | 32.9 | 46.7 | 46.6 | 26.5 | conv |
-| test-mode LSB against direct LSB (%) | at most 3 | 0.206 | 0.352 | 0.406 | 0.396 | conv (test-mode run) |
-| direct codes 1 to 9 ns from their line (LSB) | at most 2 | 0.4 | 0.4 | 0.7 | 0.3 | conv |
+| LSB (ps) | at most 60 | 32.9 | 46.7 | 46.4 | 26.4 | conv |
+| test-mode LSB against direct LSB (%) | at most 3 | 0.206 | 0.352 | 0.000 | 0.165 | conv (test-mode run) |
+| direct codes 1 to 9 ns from their line (LSB) | at most 2 | 0.4 | 0.4 | 0.7 | 0.4 | conv |
 | codes seen in order, stop stepped by a third of an LSB | at least 3 | 6 | 6 | 6 | 6 | steps |
 | wake-up at VEX = 0.8 V, en source to the first valid conversion, earliest delay tried (ns) | at most 5 | 1.96 | 1.96 | 1.96 | 1.96 | wake |
 | en falling mid-conversion flagged, next code clean | at least 1 | 1 | 1 | 1 | 1 | wake |
 | first conversion after a supply ramp valid | at least 1 | 1 | 1 | 1 | 1 | startup |
-| ten intervals 1 to 20 ns from their line (LSB) | at most 2 | 0.486 |  |  |  | lin |
+| ten intervals 1 to 20 ns from their line (LSB) | at most 2 | 0.411 |  |  |  | lin |
 | codes rise with the interval | at least 1 | 1 |  |  |  | lin |
-| freeze at p0's edge, five codes from their line (LSB) | at most 2 | 0.430 |  |  |  | edge |
-| standby current, analog blocks and counter (uA) | at most 2 |  |  |  | 0.354 | standby |
-| energy of a 20 ns conversion (pJ) | at most 50 | 48.1 |  |  |  | energy |
+| freeze at p0's edge, five codes from their line (LSB) | at most 2 | 0.156 |  |  |  | edge |
+| standby current, analog blocks and counter (uA) | at most 2 |  |  |  | 0.422 | standby |
+| energy of a 20 ns conversion (pJ) | at most 50 | 47.9 |  |  |  | energy |
 | stage delay, one loaded stage (ps) | at most 120 | 65.0 | 92.6 | 92.1 | 52.3 | ringstage |
 | arbiter decision for 1 mV, sweep and pairs near either rail (ns) | at most 2 | 0.871 | 1.81 | 1.32 | 0.622 | arb |
 | wrong arbiter decisions | 0 | 0 | 0 | 0 | 0 | arb |
 | core alone, codes out of order | 0 | 0 | 0 | 0 | 0 | core |
 | core alone, read B errors | 0 | 0 | 0 | 0 | 0 | core |
 | core alone, stage 0 frozen across p0's trip, floats that move a counter clock | 0 |  |  |  | 0 | core |
-| core alone, float stops with p0 within 140 mV under the trip | at least 1 |  |  |  | 3 | core |
+| core alone, float stops with p0 within 140 mV under the trip | at least 1 |  |  |  | 4 | core |
 | first conversions after reset stepped by 1 ps about stage 0's edge, unflagged codes more than 2 LSB from the line | 0 |  |  | 0 | 0 | float |
 | threshold trip (V) | at least 0.3 | 0.444 | 0.542 | 0.42 | 0.349 | qfe |
 | trip margin under VEX - 0.2 V (V) | at least 0 | 0.156 | 0.058 | 0.18 | 0.251 | qfe |
@@ -78,15 +78,10 @@ greatest value of the rows' runs at that corner.
 | LSB, stretch (ps) | at most 30 | 32.9 |  |  |  | conv |
 | single-shot precision at 20 ns, estimate from .noise (ps) | at most 15 | 1.99 |  |  |  | jitter |
 
-The LSB is 32.9 ps at tt and 46.7 and 46.6 ps at the slow corners, within the 60 ps limit, and
+The LSB is 32.9 ps at tt and 46.7 and 46.4 ps at the slow corners, within the 60 ps limit, and
 misses the 30 ps stretch goal at tt. The test-mode LSB agrees with the direct conversions within
-0.41%. The ten lin intervals give codes 36, 100, 164, 228, 292, 356, 421, 485, 549 and 613 from 1 to
-20 ns at tt. The energy row is met at 48.1 pJ on the schematic, and the 40 pJ budget is not reached.
-With the counter buffers as they are now (design notes, Counter buffers behind their lane wire)
-the 20 ns conversion takes 47.9 pJ at tt, 40.9 pJ of it in the core (signoff sim, bench energy,
-schematic), four float stops lie within 140 mV under the trip, the core's rows hold at every
-corner (signoff sim, bench core, nominal draw) and float_count is 0 at ff_hot and ss_hot
-(signoff sim, bench float); the other rows were not run again with them.
+0.36%. The ten lin intervals give codes 36, 100, 164, 228, 292, 357, 421, 485, 549 and 613 from 1 to
+20 ns at tt. The energy row is met at 47.9 pJ on the schematic, and the 40 pJ budget is not reached.
 The precision is an estimate from .noise of one stage, flagged as such, because ngspice's devices
 are silent in a transient.
 
@@ -106,9 +101,9 @@ block, and the bench's channel joins each to vdd through a zero-volt meter.
 |---|---|
 | qfe | 1.15 |
 | engen | 1.61 |
-| core (ring, arbiters, counter buffers and dummies) | 41.1 |
-| counter | 4.28 |
-| total | 48.1 |
+| core (ring, arbiters, counter buffers and dummies) | 40.9 |
+| counter | 4.30 |
+| total | 47.9 |
 
 The mismatch rows run ten fixed-seed samples at ss_cold. The core reads every stop in order and
 read B holds on every sample. The p0/p8 arbiter's input offset, searched over +-240 mV, exceeds
@@ -135,11 +130,11 @@ at each end. doc/core_layout.rst describes the floorplan, and doc/lipari_core_la
 
 | figure | value | run |
 |---|---|---|
-| area (um2) | 39,810 | signoff run signoff/lipari_core.toml of this circuit (lock, DRC, LVS, PEX, bench core at the four corners, faults) |
+| area (um2) | 39,810 | signoff/lipari_core.toml in the CI run of revision 022a524 |
 | DRC errors, KLayout deck and Magic full rules | 0 | same run |
 | LVS | 1203 devices and 26 ports match | same run |
-| counter against the ring's p0 edges over six periods or more, edges missed (row core_count) | 0 at tt, ss_cold, ss_hot and ff_hot | same run at tt and ff_hot, signoff sim of bench core on signoff/lipari_core.toml at ss_cold and ss_hot |
-| counter buffer delay on the drawn core, p0 to cp0 and p8 to cp8 (ps) | 468 and 494 at tt, 758 and 786 at ss_cold, 709 and 752 at ss_hot, 333 and 354 at ff_hot | the same runs, counting runs of bench core |
+| counter against the ring's p0 edges over six periods or more, edges missed (row core_count) | 0 at tt, ss_cold, ss_hot and ff_hot | same run |
+| counter buffer delay on the drawn core, p0 to cp0 and p8 to cp8 (ps) | 468 and 494 at tt, 758 and 786 at ss_cold, 709 and 752 at ss_hot, 333 and 354 at ff_hot | same run, counting runs of bench core |
 | lvtn.3a (lvtn at least 0.18 um from a standard-vt gate), a kit rule that the sign-off KLayout deck leaves out | no gate nearer | make layout of this circuit, which checks it on the whole core and stops on any miss |
 | wire capacitance on each phase node (fF) | 12.6 to 20.2 with the spare inputs in one finger | signoff extract of that variant of this floorplan, every capacitor that touches the phase net summed |
 | extracted tau at tt and ss_cold (ps) | 107.1 and 158.4, against 65.5 and 93.7 on the schematic | signoff sim of a free-run copy of the core bench on the same variant's extraction, and the core bench of signoff/lipari.toml |
@@ -147,26 +142,26 @@ at each end. doc/core_layout.rst describes the floorplan, and doc/lipari_core_la
 The drawn core is not yet fit to replace the schematic. Each phase node carries 12.6 to 20.2 fF of
 wire in the extraction with the spare inputs in one finger, and about 1.4 fF more on average with
 their quads, against the 3 fF of the schematic's estimate and the 7.5 fF of effective wire that the
-LSB and energy rows leave it together, and the phases that pass between the strips carry 4 to
-6 fF more than the others. Four floorplans are recorded in the design notes (Core layout). In
-every one the product of the ring's energy and the slow-corner LSB stays near 4150 pJ ps against
-the 1770 pJ ps that the rows allow, so wider gating devices or stages only trade one row for the
-other, and the next floorplan is a two-dimensional cluster with every phase's loads within about
-20 um of its stage. The run, keep, reset, strobe and decided lines carry 91 to 431 fF against the
-4 to 15 fF that their drivers are sized for. Alone in the core bench, with run, keep, strobe and
-mask from kit buf_2 cells, the extracted core reads the stepped stops out of order at every
-locked corner (16 order and 17 read B errors, row core_order). Its counter buffers pass every ring edge at every locked corner (row core_count), and
-in the channel, driven by engen, it converts at tt and ss_cold: with the core's layout key in a
-copy of signoff/lipari.toml, the ten lin intervals at tt lie within 0.50 LSB of their line at
-55.4 ps a code and rise in order, and at ss_cold the direct conversions give an LSB of 81.6 ps,
-over the 60 ps limit, 0.3 LSB from their line, with the test-mode LSB within the printed 0 % of
-it (signoff sim of bench lin at tt and bench conv at ss_cold on that copy, this circuit). Drivers
-sized for a wire budget of 40 to 60 fF on the ring lines and 120 fF on the strobe lines held the
-core's own rows but took the 20 ns conversion to 54.3 pJ on the schematic (design notes, Core
-service lines), so the budget and the drivers are set together with the next floorplan. The
-channel benches therefore still simulate the schematic core with its estimated wire loads, and
-the rows that the specification sets on extracted transistors (LSB, wake-up, linearity) are
-judged on the schematic, as is the energy. The drawn core's own core_order row and its use in
+LSB and energy rows leave it together, and the phases that pass between the strips carry 4 to 6 fF
+more than the others. Four floorplans are recorded in the design notes (Core layout). In every one
+the product of the ring's energy and the slow-corner LSB stays near 4150 pJ ps against the 1770 pJ
+ps that the rows allow, so wider gating devices or stages only trade one row for the other, and the
+next floorplan is a two-dimensional cluster with every phase's loads within about 20 um of its
+stage. The run, keep, reset, strobe and decided lines carry 91 to 431 fF against the 4 to 15 fF
+that their drivers are sized for. Alone in the core bench, with run, keep, strobe and mask from kit
+buf_2 cells, the extracted core reads the stepped stops out of order at every locked corner (16
+order and 17 read B errors, row core_order). Its counter buffers pass every ring edge at every
+locked corner (row core_count), and in the channel, driven by engen, it converts at tt and ss_cold:
+with the core's layout key in a copy of signoff/lipari.toml, the ten lin intervals at tt lie within
+0.50 LSB of their line at 55.4 ps a code and rise in order, and at ss_cold the direct conversions
+give an LSB of 81.6 ps, over the 60 ps limit, 0.3 LSB from their line, with the test-mode LSB
+within the printed 0 % of it (signoff sim of bench lin at tt and bench conv at ss_cold on that
+copy, revision 022a524). Drivers sized for a wire budget of 40 to 60 fF on the ring lines and 120 fF on
+the strobe lines held the core's own rows but took the 20 ns conversion to 54.3 pJ on the schematic
+(design notes, Core service lines), so the budget and the drivers are set together with the next
+floorplan. The channel benches therefore still simulate the schematic core with its estimated wire
+loads, and the rows that the specification sets on extracted transistors (LSB, wake-up, linearity)
+are judged on the schematic, as is the energy. The drawn core's own core_order row and its use in
 the channel benches are listed in signoff/pending.
 
 ## Front end against excess bias
@@ -210,7 +205,7 @@ stops show that the channel re-arms after a miss.
 |---|---|---|---|---|---|---|---|---|
 | tt | 156 | 19, 10, 8, overflow, overflow | overflow | 60, 6 | 65 | 0 | 0.63 | 0 |
 | ss_cold | 112 | 16, 10, 8, 7, overflow | overflow | 28, 6 | 48 | 0 | 0.60 | 0 |
-| ss_hot | 114 | 17, 10, 8, 7, overflow | overflow | 10, 6 | 49 | 0 | 0.94 | 0 |
+| ss_hot | 113 | 17, 10, 8, 7, overflow | overflow | 10, 6 | 49 | 0 | 0.67 | 0 |
 | ff_hot | 194 | 23, 11, 8, overflow, overflow | overflow | 62, 6 | 80 | 0 | 0.74 | 0 |
 
 engen decides the stop against go with a mutual exclusion pair and holds the ring from the stop
@@ -219,24 +214,24 @@ is therefore either caught with a code on the line or missed and flagged as an o
 corner the stepped stops that are caught give 7 or 6, and 6 at the last interval caught, and the
 stop 2 ps earlier is missed, where its run ends. The shortest interval that converts lies between 10
 and 62 ps, and the stop 0.5 ns before the photon gives an overflow-flagged code at every corner
-(CI run of revision a6e6b9c, bench short at each corner, schematic).
+(CI run of revision 022a524, bench short at each corner, schematic).
 
 ## Counter during the float
 
 Between read A and the hold the frozen ring floats for 20 to 30 ns with its keepers off, and a
 phase frozen near its counter buffer's trip drifts. Each counter buffer is a latch on its phase
-while strobe is high, which engen keeps so only while the ring is frozen, so no counter clock
-comes from a frozen phase (design notes, Counter buffers during the float). The core bench freezes
-stage 0 at ff_hot in fourteen stops 3 ps apart across p0's trip and floats each for 25 ns
-(rows core_float_clocks and core_float_cases). The float bench converts, at ff_hot and ss_hot, twenty
-first conversions after reset with the stop stepped by 1 ps about the point where the code
-steps to 32 m + 1, placed by the runs themselves because the stop drive moves it (a probe of six
-stops 10 ps apart where they miss it), each followed by ctrl's own
-float, against four reference conversions (row float_count). With the buffers as drawn now
-(signoff sim of bench float at ff_hot and ss_hot and of bench core at ff_hot, schematic) the
-stepped runs held the step within 5 ps of their middle at the first try at both corners, the
-stepped codes read 192 and 193 at ff_hot and 96 and 97 at ss_hot, every one unflagged and within
-0.57 and 0.62 LSB of the line, and no float stop of the core bench moved a counter clock.
+while strobe is high, which engen keeps so only while the ring is frozen, so no counter clock comes
+from a frozen phase (design notes, Counter buffers during the float). The core bench freezes stage
+0 at ff_hot in fourteen stops 3 ps apart across p0's trip and floats each for 25 ns (rows
+core_float_clocks and core_float_cases). The float bench converts, at ff_hot and ss_hot, twenty
+first conversions after reset with the stop stepped by 1 ps about the point where the code steps to
+32 m + 1, placed by the runs themselves because the stop drive moves it (a probe of six stops 10 ps
+apart where they miss it), each followed by ctrl's own float, against four reference conversions
+(row float_count). In the CI run of revision 022a524 (benches float at ff_hot and ss_hot and core
+at ff_hot, schematic) the stepped runs held the step within 5 ps of their middle at the first try
+at both corners, the stepped codes read 192 and 193 at ff_hot and 96 and 97 at ss_hot, every one
+unflagged and within 0.57 and 0.62 LSB of the line, and no float stop of the core bench moved a
+counter clock.
 
 ## Sign-off
 
@@ -280,7 +275,10 @@ extraction) runs after it, in 637 s of benches. The same channel runs take longe
 whole run to another on this machine: the direct conversions, which nothing changed, took 968
 to 1068 s a corner in this run, 617 to 702 s in that of revision c80361c (whole run 6265 s) and
 486 to 542 s in that of revision 9736de9, so the wall time of one run can differ by half in the
-next, and this run is over the 7200 s that a landing allows.
+next, and this run is over the 7200 s that a landing allows. The CI run of revision 022a524 (the
+same clone, cores and quiet machine) took 6952 s: 5963 s in the benches of signoff/lipari.toml and
+920 s in those of signoff/lipari_core.toml, whose core bench on the extraction now also runs the
+two counting runs.
 
 ## Documents
 
