@@ -791,7 +791,7 @@ Counter buffers behind their lane wire
    either side of p0's edge, so an edge must reach the latch within a quarter period and the
    freeze-to-hold time (engen's freeze to strobe, 133 to 283 ps, and the two hold gates).
    Fix: the Schmitt trigger is replaced by an inverter with a 1.68 um pmos, whose trip lies above
-   the middle (0.92 V at tt), so the fast fall of n1 on the counted edge turns it at once; the
+   the middle (0.92 V at tt, DC sweep of the inverter), so the fast fall of n1 on the counted edge turns it at once; the
    transmission gate, the latch's inverter and the output are about twice the minimum on the
    counted edge's side. A first stage caught in mid-edge at the freeze is settled by the latch.
    Drawn, n1 carries 8.5 and 12.7 fF, x2 5.4, x3 7.4, x4 6.8 and cp0 and cp8 7.4 fF (sums of the
